@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading and arithmetic only. Each finding below gives the case that fails, its severity, the change made to the plan, and the test or run that covers it. Where the cover is not built yet, the entry names the row of ``signoff/pending`` that will hold it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A binary search at mid control voltage can keep a band whose centre lies a whole step below the target. At ss the loop would then need vctrl near 0.49 V, outside the window and the pump's matched range. The end bands are never counted.
+     - high
+     - After the 5-bit search the logic counts the neighbouring band and keeps the count nearer 256; cal_fail is raised when the kept count is more than 6% off.
+     - logic bench, lowest and highest band cases (pending: ``indaq:spec:logic_bench``); cold start at 300 and 400 MHz (pending: ``indaq:spec:cold_start``)
+   * - 2
+     - A ring span set from the capacitor spread alone misses the kit's own corner spread of 0.7 to 1.5 times. Band 0 at ff would start near 5.4 GHz and band 15 at ss would stop near 5.4 to 6.3 GHz.
+     - high
+     - The ring spans about 2.9 to 11 GHz at tt, sized from ss and ff runs; band[4] doubles the current range and band[3:0] switch capacitors over 2:1.
+     - ring bench rows ``ring_low`` and ``ring_high`` at every corner and wire load
+   * - 3
+     - With a 10.3% top step and a 0.265 V control window at ss, adjacent bands overlap by only 3.6 to 4.5%.
+     - high
+     - Adjacent codes are at most 8% apart and each band spans at least 16% over the window at ss with cscale 1.2.
+     - ring bench row ``band_overlap``
+   * - 4
+     - Counting clk periods between 0.4 and 0.6 of vdd gives about 17 counts at ss, so a ±2 count error is ±12% of gain and the bandwidth falls to 14.1 MHz.
+     - high
+     - Ring periods are counted on clk, clkq and both complements over 64-cycle windows at 0.3 and 0.7 of vdd, about 160 counts at ss; cal_fail below a floor.
+     - model rows ``bandwidth_low`` and ``bandwidth_high`` and the logic bench's failing-calibration case (pending: ``indaq:spec:bandwidth_low``, ``indaq:spec:bandwidth_high``, ``indaq:spec:logic_bench``)
+   * - 5
+     - A 20 MHz crossover gives a closed-loop −3 dB bandwidth of 32 to 35 MHz once the PFD's sampling is included, above the 30 MHz limit.
+     - high
+     - Bandwidth is defined as the −3 dB point of the sampled closed-loop phase transfer. The crossover is set to 13.5 MHz with C1/C2 = 40, icp has 5 bits, and the bias makes R·Icp follow vdd alone.
+     - model rows ``bandwidth_low``, ``bandwidth_high``, ``phase_margin`` (pending)
+   * - 6
+     - A lock detector that tolerates ±3/64 stays asserted while a loop 1.2% slow slips a clk cycle every 21 reference cycles. With the reference stopped every lock register stops too, and vctrl falls to 0 within about 30 ns.
+     - high
+     - Lock is held on a running clk-to-reference count difference and drops at ±2. A watchdog in the clk domain opens the loop when the reference stops, and the ring's V-to-I floor keeps it above 2 GHz.
+     - logic bench cases for a step beyond the band's reach and a stopped reference (pending: ``indaq:spec:logic_bench``)
+   * - 7
+     - Each PFD reset pulse puts 1.4 to 3.5 mV on C2, so a lock criterion that reads the span of vctrl fails a loop that is locked.
+     - high
+     - vctrl is sampled once a reference cycle just before the reference edge, and its drift over 16 samples must stay under 1 mV; runs last 150 cycles from a preset within 20 mV.
+     - unit test of the lock criterion on a settled ramp with a spike every cycle (``tests/test_measure.py``); row ``lock_tt``
+   * - 8
+     - The XOR average is 0.5 + 2δ + (Dq − Di), so clk at 50.5% and clkq at 49.5% duty reads as 1.8° of quadrature error.
+     - medium
+     - The monitor reports the rising-edge error corrected by the clk and clkq duty codes. Its bench references rising edges and has a 51% duty case; the self-test adds clk alone at mid-scale.
+     - monitor bench row ``monitor`` (pending: ``indaq:spec:monitor``)
+   * - 9
+     - Reading quadrature through an XOR and an XNOR adds their different delays, −1.0° at tt and about −1.25° at ss, 1.6° with quantisation.
+     - high
+     - Every reading passes through one XOR gate, with clkq or its matched complement selected at the input.
+     - monitor row at ss (pending: ``indaq:spec:monitor``)
+   * - 10
+     - The benches as first planned need about 66 minutes of CI against an aim of 30, and a monitor run with 64-cycle settling takes hours.
+     - high
+     - The monitor's filter settles in 25 ns; the monitor bench runs five skews, one duty case and three seeds; the loop mode reuses its own block data; the first loop run records its devices, steps and minutes, and the split run of the specification is used past 30 minutes a corner.
+     - CI wall time and the loop run's ``devices``, ``time_steps`` and ``cpu_min`` figures at each landing
+
+A further fix came from checking the revised plan. Moving the precharge tap from 0.3 to 0.7 of vdd is a 0.28 V step on about 5 pF, which a high-impedance ladder cannot settle in the 8 reference cycles allowed. The tap's source resistance is budgeted at about 500 Ω, and the sequence returns vctrl to 0.5 of vdd before the loop closes.
