@@ -1,0 +1,47 @@
+# INDAQ
+
+INDAQ is a quadrature clock PLL for the PHY of a wide stacked-memory interface. From a 300 to 400 MHz reference it delivers clk and clkq at 1.2 to 1.6 GHz, a quarter of the 4.8 to 6.4 Gb/s lane rate, with clkq 90° behind clk. It is an integer-N charge-pump loop with a feedback ratio of 16, designed as schematics on the ASAP7 predictive FinFET kit at 0.7 V ±5% from 0 to 105 °C.
+
+A three-stage current-starved ring with 32 switched-capacitor bands runs at 4.8 to 6.4 GHz. A reset-free Johnson counter of two true single-phase clocked (TSPC) flip-flops divides it by 4. Both flip-flops take the same ring edge, so clk and clkq change one ring period apart whatever the ring's duty cycle. A second TSPC Johnson counter divides clk by 4 into the feedback clock. A PFD of two kit flip-flops drives a charge pump with source-side switches into a passive second-order filter.
+
+```
+            +-----+ up/dn  +----+ vctrl +------------+  ro  +----------+ qi +-------+ clk
+ ref ------>| pfd |------->| cp |---+-->|  ring_vco  |----->| quad_div |--->|clk_buf|--+--> 100 fF
+        +-->|     |        +----+   |   | 32 bands   |      |  TSPC /4 |--->|clk_buf|--|--> clkq, 100 fF
+        |   +-----+                 |   +------------+      +----------+ qq +-------+  |
+        |                      loop_filter   ^ band                                    |
+        |   fb   +--------+  R, C1, C2, pre  | icp, pre, en              quad_monitor <-+
+        +--------| fb_div |<--------------------------------------- clk (dummy on clkq)
+                 | TSPC /4|
+                 +--------+          bias: unit currents for cp and monitor
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+```
+signoff sim signoff/indaq.toml loop --corner tt --at wire=1
+make check
+```
+
+The first command builds nothing: run `make` once before it. It closes the loop on transistors at the typical corner and prints its figures. The second runs the unit tests, prints `signoff/pending` and runs `signoff run signoff/indaq.toml` over every corner; it is the project's test command and what `.ci/run` calls.
+
+`signoff` is the project's sign-off tool, and the project needs it: it is installed on the chip image with ngspice, xschem and the ASAP7 kit. Its last line is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells as xschem schematics, the device symbols and the kit cell symbols |
+| spice/ | the analog top, indaq_pll |
+| bench/ | the ring deck and the loop bench |
+| indaq/ | measurement code used by the benches |
+| scripts/ | netlist post-processing and plots |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | datasheet, design review, design failure notes and plots |
+| tests/ | unit tests, cases and fault patches |
+
+`make` netlists every cell into build/cells/ and adds 0.15 fF × wire from every signal net to ground, in each leaf and in the top.
