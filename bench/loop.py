@@ -238,7 +238,11 @@ class Bench:
         return data, dict(cpu=cpu, steps=int(steps[1]) if steps else len(data["time"]))
 
     def options(self):
-        return [".options method=trap acct", f".tran 1p {{tstop}} 0 {self.tmax:g}"]
+        # uic: TSPC nodes float in the operating point and leave Newton without a solution;
+        # every deck starts from zero with only vctrl and C1 preset
+        # abstol: trap rings in the kit cells' parasitic networks at a few pA, which a source
+        # feeding a quiet kit cell never settles to the default 1 pA
+        return [".options method=trap abstol=1e-10 acct", f".tran 1p {{tstop}} 0 {self.tmax:g} uic"]
 
     def ring(self, name, points, tstop):
         lines = [f"* loop ring measurement {name}", *self.includes(),
@@ -256,16 +260,16 @@ class Bench:
                       f"xbq{k} vdd 0 qq{k} cq{k} clk_buf",
                       f"Cli{k} ci{k} 0 100f", f"Clq{k} cq{k} 0 100f"]
             lines += [f"Cw{net}{k} {net}{k} 0 {WIRE_CAP}" for net in ("ro", "qi", "qq", "ci", "cq")]
-            saves.append(f"v(qi{k})")
+            saves.append(f"v(ro{k})")
         lines += [f".save {' '.join(saves)}", *self.options(), ".end"]
-        data, _ = self.ngspice(name, "\n".join(lines).replace("{tstop}", f"{tstop:g}") + "\n", tstop)
+        data, _ = self.ngspice(name, "\n".join(lines).replace("{tstop}", f"{tstop * 1e12:.0f}p") + "\n", tstop)
         freqs = []
         for k, (band, volts) in enumerate(points):
-            edges = crossings(data["time"], data[f"v(qi{k})"], self.vdd / 2)
+            edges = crossings(data["time"], data[f"v(ro{k})"], self.vdd / 2)
             edges = edges[edges > 2e-9]
-            if edges.size < 3:
-                raise BenchError(f"ring band {band} at {volts:.3f} V: {edges.size} divided edges after 2 ns")
-            freqs.append(4 * frequency(edges))
+            if edges.size < 8:
+                raise BenchError(f"ring band {band} at {volts:.3f} V: {edges.size} edges after 2 ns")
+            freqs.append(frequency(edges))
             note(f"ring band {band} at {volts:.3f} V: {freqs[-1] / 1e9:.3f} GHz")
         return np.array(freqs)
 
@@ -339,7 +343,7 @@ class Bench:
         lines.append("xdut " + " ".join(net[p] for p in self.top_ports) + " indaq_pll")
         lines += [f".ic v(xdut.vctrl)={vctrl:.6f} v({self.c1_node})={vctrl:.6f}",
                   f".save {' '.join(saves)}", *self.options(), ".end"]
-        return "\n".join(lines).replace("{tstop}", f"{tstop:.6g}") + "\n"
+        return "\n".join(lines).replace("{tstop}", f"{tstop * 1e12:.0f}p") + "\n"
 
     def devices(self):
         memo = {}
@@ -358,10 +362,13 @@ def run(args):
 
     mid = bench.vdd / 2
     ref0 = 0.5e-9
-    pre_stop = T_START + 1.5 * T_REF
-    deck = bench.loop_deck("loop_pre", band, icp, vctrl, ref0, None, pre_stop, ["v(ref)", "v(xdut.fb)"])
+    pre_stop = round((T_START + 1.5 * T_REF) * 1e12) * 1e-12
+    deck = bench.loop_deck("loop_pre", band, icp, vctrl, ref0, None, pre_stop, ["v(ref)", "v(xdut.fb)", "v(xdut.vctrl)"])
     data, _ = bench.ngspice("loop_pre", deck, pre_stop)
     t = data["time"]
+    held = data["v(xdut.vctrl)"][0]
+    if abs(held - vctrl) > 1e-3:
+        raise BenchError(f"the operating point put vctrl at {held:.4f} V, not the preset {vctrl:.4f} V")
     ref_edges = crossings(t, data["v(ref)"], mid)
     fb_edges = crossings(t, data["v(xdut.fb)"], mid)
     if ref_edges.size < 2:
@@ -377,7 +384,7 @@ def run(args):
     note(f"reference buffer delay {delay * 1e12:.1f} ps, fb edge at {t_fb * 1e9:.4f} ns, "
          f"reference delayed {ref_delay * 1e12:.1f} ps")
 
-    tstop = t_close + CYCLES * T_REF + 0.6e-9
+    tstop = round((t_close + args.cycles * T_REF + 0.6e-9) * 1e12) * 1e-12
     saves = ["v(ref)", "v(xdut.fb)", "v(xdut.vctrl)", "v(clk)", "v(clkq)", "i(vip)"]
     deck = bench.loop_deck("loop", band, icp, vctrl, ref_delay, pfd_en_at, tstop, saves)
     data, stats = bench.ngspice("loop", deck, tstop)
@@ -427,6 +434,7 @@ def main():
     parser.add_argument("--wire", type=float, default=1, help="wire load factor with --corner")
     parser.add_argument("--dir", help="run folder with --corner")
     parser.add_argument("--tmax", type=float, default=2e-12, help="largest time step")
+    parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles after closing")
     args = parser.parse_args()
     if args.mode != "loop":
         note("the model mode is not built yet")

@@ -1,36 +1,42 @@
 * indaq behavioural stand-ins for the nine leaf cells, same names and ports
 
-* smooth logic levels keep every edge time a continuous function of the waveforms
-.func hi(x) {0.5*(1+tanh((x)/0.01))}
-.func lo(x) {0.5*(1-tanh((x)/0.01))}
+* soft levels for clocked paths keep edge times continuous at a 2 ps step; sharp ones for static controls
+.func hi(x) {0.5*(1+tanh((x)/0.1))}
+.func lo(x) {0.5*(1-tanh((x)/0.1))}
+.func on(x) {0.5*(1+tanh((x)/0.02))}
+.func off(x) {0.5*(1-tanh((x)/0.02))}
 
 .subckt bias vdd vss en i_cp i_mon
 * I = k*vdd/R with R of the filter's type
-Bcp vdd i_cp I={8u/0.7/rscale}*v(vdd,vss)*hi(v(en,vss)-v(vdd,vss)/2)
-Bmon vdd i_mon I={4u/0.7/rscale}*v(vdd,vss)*hi(v(en,vss)-v(vdd,vss)/2)
+Bcp vdd i_cp I={8u/0.7/rscale}*v(vdd,vss)*on(v(en,vss)-v(vdd,vss)/2)
+Bmon vdd i_mon I={4u/0.7/rscale}*v(vdd,vss)*on(v(en,vss)-v(vdd,vss)/2)
 .ends bias
 
 .subckt ring_vco vdd vss en vctrl b4 b3 b2 b1 b0 ro
 * 2.9 to 11 GHz over the codes at mid control, Kvco/f = 0.65 per volt, floor 2 GHz
-Bcode code vss V=16*hi(v(b4,vss)-0.35)+8*hi(v(b3,vss)-0.35)+4*hi(v(b2,vss)-0.35)+2*hi(v(b1,vss)-0.35)+hi(v(b0,vss)-0.35)
-Bfreq fctl 0 V=max(2, 2.9*pow(1.044,v(code))*(1+0.65*(v(vctrl,vss)-0.35)))
-aosc fctl sq osc
-.model osc square(cntl_array=[0 100] freq_array=[0 100e9] out_low=0 out_high=1
-+ duty_cycle=0.5 rise_time=10p fall_time=10p)
-Bro ro vss V=v(vdd,vss)*v(sq)*hi(v(en,vss)-v(vdd,vss)/2)
+Bcode code vss V=16*on(v(b4,vss)-0.35)+8*on(v(b3,vss)-0.35)+4*on(v(b2,vss)-0.35)+2*on(v(b1,vss)-0.35)+on(v(b0,vss)-0.35)
+Bfreq fctl vss V=max(2, 2.9*pow(1.044,v(code,vss))*(1+0.65*(v(vctrl,vss)-0.35)))
+* phase in cycles on 1 nF: the current in A is the frequency in GHz; held at
+* zero in the operating point, where source stepping would charge it to 1e9 V
+Bph vss ph I=(time>0)*v(fctl,vss)*on(v(en,vss)-v(vdd,vss)/2)
+Cph ph vss 1n
+Rph ph vss 1g
+Bro ro vss V=v(vdd,vss)*0.5*(1+tanh(-cos(6.283185307*v(ph,vss))/0.3))
 .ends ring_vco
 
 * master-slave flop on the rising clock edge
 .subckt bdff vdd vss clk d q qb
-Bm vss m I=1m*(v(d,vss)-v(m,vss))*(lo(v(clk,vss)-v(vdd,vss)/2)+1e-9)
+Bm vss m I=100u*(v(d,vss)-v(m,vss))*(lo(v(clk,vss)-v(vdd,vss)/2)+5e-4)
 Cm m vss 1f
-Bs vss s I=1m*(v(m,vss)-v(s,vss))*hi(v(clk,vss)-v(vdd,vss)/2)-1p*v(s,vss)
+Rm m vss 1g
+Bs vss s I=100u*(v(m,vss)-v(s,vss))*hi(v(clk,vss)-v(vdd,vss)/2)-10n*v(s,vss)
 Cs s vss 1f
+Rs s vss 1g
 Bq qx vss V=v(vdd,vss)*hi(v(s,vss)-v(vdd,vss)/2)
-Rq qx q 5k
+Rq qx q 10k
 Cq q vss 1f
 Bqb qbx vss V=v(vdd,vss)*lo(v(s,vss)-v(vdd,vss)/2)
-Rqb qbx qb 5k
+Rqb qbx qb 10k
 Cqb qb vss 1f
 .ends bdff
 
@@ -61,10 +67,12 @@ Cdummy clkq vss 1f
 
 * flop with d high and an asynchronous reset
 .subckt bdffr vdd vss clk rst q
-Bm vss m I=1m*(v(vdd,vss)-v(m,vss))*lo(v(clk,vss)-v(vdd,vss)/2)*lo(v(rst,vss)-v(vdd,vss)/2)-1m*v(m,vss)*hi(v(rst,vss)-v(vdd,vss)/2)-1p*v(m,vss)
+Bm vss m I=200u*(v(vdd,vss)-v(m,vss))*lo(v(clk,vss)-v(vdd,vss)/2)*lo(v(rst,vss)-v(vdd,vss)/2)-200u*v(m,vss)*hi(v(rst,vss)-v(vdd,vss)/2)-10n*v(m,vss)
 Cm m vss 1f
-Bs vss s I=1m*(v(m,vss)-v(s,vss))*hi(v(clk,vss)-v(vdd,vss)/2)*lo(v(rst,vss)-v(vdd,vss)/2)-1m*v(s,vss)*hi(v(rst,vss)-v(vdd,vss)/2)-1p*v(s,vss)
+Rm m vss 1g
+Bs vss s I=200u*(v(m,vss)-v(s,vss))*hi(v(clk,vss)-v(vdd,vss)/2)*lo(v(rst,vss)-v(vdd,vss)/2)-200u*v(s,vss)*hi(v(rst,vss)-v(vdd,vss)/2)-10n*v(s,vss)
 Cs s vss 1f
+Rs s vss 1g
 Bq qx vss V=v(vdd,vss)*hi(v(s,vss)-v(vdd,vss)/2)
 Rq qx q 2k
 Cq q vss 1f
@@ -77,7 +85,7 @@ xd vdd vss fb rst qd bdffr
 Band a vss V=v(vdd,vss)*hi(v(qu,vss)-v(vdd,vss)/2)*hi(v(qd,vss)-v(vdd,vss)/2)
 Rd a ad 25k
 Cd ad vss 2f
-Brst rst vss V=v(vdd,vss)*max(hi(v(ad,vss)-v(vdd,vss)/2),lo(v(en,vss)-v(vdd,vss)/2))
+Brst rst vss V=v(vdd,vss)*max(hi(v(ad,vss)-v(vdd,vss)/2),off(v(en,vss)-v(vdd,vss)/2))
 Bup up vss V=v(qu,vss)
 Bupb upb vss V=v(vdd,vss)-v(qu,vss)
 Bdn dn vss V=v(qd,vss)
@@ -89,10 +97,10 @@ Cfb fb vss 1f
 .subckt charge_pump vdd vss i_cp up upb dn dnb c4 c3 c2 c1 c0 vctrl
 * diode stand-in, 0.3 V at the unit 8 uA
 Rdiode i_cp vss 37.5k
-Bcode code vss V=16*hi(v(c4,vss)-0.35)+8*hi(v(c3,vss)-0.35)+4*hi(v(c2,vss)-0.35)+2*hi(v(c1,vss)-0.35)+hi(v(c0,vss)-0.35)
+Bcode code vss V=16*on(v(c4,vss)-0.35)+8*on(v(c3,vss)-0.35)+4*on(v(c2,vss)-0.35)+2*on(v(c1,vss)-0.35)+on(v(c0,vss)-0.35)
 Bunit unit vss V=v(i_cp,vss)/37.5k/8*1e6
 * current into vctrl in uA, zero at the rails
-Bcp vss vctrl I=1u*v(unit)*(16+v(code))*(hi(v(up,vss)-v(vdd,vss)/2)*lo(v(vctrl,vss)-v(vdd,vss)+0.05)-hi(v(dn,vss)-v(vdd,vss)/2)*hi(v(vctrl,vss)-0.05))
+Bcp vss vctrl I=1u*v(unit)*(16+v(code))*(on(v(up,vss)-v(vdd,vss)/2)*off(v(vctrl,vss)-v(vdd,vss)+0.05)-on(v(dn,vss)-v(vdd,vss)/2)*on(v(vctrl,vss)-0.05))
 Cup up vss 2f
 Cupb upb vss 2f
 Cdn dn vss 2f
@@ -104,9 +112,9 @@ R1 vctrl c1 {15k*rscale}
 C1 c1 vss {5p*cscale}
 C2 vctrl vss {125f*cscale}
 * tap 0.3, 0.5 or 0.7 x vdd through 500 ohm, to vctrl and to the C1 node
-Btap tap vss V=v(vdd,vss)*(0.3+0.2*hi(v(s0,vss)-v(vdd,vss)/2)*lo(v(s1,vss)-v(vdd,vss)/2)+0.4*hi(v(s1,vss)-v(vdd,vss)/2))
-Bpre vss vctrl I=(v(tap,vss)-v(vctrl,vss))/500*hi(v(pre,vss)-v(vdd,vss)/2)
-Bpre1 vss c1 I=(v(tap,vss)-v(c1,vss))/500*hi(v(pre,vss)-v(vdd,vss)/2)
+Btap tap vss V=v(vdd,vss)*(0.3+0.2*on(v(s0,vss)-v(vdd,vss)/2)*off(v(s1,vss)-v(vdd,vss)/2)+0.4*on(v(s1,vss)-v(vdd,vss)/2))
+Bpre vss vctrl I=(v(tap,vss)-v(vctrl,vss))/500*on(v(pre,vss)-v(vdd,vss)/2)
+Bpre1 vss c1 I=(v(tap,vss)-v(c1,vss))/500*on(v(pre,vss)-v(vdd,vss)/2)
 .ends loop_filter
 
 .subckt quad_monitor vdd vss en clk clkq i_mon s2 s1 s0 k5 k4 k3 k2 k1 k0 strobe out

@@ -1,0 +1,6 @@
+# loop: operating point of the closed-loop deck
+
+Two failures came from the operating point that starts each transient.
+With the stand-in cells, Newton failed and dynamic gmin stepping found a point without the .ic preset: vctrl started at 0.338 V for a preset of 0.376 V, the ring ran slow until the loop closed, and the initial step grew from 100 to 240 ps.
+With the transistor quad_div (tt, wire 1, ring measurement deck) no point was found at all, since with ro low the output node of each TSPC stage floats.
+Fix: every deck of the bench starts its transient with uic, from zero, with only vctrl and the loop filter's C1 node preset by .ic; en rises at 50 ps. The pre-run fails the bench when vctrl starts more than 1 mV from the preset.
