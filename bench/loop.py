@@ -49,7 +49,8 @@ CYCLES = 150
 WINDOW = 16
 LEAD = 20e-12
 SETTLE_TOL = 1e-12
-T_START = 5e-9
+# the architecture's bias step; the pump's mirror input settles in about 60 ns
+T_START = 32 * T_REF
 EN_RISE = 50e-12
 WIRE_CAP = "{0.15f*wire}"
 
@@ -63,7 +64,8 @@ def note(text):
 
 
 def figure(name, value, digits=4):
-    print(f"{name} = {value:.{digits}g}", flush=True)
+    text = str(value) if isinstance(value, (int, np.integer)) else f"{value:.{digits}g}"
+    print(f"{name} = {text}", flush=True)
 
 
 def logical_lines(text):
@@ -346,9 +348,7 @@ class Bench:
         return "\n".join(lines).replace("{tstop}", f"{tstop * 1e12:.0f}p") + "\n"
 
     def devices(self):
-        memo = {}
-        total = count_devices(self.blocks, "indaq_pll", memo)
-        return total
+        return count_devices(self.blocks, "indaq_pll", {})
 
 
 def run(args):
@@ -356,8 +356,8 @@ def run(args):
     note(f"corner {bench.corner} vdd {bench.vdd:g} V temp {bench.temp:g} C wire {bench.wire:g}, cells {bench.cells}")
     band, vctrl, kvco, icp = bench.preset()
     figure("preset_band", band)
-    figure("preset_vctrl", vctrl, 4)
-    figure("kvco_ghz_per_v", kvco / 1e9, 4)
+    figure("preset_vctrl", vctrl)
+    figure("kvco_ghz_per_v", kvco / 1e9)
     figure("icp_code", icp)
 
     mid = bench.vdd / 2
@@ -394,18 +394,21 @@ def run(args):
     fb_edges = crossings(t, data["v(xdut.fb)"], mid)
     fb_edges = fb_edges[fb_edges > t_close - T_REF / 2]
     count = bench.devices()
-    figure("devices", sum(count.values()))
-    figure("finfets", count["n"] + count["m"])
+    figure("devices", count["n"] + count["m"])
+    figure("elements", sum(count.values()))
     figure("time_steps", stats["steps"])
     figure("cpu_min", stats["cpu"] / 60, 3)
+    figure("bench_cpu_min", bench.cpu / 60, 3)
 
     times, errors = phase_errors(ref_edges, fb_edges)
     if times.size == 0 or abs(times[0] - t_close) > T_REF / 4:
         raise BenchError("no fb edge pairs with the closing reference edge")
-    figure("step_ps", errors[0] * 1e12, 4)
-    samples = sample_before(t, vc, times, LEAD)
-    np.savez(bench.dir / "loop_lock.npz", ref_times=times, errors=errors, vctrl=samples, t_close=t_close,
-             corner=bench.corner, wire=bench.wire, cells=str(bench.cells), kvco=kvco, band=band, icp=icp)
+    figure("step_ps", errors[0] * 1e12)
+    grid = np.arange(t_close - 5e-9, t[-1], 20e-12)
+    np.savez_compressed(bench.dir / "loop_lock.npz", time=grid, vctrl=np.interp(grid, t, vc),
+                        ref_edges=ref_edges, fb_edges=fb_edges, cycle_times=times, errors=errors,
+                        vctrl_samples=sample_before(t, vc, times, LEAD), t_close=t_close, corner=bench.corner,
+                        wire=bench.wire, cells=str(bench.cells), kvco=kvco, band=band, icp=icp)
     try:
         lock = lock_criterion(ref_edges, fb_edges, t, vc, cycles=WINDOW, lead=LEAD)
     except ValueError as why:
@@ -415,14 +418,13 @@ def run(args):
     note(f"last {WINDOW} cycles: spread {lock.spread * 1e12:.3f} ps, vctrl drift {lock.drift * 1e3:.3f} mV")
     figure("locked", int(lock.locked))
     window = lock.ref_times
-    figure("power_mw", average_power(t, data["i(vip)"], bench.vdd, window[0], window[-1]) * 1e3, 4)
+    figure("power_mw", average_power(t, data["i(vip)"], bench.vdd, window[0], window[-1]) * 1e3)
     if not lock.locked:
         return 1
-    figure("phase_offset_ps", lock.offset * 1e12, 4)
-    figure("settle_ns", (settle_time(times, errors, lock.offset, SETTLE_TOL) - t_close) * 1e9, 4)
+    figure("phase_offset_ps", lock.offset * 1e12)
+    figure("settle_ns", (settle_time(times, errors, lock.offset, SETTLE_TOL) - t_close) * 1e9)
     ripple = tone_amplitude(t, vc, FREF, window[0], WINDOW)
-    figure("spur_dbc", spur_dbc(ripple, kvco, FREF), 4)
-    figure("bench_cpu_min", bench.cpu / 60, 3)
+    figure("spur_dbc", spur_dbc(ripple, kvco, FREF))
     return 0
 
 

@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} -80 1150 0 0 {name=l44 sig_type=std_logic lab=qd}
 C {devices/lab_pin.sym} -80 1190 0 0 {name=l45 sig_type=std_logic lab=qu}
 C {devices/lab_pin.sym} 80 1150 0 0 {name=l46 sig_type=std_logic lab=setn}
 T {inputs swapped: equal load on qu and qd} -60 1234 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 100 -60 0 0 {name=Nqupp model=pmos_rvt nfin=3}
+C {asap7/pfet.sym} 100 -60 0 0 {name=Nqupp model=pmos_rvt nfin=4}
 C {devices/lab_pin.sym} 120 -90 0 0 {name=l47 sig_type=std_logic lab=qub}
 C {devices/lab_pin.sym} 80 -60 0 0 {name=l48 sig_type=std_logic lab=qu}
 C {devices/lab_pin.sym} 120 -30 0 0 {name=l49 sig_type=std_logic lab=vdd}
@@ -161,7 +161,7 @@ C {devices/lab_pin.sym} 1280 40 0 0 {name=l100 sig_type=std_logic lab=au}
 C {devices/lab_pin.sym} 1320 70 0 0 {name=l101 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 40 0 0 {name=l102 sig_type=std_logic lab=vss}
 T {pump switch gates, a few fF} 1330 74 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 100 340 0 0 {name=Nqdnp model=pmos_rvt nfin=3}
+C {asap7/pfet.sym} 100 340 0 0 {name=Nqdnp model=pmos_rvt nfin=4}
 C {devices/lab_pin.sym} 120 310 0 0 {name=l103 sig_type=std_logic lab=qdb}
 C {devices/lab_pin.sym} 80 340 0 0 {name=l104 sig_type=std_logic lab=qd}
 C {devices/lab_pin.sym} 120 370 0 0 {name=l105 sig_type=std_logic lab=vdd}

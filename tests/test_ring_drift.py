@@ -1,0 +1,235 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import ring_drift as rd  # noqa: E402
+
+COLD = (0, 0.665)
+HOT = (105, 0.735)
+
+
+def line(f0, slope, vs=(0.15, 0.2, 0.3, 0.4, 0.5)):
+    return [(v, f0 + slope * (v - 0.2)) for v in vs]
+
+
+def test_band_nearest_target():
+    table = {10: 4.5, 11: 4.9, 12: 5.3}
+    assert rd.pick_band(table, 4.8) == 11
+    assert rd.pick_band(table, 5.2) == 12
+    assert rd.pick_band(table, 4.6) == 10
+
+
+def test_band_across_a_falling_seam():
+    table = {15: 6.0, 16: 5.5, 17: 5.9}
+    assert rd.pick_band(table, 5.96) == 15
+    assert rd.pick_band(table, 5.6) == 16
+
+
+def test_band_pick_ignores_table_order():
+    table = {12: 5.3, 11: 4.9, 10: 4.5}
+    assert rd.pick_band(table, 4.8) == 11
+    assert rd.pick_band(dict(reversed(list(table.items()))), 4.8) == 11
+
+
+def test_band_tie_keeps_lower_code():
+    assert rd.pick_band({4: 5.0, 3: 4.0}, 4.5) == 3
+    assert rd.pick_band({3: 4.0, 4: 5.0}, 4.5) == 3
+
+
+@pytest.mark.parametrize("table, target", [
+    ({}, 5.0),
+    ({3: float("nan")}, 5.0),
+    ({3: -4.0}, 5.0),
+    ({3: "fast"}, 5.0),
+    ({"3": 4.0}, 5.0),
+    ({32: 4.0}, 5.0),
+    ({3: 4.0}, 0.0),
+])
+def test_band_pick_refuses_garbled_input(table, target):
+    with pytest.raises(ValueError):
+        rd.pick_band(table, target)
+
+
+def test_vctrl_on_a_known_line():
+    v, inside = rd.vctrl_for(line(5.0, 2.0), 5.4)
+    assert v == pytest.approx(0.4) and inside
+
+
+def test_vctrl_beyond_the_measured_curve_extends_the_end_segment():
+    v, inside = rd.vctrl_for(line(5.0, 2.0), 5.8)
+    assert v == pytest.approx(0.6) and not inside
+    v, inside = rd.vctrl_for(line(5.0, 2.0), 4.8)
+    assert v == pytest.approx(0.1) and not inside
+
+
+@pytest.mark.parametrize("curve", [
+    line(5.0, -2.0),
+    [(0.2, 5.0)],
+    [(0.2, 5.0), (0.2, 5.1)],
+    [(0.2, 5.0), (0.3, float("nan"))],
+    [(0.2, 5.0), (0.3, 0.0)],
+])
+def test_vctrl_refuses_garbled_curve(curve):
+    with pytest.raises(ValueError):
+        rd.vctrl_for(curve, 5.05)
+
+
+def test_margin_sign_at_both_edges():
+    assert rd.margin(0.30, 0.665) == pytest.approx(0.10)
+    assert rd.margin(0.40, 0.665) == pytest.approx(0.065)
+    assert rd.margin(0.50, 0.665) == pytest.approx(-0.035)
+    assert rd.margin(0.18, 0.665) == pytest.approx(-0.02)
+
+
+def test_reach_is_the_missing_share_of_range():
+    curve = line(5.0, 2.0)
+    assert rd.reach(curve, 0.7, 5.5) == 0.0
+    assert rd.reach(curve, 0.7, 6.16) == pytest.approx(6.16 / 5.6 - 1)
+    assert rd.reach(curve, 0.7, 4.5) == pytest.approx(1 - 4.5 / 5.0)
+
+
+def test_worst_in_both_orders():
+    rows = [{"margin": 0.05}, {"margin": -0.02}, {"margin": 0.01}]
+    assert rd.worst(rows)["margin"] == -0.02
+    assert rd.worst(reversed(rows))["margin"] == -0.02
+
+
+@pytest.mark.parametrize("rows", [[], [{"margin": float("nan")}], [{"other": 0.1}]])
+def test_worst_refuses_garbled_rows(rows):
+    with pytest.raises((ValueError, KeyError)):
+        rd.worst(rows)
+
+
+def test_check_keeps_the_cold_band_when_hot():
+    pass1 = {COLD: {3: 4.7, 4: 5.1}, HOT: {3: 5.2, 4: 5.6}}
+    pass2 = {
+        COLD: {3: line(4.5, 2.0), 4: line(4.9, 2.0)},
+        HOT: {3: line(5.0, 2.0), 4: line(5.4, 2.0)},
+    }
+    rows = rd.check(pass1, pass2, targets=(4.8,), extremes=(COLD, HOT))
+    cold_cal, hot_cal = rows
+    assert (cold_cal["cal"], cold_cal["code"], cold_cal["at"]) == (COLD, 3, HOT)
+    # band 3 hot is 5.0 GHz at 0.2 V, so 4.8 GHz needs 0.1 V
+    assert cold_cal["vctrl"] == pytest.approx(0.1)
+    assert cold_cal["margin"] == pytest.approx(-0.1)
+    assert cold_cal["reach"] == pytest.approx(1 - 4.8 / 5.0)
+    assert cold_cal["cal_error"] == pytest.approx(4.7 / 4.8 - 1)
+    # band 3 kept hot as well (5.2 is nearer 4.8 than 5.6); cold it needs 0.35 V
+    assert (hot_cal["code"], hot_cal["at"]) == (3, COLD)
+    assert hot_cal["vctrl"] == pytest.approx(0.35)
+    assert hot_cal["margin"] == pytest.approx(0.665 - 0.2 - 0.35)
+
+
+def test_check_fails_without_the_kept_band_curve():
+    pass1 = {COLD: {3: 4.7}, HOT: {3: 5.2}}
+    pass2 = {COLD: {3: line(4.5, 2.0)}, HOT: {4: line(5.4, 2.0)}}
+    with pytest.raises(ValueError):
+        rd.check(pass1, pass2, targets=(4.8,), extremes=(COLD, HOT))
+
+
+def square(freqs, vdd=0.7, dwell=2e-9, dt=1e-12):
+    n = int(round(dwell / dt))
+    t = np.arange(n * len(freqs)) * dt
+    f = np.repeat(freqs, n)
+    phase = 2 * np.pi * np.cumsum(f) * dt
+    ro = vdd / 2 * (1 + np.tanh(4 * np.sin(phase)))
+    windows = [(round(0.2 + 0.1 * i, 3), i * dwell + 0.2e-9, (i + 1) * dwell) for i in range(len(freqs))]
+    return t, ro, windows
+
+
+def test_window_frequencies_known_steps():
+    t, ro, windows = square([5e9, 6.4e9])
+    got = rd.window_frequencies(t, ro, 0.7, windows, t[-1])
+    assert [v for v, _ in got] == [0.2, 0.3]
+    assert got[0][1] == pytest.approx(5.0, rel=1e-3)
+    assert got[1][1] == pytest.approx(6.4, rel=1e-3)
+
+
+def test_window_frequencies_fail_on_short_run():
+    t, ro, windows = square([5e9, 6.4e9])
+    with pytest.raises(ValueError):
+        rd.window_frequencies(t, ro, 0.7, windows, 2 * t[-1])
+
+
+def test_window_frequencies_fail_without_edges():
+    t, ro, windows = square([5e9, 6.4e9])
+    with pytest.raises(ValueError):
+        rd.window_frequencies(t, np.zeros_like(ro), 0.7, windows, t[-1])
+
+
+def test_window_frequencies_fail_on_unsettled_window():
+    t, ro, windows = square([5e9, 6.4e9])
+    a, b = windows[1][1] - 0.5e-9, windows[1][2]
+    with pytest.raises(ValueError):
+        rd.window_frequencies(t, ro, 0.7, [(0.3, a, b)], t[-1])
+
+
+def test_deck_levels_and_bits():
+    text, windows, tstop = rd.deck("ss", 105, 0.665, 22, rd.levels(0.665), 1e-9, 2.5e-12, 1, "x.raw")
+    assert "7nm_SS.pm" in text and ".temp 105" in text and "cscale=1.2" in text
+    assert "vb4 band4 0 {1*vdd}" in text and "vb0 band0 0 {0*vdd}" in text
+    assert "vb2 band2 0 {1*vdd}" in text and "vb1 band1 0 {1*vdd}" in text
+    assert [w[0] for w in windows] == rd.levels(0.665)
+    assert windows[-1][2] == pytest.approx(tstop)
+    assert 0.2 in rd.levels(0.665) and 0.465 in rd.levels(0.665) and 0.3325 in rd.levels(0.665)
+
+
+def tables():
+    pass1 = {e: {c: 4.0 + 0.1 * c + 0.01 * i for c in range(3)} for i, e in enumerate(rd.EXTREMES)}
+    pass2 = {e: {1: line(4.0 + 0.01 * i, 2.0)} for i, e in enumerate(rd.EXTREMES)}
+    return pass1, pass2
+
+
+def test_printed_tables_read_back():
+    pass1, pass2 = tables()
+    got = rd.parse_tables(["proc header", *rd.dump("ss", pass1, pass2), "worst_margin_mv = 3"])
+    back1, back2 = got["ss"]
+    for e in rd.EXTREMES:
+        assert back1[e] == pytest.approx(pass1[e])
+        assert np.allclose(back2[e][1], pass2[e][1], rtol=0, atol=1e-4)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda ls: ls[1:],
+    lambda ls: [ls[0].replace("0C/0.665V", "25C/0.700V"), *ls[1:]],
+    lambda ls: [ls[0].replace("0C/0.665V", "cold"), *ls[1:]],
+    lambda ls: [ls[0].replace("# ss", "# nokit"), *ls[1:]],
+    lambda ls: [ls[0].replace("0:", "0="), *ls[1:]],
+    lambda ls: [ls[0].split(": ")[0] + ": ", *ls[1:]],
+    lambda ls: [ls[0], ls[1].replace("band 1", "band"), *ls[2:]],
+    lambda ls: [ls[0], ls[1].replace(":4.0000", ":nan"), *ls[2:]],
+    lambda ls: [],
+])
+def test_garbled_tables_fail(edit):
+    lines = rd.dump("ss", *tables())
+    with pytest.raises(ValueError):
+        rd.parse_tables(edit(lines))
+
+
+def test_envelope_targets_the_midpoint_between_bands():
+    pass1 = {COLD: {3: 5.0, 4: 5.5}, HOT: {3: 5.4, 4: 5.9}}
+    pass2 = {
+        COLD: {3: line(4.8, 2.0), 4: line(5.3, 2.0)},
+        HOT: {3: line(5.2, 2.0), 4: line(5.7, 2.0)},
+    }
+    rows = rd.envelope(pass1, pass2, count=0.0, extremes=(COLD, HOT))
+    cold = [r for r in rows if r["cal"] == COLD]
+    assert sorted((r["code"], round(r["target"], 6)) for r in cold) == [(3, 5.25), (4, 5.25)]
+    # band 3 hot is 5.2 GHz at 0.2 V: 5.25 GHz needs 0.225 V
+    r3 = next(r for r in cold if r["code"] == 3)
+    assert r3["vctrl"] == pytest.approx(0.225) and r3["margin"] == pytest.approx(0.025)
+    r4 = next(r for r in cold if r["code"] == 4)
+    assert r4["vctrl"] == pytest.approx(0.2 - 0.45 / 2) and r4["margin"] < 0
+
+
+def test_envelope_count_error_widens_the_target():
+    pass1 = {COLD: {3: 5.0, 4: 5.5}, HOT: {3: 5.4, 4: 5.9}}
+    pass2 = {e: {3: line(5.0, 2.0), 4: line(5.5, 2.0)} for e in (COLD, HOT)}
+    rows = rd.envelope(pass1, pass2, count=0.02, extremes=(COLD, HOT))
+    up = next(r for r in rows if r["cal"] == COLD and r["code"] == 3)
+    assert up["target"] == pytest.approx(5.0 * 1.07)
