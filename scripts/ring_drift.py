@@ -18,7 +18,6 @@ from indaq import measure  # noqa: E402
 from indaq.raw import read_raw  # noqa: E402
 
 MODELS = "/opt/pdk/asap7/models/ngspice/7nm_{}.pm"
-OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
 PROCESSES = {"tt": ("TT", 1.0), "ss": ("SS", 1.2), "ff": ("FF", 0.8)}
 EXTREMES = ((0, 0.665), (0, 0.735), (105, 0.665), (105, 0.735))
 TARGETS_GHZ = (4.8, 5.6, 6.4)
@@ -57,10 +56,11 @@ def pick_band(table, target):
     target = _finite_positive("target", target)
     if not table:
         raise ValueError("band table is empty")
-    best = None
-    for code in sorted(table):
+    for code in table:
         if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code < CODES:
             raise ValueError(f"band code {code!r} is not an integer 0..{CODES - 1}")
+    best = None
+    for code in sorted(table):
         f = _finite_positive(f"band {code} frequency", table[code])
         if best is None or abs(f - target) < best[1]:
             best = (code, abs(f - target))
@@ -150,9 +150,9 @@ def check(pass1, pass2, targets=TARGETS_GHZ, extremes=EXTREMES):
     return rows
 
 
-def envelope(pass1, pass2, count=COUNT_ERROR, extremes=EXTREMES):
-    """Each measured band kept at one extreme for the worst target it can be kept for:
-    half the gap to the nearest band above or below at 0.5 x vdd, plus the count error."""
+def envelope(pass1, pass2, count=COUNT_ERROR, extremes=EXTREMES, span=(min(TARGETS_GHZ), max(TARGETS_GHZ))):
+    """Each measured band kept at one extreme for the worst target in span it can be kept
+    for: half the gap to the nearest band above or below at 0.5 x vdd, plus the count error."""
     rows = []
     for cal in extremes:
         mids = pass1[cal]
@@ -165,6 +165,8 @@ def envelope(pass1, pass2, count=COUNT_ERROR, extremes=EXTREMES):
                     continue
                 near = min(others, key=lambda g: abs(g - f))
                 target = f * (1 + side * (abs(near / f - 1) / 2 + count))
+                if not span[0] <= target <= span[1]:
+                    continue
                 for other in extremes:
                     if other == cal or code not in pass2.get(other, {}):
                         continue
@@ -363,8 +365,9 @@ def main(argv=None):
     args = ap.parse_args(argv)
     if not 1 <= args.jobs <= 2:
         ap.error("--jobs is 1 or 2")
-    if args.tables is None and not (args.work / ".spiceinit").is_file():
-        ap.error(f"{args.work}/.spiceinit is missing (num_threads=1 and the osdi line)")
+    init = args.work / ".spiceinit"
+    if args.tables is None and (not init.is_file() or "num_threads=1" not in init.read_text()):
+        ap.error(f"{init} must set num_threads=1 and load the bsimcmg osdi")
     measured = parse_tables(args.tables.read_text().splitlines()) if args.tables else {}
     every = []
     for process in args.process:

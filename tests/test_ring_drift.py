@@ -47,6 +47,7 @@ def test_band_tie_keeps_lower_code():
     ({3: -4.0}, 5.0),
     ({3: "fast"}, 5.0),
     ({"3": 4.0}, 5.0),
+    ({3: 4.0, "4": 5.0}, 5.0),
     ({32: 4.0}, 5.0),
     ({3: 4.0}, 0.0),
 ])
@@ -217,7 +218,7 @@ def test_envelope_targets_the_midpoint_between_bands():
         COLD: {3: line(4.8, 2.0), 4: line(5.3, 2.0)},
         HOT: {3: line(5.2, 2.0), 4: line(5.7, 2.0)},
     }
-    rows = rd.envelope(pass1, pass2, count=0.0, extremes=(COLD, HOT))
+    rows = rd.envelope(pass1, pass2, count=0.0, extremes=(COLD, HOT), span=(4.8, 6.4))
     cold = [r for r in rows if r["cal"] == COLD]
     assert sorted((r["code"], round(r["target"], 6)) for r in cold) == [(3, 5.25), (4, 5.25)]
     # band 3 hot is 5.2 GHz at 0.2 V: 5.25 GHz needs 0.225 V
@@ -230,6 +231,14 @@ def test_envelope_targets_the_midpoint_between_bands():
 def test_envelope_count_error_widens_the_target():
     pass1 = {COLD: {3: 5.0, 4: 5.5}, HOT: {3: 5.4, 4: 5.9}}
     pass2 = {e: {3: line(5.0, 2.0), 4: line(5.5, 2.0)} for e in (COLD, HOT)}
-    rows = rd.envelope(pass1, pass2, count=0.02, extremes=(COLD, HOT))
+    rows = rd.envelope(pass1, pass2, count=0.02, extremes=(COLD, HOT), span=(4.8, 6.4))
     up = next(r for r in rows if r["cal"] == COLD and r["code"] == 3)
     assert up["target"] == pytest.approx(5.0 * 1.07)
+
+
+def test_envelope_skips_targets_outside_the_range():
+    pass1 = {COLD: {3: 5.0, 4: 5.5}, HOT: {3: 5.4, 4: 5.9}}
+    pass2 = {e: {3: line(5.0, 2.0), 4: line(5.5, 2.0)} for e in (COLD, HOT)}
+    assert rd.envelope(pass1, pass2, count=0.0, extremes=(COLD, HOT), span=(6.0, 6.4)) == []
+    rows = rd.envelope(pass1, pass2, count=0.0, extremes=(COLD, HOT), span=(5.3, 6.4))
+    assert {r["cal"] for r in rows} == {HOT}
