@@ -49,9 +49,13 @@ CYCLES = 150
 WINDOW = 16
 LEAD = 20e-12
 SETTLE_TOL = 1e-12
-# the architecture's bias step; the pump's mirror input settles in about 60 ns
-T_START = 32 * T_REF
+# bias and pump settle before the loop closes, as in the calibration sequence
+SETTLE = 100
 EN_RISE = 50e-12
+REF_START = 0.5e-9
+# abstol: trap rings in the kit cells' parasitic networks at a few pA, which a source
+# feeding a quiet kit cell never settles to the default 1 pA
+OPTIONS = ".options method=trap abstol=1e-10"
 WIRE_CAP = "{0.15f*wire}"
 
 
@@ -222,7 +226,7 @@ class Bench:
         raw.unlink(missing_ok=True)
         env = dict(os.environ, SPICE_USERINIT_DIR=str(self.dir), OMP_NUM_THREADS="1")
         with open(log, "w") as out:
-            proc = subprocess.Popen(["ngspice", "-b", "-r", raw.name, path.name], cwd=self.dir, stdout=out,
+            proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.dir, stdout=out,
                                     stderr=subprocess.STDOUT, env=env)
             _, status, usage = os.wait4(proc.pid, 0)
         proc.returncode = os.waitstatus_to_exitcode(status)
@@ -237,14 +241,12 @@ class Bench:
         if data["time"][-1] < tstop * (1 - 1e-6):
             raise BenchError(f"ngspice {name} stopped at {data['time'][-1]:g} s of {tstop:g} s; see {log}")
         steps = re.search(r"Accepted timepoints\s*=\s*(\d+)", text)
-        return data, dict(cpu=cpu, steps=int(steps[1]) if steps else len(data["time"]))
+        return data, dict(cpu=cpu, steps=int(steps[1]) if steps else len(data["time"]), log=text)
 
-    def options(self):
-        # uic: TSPC nodes float in the operating point and leave Newton without a solution;
-        # every deck starts from zero with only vctrl and C1 preset
-        # abstol: trap rings in the kit cells' parasitic networks at a few pA, which a source
-        # feeding a quiet kit cell never settles to the default 1 pA
-        return [".options method=trap abstol=1e-10 acct", f".tran 1p {{tstop}} 0 {self.tmax:g} uic"]
+    def tran(self, tstop):
+        # uic: TSPC nodes float in the operating point and leave Newton without a solution,
+        # so every deck starts from zero with only vctrl and C1 preset
+        return f"tran 1p {tstop * 1e12:.0f}p 0 {self.tmax:g} uic"
 
     def ring(self, name, points, tstop):
         lines = [f"* loop ring measurement {name}", *self.includes(),
@@ -263,8 +265,9 @@ class Bench:
                       f"Cli{k} ci{k} 0 100f", f"Clq{k} cq{k} 0 100f"]
             lines += [f"Cw{net}{k} {net}{k} 0 {WIRE_CAP}" for net in ("ro", "qi", "qq", "ci", "cq")]
             saves.append(f"v(ro{k})")
-        lines += [f".save {' '.join(saves)}", *self.options(), ".end"]
-        data, _ = self.ngspice(name, "\n".join(lines).replace("{tstop}", f"{tstop * 1e12:.0f}p") + "\n", tstop)
+        lines += [OPTIONS, ".control", "set filetype=binary", f"save {' '.join(saves)}", self.tran(tstop),
+                  "rusage all", f"write {name}.raw {' '.join(saves)}", ".endc", ".end"]
+        data, _ = self.ngspice(name, "\n".join(lines) + "\n", tstop)
         freqs = []
         for k, (band, volts) in enumerate(points):
             edges = crossings(data["time"], data[f"v(ro{k})"], self.vdd / 2)
@@ -316,17 +319,18 @@ class Bench:
         icp = min(31, max(0, round(2 * math.pi * RATIO * CROSSOVER / (R_IUNIT * kvco) - ICP_BASE)))
         return band, vctrl, kvco, icp
 
-    def loop_deck(self, name, band, icp, vctrl, ref_delay, pfd_en_at, tstop, saves):
-        controls = {"en": None, "pre": 0, "pre_sel[1]": 0, "pre_sel[0]": 1, "pfd_en": pfd_en_at,
-                    "mon_en": 0, "mon_strobe": 0}
+    def loop_deck(self, band, icp, vctrl, settle, cycles, saves):
+        controls = {"en": None, "pfd_en": None, "pre": 0, "pre_sel[1]": 0, "pre_sel[0]": 1, "mon_en": 0,
+                    "mon_strobe": 0}
         controls |= {f"band[{b}]": band >> b & 1 for b in range(5)}
         controls |= {f"icp[{b}]": icp >> b & 1 for b in range(5)}
         controls |= {f"mon_sel[{b}]": 0 for b in range(3)}
         controls |= {f"mon_code[{b}]": 0 for b in range(6)}
         net = {"vdd": "vip", "vss": "0", "ref": "ref", "clk": "clk", "clkq": "clkq", "mon_out": "mon_out"}
-        lines = [f"* loop closed loop {name}", *self.includes(), f".include {TOP}",
+        width = T_REF / 2 - 20e-12
+        lines = ["* loop closed loop", *self.includes(), f".include {TOP}",
                  "Vip vip 0 {vdd}", "Vbench vbench 0 {vdd}",
-                 f"Vrefin refin 0 PULSE(0 {{vdd}} {ref_delay:.6g} 20p 20p {T_REF / 2 - 20e-12:.6g} {T_REF:.6g})",
+                 f"Vrefin refin 0 PULSE(0 {{vdd}} {REF_START:g} 20p 20p {width:g} {T_REF:g})",
                  f"xref 0 vbench refin ref {REF_BUFFER}",
                  "Cclk clk 0 100f", "Cclkq clkq 0 100f", f"Cwrefin refin 0 {WIRE_CAP}"]
         for port in self.top_ports:
@@ -338,14 +342,34 @@ class Bench:
             if port == "en":
                 src = f"PWL(0 0 {EN_RISE:g} 0 {EN_RISE + 20e-12:g} {{vdd}})"
             elif port == "pfd_en":
-                src = "0" if level is None else f"PWL(0 0 {level:.6g} 0 {level + 20e-12:.6g} {{vdd}})"
+                src = "PULSE(0 {vdd} 1 20p 20p 1 2)"
             else:
                 src = "{vdd}" if level else "0"
             lines.append(f"V{node} {node} 0 {src}")
         lines.append("xdut " + " ".join(net[p] for p in self.top_ports) + " indaq_pll")
-        lines += [f".ic v(xdut.vctrl)={vctrl:.6f} v({self.c1_node})={vctrl:.6f}",
-                  f".save {' '.join(saves)}", *self.options(), ".end"]
-        return "\n".join(lines).replace("{tstop}", f"{tstop * 1e12:.0f}p") + "\n"
+        mid = self.vdd / 2
+        # close on an fb edge predicted from the two before the stop, at least 1.5 ns after it
+        stop = settle * T_REF
+        tstop = stop + 4e-9 + cycles * T_REF + 0.6e-9
+        lines += [f".ic v(xdut.vctrl)={vctrl:.6f} v({self.c1_node})={vctrl:.6f}", OPTIONS,
+                  ".control", "set filetype=binary", "set numdgt=12", f"save {' '.join(saves)}",
+                  f"stop when time > {stop:g}",
+                  self.tran(tstop),
+                  f"meas tran fb1 when v(xdut.fb)={mid:g} rise=1 from={stop - 6e-9:g}",
+                  f"meas tran fb2 when v(xdut.fb)={mid:g} rise=2 from={stop - 6e-9:g}",
+                  f"meas tran rr when v(ref)={mid:g} rise=1 from={stop - T_REF - 0.5e-9:g}",
+                  "let per = fb2 - fb1",
+                  f"let tfb = fb2 + per * ceil(({stop:g} + 1.5e-9 - fb2) / per)",
+                  f"let tclose = tfb - {STEP:g}",
+                  f"let dbuf = rr - {REF_START:g} - {T_REF:g} * floor((rr - {REF_START:g}) / {T_REF:g} + 0.5)",
+                  f"let td = tclose - dbuf - {T_REF:g} * floor((tclose - dbuf) / {T_REF:g})",
+                  "let ten = tclose - 1e-9",
+                  "echo loop-close $&fb1 $&fb2 $&per $&rr $&dbuf $&tfb $&td",
+                  f"alter @vrefin[pulse] = [ 0 {self.vdd:g} $&td 20p 20p {width:g} {T_REF:g} ]",
+                  f"alter @vpfd_en[pulse] = [ 0 {self.vdd:g} $&ten 20p 20p 1 2 ]",
+                  "delete all", "resume", "rusage all",
+                  f"write loop.raw {' '.join(saves)}", ".endc", ".end"]
+        return "\n".join(lines) + "\n", tstop
 
     def devices(self):
         return count_devices(self.blocks, "indaq_pll", {})
@@ -354,40 +378,29 @@ class Bench:
 def run(args):
     bench = Bench(args)
     note(f"corner {bench.corner} vdd {bench.vdd:g} V temp {bench.temp:g} C wire {bench.wire:g}, cells {bench.cells}")
-    band, vctrl, kvco, icp = bench.preset()
+    if args.preset:
+        band, vctrl, kvco, icp = (f(x) for f, x in zip((int, float, float, int), args.preset.split(",")))
+    else:
+        band, vctrl, kvco, icp = bench.preset()
     figure("preset_band", band)
     figure("preset_vctrl", vctrl)
     figure("kvco_ghz_per_v", kvco / 1e9)
     figure("icp_code", icp)
 
     mid = bench.vdd / 2
-    ref0 = 0.5e-9
-    pre_stop = round((T_START + 1.5 * T_REF) * 1e12) * 1e-12
-    deck = bench.loop_deck("loop_pre", band, icp, vctrl, ref0, None, pre_stop, ["v(ref)", "v(xdut.fb)", "v(xdut.vctrl)"])
-    data, _ = bench.ngspice("loop_pre", deck, pre_stop)
-    t = data["time"]
-    held = data["v(xdut.vctrl)"][0]
-    if abs(held - vctrl) > 1e-3:
-        raise BenchError(f"the operating point put vctrl at {held:.4f} V, not the preset {vctrl:.4f} V")
-    ref_edges = crossings(t, data["v(ref)"], mid)
-    fb_edges = crossings(t, data["v(xdut.fb)"], mid)
-    if ref_edges.size < 2:
-        raise BenchError("the reference buffer gave fewer than two edges in the pre-run")
-    delay = ref_edges[-1] - (ref0 + round((ref_edges[-1] - ref0) / T_REF) * T_REF)
-    later = fb_edges[fb_edges > T_START]
-    if later.size == 0:
-        raise BenchError(f"fb has no rising edge after {T_START * 1e9:g} ns with the loop open")
-    t_fb = later[0]
-    t_close = t_fb - STEP
-    ref_delay = (t_close - delay) % T_REF
-    pfd_en_at = t_close - 1e-9
-    note(f"reference buffer delay {delay * 1e12:.1f} ps, fb edge at {t_fb * 1e9:.4f} ns, "
-         f"reference delayed {ref_delay * 1e12:.1f} ps")
-
-    tstop = round((t_close + args.cycles * T_REF + 0.6e-9) * 1e12) * 1e-12
     saves = ["v(ref)", "v(xdut.fb)", "v(xdut.vctrl)", "v(clk)", "v(clkq)", "i(vip)"]
-    deck = bench.loop_deck("loop", band, icp, vctrl, ref_delay, pfd_en_at, tstop, saves)
+    deck, tstop = bench.loop_deck(band, icp, vctrl, args.settle, args.cycles, saves)
     data, stats = bench.ngspice("loop", deck, tstop)
+    close = re.search(r"(?m)^loop-close" + r"\s+(\S+)" * 7, stats["log"])
+    if not close:
+        raise BenchError(f"the closing edge could not be placed; see {bench.dir / 'loop.log'}")
+    fb1, fb2, period, ref_pin, delay, t_fb, ref_delay = map(float, close.groups())
+    t_close = t_fb - STEP
+    note(f"reference buffer delay {delay * 1e12:.1f} ps, open-loop fb period {period * 1e12:.2f} ps, "
+         f"closing fb edge at {t_fb * 1e9:.4f} ns, reference delayed {ref_delay * 1e12:.1f} ps")
+    held = np.interp(args.settle * T_REF, data["time"], data["v(xdut.vctrl)"])
+    if abs(held - vctrl) > 2e-3:
+        raise BenchError(f"vctrl drifted from the preset {vctrl:.4f} V to {held:.4f} V with the loop open")
     t, vc = data["time"], data["v(xdut.vctrl)"]
     ref_edges = crossings(t, data["v(ref)"], mid)
     ref_edges = ref_edges[ref_edges > t_close - T_REF / 4]
@@ -436,7 +449,9 @@ def main():
     parser.add_argument("--wire", type=float, default=1, help="wire load factor with --corner")
     parser.add_argument("--dir", help="run folder with --corner")
     parser.add_argument("--tmax", type=float, default=2e-12, help="largest time step")
+    parser.add_argument("--settle", type=int, default=SETTLE, help="reference cycles before closing")
     parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles after closing")
+    parser.add_argument("--preset", help="band,vctrl,kvco_hz_per_v,icp in place of the ring measurement")
     args = parser.parse_args()
     if args.mode != "loop":
         note("the model mode is not built yet")

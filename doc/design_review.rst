@@ -67,3 +67,33 @@ First review
      - CI wall time and the loop run's ``devices``, ``time_steps`` and ``cpu_min`` figures at each landing
 
 A further fix came from checking the revised plan. Moving the precharge tap from 0.3 to 0.7 of vdd is a 0.28 V step on about 5 pF, which a high-impedance ladder cannot settle in the 8 reference cycles allowed. The tap's source resistance is budgeted at about 500 Ω, and the sequence returns vctrl to 0.5 of vdd before the loop closes.
+
+Second review
+-------------
+
+A second reading of the plan raised three more cases. Each was checked with the shortest run that shows it, or against the part that carries it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The band is chosen once, at calibration. When temperature and supply then move together, the ring drifts by 9 to 11% at ss and the band kept at 0 °C and 0.665 V needs vctrl near 0.13 V at 105 °C and 0.735 V to stay at 6.4 GHz, outside the 0.20 V lower edge of the window. No single move of temperature or supply fails at the three targets run, but the worst placement of the target in a band fails a supply move alone at ss.
+     - high
+     - Not built. Growing every band to cover the drift needs Kvco/f near 1.0 per volt, against 0.6 now. The smaller fix is band tracking while locked: the monitor's comparator reads vctrl against 0.375 and 0.625 of vdd, and the logic steps one band towards the centre, in frequency order, after two readings in a row beyond a threshold.
+     - the ring drift study (``make ring-drift``, results in the ring drift note); pending: ``ring_band_tracking``
+   * - 12
+     - The gain count over 64 reference cycles measures Kvco/fref, so the same count, and the same icp, is chosen at 300 and 400 MHz although Kvco is a third higher at 400 MHz. A crossover set for 350 MHz falls to 11.6 MHz at 300 MHz, and with the count and step errors the sampled bandwidth reaches about 14 MHz, under the 15 MHz limit.
+     - high
+     - Not built. The logic gets a reference-frequency setting, valid before calibration, and scales icp by 1/fref. The bandwidth rows are computed from the icp codes that the logic chooses at 300 and 400 MHz, never from a Kvco given in GHz/V.
+     - model rows ``bandwidth_low`` and ``bandwidth_high`` and the logic (pending: ``indaq:spec:bandwidth_low``, ``indaq_ctrl``)
+   * - 13
+     - With clk on input A and clkq on input B, the first reading is skew + tB − tA, and the second, with clkq's complement on B, is T/2 − skew + tA − tB. Half their difference keeps the whole input-to-input delay of the gate, so 3 ps between the inputs reads 1.7° at 1.6 GHz, above the 1.5° limit.
+     - high
+     - Fixed in the first-cut quad_monitor: its second quadrature reading puts clkq on input A and clk's complement on input B (sel = 011), so input A starts and input B ends the pulse in both readings and the gate delays cancel.
+     - monitor bench (pending: ``indaq:spec:monitor``, ``monitor_bench``)

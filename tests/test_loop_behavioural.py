@@ -11,10 +11,10 @@ PUMP = "Bcp vss vctrl I="
 
 
 def start(cells, folder):
-    # 5 ps steps: the stand-ins have 10 ps edges, and two runs fit in a minute
+    # the stand-ins have 10 ps edges and an instant bias, so 5 ps steps and a short settle
     return subprocess.Popen(
         [sys.executable, str(ROOT / "bench" / "loop.py"), "--corner", "tt", "--cells", str(cells),
-         "--dir", str(folder), "--tmax", "5e-12"],
+         "--dir", str(folder), "--tmax", "5e-12", "--settle", "16"],
         cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
 
 

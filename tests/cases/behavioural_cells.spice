@@ -1,5 +1,3 @@
-* indaq behavioural stand-ins for the nine leaf cells, same names and ports
-
 * soft levels for clocked paths keep edge times continuous at a 2 ps step; sharp ones for static controls
 .func hi(x) {0.5*(1+tanh((x)/0.1))}
 .func lo(x) {0.5*(1-tanh((x)/0.1))}
@@ -95,11 +93,11 @@ Cfb fb vss 1f
 .ends pfd
 
 .subckt charge_pump vdd vss i_cp up upb dn dnb c4 c3 c2 c1 c0 vctrl
-* diode stand-in, 0.3 V at the unit 8 uA
+* diode stand-in, 0.3 V at the 8 uA input
 Rdiode i_cp vss 37.5k
 Bcode code vss V=16*on(v(c4,vss)-0.35)+8*on(v(c3,vss)-0.35)+4*on(v(c2,vss)-0.35)+2*on(v(c1,vss)-0.35)+on(v(c0,vss)-0.35)
 Bunit unit vss V=v(i_cp,vss)/37.5k/8*1e6
-* current into vctrl in uA, zero at the rails
+* (16 + icp) units into vctrl, none at the rails
 Bcp vss vctrl I=1u*v(unit)*(16+v(code))*(on(v(up,vss)-v(vdd,vss)/2)*off(v(vctrl,vss)-v(vdd,vss)+0.05)-on(v(dn,vss)-v(vdd,vss)/2)*on(v(vctrl,vss)-0.05))
 Cup up vss 2f
 Cupb upb vss 2f
