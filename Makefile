@@ -5,7 +5,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 NETLISTS := $(CELLS:%=build/cells/%.spice) build/indaq_pll.spice
 
-.PHONY: all netlists check test signoff clean ring-drift
+.PHONY: all netlists check test signoff clean ring-drift plots
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -47,3 +47,9 @@ ring-drift: build/cells/ring_vco.spice build/cells/quad_div.spice
 	printf 'set num_threads=1\nosdi $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi\n' > build/drift/.spiceinit
 	$(PYTHON) scripts/ring_drift.py --wire 1 --work build/drift > build/drift/drift_w1.txt
 	$(PYTHON) scripts/ring_drift.py --wire 2 --work build/drift > build/drift/drift_w2.txt
+
+# doc plots from the last whole signoff run
+RUNS := build/signoff/indaq/spec
+plots:
+	$(PYTHON) scripts/plot_ring.py doc/ring_bands.png tt=$(RUNS)/ring/tt_wire_1/run.log ss=$(RUNS)/ring/ss_wire_1/run.log ff=$(RUNS)/ring/ff_wire_1/run.log --title "ring_vco bands, schematic, wire = 1 (signoff run, ring bench)"
+	$(PYTHON) scripts/plot_lock.py $(RUNS)/loop/tt_wire_1/loop_lock.npz doc/lock_tt.png --run "loop bench, tt, wire = 1, schematic"

@@ -24,6 +24,7 @@ from indaq.measure import (  # noqa: E402
     spur_dbc,
     tone_amplitude,
 )
+from indaq.netlist import logical_lines  # noqa: E402
 from indaq.raw import read_raw  # noqa: E402
 
 CORNERS = {
@@ -70,16 +71,6 @@ def note(text):
 def figure(name, value, digits=4):
     text = str(value) if isinstance(value, (int, np.integer)) else f"{value:.{digits}g}"
     print(f"{name} = {text}", flush=True)
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    return lines
 
 
 def subckts(text):

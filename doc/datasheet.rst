@@ -61,7 +61,7 @@ Blocks
      - Devices
    * - bias
      - An amplifier forces 0.4 × vdd across a resistor of the loop filter's type, so the unit current follows vdd/R and R·Icp follows vdd alone. i_cp sources 8 µA and i_mon 4 µA; en low turns both off.
-     - 19 FinFETs, 4 R, 1 C
+     - 91 FinFETs, 4 R, 1 C
    * - ring_vco
      - Three starved stages with stacked slvt starving devices. A V-to-I of vctrl plus a resistive floor that carries most of the current keeps the ring above 2 GHz at vctrl = 0. band[4] adds a 15-fin copy of the 16-fin diode (31:16). Each stage node carries 10 fF fixed and 1, 2, 4 and 8 fF switched in by PMOS switches while their bit is 0.
      - 53 FinFETs, 2 R, 15 C
@@ -75,14 +75,14 @@ Blocks
      - An input inverter on clk, an identical dummy on clkq, and a two-flop TSPC Johnson counter.
      - 24 FinFETs
    * - pfd
-     - Two kit DFFASRHQNx1 flip-flops behind matched input buffers, with a delayed reset, and complementary outputs aligned by weak latches.
-     - 28 FinFETs, 9 kit cells
+     - Two kit DFFASRHQNx1 flip-flops behind matched input buffers, with a delayed reset through kit cells, and complementary outputs aligned by weak latches.
+     - 32 FinFETs, 11 kit cells
    * - charge_pump
-     - Binary-weighted legs of (16 + icp) units with source-side switches, half-size dummy switches on the complements, and devices that hold the open source nodes.
-     - 112 FinFETs, 1 R, 3 C
+     - Up and down legs of (16 + icp) units from i_cp, with source-side switches gated by nand(up, icp[k]) and nor(dnb, icpb[k]) and dummy switches on the complements. A replica branch and a symmetric OTA, whose one high-impedance node is vbp on 1 pF, hold the up current equal to the down current at the replica's vctrl.
+     - 207 FinFETs, 12 R, 2 C
    * - loop_filter
-     - R = 15 kΩ·rscale and C1 = 5 pF·cscale in series, C2 = 125 fF·cscale. While pre is high a single transmission gate puts the chosen tap of an 850 Ω ladder onto the C1 node; the ladder's head and foot switches cut its current while pre is low.
-     - 46 FinFETs, 7 R, 2 C
+     - R = 15 kΩ·rscale and C1 = 5 pF·cscale in series, C2 = 125 fF·cscale. While pre is high a transmission gate puts the chosen tap of a resistor ladder onto the C1 node and a second gate shorts R, so both capacitors settle together; the ladder's head and foot switches cut its current while pre is low.
+     - 48 FinFETs, 5 R, 2 C
    * - quad_monitor
      - First cut: matched complements of clk and clkq, a two-level selector into one XNOR gate, a two-section RC filter, a 6-bit R-2R reference over 0.375 to 0.621 × vdd and a clocked comparator.
      - 84 FinFETs, 16 R, 3 C

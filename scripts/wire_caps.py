@@ -2,19 +2,13 @@
 """Copy a SPICE netlist, adding 0.15 fF x {wire} from every signal net of each subcircuit to its vss."""
 import re
 import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from indaq.netlist import logical_lines  # noqa: E402
 
 SUPPLIES = {"vdd", "vss", "0", "gnd"}
 WIRE_CAP = "{0.15f*wire}"
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    return lines
 
 
 def device_nets(line):

@@ -18,16 +18,25 @@ A three-stage current-starved ring with 32 switched-capacitor bands runs at 4.8 
 
 ## Results
 
-RESULTS_TABLE
+The figures come from the schematic netlists (wire = 1 is the nominal wire load, wire = 2 doubles it). The ring rows come from the ring bench in a whole `signoff run` of this commit; the loop rows come from `signoff sim signoff/indaq.toml loop --at wire=1` on the same netlists. The datasheet gives each block's design and the full table.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| ring_low, lowest band at 0.20 V (GHz) | at most 4.8 | 3.01 / 3.01 | 2.31 / 2.30 | 4.24 / 4.22 | ring bench, wire 1 / 2 |
+| ring_high, highest band at vdd − 0.20 V (GHz) | at least 6.4 | 10.37 / 10.09 | 7.63 / 7.42 | 14.21 / 13.82 | ring bench, wire 1 / 2 |
+| band_overlap (%) | at least 5 | 17.9 / 17.1 | 12.0 / 11.4 | 20.6 / 17.7 | ring bench, wire 1 / 2 |
+LOOP_ROWS
+
+Every other row of the specification is open and listed in `signoff/pending`: the quad and monitor benches, the model, the logic and its flow are not built yet.
 
 ## Use
 
 ```
-signoff sim signoff/indaq.toml loop --corner tt --at wire=1
+make netlists && signoff sim signoff/indaq.toml loop --corner tt --at wire=1
 make check
 ```
 
-The first command builds nothing: run `make` once before it. It closes the loop on transistors at the typical corner and prints its figures. The second runs the unit tests, prints `signoff/pending` and runs `signoff run signoff/indaq.toml` over every corner; it is the project's test command and what `.ci/run` calls.
+The first command builds the netlists, closes the loop on transistors at the typical corner and prints its figures; it takes about an hour on one core. The second runs the unit tests, prints `signoff/pending` and runs `signoff run signoff/indaq.toml` over every corner; it is the project's test command and what `.ci/run` calls.
 
 `signoff` is the project's sign-off tool, and the project needs it: it is installed on the chip image with ngspice, xschem and the ASAP7 kit. Its last line is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason.
 
