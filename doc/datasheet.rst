@@ -90,7 +90,38 @@ Blocks
 Results
 -------
 
-RESULTS
+The ring rows below come from the ring bench in a whole ``signoff run`` of the committed netlists, on the schematic, at wire = 1 and wire = 2. The plot shows the band table of the same runs at wire = 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 14
+
+   * - Row (wire = 1 / wire = 2)
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Lowest band at vctrl = 0.20 V (GHz)
+     - at most 4.8
+     - 3.014 / 3.006
+     - 2.309 / 2.303
+     - 4.236 / 4.224
+   * - Highest band at vctrl = vdd − 0.20 V (GHz)
+     - at least 6.4
+     - 10.37 / 10.09
+     - 7.627 / 7.418
+     - 14.21 / 13.82
+   * - Smallest overlap of adjacent bands (%)
+     - at least 5
+     - 17.9 / 17.1
+     - 12.0 / 11.4
+     - 20.6 / 17.7
+
+.. image:: ring_bands.png
+
+The closed loop on transistors is run by the loop bench: the ring is measured at the corner to preset the band, vctrl and icp, the whole transistor deck then runs with the reference at 400 MHz through a kit buffer, the loop closes 32 reference cycles after en with fb 100 ps late, and it runs 150 reference cycles more. Its runs take about an hour and a half of one core at each corner and had not finished when this datasheet was written, so the lock, spur and power rows are listed as open.
+
+The remaining rows of the specification have no bench yet and are listed in ``signoff/pending``.
 
 Limitations
 -----------

@@ -18,14 +18,13 @@ A three-stage current-starved ring with 32 switched-capacitor bands runs at 4.8 
 
 ## Results
 
-The figures come from the schematic netlists (wire = 1 is the nominal wire load, wire = 2 doubles it). The ring rows come from the ring bench in a whole `signoff run` of this commit; the loop rows come from `signoff sim signoff/indaq.toml loop --at wire=1` on the same netlists. The datasheet gives each block's design and the full table.
+The figures come from the schematic netlists (wire = 1 is the nominal wire load, wire = 2 doubles it). The ring rows come from the ring bench in a whole `signoff run` of this commit; the closed loop on transistors is run by the loop bench, whose runs had not finished when this table was written. The datasheet gives each block's design and the full table.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | ring_low, lowest band at 0.20 V (GHz) | at most 4.8 | 3.01 / 3.01 | 2.31 / 2.30 | 4.24 / 4.22 | ring bench, wire 1 / 2 |
 | ring_high, highest band at vdd − 0.20 V (GHz) | at least 6.4 | 10.37 / 10.09 | 7.63 / 7.42 | 14.21 / 13.82 | ring bench, wire 1 / 2 |
 | band_overlap (%) | at least 5 | 17.9 / 17.1 | 12.0 / 11.4 | 20.6 / 17.7 | ring bench, wire 1 / 2 |
-LOOP_ROWS
 
 Every other row of the specification is open and listed in `signoff/pending`: the quad and monitor benches, the model, the logic and its flow are not built yet.
 
