@@ -18,13 +18,26 @@ A three-stage current-starved ring with 32 switched-capacitor bands runs at 4.8 
 
 ## Results
 
-The figures come from the schematic netlists (wire = 1 is the nominal wire load, wire = 2 doubles it). The ring rows come from the ring bench in a whole `signoff run` of this commit; the closed loop on transistors is run by the loop bench, whose runs had not finished when this table was written. The datasheet gives each block's design and the full table.
+The figures come from the schematic netlists (wire = 1 is the nominal wire load, wire = 2 doubles it). The ring rows come from the ring bench in a whole `signoff run` of this commit; the loop figures come from `signoff sim signoff/indaq.toml loop --at wire=1` on the same netlists; the ff run and the wire 2 runs had not finished when this table was written. The datasheet gives each block's design and the full table.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | ring_low, lowest band at 0.20 V (GHz) | at most 4.8 | 3.01 / 3.01 | 2.31 / 2.30 | 4.24 / 4.22 | ring bench, wire 1 / 2 |
 | ring_high, highest band at vdd − 0.20 V (GHz) | at least 6.4 | 10.37 / 10.09 | 7.63 / 7.42 | 14.21 / 13.82 | ring bench, wire 1 / 2 |
 | band_overlap (%) | at least 5 | 17.9 / 17.1 | 12.0 / 11.4 | 20.6 / 17.7 | ring bench, wire 1 / 2 |
+
+| Loop figure, wire 1 | tt | ss | ff |
+|---|---|---|---|
+| locked (1 = yes) | 1 | 1 | not finished in this session |
+| settle_ns | 272.5 | 327.5 | not finished in this session |
+| phase_offset_ps | -13.6 | -19.1 | not finished in this session |
+| spur_dbc | -58.1 | -54.1 | not finished in this session |
+| power_mw | 0.64 | 0.51 | not finished in this session |
+| devices | 697 | 697 | not finished in this session |
+| time_steps | 186071 | 186077 | not finished in this session |
+| cpu_min | 69.8 | 67 | not finished in this session |
+
+The loop locks at tt (lock_tt) and ss; the lock transient at tt is in doc/lock_tt.png.
 
 Every other row of the specification is open and listed in `signoff/pending`: the quad and monitor benches, the model, the logic and its flow are not built yet.
 
