@@ -119,7 +119,7 @@ The ring rows below come from the ring bench in a whole ``signoff run`` of the c
 
 .. image:: ring_bands.png
 
-The closed loop on transistors is run by the loop bench: the ring is measured at the corner to preset the band, vctrl and icp, the whole transistor deck then runs with the reference at 400 MHz through a kit buffer, the loop closes 32 reference cycles after en with fb 100 ps late, and it runs 150 reference cycles more. The table gives the loop bench's figures from ``signoff sim signoff/indaq.toml loop --at wire=1`` on the committed netlists, schematic. The ff run and the wire = 2 runs had not finished when this datasheet was written, so the lock, spur and power rows stay listed as open. Each run takes about 70 minutes of one core, over the 30-minute mark of the specification.
+The closed loop on transistors is run by the loop bench: the ring is measured at the corner to preset the band, vctrl and icp, the whole transistor deck then runs with the reference at 400 MHz through a kit buffer, the loop closes 32 reference cycles after en with fb 100 ps late, and it runs 150 reference cycles more. The table gives the loop bench's figures from ``signoff sim signoff/indaq.toml loop --at wire=1`` on the committed netlists, schematic. The wire = 2 loop runs were not run in this session; CI runs them. Each run takes about 70 minutes of one core, over the 30-minute mark of the specification. The limits are: locked, spur at most −35 dBc, power at most 13 mW at tt.
 
 .. list-table::
    :header-rows: 1
@@ -132,39 +132,39 @@ The closed loop on transistors is run by the loop bench: the ring is measured at
    * - locked (1 = yes)
      - 1
      - 1
-     - not finished in this session
+     - 1
    * - settle_ns
      - 272.5
      - 327.5
-     - not finished in this session
+     - 147.5
    * - phase_offset_ps
      - -13.6
      - -19.1
-     - not finished in this session
+     - -11.1
    * - spur_dbc
      - -58.1
      - -54.1
-     - not finished in this session
+     - -57.3
    * - power_mw
      - 0.64
      - 0.51
-     - not finished in this session
+     - 0.688
    * - devices
      - 697
      - 697
-     - not finished in this session
+     - 697
    * - time_steps
      - 186071
      - 186077
-     - not finished in this session
+     - 186071
    * - cpu_min
      - 69.8
      - 67
-     - not finished in this session
+     - 73.3
 
 .. image:: lock_tt.png
 
-The phase error first grows to about 300 ps because the pump's up current is low until its bias settles, about 190 ns after en at tt; this is listed as pump_bias_start.
+At tt the phase error first grows to about 300 ps because the pump's up current is low until its bias settles, about 190 ns after en; this is listed as pump_bias_start.
 
 The remaining rows of the specification have no bench yet and are listed in ``signoff/pending``.
 

@@ -18,7 +18,7 @@ A three-stage current-starved ring with 32 switched-capacitor bands runs at 4.8 
 
 ## Results
 
-The figures come from the schematic netlists (wire = 1 is the nominal wire load, wire = 2 doubles it). The ring rows come from the ring bench in a whole `signoff run` of this commit; the loop figures come from `signoff sim signoff/indaq.toml loop --at wire=1` on the same netlists; the ff run and the wire 2 runs had not finished when this table was written. The datasheet gives each block's design and the full table.
+The figures come from the schematic netlists (wire = 1 is the nominal wire load, wire = 2 doubles it). The ring rows come from the ring bench in a whole `signoff run` of this commit; the loop figures come from `signoff sim signoff/indaq.toml loop --at wire=1` on the same netlists; the wire 2 loop runs were not run in this session, and CI runs them. The datasheet gives each block's design and the full table.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -28,16 +28,16 @@ The figures come from the schematic netlists (wire = 1 is the nominal wire load,
 
 | Loop figure, wire 1 | tt | ss | ff |
 |---|---|---|---|
-| locked (1 = yes) | 1 | 1 | not finished in this session |
-| settle_ns | 272.5 | 327.5 | not finished in this session |
-| phase_offset_ps | -13.6 | -19.1 | not finished in this session |
-| spur_dbc | -58.1 | -54.1 | not finished in this session |
-| power_mw | 0.64 | 0.51 | not finished in this session |
-| devices | 697 | 697 | not finished in this session |
-| time_steps | 186071 | 186077 | not finished in this session |
-| cpu_min | 69.8 | 67 | not finished in this session |
+| locked (1 = yes) | 1 | 1 | 1 |
+| settle_ns | 272.5 | 327.5 | 147.5 |
+| phase_offset_ps | -13.6 | -19.1 | -11.1 |
+| spur_dbc | -58.1 | -54.1 | -57.3 |
+| power_mw | 0.64 | 0.51 | 0.688 |
+| devices | 697 | 697 | 697 |
+| time_steps | 186071 | 186077 | 186071 |
+| cpu_min | 69.8 | 67 | 73.3 |
 
-The loop locks at tt (lock_tt) and ss; the lock transient at tt is in doc/lock_tt.png.
+The loop locks at tt, ss and ff with wire = 1 (rows lock_tt, lock, spur and power); the lock transient at tt is in doc/lock_tt.png.
 
 Every other row of the specification is open and listed in `signoff/pending`: the quad and monitor benches, the model, the logic and its flow are not built yet.
 
