@@ -5,7 +5,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 NETLISTS := $(CELLS:%=build/cells/%.spice) build/indaq_pll.spice
 
-.PHONY: all netlists check test signoff clean ring-drift plots
+.PHONY: all netlists check test signoff clean ring-drift plots loop-full
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -53,3 +53,13 @@ RUNS := build/signoff/indaq/spec
 plots:
 	$(PYTHON) scripts/plot_ring.py doc/ring_bands.png tt=$(RUNS)/ring/tt_wire_1/run.log ss=$(RUNS)/ring/ss_wire_1/run.log ff=$(RUNS)/ring/ff_wire_1/run.log --title "ring_vco bands, schematic, wire = 1 (signoff run, ring bench)"
 	$(PYTHON) scripts/plot_lock.py $(RUNS)/loop/tt_wire_1/loop_lock.npz doc/lock_tt.png --run "loop bench, tt, wire = 1, schematic"
+
+# whole transistor loop at one corner, outside CI, about two CPU hours
+CORNER ?= tt
+WIRE ?= 1
+loop-full: netlists
+	@mkdir -p build/loop-full
+	cat $(CELLS:%=build/cells/%.spice) > build/loop-full/cells.spice
+	$(PYTHON) bench/loop.py --mode full --corner $(CORNER) --wire $(WIRE) --cells build/loop-full/cells.spice \
+	  --dir build/loop-full/$(CORNER)_w$(WIRE) --settle 112 --tmax 2.5e-12 > build/loop-full/$(CORNER)_w$(WIRE).txt; \
+	  status=$$?; cat build/loop-full/$(CORNER)_w$(WIRE).txt; exit $$status

@@ -32,8 +32,9 @@ CORNERS = {
     "ss": dict(process="ss", vdd=0.665, temp=105, rscale=1.2, cscale=1.2),
     "ff": dict(process="ff", vdd=0.735, temp=0, rscale=0.8, cscale=0.8),
 }
-MODELS = "/opt/pdk/asap7/models/ngspice/7nm_{}.pm"
-OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = str(PDK_ROOT / "asap7" / "models" / "ngspice" / "7nm_{}.pm")
+OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 TOP = ROOT / "build" / "indaq_pll.spice"
 REF_BUFFER = "BUFx2_ASAP7_75t_R"
 
@@ -434,7 +435,7 @@ def run(args):
 
 def main():
     parser = argparse.ArgumentParser(description="Closed-loop bench of indaq_pll at 400 MHz.")
-    parser.add_argument("--mode", choices=["loop", "model"], default="loop")
+    parser.add_argument("--mode", choices=["loop", "model", "full"], default="loop")
     parser.add_argument("--cells", help="cell netlist in place of $SIGNOFF_NETLIST")
     parser.add_argument("--corner", choices=sorted(CORNERS), help="run outside signoff at this corner")
     parser.add_argument("--wire", type=float, default=1, help="wire load factor with --corner")
@@ -444,7 +445,7 @@ def main():
     parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles after closing")
     parser.add_argument("--preset", help="band,vctrl,kvco_hz_per_v,icp in place of the ring measurement")
     args = parser.parse_args()
-    if args.mode != "loop":
+    if args.mode == "model":
         note("the model mode is not built yet")
         return 2
     try:
