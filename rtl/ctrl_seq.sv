@@ -1,0 +1,178 @@
+`timescale 1ps/1fs
+
+// Start-up and calibration sequencer on ref_clk. It waits in IDLE after reset
+// until CTRL.start, so software writes fref_code first.
+module ctrl_seq (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        start,
+  input  logic        stop,
+  input  logic        wd_seen,
+  input  logic        fc_done,
+  input  logic [11:0] fc_count,
+  input  logic        bs_last,
+  input  logic        bs_done,
+  input  logic        bs_fail,
+  input  logic        icp_done,
+  input  logic        lock,
+  output logic [3:0]  state_code,
+  output logic        busy,
+  output logic        en,
+  output logic        pre,
+  output logic [1:0]  pre_sel,
+  output logic        pfd_en,
+  output logic        cal_fail,
+  output logic        wd_ack,
+  output logic        fc_start,
+  output logic        fc_abort,
+  output logic        fc_long,
+  output logic [3:0]  fc_settle,
+  output logic        bs_init,
+  output logic        bs_advance,
+  output logic        icp_start,
+  output logic        lock_enable,
+  output logic [11:0] gain_d
+);
+
+  localparam logic [7:0] BIAS_CYCLES = 8'd32;
+  localparam logic [7:0] MID_CYCLES  = 8'd8;
+  localparam logic [3:0] BAND_SETTLE = 4'd4;
+  localparam logic [3:0] GAIN_SETTLE = 4'd8;
+  // Gain floor: a band within its budget (Kvco/f >= 0.6 per volt at ss) gives
+  // D >= 163; below 134 the count's +-4 exceeds the 3% budget for the count.
+  localparam logic [11:0] D_MIN = 12'd134;
+
+  localparam logic [1:0] TAP_LO  = 2'b00;
+  localparam logic [1:0] TAP_MID = 2'b01;
+  localparam logic [1:0] TAP_HI  = 2'b10;
+
+  typedef enum logic [3:0] {
+    IDLE     = 4'd0,
+    BIAS     = 4'd1,
+    BAND     = 4'd2,
+    GAIN_LO  = 4'd3,
+    GAIN_HI  = 4'd4,
+    GAIN_MID = 4'd5,
+    CLOSE    = 4'd6,
+    ACQUIRE  = 4'd7,
+    LOCKED   = 4'd8,
+    FAIL     = 4'd9,
+    WDOG     = 4'd10
+  } state_t;
+
+  state_t      state, state_next;
+  logic [7:0]  timer;
+  logic [11:0] count_lo;
+  logic [11:0] d_now;
+
+  assign d_now  = fc_count > count_lo ? fc_count - count_lo : '0;
+
+  always_comb begin
+    state_next = state;
+    if (stop) begin
+      state_next = IDLE;
+    end else if (start) begin
+      state_next = BIAS;
+    end else if (wd_seen && state != IDLE && state != FAIL && state != WDOG) begin
+      state_next = WDOG;
+    end else begin
+      case (state)
+        IDLE:     ;
+        BIAS:     if (timer == '0) state_next = BAND;
+        BAND:     if (bs_done && bs_fail) state_next = FAIL;
+                  else if (bs_done) state_next = GAIN_LO;
+        GAIN_LO:  if (fc_done) state_next = GAIN_HI;
+        GAIN_HI:  if (fc_done && d_now < D_MIN) state_next = FAIL;
+                  else if (fc_done) state_next = GAIN_MID;
+        GAIN_MID: if (timer == '0 && icp_done) state_next = CLOSE;
+        CLOSE:    state_next = ACQUIRE;
+        ACQUIRE:  if (lock) state_next = LOCKED;
+        LOCKED:   if (!lock) state_next = ACQUIRE;
+        FAIL:     ;
+        WDOG:     if (!wd_seen) state_next = BIAS;
+        default:  state_next = IDLE;
+      endcase
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state       <= IDLE;
+      timer       <= '0;
+      count_lo    <= '0;
+      gain_d      <= '0;
+      en          <= 1'b0;
+      pre         <= 1'b1;
+      pre_sel     <= TAP_MID;
+      pfd_en      <= 1'b0;
+      cal_fail    <= 1'b0;
+      wd_ack      <= 1'b0;
+      fc_start    <= 1'b0;
+      fc_abort    <= 1'b0;
+      fc_long     <= 1'b0;
+      fc_settle   <= BAND_SETTLE;
+      bs_init     <= 1'b0;
+      bs_advance  <= 1'b0;
+      icp_start   <= 1'b0;
+      lock_enable <= 1'b0;
+    end else begin
+      state      <= state_next;
+      fc_start   <= 1'b0;
+      fc_abort   <= 1'b0;
+      bs_init    <= 1'b0;
+      bs_advance <= 1'b0;
+      icp_start  <= 1'b0;
+      if (timer != '0) timer <= timer - 8'd1;
+
+      if (state_next != state || start) begin
+        case (state_next)
+          BIAS: begin
+            timer    <= BIAS_CYCLES - 8'd1;
+            fc_abort <= 1'b1;
+            bs_init  <= 1'b1;
+            cal_fail <= 1'b0;
+          end
+          BAND: begin
+            fc_start  <= 1'b1;
+            fc_long   <= 1'b0;
+            fc_settle <= BAND_SETTLE;
+          end
+          GAIN_LO, GAIN_HI: begin
+            fc_start  <= 1'b1;
+            fc_long   <= 1'b1;
+            fc_settle <= GAIN_SETTLE;
+          end
+          GAIN_MID: begin
+            timer     <= MID_CYCLES - 8'd1;
+            icp_start <= 1'b1;
+          end
+          FAIL:       cal_fail <= 1'b1;
+          IDLE, WDOG: fc_abort <= 1'b1;
+          default:    ;
+        endcase
+      end
+
+      if (state == BAND && fc_done) begin
+        bs_advance <= 1'b1;
+        fc_start   <= !bs_last;
+      end
+      if (state == GAIN_LO && fc_done) count_lo <= fc_count;
+      if (state == GAIN_HI && fc_done) gain_d <= d_now;
+
+      wd_ack      <= state_next == WDOG;
+      en          <= state_next != IDLE;
+      lock_enable <= state_next == ACQUIRE || state_next == LOCKED;
+      pfd_en      <= state_next == CLOSE || state_next == ACQUIRE || state_next == LOCKED;
+      pre         <= !(state_next == CLOSE || state_next == ACQUIRE || state_next == LOCKED);
+      case (state_next)
+        GAIN_LO: pre_sel <= TAP_LO;
+        GAIN_HI: pre_sel <= TAP_HI;
+        default: pre_sel <= TAP_MID;
+      endcase
+    end
+  end
+
+  assign state_code = state;
+  assign busy       = state != IDLE && state != ACQUIRE && state != LOCKED && state != FAIL;
+
+endmodule
