@@ -63,3 +63,15 @@ loop-full: netlists
 	$(PYTHON) bench/loop.py --mode full --corner $(CORNER) --wire $(WIRE) --cells build/loop-full/cells.spice \
 	  --dir build/loop-full/$(CORNER)_w$(WIRE) --settle 112 --tmax 2.5e-12 > build/loop-full/$(CORNER)_w$(WIRE).txt; \
 	  status=$$?; cat build/loop-full/$(CORNER)_w$(WIRE).txt; exit $$status
+
+# logic: lint, synthesis against the kit's RVT typical Liberty, ideal-clock bench and reset test, without the flow
+RTL_SRC := $(wildcard rtl/*.sv)
+.PHONY: rtl
+rtl:
+	verilator --lint-only -Wall --top-module indaq_ctrl $(RTL_SRC)
+	$(PYTHON) scripts/rtl_synth.py --waivers scripts/rtl_waivers.txt --work build/rtl/synth $(RTL_SRC)
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/ctrl_tb.vvp -s ctrl_tb $(RTL_SRC) tb/ctrl_tb.sv
+	vvp -n build/rtl/ctrl_tb.vvp > build/rtl/ctrl_tb.log; status=$$?; grep -v '^ok' build/rtl/ctrl_tb.log; \
+	  test $$status -eq 0 && grep -qx 'failures = 0' build/rtl/ctrl_tb.log
+	$(PYTHON) tb/reset.py --work build/rtl/reset
