@@ -2,7 +2,8 @@
 
 // (16 + icp) = round(K / P), P = D * fref_mhz, rounding half up:
 //   icp = min(31, max(0, floor((2K + P) / (2P)) - 16)),  K = 1621400
-// K sets a 13.5 MHz crossover; the divider is restoring, one quotient bit a cycle.
+// K sets a 13.5 MHz crossover; the divider is restoring, one quotient bit a
+// cycle, and saturates past 127.
 module icp_calc (
   input  logic        clk,
   input  logic        rst_n,
@@ -13,61 +14,55 @@ module icp_calc (
   output logic [4:0]  icp
 );
 
-  localparam logic [29:0] K2 = 30'd3242800;
+  localparam logic [22:0] K2 = 23'd3242800;
   localparam int QW = 7;
 
   logic [8:0]    fref_mhz;
   logic [20:0]   p;
-  logic [29:0]   num;
-  logic [29:0]   den;
-  logic [QW-1:0] q;
+  logic [22:0]   num;
+  logic [27:0]   trial;
+  logic [QW-2:0] q;
   logic [QW-1:0] q_next;
-  logic [2:0]    bitpos;
+  logic [2:0]    left;
   logic          busy;
-  logic [29:0]   trial;
   logic          fits;
 
   assign fref_mhz = 9'd300 + 9'd5 * {4'd0, fref_code};
   assign p        = 21'(d) * 21'(fref_mhz);
-  assign trial    = den << bitpos;
-  assign fits     = num >= trial;
-
-  always_comb begin
-    q_next = q;
-    q_next[bitpos] = fits;
-  end
+  assign fits     = {5'd0, num} >= trial;
+  assign q_next   = {q, fits};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      num    <= '0;
-      den    <= '0;
-      q      <= '0;
-      bitpos <= '0;
-      busy   <= 1'b0;
-      done   <= 1'b0;
-      icp    <= 5'd9;
+      num   <= '0;
+      trial <= '0;
+      q     <= '0;
+      left  <= '0;
+      busy  <= 1'b0;
+      done  <= 1'b0;
+      icp   <= 5'd9;
     end else if (start) begin
-      num    <= K2 + 30'(p);
-      den    <= {8'd0, p, 1'b0};
-      q      <= '0;
-      bitpos <= 3'(QW - 1);
-      busy   <= 1'b1;
-      done   <= 1'b0;
+      num   <= K2 + 23'(p);
+      trial <= {p, 7'd0};
+      q     <= '0;
+      left  <= 3'(QW - 1);
+      busy  <= 1'b1;
+      done  <= 1'b0;
     end else if (busy) begin
-      if (bitpos == 3'(QW - 1) && (den == '0 || num >= (den << QW))) begin
-        // D = 0 or a quotient past 127
+      if (left == 3'(QW - 1) && (trial == '0 || {6'd0, num} >= {trial, 1'b0})) begin
+        // D = 0, or a quotient past 127
         icp  <= 5'd31;
         busy <= 1'b0;
         done <= 1'b1;
       end else begin
-        if (fits) num <= num - trial;
-        q <= q_next;
-        if (bitpos == '0) begin
+        if (fits) num <= num - trial[22:0];
+        q     <= q_next[QW-2:0];
+        trial <= trial >> 1;
+        left  <= left - 3'd1;
+        if (left == '0) begin
           icp  <= q_next < 7'd16 ? 5'd0 : q_next > 7'd47 ? 5'd31 : 5'(q_next - 7'd16);
           busy <= 1'b0;
           done <= 1'b1;
-        end else begin
-          bitpos <= bitpos - 3'd1;
         end
       end
     end

@@ -1,0 +1,47 @@
+import math
+import subprocess
+from fractions import Fraction
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+K = 1621400
+
+
+def icp_rule(d, fref_code):
+    """(16 + icp) = K / (D * fref_mhz) rounded half up, icp clamped to 0..31; D = 0 gives 31."""
+    if d == 0:
+        return 31
+    q = math.floor(Fraction(K, d * (300 + 5 * fref_code)) + Fraction(1, 2))
+    return min(31, max(0, q - 16))
+
+
+def test_rule_at_known_points():
+    # 400 MHz: 16 + icp = 4053.5 / D
+    assert icp_rule(161, 20) == 9
+    assert icp_rule(86, 20) == 31
+    assert icp_rule(87, 20) == 31
+    assert icp_rule(90, 20) == 29
+    assert icp_rule(262, 20) == 0
+    # 300 MHz: 16 + icp = 5404.67 / D
+    assert icp_rule(215, 0) == 9
+    assert icp_rule(161, 0) == 18
+
+
+def test_rule_rounds_to_nearest():
+    # 4053.5 / 158 = 25.66 and 4053.5 / 159 = 25.49: round, not floor
+    assert icp_rule(158, 20) == 10
+    assert icp_rule(159, 20) == 9
+    assert icp_rule(160, 20) == 9
+
+
+def test_rtl_matches_rule_everywhere(tmp_path):
+    image = tmp_path / "icp.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), "-s", "icp_calc_tb",
+                    str(ROOT / "rtl" / "icp_calc.sv"), str(ROOT / "tb" / "icp_calc_tb.sv")], check=True)
+    out = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True).stdout
+    lines = out.splitlines()
+    assert "icp sweep complete" in lines
+    rows = [tuple(map(int, l.split())) for l in lines if len(l.split()) == 3 and l.split()[0].isdigit()]
+    assert len(rows) == 4096 * 21
+    wrong = [(d, c, icp, icp_rule(d, c)) for d, c, icp in rows if icp != icp_rule(d, c)]
+    assert not wrong, wrong[:5]
