@@ -27,6 +27,7 @@ module band_search (
   logic [11:0] err_count, err_searched, err_kept;
   logic [4:0]  mask, bit_next;
 
+  // ring slower than target: search upwards
   assign slow = count < TARGET;
 
   assign err_count    = count > TARGET ? count - TARGET : TARGET - count;

@@ -18,7 +18,9 @@ module freq_count (
   localparam int CW = 10;
   // clr needs two cycles; the window opens at the end of settle
   localparam logic [6:0] CLR_CYCLES = 7'd2;
-  // three reference cycles cover the window's synchroniser at clk down to 0.5 GHz
+  // The counters stop within three clk periods of the window's end, so three
+  // reference cycles leave them still before the sum while clk is above 0.5 GHz
+  // (the ring's floor keeps it above 2 GHz).
   localparam logic [6:0] DRAIN_CYCLES = 7'd3;
 
   typedef enum logic [1:0] {IDLE, SETTLE, WINDOW, DRAIN} state_t;
@@ -72,7 +74,7 @@ module freq_count (
         DRAIN: begin
           if (timer == '0) begin
             state <= IDLE;
-            // the counters have been still for two cycles: a multicycle path
+            // still counters: a multicycle path from the clk domains
             count <= {2'b00, n_clk_r} + {2'b00, n_clk_f} + {2'b00, n_clkq_r} + {2'b00, n_clkq_f};
             done  <= 1'b1;
             clr   <= 1'b1;
