@@ -35,7 +35,7 @@ test:
 signoff: netlists
 	signoff run signoff/indaq.toml
 
-check: netlists
+check: netlists rtl
 	$(PYTHON) -m pytest -q tests
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
