@@ -12,15 +12,15 @@ module agreement_top;
   logic [4:0] band;
   logic [4:0] icp;
   real vdd;
-  real vctrl, i_cp;
+  real vctrl, vctrl_slope, i_cp;
   logic ro, clk, clkq, fb, up, dn;
 
-  ring_vco_rnm u_ring (.en, .vctrl, .band, .ro);
+  ring_vco_rnm u_ring (.en, .vctrl, .vctrl_slope, .band, .ro);
   quad_div_rnm u_quad (.ro, .clk, .clkq);
   fb_div_rnm u_fb (.clk, .fb);
   pfd_rnm u_pfd (.ref_clk, .fb, .en(pfd_en), .up, .dn);
   charge_pump_rnm u_cp (.en, .up, .dn, .icp, .vctrl, .vdd, .i_out(i_cp));
-  loop_filter_rnm u_lf (.i_cp, .vdd, .pre(1'b0), .pre_sel(2'b01), .vctrl);
+  loop_filter_rnm u_lf (.i_cp, .vdd, .pre(1'b0), .pre_sel(2'b01), .vctrl, .vctrl_slope);
 
   int b, c, cycles, k;
   real vctrl0, e0_ps, fref_hz, t_ref_ps, t_fb, t_fb_last, t_fb_per, t_pred, t_ref0, t_close;

@@ -1,7 +1,7 @@
 `timescale 1ps/1fs
 // charge_pump: measured up and down currents at vctrl, linear in code between measured codes
 module charge_pump_rnm #(
-  parameter string PARAMS = ""
+  parameter PARAMS = ""
 ) (
   input logic en,
   input logic up,
@@ -14,7 +14,7 @@ module charge_pump_rnm #(
   `include "indaq_params.svh"
 
   // beyond its grid a source falls linearly to zero at its rail
-  function automatic real source(bit is_up, int code, real v);
+  function real source(bit is_up, int code, real v);
     real a, v_end;
     if (is_up) begin
       v_end = par_pump_v[par_pump_n-1];
@@ -30,12 +30,12 @@ module charge_pump_rnm #(
     return a;
   endfunction
 
-  task automatic update();
+  task update();
     real i;
     if (!par_loaded) return;
     i = 0.0;
     if (en === 1'b1) begin
-      if ($isunknown(icp)) $fatal(1, "charge_pump_rnm %m: icp %b outside the table", icp);
+      if (^icp === 1'bx) $fatal(1, "charge_pump_rnm %m: icp %b outside the table", icp);
       if (up === 1'b1) i += source(1, icp, vctrl);
       if (dn === 1'b1) i -= source(0, icp, vctrl);
     end

@@ -1,7 +1,7 @@
 `timescale 1ps/1fs
 // fb_div: reset-free Johnson counter of two flops on the rising clk edge, fb = clk / 4
 module fb_div_rnm #(
-  parameter string PARAMS = ""
+  parameter PARAMS = ""
 ) (
   input logic clk,
   output logic fb

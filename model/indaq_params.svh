@@ -220,7 +220,7 @@ task params_read(string path);
 endtask
 
 // linear on the grid; the end values hold outside it
-function automatic real ring_hz(int b, real v);
+function real ring_hz(int b, real v);
   int k;
   if (v <= par_ring_v[0]) return par_ring_f[b][0];
   if (v >= par_ring_v[par_ring_n-1]) return par_ring_f[b][par_ring_n-1];
@@ -230,7 +230,7 @@ function automatic real ring_hz(int b, real v);
          (v - par_ring_v[k-1]) / (par_ring_v[k] - par_ring_v[k-1]);
 endfunction
 
-function automatic real pump_row(bit is_up, int j, real v);
+function real pump_row(bit is_up, int j, real v);
   int k;
   real a, b;
   if (v <= par_pump_v[0]) k = 1;
@@ -247,7 +247,7 @@ function automatic real pump_row(bit is_up, int j, real v);
 endfunction
 
 // up (source) or down (sink) current in A on the pump grid, linear in code between measured codes
-function automatic real pump_a(bit is_up, int code, real v);
+function real pump_a(bit is_up, int code, real v);
   int j;
   real a, b;
   j = 1;

@@ -2,10 +2,10 @@
 // loop_filter: vctrl on C2, R in series with C1, integrated exactly for a constant pump current
 // between updates; pre puts C1 and C2 together on a ladder tap through the tap resistance
 module loop_filter_rnm #(
-  parameter string PARAMS = "",
+  parameter PARAMS = "",
   parameter real R_PRE = 500.0,
   // largest vctrl change between updates, V, and the step bounds, ps
-  parameter real DV_STEP = 0.5e-3,
+  parameter real DV_STEP = 1e-3,
   parameter real DT_MIN = 0.5,
   parameter real DT_MAX = 250.0
 ) (
@@ -13,7 +13,9 @@ module loop_filter_rnm #(
   input real vdd,
   input logic pre,
   input logic [1:0] pre_sel,
-  output real vctrl
+  output real vctrl,
+  // dvctrl/dt in V/s, which the ring follows between updates
+  output real vctrl_slope
 );
   `include "indaq_params.svh"
 
@@ -25,15 +27,18 @@ module loop_filter_rnm #(
   real tap = 0.0;
   real t_last = 0.0;
   real t_due = -1.0;
+  longint steps = 0;
 
-  function automatic real tap_v();
+  function real tap_v();
     return vdd * (pre_sel[1] ? 0.7 : pre_sel[0] ? 0.5 : 0.3);
   endfunction
 
-  task automatic advance();
+  // $realtime is a VPI call in Icarus and costs microseconds, so each path reads it once;
+  // the tasks and functions that never wait are static, which saves a context a call
+  task advance(real t);
     real dt, tau, vinf, q, d, dinf;
-    dt = ($realtime - t_last) * 1e-12;
-    t_last = $realtime;
+    dt = (t - t_last) * 1e-12;
+    t_last = t;
     if (dt <= 0.0) return;
     if (pre_now) begin
       tau = R_PRE * (c1 + c2);
@@ -50,55 +55,69 @@ module loop_filter_rnm #(
     end
   endtask
 
-  task automatic publish();
+  function real slope();
+    if (pre_now) return ((tap - v2) / R_PRE + i_now) / (c1 + c2);
+    return (i_now - (v2 - v1) / r) / c2;
+  endfunction
+
+  task publish();
     if (v2 < -1e-3 || v2 > vdd + 1e-3)
       $fatal(1, "loop_filter_rnm %m: vctrl %g V outside the rails 0 to %g V", v2, vdd);
+    vctrl_slope = slope();
     vctrl = v2;
   endtask
 
-  task automatic arm(real dt_ps);
-    t_due = $realtime + dt_ps;
+  task automatic arm(real t, real dt_ps);
+    t_due = t + dt_ps;
     fork
       begin
+        real now;
         #(dt_ps);
-        if (t_due >= 0.0 && $realtime > t_due - 0.001 && $realtime < t_due + 0.001) begin
+        now = $realtime;
+        if (t_due >= 0.0 && now > t_due - 0.001 && now < t_due + 0.001) begin
           t_due = -1.0;
-          step();
+          step(now);
         end
       end
     join_none
   endtask
 
-  function automatic real mag(real x);
+  function real mag(real x);
     return x < 0.0 ? -x : x;
   endfunction
 
-  task automatic next();
+  // next update when vctrl has moved by about DV_STEP; a pending earlier one stands
+  task next(real t, bit keep);
     real rate, dt_ps;
-    if (pre_now) rate = (mag(tap - v2) / R_PRE + mag(i_now)) / (c1 + c2);
-    else rate = (mag(i_now) + mag(v2 - v1) / r) / c2;
+    rate = mag(vctrl_slope) + mag(i_now) / (c1 + c2);
     // quiet: nothing moves by a nanovolt over the longest step
     if (rate * DT_MAX * 1e-12 < 1e-9) begin
-      t_due = -1.0;
+      if (!keep) t_due = -1.0;
       return;
     end
     dt_ps = DV_STEP / rate * 1e12;
     if (dt_ps < DT_MIN) dt_ps = DT_MIN;
     if (dt_ps > DT_MAX) dt_ps = DT_MAX;
-    arm(dt_ps);
+    if (keep && t_due >= 0.0 && t_due <= t + dt_ps) return;
+    arm(t, dt_ps);
   endtask
 
-  task automatic step();
-    advance();
+  task step(real t);
+    steps++;
+    advance(t);
     publish();
-    next();
+    next(t, 0);
   endtask
 
-  task automatic inputs();
+  task inputs();
+    real t;
+    bit same;
     if (!par_loaded) return;
-    advance();
+    t = $realtime;
+    advance(t);
+    same = (pre === 1'b1) == pre_now;
     if (pre === 1'b1) begin
-      if ($isunknown(pre_sel)) $fatal(1, "loop_filter_rnm %m: pre_sel %b outside the table", pre_sel);
+      if (^pre_sel === 1'bx) $fatal(1, "loop_filter_rnm %m: pre_sel %b outside the table", pre_sel);
       // the gate across R shares the charge of C1 and C2 at once
       if (!pre_now) begin
         v2 = (c1 * v1 + c2 * v2) / (c1 + c2);
@@ -109,20 +128,23 @@ module loop_filter_rnm #(
     end else pre_now = 0;
     i_now = i_cp;
     publish();
-    next();
+    next(t, same);
   endtask
 
   // sets both capacitors, for benches that start the loop from a state
-  task automatic preset(real v);
-    advance();
+  task preset(real v);
+    real t;
+    t = $realtime;
+    advance(t);
     v1 = v;
     v2 = v;
     publish();
-    next();
+    next(t, 0);
   endtask
 
   initial begin
     vctrl = 0.0;
+    vctrl_slope = 0.0;
     params_read(params_path(PARAMS));
     r = par_filter_r;
     c1 = par_filter_c1;

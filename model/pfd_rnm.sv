@@ -1,7 +1,7 @@
 `timescale 1ps/1fs
 // pfd: two flops set by ref and fb, both cleared pfd_reset after the second is set; en low holds them clear
 module pfd_rnm #(
-  parameter string PARAMS = ""
+  parameter PARAMS = ""
 ) (
   input logic ref_clk,
   input logic fb,

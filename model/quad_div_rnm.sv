@@ -1,7 +1,7 @@
 `timescale 1ps/1fs
 // quad_div: reset-free Johnson counter of two flops on the rising ring edge, D1 = QB2, D2 = Q1
 module quad_div_rnm #(
-  parameter string PARAMS = ""
+  parameter PARAMS = ""
 ) (
   input logic ro,
   output logic clk,

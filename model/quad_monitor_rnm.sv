@@ -21,7 +21,7 @@ module quad_monitor_rnm #(
   real t_last = 0.0;
   logic strobe_last = 1'b0;
 
-  function automatic real xor_in();
+  function real xor_in();
     logic a, b;
     case (sel)
       3'b000: begin a = clk; b = clkq; end
@@ -36,10 +36,11 @@ module quad_monitor_rnm #(
     return (a ^ b) === 1'b1 ? 1.0 : 0.0;
   endfunction
 
-  task automatic advance();
-    real dt, e1, e2, k;
-    dt = $realtime - t_last;
-    t_last = $realtime;
+  task advance();
+    real t, dt, e1, e2, k;
+    t = $realtime;
+    dt = t - t_last;
+    t_last = t;
     if (dt <= 0.0) return;
     e1 = $exp(-dt / TAU1);
     e2 = $exp(-dt / TAU2);
@@ -50,17 +51,27 @@ module quad_monitor_rnm #(
 
   initial out = 1'b1;
 
+  // idle while en is low, with the filter discharged
   always @(en or clk or clkq or sel) begin
-    advance();
-    if (en === 1'b1 && $isunknown(sel)) $fatal(1, "quad_monitor_rnm %m: sel %b outside the table", sel);
-    u = en === 1'b1 ? xor_in() : 0.0;
+    if (en === 1'b1) begin
+      advance();
+      if (^sel === 1'bx) $fatal(1, "quad_monitor_rnm %m: sel %b outside the table", sel);
+      u = xor_in();
+    end
   end
 
-  always @(en) if (en !== 1'b1) out = 1'b1;
+  always @(en) begin
+    if (en !== 1'b1) begin
+      out = 1'b1;
+      x1 = 0.0;
+      x2 = 0.0;
+      u = 0.0;
+    end else t_last = $realtime;
+  end
 
   always @(strobe) begin
     if (strobe === 1'b1 && strobe_last === 1'b0 && en === 1'b1) begin
-      if ($isunknown(code)) $fatal(1, "quad_monitor_rnm %m: code %b outside the table", code);
+      if (^code === 1'bx) $fatal(1, "quad_monitor_rnm %m: code %b outside the table", code);
       advance();
       out = x2 > (96.0 + code) / 256.0;
     end
