@@ -131,6 +131,15 @@ module loop_filter_rnm #(
     next(t, same);
   endtask
 
+  // publishes vctrl at this instant, for benches that read it between updates
+  task sample();
+    real t;
+    t = $realtime;
+    advance(t);
+    publish();
+    next(t, 1);
+  endtask
+
   // sets both capacitors, for benches that start the loop from a state
   task preset(real v);
     real t;

@@ -20,6 +20,7 @@ module quad_monitor_rnm #(
   real u = 0.0;
   real t_last = 0.0;
   logic strobe_last = 1'b0;
+  bit idle = 1;
 
   function real xor_in();
     logic a, b;
@@ -51,29 +52,25 @@ module quad_monitor_rnm #(
 
   initial out = 1'b1;
 
-  // idle while en is low, with the filter discharged
-  always @(en or clk or clkq or sel) begin
-    if (en === 1'b1) begin
-      advance();
-      if (^sel === 1'bx) $fatal(1, "quad_monitor_rnm %m: sel %b outside the table", sel);
-      u = xor_in();
-    end
-  end
-
-  always @(en) begin
+  // the filter state lives in one process: split over two, Verilator 5 read the filter
+  // differently from Icarus. Idle while en is low, with the filter discharged.
+  always @(en or clk or clkq or sel or strobe) begin
     if (en !== 1'b1) begin
       out = 1'b1;
       x1 = 0.0;
       x2 = 0.0;
       u = 0.0;
-    end else t_last = $realtime;
-  end
-
-  always @(strobe) begin
-    if (strobe === 1'b1 && strobe_last === 1'b0 && en === 1'b1) begin
-      if (^code === 1'bx) $fatal(1, "quad_monitor_rnm %m: code %b outside the table", code);
+      idle = 1;
+    end else begin
+      if (^sel === 1'bx) $fatal(1, "quad_monitor_rnm %m: sel %b outside the table", sel);
+      if (idle) t_last = $realtime;
+      idle = 0;
       advance();
-      out = x2 > (96.0 + code) / 256.0;
+      u = xor_in();
+      if (strobe === 1'b1 && strobe_last === 1'b0) begin
+        if (^code === 1'bx) $fatal(1, "quad_monitor_rnm %m: code %b outside the table", code);
+        out = x2 > (96.0 + code) / 256.0;
+      end
     end
     strobe_last = strobe;
   end

@@ -224,7 +224,8 @@ module logic_tb;
     for (int k = 0; k < n; k++) begin
       @(posedge ref_clk);
       #(t_ref - 20.0);
-      v += dut.vctrl;
+      dut.u_lf.sample();
+      v += dut.u_lf.vctrl;
     end
     v = v / n;
   endtask
@@ -331,7 +332,9 @@ module logic_tb;
     check(got, $sformatf("step beyond the band's reach: lock drops within 200 reference cycles (%0d)", cycles));
     hold_unlocked(1000, ok);
     check(ok, "lock stays low over 1000 reference cycles while the step holds");
-    check(dut.vctrl > dut.par_vdd - 0.1 && dut.vctrl <= dut.par_vdd, $sformatf("vctrl %.4f V pinned near the upper rail", dut.vctrl));
+    dut.u_lf.sample();
+    check(dut.u_lf.vctrl > dut.par_vdd - 0.1 && dut.u_lf.vctrl <= dut.par_vdd,
+          $sformatf("vctrl %.4f V pinned near the upper rail", dut.u_lf.vctrl));
   endtask
 
   task automatic case_ref_stop();
@@ -351,8 +354,9 @@ module logic_tb;
     wait_periods(4);
     check(clk_edges - e0 > 8, $sformatf("reference stopped: clk runs (%0d periods in 4 reference periods)", clk_edges - e0));
     wait_periods(8);
-    check(dut.vctrl > mid() - 1e-3 && dut.vctrl < mid() + 1e-3,
-          $sformatf("reference stopped: vctrl %.4f V within 1 mV of mid control after 28 periods", dut.vctrl));
+    dut.u_lf.sample();
+    check(dut.u_lf.vctrl > mid() - 1e-3 && dut.u_lf.vctrl < mid() + 1e-3,
+          $sformatf("reference stopped: vctrl %.4f V within 1 mV of mid control after 28 periods", dut.u_lf.vctrl));
     ref_run = 1;
     wait_lock(LOCK_LIMIT, got, cycles);
     check(got, $sformatf("reference back: relock within %0d reference cycles (%0d)", LOCK_LIMIT, cycles));
