@@ -75,3 +75,13 @@ rtl:
 	vvp -n build/rtl/ctrl_tb.vvp > build/rtl/ctrl_tb.log; status=$$?; grep -v '^ok' build/rtl/ctrl_tb.log; \
 	  test $$status -eq 0 && grep -qx 'failures = 0' build/rtl/ctrl_tb.log
 	$(PYTHON) tb/reset.py --work build/rtl/reset
+
+# real-number model: builds in Icarus, lints in Verilator; the logic bench closes it around the logic
+MODEL_SRC := model/indaq_model.sv $(wildcard model/*_rnm.sv) $(RTL_SRC)
+.PHONY: model logic
+model:
+	@mkdir -p build/model
+	iverilog -g2012 -Imodel -o build/model/indaq_model.vvp -s indaq_model $(MODEL_SRC)
+	verilator --lint-only --timing -Wno-fatal -Wno-lint -Wno-style -Imodel --top-module indaq_model $(MODEL_SRC)
+logic:
+	bash tb/logic.sh

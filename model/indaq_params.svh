@@ -37,7 +37,8 @@ function automatic string params_path(string given);
 endfunction
 
 task automatic par_fail(string why);
-  $fatal(1, "indaq params: %s line %0d: %s", par_file, par_lineno, why);
+  if (par_lineno > 0) $fatal(1, "indaq params: %s line %0d: %s", par_file, par_lineno, why);
+  $fatal(1, "indaq params: %s: %s", par_file, why);
 endtask
 
 task automatic par_split(string s);

@@ -441,7 +441,7 @@ module logic_tb;
     r_iunit = 15e3 * 1e-6 * dut.par_vdd / 0.7;
     figure = r_iunit * (16 + c) * kvco;
     budget = 2.0 * 3.14159265358979 * RATIO * CROSSOVER;
-    $display("  info %.0f MHz: band %0d, icp %0d, vctrl %.4f V, Kvco %.3f GHz/V, R*Icp*Kvco %.4g Hz against %.4g Hz (%+.1f%%)",
+    $display("  info %.0f MHz: band %0d, icp %0d, vctrl %.4f V, Kvco %.3f GHz/V, R*Icp*Kvco %.4g Hz against %.4g Hz (%.1f%%)",
              fref / 1e6, b, c, v, kvco / 1e9, figure, budget, 100.0 * (figure / budget - 1.0));
     check(figure > (1.0 - BW_TOL) * budget && figure < (1.0 + BW_TOL) * budget,
           $sformatf("%.0f MHz: R*Icp*Kvco within +-%.0f%% of the crossover's value", fref / 1e6, 100.0 * BW_TOL));
