@@ -78,9 +78,9 @@ The clk counter for lock detection is Gray-coded, runs on the falling edge of cl
 Quadrature monitor
 ------------------
 
-Each reading selects a pair at the cell's one XNOR gate and finds, by a 6-bit successive approximation over mon_code, the code c at which the filtered XNOR mean m crosses (96 + c)/256 × vdd, so c = floor(256 m) − 96. mon_en is high only while readings run. After a select change the filter settles for 10 cycles (25 ns at 400 MHz, 33 ns at 300 MHz), 16 cycles for the duty readings; each of the six steps gives the ladder 4 cycles, strobes the comparator for one cycle and takes mon_out through two flip-flops, 8 cycles in all.
+Each reading selects a pair at the cell's one gate and finds, by a 6-bit successive approximation over mon_code, the code c at which the filtered XOR mean m crosses (96 + c)/256 × vdd, so c = floor(256 m) − 96. mon_en is high only while readings run. After a select change the filter settles for 10 cycles (25 ns at 400 MHz, 33 ns at 300 MHz), 16 cycles for the duty readings; each of the six steps gives the ladder 4 cycles, strobes the comparator for one cycle and takes mon_out through two flip-flops, 8 cycles in all.
 
-With clk high for Di and clkq high for Dq of the clk period, and clkq's rising edge d of a period later than a quarter period after clk's, the XNOR means are:
+With clk high for Di and clkq high for Dq of the clk period, and clkq's rising edge d of a period later than a quarter period after clk's, the XOR means are:
 
 .. list-table::
    :header-rows: 1
@@ -88,23 +88,23 @@ With clk high for Di and clkq high for Dq of the clk period, and clkq's rising e
 
    * - mon_sel
      - Inputs
-     - XNOR mean
+     - XOR mean
    * - 000
      - clk, clkq
-     - 1/2 − 2d + (Di − Dq)
+     - 1/2 + 2d − (Di − Dq)
    * - 011
      - clkq, clkb
-     - 1/2 + 2d − (Di − Dq)
+     - 1/2 − 2d + (Di − Dq)
    * - 110
      - clk alone
-     - 1 − Di
+     - Di
    * - 111
      - clkq alone
-     - 1 − Dq
+     - Dq
 
-So 4d = m(011) − m(000) + 2 (m(111) − m(110)), and the quadrature code (c011 − c000) + 2 (c111 − c110) is the rising-edge error in units of 360/1024 = 0.352°, positive when clkq is late. The duty of clk is about (159.5 − c110)/256.
+So 4d = m(000) − m(011) + 2 (m(110) − m(111)), and the quadrature code (c000 − c011) + 2 (c110 − c111) is the rising-edge error in units of 360/1024 = 0.352°, positive when clkq is late. The duty of clk is about (96.5 + c110)/256.
 
-The self-test takes three readings and passes when all three hold: 63 from clk with itself (sel 100, the XNOR is always 1, above every tap), 0 from clk with its complement (sel 010, always 0, below every tap) and 32 ± 6 from clk alone (sel 110, the mean of clkb is 0.5 × vdd, the tap (96 + 32)/256; ±6 covers duty 50 ± 2% and the ladder's offset).
+The self-test takes three readings and passes when all three hold: 0 from clk with itself (sel 100, the XOR is always 0, below every tap), 63 from clk with its complement (sel 010, always 1, above every tap) and 32 ± 6 from clk alone (sel 110, the mean of clk is 0.5 × vdd, the tap (96 + 32)/256; ±6 covers duty 50 ± 2% and the ladder's offset).
 
 .. list-table::
    :header-rows: 1
@@ -272,7 +272,7 @@ APB-lite on ref_clk: psel, penable, pwrite, paddr[3:0], pwdata[7:0], prdata[7:0]
      - 7:0
      - RO
      - 0
-     - (MON_Q1 − MON_Q0) + 2 (MON_DQ − MON_DI), two's complement, saturated to −128 to 127; 0.352° a unit, positive when clkq is late
+     - (MON_Q0 − MON_Q1) + 2 (MON_DI − MON_DQ), two's complement, saturated to −128 to 127; 0.352° a unit, positive when clkq is late
    * - 0xF
      - reserved
      - 7:0

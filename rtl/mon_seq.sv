@@ -1,16 +1,16 @@
 `timescale 1ps/1fs
 
-// Quadrature monitor readings. Every reading goes through the cell's one XNOR
-// gate; out is 1 when the filtered XNOR mean m is above (96 + code)/256 x vdd,
-// and a 6-bit successive approximation finds code = floor(256 m) - 96.
+// Quadrature monitor readings. Every reading goes through the cell's one gate;
+// out is 1 when the filtered XOR mean m is above (96 + code)/256 x vdd, and a
+// 6-bit successive approximation finds code = floor(256 m) - 96.
 //
 // With clk high for Di and clkq high for Dq of the clk period T, and clkq's
 // rising edge d*T later than a quarter period after clk's:
-//   m(000, clk/clkq)  = 1/2 - 2d + (Di - Dq)
-//   m(011, clkq/clkb) = 1/2 + 2d - (Di - Dq)
-//   m(110, clk alone) = 1 - Di,   m(111, clkq alone) = 1 - Dq
-// so 4d = m(011) - m(000) + 2 (m(111) - m(110)), and the quadrature code
-//   quad = (c011 - c000) + 2 (c111 - c110)
+//   m(000, clk/clkq)  = 1/2 + 2d - (Di - Dq)
+//   m(011, clkq/clkb) = 1/2 - 2d + (Di - Dq)
+//   m(110, clk alone) = Di,   m(111, clkq alone) = Dq
+// so 4d = m(000) - m(011) + 2 (m(110) - m(111)), and the quadrature code
+//   quad = (c000 - c011) + 2 (c110 - c111)
 // is the rising-edge error in units of 360/1024 degree, positive when clkq is late.
 module mon_seq (
   input  logic             clk,
@@ -39,17 +39,17 @@ module mon_seq (
   localparam logic [2:0] SEL_DUTY_CLK  = 3'b110;
   localparam logic [2:0] SEL_DUTY_CLKQ = 3'b111;
 
-  // XNOR(clk, clk) is always 1: mean vdd, above every tap
-  localparam logic [5:0] ST_SAME_CODE = 6'd63;
-  // XNOR(clk, clkb) is always 0: below every tap
-  localparam logic [5:0] ST_FULL_CODE = 6'd0;
-  // XNOR(clk, 0) is clkb, mean 0.5 x vdd, the tap (96 + 32)/256; +-6 holds duty 50 +-2% and the ladder offset
+  // XOR(clk, clk) is always 0: below every tap
+  localparam logic [5:0] ST_SAME_CODE = 6'd0;
+  // XOR(clk, clkb) is always 1: mean vdd, above every tap
+  localparam logic [5:0] ST_FULL_CODE = 6'd63;
+  // XOR(clk, 0) is clk, mean 0.5 x vdd, the tap (96 + 32)/256; +-6 holds duty 50 +-2% and the ladder offset
   localparam logic [5:0] ST_DUTY_CODE = 6'd32;
   localparam logic [5:0] ST_DUTY_TOL  = 6'd6;
 
   // filter settles in 25 ns after a select change: 10 cycles at 400 MHz, 33 ns at 300 MHz;
   // the duty readings get 40 ns at 400 MHz for their larger ripple at clk
-  localparam logic [4:0] SETTLE_XNOR = 5'd10;
+  localparam logic [4:0] SETTLE_GATE = 5'd10;
   localparam logic [4:0] SETTLE_DUTY = 5'd16;
   // ladder settles 4 cycles, strobe 1, comparator output through a synchroniser 2, decide 1
   localparam logic [4:0] STEP_CYCLES = 5'd8;
@@ -90,11 +90,11 @@ module mon_seq (
   endfunction
 
   assign sel_next    = sel_of(testing, reading + 2'd1);
-  assign settle_next = sel_next[2:1] == 2'b11 ? SETTLE_DUTY - 5'd1 : SETTLE_XNOR - 5'd1;
+  assign settle_next = sel_next[2:1] == 2'b11 ? SETTLE_DUTY - 5'd1 : SETTLE_GATE - 5'd1;
   assign last_reading = testing ? reading == 2'd2 : reading == 2'd3;
   assign code_now     = out_sync ? result : result & ~(6'd1 << bitpos);
-  assign quad_wide    = $signed({4'd0, code_quad_b}) - $signed({4'd0, code_quad_a})
-                      + 10'sd2 * ($signed({4'd0, code_duty_clkq}) - $signed({4'd0, code_duty_clk}));
+  assign quad_wide    = $signed({4'd0, code_quad_a}) - $signed({4'd0, code_quad_b})
+                      + 10'sd2 * ($signed({4'd0, code_duty_clk}) - $signed({4'd0, code_duty_clkq}));
   assign duty_err     = code_duty_clk > ST_DUTY_CODE ? code_duty_clk - ST_DUTY_CODE : ST_DUTY_CODE - code_duty_clk;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -139,7 +139,7 @@ module mon_seq (
             busy    <= 1'b1;
             mon_en  <= 1'b1;
             mon_sel <= self_test ? SEL_SAME : SEL_QUAD_A;
-            timer   <= SETTLE_XNOR - 5'd1;
+            timer   <= SETTLE_GATE - 5'd1;
             state   <= SETTLE;
             if (self_test) begin
               st_pass <= 1'b0;

@@ -2,7 +2,7 @@
 
 // Self-checking bench of indaq_ctrl with ideal clocks: a ring of 32 bands
 // whose frequency follows the precharge tap, an ideal loop once pfd_en is
-// high, and a monitor whose comparator sees the exact XNOR mean.
+// high, and a monitor whose comparator sees the exact XOR mean.
 module ctrl_tb;
 
   real ring_f0   = 3.0e9;   // band 0 at 0.5 x vdd
@@ -102,7 +102,7 @@ module ctrl_tb;
     end
   end
 
-  // monitor: exact XNOR mean over the last 16 clk periods, latched on strobe
+  // monitor: exact XOR mean over the last 16 clk periods, latched on strobe
   logic a_in, b_in, y;
   real  area = 0.0, t_last = 0.0;
   real  area_hist[0:16];
@@ -122,7 +122,7 @@ module ctrl_tb;
       default: begin a_in = clkq; b_in = 1'b0; end
     endcase
   end
-  assign y = !(a_in ^ b_in);
+  assign y = a_in ^ b_in;
 
   always @(y or posedge clk) begin
     area   = area + (y_last ? $realtime - t_last : 0.0);
