@@ -1,0 +1,111 @@
+"""The logic's gain count and icp rule, and the loop at each band's lock point, from a parameter file."""
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from model.transfer import Loop, bandwidth, crossover, phase_margin
+
+RATIO = 16
+ICP_BASE = 16
+GAIN_CYCLES = 64
+TAP_LOW, TAP_HIGH = 0.3, 0.7
+# K / (D * fref_mhz) = 16 + icp puts R icp kvco at 2 pi N 13.5 MHz (indaq_ctrl's icp_calc)
+K_ICP = 1621400
+D_MIN = 134
+REFERENCES_MHZ = (300, 325, 350, 375, 400)
+WINDOW_MARGIN = 0.20
+
+
+def fref_mhz(code):
+    return 300 + 5 * code
+
+
+def fref_code(mhz):
+    code, rest = divmod(mhz - 300, 5)
+    if rest or not 0 <= code <= 20:
+        raise ValueError(f"{mhz} MHz is no reference setting (300 to 400 MHz in 5 MHz steps)")
+    return int(code)
+
+
+def icp_code(d, code):
+    """icp_calc: (16 + icp) = round(K / (D fref_mhz)) half up, clamped to 0..31; D = 0 gives 31."""
+    p = d * fref_mhz(code)
+    if p <= 0:
+        return 31
+    return min(31, max(0, (2 * K_ICP + p) // (2 * p) - ICP_BASE))
+
+
+def ring_count(params, band, vctrl, fref):
+    """Ring periods in the gain window at a fixed control voltage."""
+    return math.floor(params.ring(band, vctrl) * GAIN_CYCLES / fref)
+
+
+def gain_count(params, band, fref):
+    return max(0, ring_count(params, band, TAP_HIGH * params.vdd, fref)
+               - ring_count(params, band, TAP_LOW * params.vdd, fref))
+
+
+def _local(params, band, vctrl):
+    """Frequency and slope at vctrl from the quadratic through the three nearest grid points."""
+    grid = params.ring_vctrl
+    i = int(np.clip(np.searchsorted(grid, vctrl) - 1, 0, max(grid.size - 3, 0)))
+    x, y = grid[i:i + 3], params.ring_hz[band, i:i + 3]
+    fit = np.polyfit(x - vctrl, y, min(2, x.size - 1))
+    return fit[-1], fit[-2]
+
+
+def lock_point(params, band, f_ring):
+    """Control voltage where the band runs at f_ring, on the table's quadratic pieces, or None."""
+    grid, f = params.ring_vctrl, params.ring_hz[band]
+    if np.any(np.diff(f) <= 0):
+        raise ValueError(f"band {band}: the ring frequency does not rise with vctrl ({f})")
+    if not f[0] <= f_ring <= f[-1]:
+        return None
+    v = float(np.interp(f_ring, f, grid))
+    for _ in range(30):
+        value, slope = _local(params, band, v)
+        if slope <= 0:
+            raise ValueError(f"band {band}: the ring gain at {v:.3f} V is {slope:g} Hz/V")
+        step = (f_ring - value) / slope
+        v += step
+        if abs(step) < 1e-7:
+            return v
+    raise ValueError(f"band {band}: no lock point for {f_ring:g} Hz converged")
+
+
+@dataclass
+class Point:
+    band: int
+    fref: float
+    vctrl: float
+    kvco: float
+    d: int
+    icp: int
+    icp_a: float
+    loop: Loop
+    bw: float
+    fc: float
+    pm: float
+
+
+def operating_points(params, delay, references=REFERENCES_MHZ):
+    """Every band and reference whose lock point lies inside the control window, with the icp the logic sets."""
+    low, high = WINDOW_MARGIN, params.vdd - WINDOW_MARGIN
+    out = []
+    for mhz in references:
+        fref = mhz * 1e6
+        code = fref_code(mhz)
+        for band in range(params.ring_hz.shape[0]):
+            v = lock_point(params, band, RATIO * fref)
+            if v is None or not low <= v <= high:
+                continue
+            _, kvco = _local(params, band, v)
+            d = gain_count(params, band, fref)
+            icp = icp_code(d, code)
+            up, dn = params.pump(icp, v)
+            loop = Loop(r=params.filter_r, c1=params.filter_c1, c2=params.filter_c2, icp=(up + dn) / 2,
+                        kvco=kvco, n=RATIO, fref=fref, delay=delay)
+            out.append(Point(band=band, fref=fref, vctrl=v, kvco=kvco, d=d, icp=icp, icp_a=(up + dn) / 2, loop=loop,
+                             bw=bandwidth(loop), fc=crossover(loop), pm=phase_margin(loop)))
+    return out

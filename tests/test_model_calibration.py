@@ -1,0 +1,97 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import calibration as cal
+from model import transfer as tr
+from model.params import Params
+
+
+def table(kvco=3.6e9, curve=0.0, vdd=0.7):
+    grid = vdd * np.array([0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.75])
+    mids = 4.0e9 * 1.05 ** np.arange(32)
+    # each band: f = mid + kvco (v - vdd/2) + curve (v - vdd/2)^2, kvco scaled with the band
+    ring = np.array([m + m / 6e9 * (kvco * (grid - vdd / 2) + curve * (grid - vdd / 2) ** 2) for m in mids])
+    pump_grid = np.linspace(0.18, vdd - 0.18, 5)
+    return Params(vdd=vdd, rscale=1.0, cscale=1.0, ring_vctrl=grid, ring_hz=ring, pump_vctrl=pump_grid,
+                  pump_up={0: np.full(5, 16e-6), 31: np.full(5, 47e-6)},
+                  pump_dn={0: np.full(5, 16e-6), 31: np.full(5, 47e-6)},
+                  filter_r=15e3, filter_c1=5e-12, filter_c2=125e-15, pfd_reset=60e-12, quad_delay=30e-12,
+                  fb_delay=40e-12)
+
+
+@pytest.mark.parametrize("d, mhz, want", [(161, 400, 9), (161, 300, 18), (215, 300, 9), (300, 400, 0),
+                                          (100, 400, 25), (60, 300, 31), (0, 350, 31), (4095, 300, 0)])
+def test_icp_rule(d, mhz, want):
+    assert cal.icp_code(d, cal.fref_code(mhz)) == want
+
+
+def test_icp_rule_rounds_like_the_quotient():
+    for d in range(120, 260, 7):
+        for code in range(21):
+            x = cal.K_ICP / (d * cal.fref_mhz(code))
+            assert cal.icp_code(d, code) == min(31, max(0, math.floor(x + 0.5) - 16))
+
+
+def test_reference_codes():
+    assert [cal.fref_code(m) for m in cal.REFERENCES_MHZ] == [0, 5, 10, 15, 20]
+    for bad in (295, 302, 405):
+        with pytest.raises(ValueError):
+            cal.fref_code(bad)
+
+
+def test_gain_count_of_a_linear_band():
+    p = table()
+    band = 10
+    fref = 400e6
+    k = p.ring_hz[band, 3] / 6e9 * 3.6e9
+    d = cal.gain_count(p, band, fref)
+    assert abs(d - k * 0.4 * 0.7 * 64 / fref) <= 1
+    assert d == (math.floor(p.ring(band, 0.49) * 64 / fref) - math.floor(p.ring(band, 0.21) * 64 / fref))
+
+
+def test_lock_point_on_a_curved_band():
+    p = table(curve=4e9)
+    band = 12
+    mid = p.ring_hz[band, 3]
+    for dv in (-0.12, -0.03, 0.0, 0.08):
+        want = mid + mid / 6e9 * (3.6e9 * dv + 4e9 * dv**2)
+        v = cal.lock_point(p, band, want)
+        assert v == pytest.approx(0.35 + dv, abs=1e-6)
+        _, slope = cal._local(p, band, v)
+        assert slope == pytest.approx(mid / 6e9 * (3.6e9 + 8e9 * dv), rel=1e-6)
+    assert cal.lock_point(p, band, p.ring_hz[band, -1] * 1.01) is None
+
+
+def test_lock_point_fails_on_a_falling_band():
+    p = table()
+    p.ring_hz[7] = p.ring_hz[7][::-1]
+    with pytest.raises(ValueError, match="does not rise"):
+        cal.lock_point(p, 7, p.ring_hz[7].mean())
+
+
+def test_operating_points_hold_the_crossover():
+    p = table(kvco=3.6e9 * 6e9 / 6.4e9)
+    points = cal.operating_points(p, delay=150e-12)
+    assert {pt.fref for pt in points} == {m * 1e6 for m in cal.REFERENCES_MHZ}
+    for pt in points:
+        assert 0.2 <= pt.vctrl <= 0.5
+        assert p.ring(pt.band, pt.vctrl) == pytest.approx(16 * pt.fref, rel=1e-3)
+        assert pt.icp_a == pytest.approx((16 + pt.icp) * 1e-6, rel=1e-9)
+        # the rule aims R icp kvco at 2 pi N 13.5 MHz, within the icp step and count
+        target = 2 * math.pi * 16 * 13.5e6 / (15e3 * pt.kvco)
+        assert pt.icp_a / target == pytest.approx(1, abs=0.08) or pt.icp in (0, 31)
+        assert pt.bw == pytest.approx(tr.bandwidth(pt.loop))
+    bands_400 = sorted(pt.band for pt in points if pt.fref == 400e6)
+    assert bands_400 == list(range(bands_400[0], bands_400[-1] + 1)) and len(bands_400) >= 3
+
+
+def test_operating_points_follow_the_pump():
+    p = table()
+    half = table()
+    half.pump_up = {c: v / 2 for c, v in p.pump_up.items()}
+    half.pump_dn = {c: v / 2 for c, v in p.pump_dn.items()}
+    full = min(pt.bw for pt in cal.operating_points(p, delay=150e-12))
+    low = min(pt.bw for pt in cal.operating_points(half, delay=150e-12))
+    assert low < 0.7 * full
