@@ -446,8 +446,8 @@ def main():
     parser.add_argument("--preset", help="band,vctrl,kvco_hz_per_v,icp in place of the ring measurement")
     args = parser.parse_args()
     if args.mode == "model":
-        note("the model mode is not built yet")
-        return 2
+        from bench.model import main as model_main
+        return model_main(args)
     try:
         return run(args)
     except (BenchError, ValueError, FileNotFoundError) as why:

@@ -1,0 +1,461 @@
+"""Model mode of the loop bench: block measurements at the corner, the parameter file, the loop budget and the cold start."""
+import math
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from bench.loop import REF_BUFFER, WIRE_CAP, Bench, BenchError, figure, note
+from indaq.measure import crossings
+from model import calibration as cal
+from model.params import ICP_CODES, Params, write
+
+ROOT = Path(__file__).resolve().parent.parent
+PARAMS_FILE = "indaq_params.txt"
+
+# ring table: four points from 0.20 V (or the low gain tap) to vdd - 0.20 V (or the high tap)
+RING_POINTS = 4
+RING_PROBE_BANDS = (0, 15, 16, 31)
+RING_PROBE_STOP = 1.6e-9
+# from uic the ring's first period is long and the next within 2%; after a step of vctrl or band
+# the V-to-I settles to about 0.2% in 0.25 ns
+RING_START = 0.4e-9
+RING_SETTLE = 0.25e-9
+RING_STEP_RISE = 10e-12
+PERIOD_MARGIN = 1.15
+TMAX = 2.5e-12
+STEPS_PER_PERIOD = 40
+PUMP_CODES = (0, 16, 31)
+PUMP_POINTS = 9
+PUMP_MARGIN = 0.18
+# fb turns once a reference period, so the run holds a whole one after the dividers start
+DIVIDER_STOP = 3.4e-9
+DIVIDER_FROM = 0.8e-9
+PFD_START = 0.3e-9
+PFD_SKEW = 50e-12
+PFD_GAP = 0.6e-9
+PFD_STOP = 1.3e-9
+OPTIONS = ".options method=trap abstol=1e-10"
+TAPS = {0: 0.3, 1: 0.5, 2: 0.7}
+
+
+def band_bits(band):
+    return " ".join("vdd" if band >> b & 1 else "0" for b in range(4, -1, -1))
+
+
+def wire_caps(nets, tag):
+    return [f"Cw{tag}{i} {net} 0 {WIRE_CAP}" for i, net in enumerate(nets)]
+
+
+def control(saves, tran, raw):
+    return [OPTIONS, ".control", "set filetype=binary", f"save {' '.join(saves)}", tran, "rusage all",
+            f"write {raw} {' '.join(saves)}", ".endc", ".end"]
+
+
+def ring_grid(vdd):
+    lo = min(cal.WINDOW_MARGIN, cal.TAP_LOW * vdd)
+    hi = max(vdd - cal.WINDOW_MARGIN, cal.TAP_HIGH * vdd)
+    return list(np.linspace(lo, hi, RING_POINTS))
+
+
+def plan_rings(grid, periods, decks=2):
+    """Instances that each run a run of bands through the grid, up in vctrl on even bands and down on odd ones.
+
+    periods[b] bounds band b's period. A point takes the settling time and 1.5 periods, which hold one
+    whole period between like edges; an instance starts with the ring's start-up. Returns the instances
+    as lists of (band, vctrl, t_from, t_to) and the common stop time, choosing the number of instances
+    for the least simulated time.
+    """
+    def cost(b):
+        return len(grid) * (RING_SETTLE + 1.5 * periods[b])
+
+    def fill(length):
+        runs, t, run = [], None, []
+        for b in range(len(periods)):
+            first = RING_START + 1.2 * periods[b] - RING_SETTLE
+            if run and t + cost(b) > length:
+                runs.append(run)
+                run = []
+            if not run:
+                t = first
+            run.append(b)
+            t += cost(b)
+        return runs + [run]
+
+    def length_of(run):
+        return RING_START + 1.2 * periods[run[0]] - RING_SETTLE + sum(cost(b) for b in run)
+
+    best = None
+    for count in range(decks, len(periods) + 1):
+        lo, hi = max(length_of([b]) for b in range(len(periods))), sum(cost(b) for b in range(len(periods))) + 1e-9
+        for _ in range(40):
+            mid = (lo + hi) / 2
+            lo, hi = (mid, hi) if len(fill(mid)) > count else (lo, mid)
+        runs = fill(hi)
+        length = max(length_of(r) for r in runs)
+        if best is None or len(runs) * length < best[0] - 1e-12:
+            best = (len(runs) * length, runs, length)
+    _, runs, length = best
+    instances = []
+    for run in runs:
+        t = RING_START + 1.2 * periods[run[0]] - RING_SETTLE
+        steps = []
+        for b in run:
+            for v in (grid if b % 2 == 0 else grid[::-1]):
+                steps.append((b, v, t + RING_SETTLE, t + RING_SETTLE + 1.5 * periods[b]))
+                t = steps[-1][3]
+        instances.append(steps)
+    return instances, length
+
+
+def ring_period(edges_rise, edges_fall, t_from, t_to):
+    """Mean period from like edges inside a window, rising and falling; None without a whole period."""
+    spans = []
+    for e in (edges_rise, edges_fall):
+        inside = e[(e >= t_from) & (e <= t_to)]
+        if inside.size >= 2:
+            spans.append((inside[-1] - inside[0], inside.size - 1))
+    if not spans:
+        return None
+    return sum(s for s, _ in spans) / sum(n for _, n in spans)
+
+
+class ModelBench:
+    def __init__(self, bench):
+        self.b = bench
+        self.vdd = bench.vdd
+
+    def ring_deck(self, name, instances, tstop, tmax):
+        lines = [f"* model ring table {name}", *self.b.includes(), "Vdd vdd 0 {vdd}",
+                 "Ven en 0 PWL(0 0 50p 0 70p {vdd})", *wire_caps(["en"], "en")]
+        saves = []
+        for k, steps in enumerate(instances):
+            vc, bits = [f"0 {steps[0][1]:.6f}"], [[f"0 {{vdd*{steps[0][0] >> i & 1}}}"] for i in range(5)]
+            for (b0, v0, _, t_to), (b1, v1, _, _) in zip(steps, steps[1:]):
+                at, rise = f"{t_to:.6g}", f"{t_to + RING_STEP_RISE:.6g}"
+                if v1 != v0:
+                    vc += [f"{at} {v0:.6f}", f"{rise} {v1:.6f}"]
+                for i in range(5):
+                    if (b0 ^ b1) >> i & 1:
+                        bits[i] += [f"{at} {{vdd*{b0 >> i & 1}}}", f"{rise} {{vdd*{b1 >> i & 1}}}"]
+            lines += [f"Vc{k} vc{k} 0 PWL({' '.join(vc)})"]
+            lines += [f"Vb{k}_{i} b{k}_{i} 0 PWL({' '.join(bits[i])})" for i in range(5)]
+            lines += [f"xr{k} vdd 0 en vc{k} {' '.join(f'b{k}_{i}' for i in range(4, -1, -1))} ro{k} ring_vco",
+                      f"xq{k} vdd 0 ro{k} qi{k} qq{k} quad_div",
+                      *wire_caps([f"ro{k}", f"qi{k}", f"qq{k}", f"vc{k}", *(f"b{k}_{i}" for i in range(5))], f"r{k}_")]
+            saves.append(f"v(ro{k})")
+        stop = math.ceil(tstop * 1e12 + 1)
+        lines += control(saves, f"tran 1p {stop}p 0 {tmax:g} uic", f"{name}.raw")
+        data, _ = self.b.ngspice(name, "\n".join(lines) + "\n", stop * 1e-12)
+        out = []
+        for k, steps in enumerate(instances):
+            rise = crossings(data["time"], data[f"v(ro{k})"], self.vdd / 2, "rise")
+            fall = crossings(data["time"], data[f"v(ro{k})"], self.vdd / 2, "fall")
+            for band, v, t_from, t_to in steps:
+                period = ring_period(rise, fall, t_from, t_to)
+                if period is None:
+                    raise BenchError(f"ring band {band} at {v:.3f} V: no whole period from {t_from * 1e9:.3f} to "
+                                     f"{t_to * 1e9:.3f} ns in {name}")
+                out.append((band, v, 1 / period))
+        return out
+
+    def ring_table(self):
+        grid = ring_grid(self.vdd)
+        probe = [[(b, grid[0], RING_START, RING_PROBE_STOP)] for b in RING_PROBE_BANDS]
+        found = self.ring_deck("ring_probe", probe, RING_PROBE_STOP, TMAX)
+        slow = {band: 1 / f for band, _, f in found}
+        # within a current range the band capacitors are binary, so the period is linear in the code
+        periods = []
+        for b in range(32):
+            lo, hi = (0, 15) if b < 16 else (16, 31)
+            periods.append(PERIOD_MARGIN * (slow[lo] + (slow[hi] - slow[lo]) * (b - lo) / (hi - lo)))
+        instances, tstop = plan_rings(grid, periods)
+        half = len(instances) // 2
+        found = []
+        for name, part in (("ring_table_a", instances[:half]), ("ring_table_b", instances[half:])):
+            # the fastest ring of a deck runs about a third above its lowest grid point
+            fastest = min(periods[b] for steps in part for b, _, _, _ in steps) / PERIOD_MARGIN * 0.7
+            tmax = min(TMAX, fastest / STEPS_PER_PERIOD)
+            note(f"ring table {name}: {len(part)} instances for {tstop * 1e9:.2f} ns at {tmax * 1e12:.2f} ps")
+            found += self.ring_deck(name, part, tstop, tmax)
+        table = np.zeros((32, len(grid)))
+        for band, v, f in found:
+            table[band, grid.index(v)] = f
+        if np.any(table <= 0):
+            raise BenchError("the ring table has a band or grid point without a measurement")
+        return np.array(grid), table
+
+    def pump_table(self):
+        lo, hi = PUMP_MARGIN, self.vdd - PUMP_MARGIN
+        step = (hi - lo) / (PUMP_POINTS - 1)
+        lines = ["* model pump currents, switches held on", *self.b.includes(), "Vdd vdd 0 {vdd}",
+                 f"Vsw vsw 0 {lo:.6f}"]
+        names = []
+        for code in PUMP_CODES:
+            for way in ("up", "dn"):
+                k = len(names)
+                up, upb, dn, dnb = ("vdd", "0", "0", "vdd") if way == "up" else ("0", "vdd", "vdd", "0")
+                lines += [f"xb{k} vdd 0 vdd icp{k} imon{k} bias", f"Vmon{k} imon{k} 0 0",
+                          f"xp{k} vdd 0 icp{k} {up} {upb} {dn} {dnb} {band_bits(code)} vc{k} charge_pump",
+                          f"Vm{k} vsw vc{k} 0", *wire_caps([f"icp{k}", f"vc{k}"], f"p{k}_")]
+                names.append((code, way, f"i(vm{k})"))
+        # the pump's dummy switches (drain on source) leave Newton and gmin stepping singular;
+        # source stepping finds the operating point. Bench.ngspice reads a transient, hence the short one.
+        lines += [".options gminsteps=0", ".control", f"dc Vsw {lo:.6f} {hi + step / 100:.6f} {step:.6f}",
+                  f"wrdata pump.txt {' '.join(n for _, _, n in names)}", "tran 0.1p 1p 0 0.1p uic",
+                  "rusage all", "write pump.raw v(vsw)", ".endc", ".end"]
+        self.b.ngspice("pump", "\n".join(lines) + "\n", 1e-12)
+        path = self.b.dir / "pump.txt"
+        try:
+            data = np.loadtxt(path, ndmin=2)
+        except ValueError as why:
+            raise BenchError(f"{path}: {why}") from None
+        if data.shape != (PUMP_POINTS, 2 * len(names)):
+            raise BenchError(f"{path}: {data.shape} values, not {PUMP_POINTS} points of {len(names)} currents")
+        vgrid = data[:, 0]
+        if not np.allclose(vgrid, lo + step * np.arange(PUMP_POINTS), atol=1e-6):
+            raise BenchError(f"{path}: the sweep points {vgrid} are not the grid")
+        up, dn = {}, {}
+        for i, (code, way, _) in enumerate(names):
+            # the ammeter's current flows into the pump: an up (source) current is negative
+            current = data[:, 2 * i + 1] * (-1 if way == "up" else 1)
+            if np.any(current <= 0):
+                raise BenchError(f"pump {way} at icp {code}: current {current} A is not positive")
+            (up if way == "up" else dn)[code] = current
+        return vgrid, up, dn
+
+    def filter_values(self):
+        ports, body = self.b.blocks["loop_filter"]
+        vss, vctrl = ports[1], ports[2]
+        c1_net = self.b.c1_net()
+        scope = dict(rscale=self.b.rscale, cscale=self.b.cscale, wire=self.b.wire)
+        r = c1 = c2 = 0.0
+        for words in body:
+            kind, name = words[0][0].lower(), words[0].lower()
+            if kind not in "rc" or name.startswith("cwire"):
+                continue
+            nets, value = set(words[1:3]), spice_value(words[3], scope)
+            if kind == "r" and nets == {vctrl, c1_net}:
+                r += value
+            elif kind == "c" and nets == {c1_net, vss}:
+                c1 += value
+            elif kind == "c" and nets == {vctrl, vss}:
+                c2 += value
+        if not (r > 0 and c1 > 0 and c2 > 0):
+            raise BenchError(f"loop_filter: R {r:g}, C1 {c1:g}, C2 {c2:g} not all found")
+        return r, c1, c2
+
+    def input_load(self, cell, port, net):
+        """The instances of a cell that its port feeds, copied with that port on net and their outputs open."""
+        ports, body = self.b.blocks[cell]
+        pin = ports[port]
+        vdd, vss = ports[0], ports[1]
+        lines = []
+        for words in body:
+            if words[0][0] in "xX" and pin in words[1:-1]:
+                nets = [net if w == pin else "vdd" if w == vdd else "0" if w == vss else f"load_{w}"
+                        for w in words[1:-1]]
+                lines.append(f"xload_{words[0]} {' '.join(nets)} {words[-1]}")
+        if not lines:
+            raise BenchError(f"{cell}: nothing on its {pin} input to copy as a load")
+        return lines
+
+    def dividers(self, band, vctrl):
+        """Ring in the 400 MHz band at its lock point into quad_div, clk_buf with the output loads, and fb_div."""
+        lines = ["* model timing: divider delays", *self.b.includes(), "Vdd vdd 0 {vdd}",
+                 "Ven en 0 PWL(0 0 50p 0 70p {vdd})", f"Vc vc 0 {vctrl:.6f}",
+                 f"xr vdd 0 en vc {band_bits(band)} ro ring_vco",
+                 "xq vdd 0 ro qi qq quad_div",
+                 "xbi vdd 0 qi clk clk_buf", "xbq vdd 0 qq clkq clk_buf", "Cclk clk 0 100f", "Cclkq clkq 0 100f",
+                 "xfb vdd 0 clk clkq fb fb_div",
+                 *self.input_load("pfd", 3, "fb"),
+                 *wire_caps(["en", "vc", "ro", "qi", "qq", "clk", "clkq", "fb"], "t")]
+        saves = ["v(ro)", "v(clk)", "v(clkq)", "v(fb)"]
+        lines += control(saves, f"tran 1p {DIVIDER_STOP * 1e12:.0f}p 0 {TMAX:g} uic", "dividers.raw")
+        data, _ = self.b.ngspice("dividers", "\n".join(lines) + "\n", DIVIDER_STOP)
+        t, mid = data["time"], self.vdd / 2
+        edges = {(n, e): crossings(t, data[f"v({n})"], mid, e) for n in ("ro", "clk", "clkq", "fb")
+                 for e in ("rise", "fall")}
+        late = lambda x: x[x > DIVIDER_FROM]  # noqa: E731
+        quad = np.concatenate([after(edges["ro", "rise"], late(edges[n, e]), "ro rise", f"{n} {e}")
+                               for n in ("clk", "clkq") for e in ("rise", "fall")])
+        fb_rise = after(edges["clk", "rise"], late(edges["fb", "rise"]), "clk rise", "fb rise")
+        fb_fall = after(edges["clk", "fall"], late(edges["fb", "rise"]), "clk fall", "fb rise")
+        # the delay from the clk edge that turns fb, which is the loop's delay whichever edge it is
+        turn, fb_delay = ("rise", fb_rise) if fb_rise.mean() < fb_fall.mean() else ("fall", fb_fall)
+        note(f"fb_div: fb rises {fb_rise.mean() * 1e12:.1f} ps after clk rises and {fb_fall.mean() * 1e12:.1f} ps "
+             f"after clk falls, so it turns on clk {turn}; quad_div: clk and clkq {quad.min() * 1e12:.1f} to "
+             f"{quad.max() * 1e12:.1f} ps after ro rises")
+        return float(quad.mean()), float(fb_delay.mean())
+
+    def pfd(self):
+        """pfd into the pump's switches, its inputs from two buffered sources: fb 50 ps after ref, then ref after fb."""
+        ref_at = (PFD_START, PFD_START + PFD_GAP + PFD_SKEW)
+        fb_at = (PFD_START + PFD_SKEW, PFD_START + PFD_GAP)
+        lines = ["* model timing: pfd reset and delay", *self.b.includes(), "Vdd vdd 0 {vdd}", "Vc vc 0 {vdd/2}"]
+        for name, times in (("ref", ref_at), ("fb", fb_at)):
+            pwl = " ".join(f"{t:.6g} 0 {t + 20e-12:.6g} {{vdd}} {t + 0.4e-9:.6g} {{vdd}} {t + 0.42e-9:.6g} 0"
+                           for t in times)
+            lines += [f"V{name}in {name}in 0 PWL(0 0 {pwl})", f"x{name}buf 0 vdd {name}in {name} {REF_BUFFER}"]
+        lines += ["xpfd vdd 0 ref fb vdd up upb dn dnb pfd",
+                  # the pump as the pfd's load, its mirrors off
+                  f"xcp vdd 0 0 up upb dn dnb {band_bits(9)} vc charge_pump",
+                  *wire_caps(["refin", "ref", "fbin", "fb", "up", "upb", "dn", "dnb"], "t")]
+        saves = ["v(ref)", "v(fb)", "v(up)", "v(dn)"]
+        lines += control(saves, f"tran 1p {PFD_STOP * 1e12:.0f}p 0 {TMAX:g} uic", "pfd.raw")
+        data, _ = self.b.ngspice("pfd", "\n".join(lines) + "\n", PFD_STOP)
+        t, mid = data["time"], self.vdd / 2
+        # from uic the flip-flops start set
+        edges = {(n, e): (lambda x: x[x > PFD_START])(crossings(t, data[f"v({n})"], mid, e))
+                 for n in ("ref", "fb", "up", "dn") for e in ("rise", "fall")}
+        resets = overlaps(edges["up", "rise"], edges["up", "fall"], edges["dn", "rise"], edges["dn", "fall"])
+        if resets.size != 2:
+            raise BenchError(f"pfd: {resets.size} spans of up and dn both high, 2 due")
+        delay = np.concatenate([after(edges["ref", "rise"], edges["up", "rise"], "ref rise", "up rise", 0.3e-9),
+                                after(edges["fb", "rise"], edges["dn", "rise"], "fb rise", "dn rise", 0.3e-9)])
+        if delay.size != 4:
+            raise BenchError(f"pfd: {delay.size} input-to-output delays, 4 due")
+        return float(resets.mean()), float(delay.mean())
+
+
+def overlaps(a_rise, a_fall, b_rise, b_fall):
+    """Lengths of the spans where both a and b are high, from their crossings."""
+    def spans(rise, fall):
+        out = []
+        for r in rise:
+            f = fall[fall > r]
+            if f.size:
+                out.append((r, f[0]))
+        return out
+
+    found = []
+    for a0, a1 in spans(a_rise, a_fall):
+        for b0, b1 in spans(b_rise, b_fall):
+            lo, hi = max(a0, b0), min(a1, b1)
+            if hi > lo:
+                found.append(hi - lo)
+    return np.array(found)
+
+
+def after(cause, effect, cname, ename, limit=0.5e-9):
+    """Delay from the latest cause edge before each effect edge."""
+    if cause.size == 0 or effect.size == 0:
+        raise BenchError(f"no {ename} edge after a {cname} edge in the timing run")
+    k = np.searchsorted(cause, effect) - 1
+    ok = k >= 0
+    d = effect[ok] - cause[k[ok]]
+    d = d[d < limit]
+    if d.size == 0:
+        raise BenchError(f"no {ename} edge within {limit * 1e12:.0f} ps of a {cname} edge")
+    return d
+
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_value(text, scope):
+    """A SPICE value: a number with a scale suffix, or {expression} of numbers and the scope's names."""
+    expr = text.strip()
+    if expr.startswith("{") and expr.endswith("}"):
+        expr = expr[1:-1]
+    elif expr.startswith("'") and expr.endswith("'"):
+        expr = expr[1:-1]
+
+    def number(m):
+        scale = SUFFIX.get(m[2].lower(), None) if m[2] else 1.0
+        if scale is None:
+            raise BenchError(f"value {text!r}: unknown scale {m[2]!r}")
+        return repr(float(m[1]) * scale)
+
+    expr = re.sub(r"(?<![\w.])(\d+\.?\d*(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?(?![\w])", number, expr, flags=re.I)
+    if not re.fullmatch(r"[\d.eE+\-*/() a-z_]*", expr):
+        raise BenchError(f"value {text!r} is no expression of numbers and {sorted(scope)}")
+    try:
+        return float(eval(expr, {"__builtins__": {}}, dict(scope)))  # noqa: S307
+    except Exception as why:
+        raise BenchError(f"value {text!r}: {why}") from None
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+
+
+def run(args):
+    bench = Bench(args)
+    mb = ModelBench(bench)
+    note(f"model: corner {bench.corner} vdd {bench.vdd:g} V temp {bench.temp:g} C wire {bench.wire:g}, "
+         f"cells {bench.cells}")
+    vgrid, ring = mb.ring_table()
+    pgrid, up, dn = mb.pump_table()
+    r, c1, c2 = mb.filter_values()
+    band, vctrl = timing_band(vgrid, ring, bench.vdd)
+    quad_delay, fb_delay = mb.dividers(band, vctrl)
+    pfd_reset, pfd_delay = mb.pfd()
+    times = dict(quad_delay=quad_delay, fb_delay=fb_delay, pfd_reset=pfd_reset, pfd_delay=pfd_delay)
+    p = Params(vdd=bench.vdd, rscale=bench.rscale, cscale=bench.cscale, ring_vctrl=vgrid, ring_hz=ring,
+               pump_vctrl=pgrid, pump_up=up, pump_dn=dn, filter_r=r, filter_c1=c1, filter_c2=c2,
+               pfd_reset=times["pfd_reset"], quad_delay=times["quad_delay"], fb_delay=times["fb_delay"])
+    path = bench.dir / PARAMS_FILE
+    write(path, p, bench.corner, bench.wire)
+    delay = times["quad_delay"] + times["fb_delay"] + times["pfd_delay"]
+    note(f"parameters in {path}; loop delay {delay * 1e12:.1f} ps (quad_div {times['quad_delay'] * 1e12:.1f}, "
+         f"fb_div {times['fb_delay'] * 1e12:.1f}, pfd {times['pfd_delay'] * 1e12:.1f}), "
+         f"pfd reset {times['pfd_reset'] * 1e12:.1f} ps")
+    points = cal.operating_points(p, delay)
+    if not points:
+        raise BenchError("no band has a lock point inside the control window at any reference")
+    for pt in points:
+        note(f"fref {pt.fref / 1e6:.0f} MHz band {pt.band:2d}: vctrl {pt.vctrl:.3f} V, kvco "
+             f"{pt.kvco / 1e9:.2f} GHz/V, D {pt.d}, icp {pt.icp:2d} ({pt.icp_a * 1e6:.1f} uA), crossover "
+             f"{pt.fc / 1e6:.1f} MHz, bandwidth {pt.bw / 1e6:.1f} MHz, margin {pt.pm:.1f} deg")
+    low_d = sorted({(pt.band, int(pt.fref / 1e6)) for pt in points if pt.d < cal.D_MIN})
+    if low_d:
+        note(f"gain count below the logic's floor {cal.D_MIN} (cal_fail) at band, MHz: {low_d}")
+    figure("bw_min_mhz", min(pt.bw for pt in points) / 1e6)
+    figure("bw_max_mhz", max(pt.bw for pt in points) / 1e6)
+    figure("pm_min_deg", min(pt.pm for pt in points))
+    for mhz in (300, 400):
+        chosen = chosen_band(p, mhz * 1e6)
+        pt = next((x for x in points if x.band == chosen and x.fref == mhz * 1e6), None)
+        figure(f"band_{mhz}", chosen)
+        if pt is not None:
+            figure(f"icp_{mhz}", pt.icp)
+    figure("loop_delay_ps", delay * 1e12)
+    figure("pfd_reset_ps", times["pfd_reset"] * 1e12)
+    status = 0
+    figure("model_cpu_min", cpu_seconds() / 60, 3)
+    return status
+
+
+def timing_band(grid, table, vdd):
+    """Band and control voltage of the 400 MHz lock point nearest mid-window."""
+    target = cal.RATIO * 400e6
+    best = None
+    for band in range(table.shape[0]):
+        f = table[band]
+        if f[0] <= target <= f[-1]:
+            v = float(np.interp(target, f, grid))
+            if best is None or abs(v - vdd / 2) < abs(best[1] - vdd / 2):
+                best = (band, v)
+    if best is None:
+        raise BenchError(f"no band reaches {target / 1e9:.1f} GHz on the grid")
+    return best
+
+
+def chosen_band(p, fref):
+    """The band whose count at 0.5 vdd is nearest the target, as the band search keeps it."""
+    counts = [p.ring(b, 0.5 * p.vdd) / fref for b in range(p.ring_hz.shape[0])]
+    return int(np.argmin([abs(c - cal.RATIO) for c in counts]))
+
+
+def main(args):
+    try:
+        return run(args)
+    except (BenchError, ValueError, FileNotFoundError, subprocess.SubprocessError) as why:
+        note(f"failed: {why}")
+        return 1
