@@ -379,6 +379,43 @@ def spice_value(text, scope):
         raise BenchError(f"value {text!r}: {why}") from None
 
 
+COLD_REFERENCES_MHZ = (300, 400)
+COLD_LIMIT = 4000
+COLD_LINE = re.compile(r"(?m)^cold_start fref_mhz (\d+) locked ([01]) cal_fail ([01]) cycles (\d+) band (\d+) icp (\d+) "
+                       r"vctrl (\S+)$")
+
+
+def cold_start(bench, params_path):
+    """indaq_ctrl with the real-number model from reset at 300 and 400 MHz; one result a reference."""
+    sources = [ROOT / "tb" / "cold_start_tb.sv", ROOT / "model" / "indaq_model.sv",
+               *sorted((ROOT / "model").glob("*_rnm.sv")), *sorted((ROOT / "rtl").glob("*.sv"))]
+    for need in sources[:2] + [ROOT / "model" / "indaq_params.svh"]:
+        if not need.is_file():
+            raise BenchError(f"cold start: {need} is missing")
+    sim = bench.dir / "cold_start.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(sim), *map(str, sources)],
+                          capture_output=True, text=True)
+    if done.returncode:
+        raise BenchError(f"cold start: iverilog failed: {done.stderr.strip()[:400]}")
+    out = {}
+    for mhz in COLD_REFERENCES_MHZ:
+        log = bench.dir / f"cold_start_{mhz}.log"
+        done = subprocess.run(["vvp", "-n", str(sim), f"+fref_mhz={mhz}", f"+vdd={bench.vdd}",
+                               f"+params={params_path}", f"+limit={COLD_LIMIT}"],
+                              capture_output=True, text=True, timeout=600)
+        log.write_text(done.stdout + done.stderr)
+        found = COLD_LINE.search(done.stdout)
+        if done.returncode or not found or re.search(r"(?mi)^(error|fatal)", done.stdout + done.stderr):
+            raise BenchError(f"cold start at {mhz} MHz failed (exit {done.returncode}); see {log}")
+        ref, locked, fail, cycles, band, icp, vctrl = found.groups()
+        out[mhz] = dict(locked=locked == "1", cal_fail=fail == "1", cycles=int(cycles), band=int(band),
+                        icp=int(icp), vctrl=float(vctrl))
+        note(f"cold start at {mhz} MHz: {'locked' if locked == '1' else 'no lock'}"
+             f"{', cal_fail' if fail == '1' else ''} after {cycles} reference cycles, band {band}, icp {icp}, "
+             f"vctrl {float(vctrl):.3f} V")
+    return out
+
+
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     kids = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -419,17 +456,18 @@ def run(args):
     figure("bw_min_mhz", min(pt.bw for pt in points) / 1e6)
     figure("bw_max_mhz", max(pt.bw for pt in points) / 1e6)
     figure("pm_min_deg", min(pt.pm for pt in points))
-    for mhz in (300, 400):
-        chosen = chosen_band(p, mhz * 1e6)
-        pt = next((x for x in points if x.band == chosen and x.fref == mhz * 1e6), None)
-        figure(f"band_{mhz}", chosen)
-        if pt is not None:
-            figure(f"icp_{mhz}", pt.icp)
+    cold = cold_start(bench, path)
+    locked = all(c["locked"] and not c["cal_fail"] for c in cold.values())
+    figure("cold_locked", int(locked))
+    if locked:
+        figure("lock_us", max(c["cycles"] / mhz for mhz, c in cold.items()))
+    for mhz, c in cold.items():
+        figure(f"band_{mhz}", c["band"])
+        figure(f"icp_{mhz}", c["icp"])
     figure("loop_delay_ps", delay * 1e12)
     figure("pfd_reset_ps", times["pfd_reset"] * 1e12)
-    status = 0
-    figure("model_cpu_min", cpu_seconds() / 60, 3)
-    return status
+    figure("cpu_min", cpu_seconds() / 60, 3)
+    return 0
 
 
 def timing_band(grid, table, vdd):
@@ -445,12 +483,6 @@ def timing_band(grid, table, vdd):
     if best is None:
         raise BenchError(f"no band reaches {target / 1e9:.1f} GHz on the grid")
     return best
-
-
-def chosen_band(p, fref):
-    """The band whose count at 0.5 vdd is nearest the target, as the band search keeps it."""
-    counts = [p.ring(b, 0.5 * p.vdd) / fref for b in range(p.ring_hz.shape[0])]
-    return int(np.argmin([abs(c - cal.RATIO) for c in counts]))
 
 
 def main(args):
