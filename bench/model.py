@@ -11,7 +11,7 @@ import numpy as np
 from bench.loop import REF_BUFFER, WIRE_CAP, Bench, BenchError, figure, note
 from indaq.measure import crossings
 from model import calibration as cal
-from model.params import ICP_CODES, Params, write
+from model.params import Params, read, write
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS_FILE = "indaq_params.txt"
@@ -385,27 +385,32 @@ COLD_LINE = re.compile(r"(?m)^cold_start fref_mhz (\d+) locked ([01]) cal_fail (
                        r"vctrl (\S+)$")
 
 
-def cold_start(bench, params_path):
+def cold_start(folder, vdd, params_path):
     """indaq_ctrl with the real-number model from reset at 300 and 400 MHz; one result a reference."""
+    folder = Path(folder)
+    try:
+        read(params_path)
+    except (OSError, ValueError) as why:
+        raise BenchError(f"cold start: {why}") from None
     sources = [ROOT / "tb" / "cold_start_tb.sv", ROOT / "model" / "indaq_model.sv",
                *sorted((ROOT / "model").glob("*_rnm.sv")), *sorted((ROOT / "rtl").glob("*.sv"))]
     for need in sources[:2] + [ROOT / "model" / "indaq_params.svh"]:
         if not need.is_file():
             raise BenchError(f"cold start: {need} is missing")
-    sim = bench.dir / "cold_start.vvp"
+    sim = folder / "cold_start.vvp"
     done = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(sim), *map(str, sources)],
                           capture_output=True, text=True)
     if done.returncode:
         raise BenchError(f"cold start: iverilog failed: {done.stderr.strip()[:400]}")
     out = {}
     for mhz in COLD_REFERENCES_MHZ:
-        log = bench.dir / f"cold_start_{mhz}.log"
-        done = subprocess.run(["vvp", "-n", str(sim), f"+fref_mhz={mhz}", f"+vdd={bench.vdd}",
+        log = folder / f"cold_start_{mhz}.log"
+        done = subprocess.run(["vvp", "-n", str(sim), f"+fref_mhz={mhz}", f"+vdd={vdd}",
                                f"+params={params_path}", f"+limit={COLD_LIMIT}"],
-                              capture_output=True, text=True, timeout=600)
+                              capture_output=True, text=True)
         log.write_text(done.stdout + done.stderr)
         found = COLD_LINE.search(done.stdout)
-        if done.returncode or not found or re.search(r"(?mi)^(error|fatal)", done.stdout + done.stderr):
+        if done.returncode or not found or re.search(r"(?mi)^\s*(error|fatal)", done.stdout + done.stderr):
             raise BenchError(f"cold start at {mhz} MHz failed (exit {done.returncode}); see {log}")
         ref, locked, fail, cycles, band, icp, vctrl = found.groups()
         out[mhz] = dict(locked=locked == "1", cal_fail=fail == "1", cycles=int(cycles), band=int(band),
@@ -456,7 +461,7 @@ def run(args):
     figure("bw_min_mhz", min(pt.bw for pt in points) / 1e6)
     figure("bw_max_mhz", max(pt.bw for pt in points) / 1e6)
     figure("pm_min_deg", min(pt.pm for pt in points))
-    cold = cold_start(bench, path)
+    cold = cold_start(bench.dir, bench.vdd, path)
     locked = all(c["locked"] and not c["cal_fail"] for c in cold.values())
     figure("cold_locked", int(locked))
     if locked:
