@@ -5,7 +5,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 NETLISTS := $(CELLS:%=build/cells/%.spice) build/indaq_pll.spice
 
-.PHONY: all netlists check test signoff clean ring-drift plots loop-full
+.PHONY: all netlists check test signoff clean ring-drift plots loop-full model-params
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -75,3 +75,10 @@ rtl:
 	vvp -n build/rtl/ctrl_tb.vvp > build/rtl/ctrl_tb.log; status=$$?; grep -v '^ok' build/rtl/ctrl_tb.log; \
 	  test $$status -eq 0 && grep -qx 'failures = 0' build/rtl/ctrl_tb.log
 	$(PYTHON) tb/reset.py --work build/rtl/reset
+
+# typical model parameter file for the logic bench and SoC testbenches (model bench at tt, wire 1, about 2 CPU minutes)
+model-params: netlists
+	@mkdir -p build/model-params
+	cat $(CELLS:%=build/cells/%.spice) > build/model-params/cells.spice
+	$(PYTHON) bench/loop.py --mode model --corner tt --wire 1 --cells build/model-params/cells.spice --dir build/model-params/tt_w1
+	cp build/model-params/tt_w1/indaq_params.txt model/indaq_params_tt.txt
