@@ -1,6 +1,5 @@
 """Model mode of the loop bench: block measurements at the corner, the parameter file, the loop budget and the cold start."""
 import math
-import os
 import re
 import resource
 import subprocess
@@ -39,7 +38,6 @@ PFD_SKEW = 50e-12
 PFD_GAP = 0.6e-9
 PFD_STOP = 1.3e-9
 OPTIONS = ".options method=trap abstol=1e-10"
-TAPS = {0: 0.3, 1: 0.5, 2: 0.7}
 
 
 def band_bits(band):
