@@ -5,7 +5,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 NETLISTS := $(CELLS:%=build/cells/%.spice) build/indaq_pll.spice
 
-.PHONY: all netlists check test signoff clean ring-drift plots loop-full
+.PHONY: all netlists check test signoff clean ring-drift plots loop-full model-params
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -85,3 +85,10 @@ model:
 	verilator --lint-only --timing -Wno-fatal -Wno-lint -Wno-style -Imodel --top-module indaq_model $(MODEL_SRC)
 logic:
 	bash tb/logic.sh
+
+# typical model parameter file for the logic bench and SoC testbenches (model bench at tt, wire 1, about 2 CPU minutes)
+model-params: netlists
+	@mkdir -p build/model-params
+	cat $(CELLS:%=build/cells/%.spice) > build/model-params/cells.spice
+	$(PYTHON) bench/loop.py --mode model --corner tt --wire 1 --cells build/model-params/cells.spice --dir build/model-params/tt_w1
+	cp build/model-params/tt_w1/indaq_params.txt model/indaq_params_tt.txt
