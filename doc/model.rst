@@ -84,7 +84,7 @@ tb/logic.sh compiles tb/logic_tb.sv with the model and the logic once and runs e
    * - registers
      - every register's reset value and pready, FREF written and clamped to 20, BAND read-only, FREF back to 20 after reset
    * - bandwidth
-     - calibration at 300 MHz (fref_code 0) and 400 MHz (fref_code 20): 15 kΩ × 1 µA × vdd/0.7 V × (16 + icp) × Kvco, Kvco the model ring's gain at the lock point, within ±19% of 2π × 16 × 13.5 MHz
+     - calibration at 300 MHz (fref_code 0) and 400 MHz (fref_code 20): 15 kΩ × 1 µA × vdd/0.7 V × (16 + icp) × Kvco, Kvco the model ring's gain at the lock point, within ±19% of 2π × 16 × 16.9 MHz
 
 Model comparison
 ----------------

@@ -65,7 +65,7 @@ Calibration rules
    * - gain failure
      - cal_fail when D < 134: a band within its budget (Kvco/f at least 0.6 per volt) gives D ≥ 163, and below 134 the count's ±4 exceeds the 3% allowed for the count
    * - icp
-     - with P = D × (300 + 5 × fref_code), 16 + icp = floor((2 × 1621400 + P) / (2 × P)), that is K / P rounded half up with K = 1.6214e6, then icp clamped to 0 to 31; exact integer arithmetic, a restoring divider of 7 quotient bits
+     - with P = D × (300 + 5 × fref_code), 16 + icp = floor((2 × 2029750 + P) / (2 × P)), that is K / P rounded half up with K = 2.02975e6, which aims the crossover at 16.9 MHz, then icp clamped to 0 to 31; exact integer arithmetic, a restoring divider of 7 quotient bits
    * - lock
      - set after four 16-cycle windows in a row of exactly 64 clk periods; then the difference between clk periods and four per reference cycle is accumulated, never cleared while locked, and lock drops when it reaches +2 or −2; the windows start again
    * - watchdog

@@ -192,7 +192,7 @@ module ctrl_tb;
   function automatic int icp_rule(input int d, input int code);
     longint p, q;
     p = longint'(d) * (300 + 5 * code);
-    q = (2 * 1621400 + p) / (2 * p);
+    q = (2 * 2029750 + p) / (2 * p);
     return q < 16 ? 0 : q > 47 ? 31 : int'(q - 16);
   endfunction
 

@@ -17,7 +17,7 @@ module logic_tb;
   localparam int ST_FAIL = 5;
   localparam int LOCK_LIMIT = 3000;
   localparam int RUN_LIMIT = 40000;
-  localparam real CROSSOVER = 13.5e6;
+  localparam real CROSSOVER = 16.9e6;
   localparam real RATIO = 16.0;
   // the budget's R*Icp*Kvco holds within +-19% of the value for the crossover
   localparam real BW_TOL = 0.19;

@@ -4,7 +4,7 @@ from fractions import Fraction
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-K = 1621400
+K = 2029750
 
 
 def icp_rule(d, fref_code):
@@ -16,22 +16,23 @@ def icp_rule(d, fref_code):
 
 
 def test_rule_at_known_points():
-    # 400 MHz: 16 + icp = 4053.5 / D
-    assert icp_rule(161, 20) == 9
-    assert icp_rule(86, 20) == 31
-    assert icp_rule(87, 20) == 31
-    assert icp_rule(90, 20) == 29
-    assert icp_rule(262, 20) == 0
-    # 300 MHz: 16 + icp = 5404.67 / D
-    assert icp_rule(215, 0) == 9
-    assert icp_rule(161, 0) == 18
+    # 400 MHz: 16 + icp = 5074.375 / D
+    assert icp_rule(161, 20) == 16
+    assert icp_rule(106, 20) == 31
+    assert icp_rule(109, 20) == 31
+    assert icp_rule(110, 20) == 30
+    assert icp_rule(307, 20) == 1
+    assert icp_rule(308, 20) == 0
+    # 300 MHz: 16 + icp = 6765.83 / D
+    assert icp_rule(215, 0) == 15
+    assert icp_rule(161, 0) == 26
 
 
 def test_rule_rounds_to_nearest():
-    # 4053.5 / 158 = 25.66 and 4053.5 / 159 = 25.49: round, not floor
-    assert icp_rule(158, 20) == 10
-    assert icp_rule(159, 20) == 9
-    assert icp_rule(160, 20) == 9
+    # 5074.375 / 156 = 32.53 and 5074.375 / 157 = 32.32: round, not floor
+    assert icp_rule(156, 20) == 17
+    assert icp_rule(157, 20) == 16
+    assert icp_rule(158, 20) == 16
 
 
 def test_rtl_matches_rule_everywhere(tmp_path):

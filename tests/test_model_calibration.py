@@ -21,8 +21,9 @@ def table(kvco=3.6e9, curve=0.0, vdd=0.7):
                   fb_delay=40e-12)
 
 
-@pytest.mark.parametrize("d, mhz, want", [(161, 400, 9), (161, 300, 18), (215, 300, 9), (300, 400, 0),
-                                          (100, 400, 25), (60, 300, 31), (0, 350, 31), (4095, 300, 0)])
+@pytest.mark.parametrize("d, mhz, want", [(161, 400, 16), (161, 300, 26), (215, 300, 15), (308, 400, 0),
+                                          (100, 400, 31), (120, 400, 26), (60, 300, 31), (0, 350, 31),
+                                          (4095, 300, 0)])
 def test_icp_rule(d, mhz, want):
     assert cal.icp_code(d, cal.fref_code(mhz)) == want
 
@@ -79,8 +80,8 @@ def test_operating_points_hold_the_crossover():
         assert 0.2 <= pt.vctrl <= 0.5
         assert p.ring(pt.band, pt.vctrl) == pytest.approx(16 * pt.fref, rel=1e-3)
         assert pt.icp_a == pytest.approx((16 + pt.icp) * 1e-6, rel=1e-9)
-        # the rule aims R icp kvco at 2 pi N 13.5 MHz, within the icp step and count
-        target = 2 * math.pi * 16 * 13.5e6 / (15e3 * pt.kvco)
+        # the rule aims R icp kvco at 2 pi N 16.9 MHz, within the icp step and count
+        target = 2 * math.pi * 16 * cal.CROSSOVER / (15e3 * pt.kvco)
         assert pt.icp_a / target == pytest.approx(1, abs=0.08) or pt.icp in (0, 31)
         assert pt.bw == pytest.approx(tr.bandwidth(pt.loop))
     bands_400 = sorted(pt.band for pt in points if pt.fref == 400e6)
