@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
-PARAMS = MODEL / "indaq_params_tt.txt"
+PARAMS = ROOT / "tests" / "cases" / "indaq_params_standin.txt"
 BENCH = ROOT / "tests" / "cases" / "rnm_blocks_tb.sv"
 BLOCKS = sorted(MODEL.glob("*_rnm.sv"))
 CHECKS = ["ring", "dividers", "pfd", "pump", "pre", "monitor"]
