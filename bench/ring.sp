@@ -8,13 +8,21 @@ ring_vco band and tuning table
 .param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)}
 
 vdd vdd 0 {vdd}
-ven en 0 pwl 0 0 0.1n 0 0.12n {vdd}
+ven en_i 0 pwl 0 0 0.1n 0 0.12n {vdd}
 vctl vctrl 0 pwl 0 0.2 {tstep} 0.2 {tstep+20p} {vdd-0.2}
-vb4 band4 0 {b4*vdd}
-vb3 band3 0 {b3*vdd}
-vb2 band2 0 {b2*vdd}
-vb1 band1 0 {b1*vdd}
-vb0 band0 0 {b0*vdd}
+vb4 band4_i 0 {b4*vdd}
+vb3 band3_i 0 {b3*vdd}
+vb2 band2_i 0 {b2*vdd}
+vb1 band1_i 0 {b1*vdd}
+vb0 band0_i 0 {b0*vdd}
+
+* controls through kit buffers, as the logic drives them
+xbe 0 vdd en_i en BUFx2_ASAP7_75t_R
+xb4 0 vdd band4_i band4 BUFx2_ASAP7_75t_R
+xb3 0 vdd band3_i band3 BUFx2_ASAP7_75t_R
+xb2 0 vdd band2_i band2 BUFx2_ASAP7_75t_R
+xb1 0 vdd band1_i band1 BUFx2_ASAP7_75t_R
+xb0 0 vdd band0_i band0 BUFx2_ASAP7_75t_R
 
 xring vdd 0 en vctrl band4 band3 band2 band1 band0 ro ring_vco
 xdiv vdd 0 ro qi qq quad_div
@@ -29,14 +37,21 @@ cw6 band3 0 {0.15f*wire}
 cw7 band2 0 {0.15f*wire}
 cw8 band1 0 {0.15f*wire}
 cw9 band0 0 {0.15f*wire}
+cw10 en_i 0 {0.15f*wire}
+cw11 band4_i 0 {0.15f*wire}
+cw12 band3_i 0 {0.15f*wire}
+cw13 band2_i 0 {0.15f*wire}
+cw14 band1_i 0 {0.15f*wire}
+cw15 band0_i 0 {0.15f*wire}
 
-.options method=trap
+* abstol: trap rings in the kit buffers' parasitic networks at a few pA, and the quiet
+* band buffers never settle to the default 1 pA (steps fall to fs after en rises)
+.options method=trap abstol=1e-10
 .control
 setplot const
 let vh = 0
 let fl = vector(32)*0
 let fh = vector(32)*0
-let bad = 0
 let tlow = 0
 let thigh = 0
 let tmax = 0
@@ -58,8 +73,15 @@ reset
 tran 2.5p 5n 0 2.5p uic > /dev/null
 let vsup = v(vdd)
 let vh = vsup[length(vsup)-1]/2
+* a failed meas leaves its vector as it was, so each is cleared first and checked
+let ta = 0
+let tb = 0
 meas tran ta when v(ro)=$&vh rise=1 td=0.5n > /dev/null
 meas tran tb when v(ro)=$&vh rise=5 td=0.5n > /dev/null
+if (ta le 0) or (tb le ta)
+  echo band 0 gives no figures: no ring edges in the first run
+  quit 1
+end
 let tlow = (tb - ta)/4
 let thigh = tlow
 destroy all
@@ -77,12 +99,21 @@ while k < 32
   alterparam tstep = $&ts
   reset
   tran $&tmax $&tstop 0 $&tmax uic > /dev/null
+  let ta = 0
+  let tb = 0
+  let tc = 0
+  let te = 0
   meas tran ta when v(ro)=$&vh rise=2 td=0.7n > /dev/null
   meas tran tb when v(ro)=$&vh rise=6 td=0.7n > /dev/null
   meas tran tc when v(ro)=$&vh rise=1 td=$&td > /dev/null
   meas tran te when v(ro)=$&vh rise=5 td=$&td > /dev/null
-  if tb > ts
-    let bad = bad + 1
+  if (ta le 0) or (tb le ta) or (tc le 0) or (te le tc)
+    echo band $&k gives no figures: the ring stops or misses its edges
+    quit 1
+  end
+  if tb gt ts
+    echo band $&k gives no figures: its vlow window runs past the control step
+    quit 1
   end
   let tlow = (tb - ta)/4
   let thigh = (te - tc)/4
@@ -107,7 +138,7 @@ while k < 31
   end
   let k = k + 1
 end
-echo largest step $&st pct, vlow windows past the step $&bad
+echo largest step $&st pct
 let fa = fl[0]
 let fb = fh[31]
 echo fmin_ghz = $&fa
