@@ -8,21 +8,22 @@ ring_vco band and tuning table
 .param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)}
 
 vdd vdd 0 {vdd}
-ven en_i 0 pwl 0 0 0.1n 0 0.12n {vdd}
+ven en_i 0 pwl 0 {vdd} 0.1n {vdd} 0.12n 0
 vctl vctrl 0 pwl 0 0.2 {tstep} 0.2 {tstep+20p} {vdd-0.2}
-vb4 band4_i 0 {b4*vdd}
-vb3 band3_i 0 {b3*vdd}
-vb2 band2_i 0 {b2*vdd}
-vb1 band1_i 0 {b1*vdd}
-vb0 band0_i 0 {b0*vdd}
+vb4 band4_i 0 {(1-b4)*vdd}
+vb3 band3_i 0 {(1-b3)*vdd}
+vb2 band2_i 0 {(1-b2)*vdd}
+vb1 band1_i 0 {(1-b1)*vdd}
+vb0 band0_i 0 {(1-b0)*vdd}
 
-* controls through kit buffers, as the logic drives them
-xbe 0 vdd en_i en BUFx2_ASAP7_75t_R
-xb4 0 vdd band4_i band4 BUFx2_ASAP7_75t_R
-xb3 0 vdd band3_i band3 BUFx2_ASAP7_75t_R
-xb2 0 vdd band2_i band2 BUFx2_ASAP7_75t_R
-xb1 0 vdd band1_i band1 BUFx2_ASAP7_75t_R
-xb0 0 vdd band0_i band0 BUFx2_ASAP7_75t_R
+* controls through kit inverters from their complements: INVx1 is the drive of a kit flop's
+* output, and a BUFx2 a control made the run half as long again
+xbe 0 vdd en_i en INVx1_ASAP7_75t_R
+xb4 0 vdd band4_i band4 INVx1_ASAP7_75t_R
+xb3 0 vdd band3_i band3 INVx1_ASAP7_75t_R
+xb2 0 vdd band2_i band2 INVx1_ASAP7_75t_R
+xb1 0 vdd band1_i band1 INVx1_ASAP7_75t_R
+xb0 0 vdd band0_i band0 INVx1_ASAP7_75t_R
 
 xring vdd 0 en vctrl band4 band3 band2 band1 band0 ro ring_vco
 xdiv vdd 0 ro qi qq quad_div
@@ -44,8 +45,8 @@ cw13 band2_i 0 {0.15f*wire}
 cw14 band1_i 0 {0.15f*wire}
 cw15 band0_i 0 {0.15f*wire}
 
-* abstol: trap rings in the kit buffers' parasitic networks at a few pA, and the quiet
-* band buffers never settle to the default 1 pA (steps fall to fs after en rises)
+* abstol: trap rings in the kit cells' parasitic networks at a few pA, which a quiet driver
+* never settles to the default 1 pA (with BUFx2 drivers, steps fell to fs after en rose)
 .options method=trap abstol=1e-10
 .control
 setplot const

@@ -85,7 +85,7 @@ A second reading of the plan raised three more cases. Each was checked with the 
    * - 11
      - The band is chosen once, at calibration. When temperature and supply then move together, the ring drifts by 9 to 11% at ss and the band kept at 0 °C and 0.665 V needs vctrl near 0.13 V at 105 °C and 0.735 V to stay at 6.4 GHz, outside the 0.20 V lower edge of the window. No single move of temperature or supply fails at the three targets run, but the worst placement of the target in a band fails a supply move alone at ss.
      - high
-     - Not built. Growing every band to cover the drift needs Kvco/f near 1.0 per volt, against 0.6 now. The smaller fix is band tracking while locked: the monitor's comparator reads vctrl against 0.375 and 0.625 of vdd, and the logic steps one band towards the centre, in frequency order, after two readings in a row beyond a threshold.
+     - Not built. Growing every band to cover the drift needs Kvco/f near 1.0 per volt, against 0.6 now. The smaller fix is band tracking while locked: the monitor's comparator reads vctrl against 0.375 and 0.625 of vdd, and the logic steps one band towards the centre, in frequency order, after two readings in a row beyond a threshold. Finding 18 moves these thresholds.
      - the ring drift study (``make ring-drift``, results in the ring drift note); pending: ``ring_band_tracking``
    * - 12
      - The gain count over 64 reference cycles measures Kvco/fref, so the same count, and the same icp, is chosen at 300 and 400 MHz although Kvco is a third higher at 400 MHz. A crossover set for 350 MHz falls to 11.6 MHz at 300 MHz, and with the count and step errors the sampled bandwidth reaches about 14 MHz, under the 15 MHz limit.
@@ -97,3 +97,43 @@ A second reading of the plan raised three more cases. Each was checked with the 
      - high
      - Fixed in the first-cut quad_monitor: its second quadrature reading puts clkq on input A and clk's complement on input B (sel = 011), so input A starts and input B ends the pulse in both readings and the gate delays cancel.
      - monitor bench (pending: ``indaq:spec:monitor``, ``monitor_bench``)
+
+Review of the revision after the first loop
+-------------------------------------------
+
+The revision moved the closed loop in CI to the split run of the specification, added the reference-frequency setting, planned band tracking while locked and set a CI budget. A reviewer with no part in it read it against the specification, the limits and the first loop's measured figures, by arithmetic only. Its five findings are numbered on from the second review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - A logic-bench case that expects the icp codes at 300 and 400 MHz in the ratio 4:3 fails correct logic. The pump current is (16 + icp) µA, so codes in that ratio give currents in a ratio of 1.05 to 1.19, never 1.33. Logic written to pass the case sets the 300 MHz current 11 to 21% low, and the bandwidth falls to 12.6 to 14.2 MHz, under the lower limit.
+     - high
+     - The calibration case at 300 and 400 MHz checks R·(16 + icp) µA·Kvco, with Kvco from the model's ring, against the bandwidth budget at each reference, never a ratio of codes.
+     - logic bench, calibration case at 300 and 400 MHz; model rows ``bandwidth_low`` and ``bandwidth_high`` (pending: ``indaq:spec:logic_bench``, ``indaq:spec:bandwidth_low``, ``indaq:spec:bandwidth_high``)
+   * - 15
+     - Ten transistor cycles started from a behavioural preset test the preset's fit, not the loop. A fit error of 0.08% in the ring frequency, 1.3 mV of vctrl, drifts fb by 20 ps over the ten cycles. At 0.3% a correct loop ends with vctrl below its start after a late fb, and a loop with up and dn swapped can pass.
+     - high
+     - Two ten-cycle transistor runs start from one preset, one with fb 20 ps late and one 20 ps early. The late run must end with vctrl above the early run's, the phase errors of both must converge, and both must count 16 ring periods in every reference cycle.
+     - rows ``lock_tt`` and ``lock`` from the split loop; a planted fault that swaps up and dn in a copy must fail them (pending: ``loop_split``)
+   * - 16
+     - Closing the loop only after the pump's replica has settled adds 96 reference cycles at ss, 615 ns in all. With bias, pump, filter and pfd as transistors the settling run nears 30 minutes, and the plan's own bench times with the planted faults come to about 47 minutes of CI on 8 cores.
+     - high
+     - A short pump run presets the pump's bias node and C1, and the settling run closes in the second reference cycle. The CI budget is set from timed runs; the model bench is held to 5 minutes because the pump fault reruns it at all six corner and wire settings.
+     - the split runs' ``cpu_min`` figures and CI's wall time at each landing (pending: ``pump_bias_start``, ``loop_split``)
+   * - 17
+     - With three reference settings, a 325 MHz reference is 25 MHz from the nearest one, so R·Icp·Kvco ends 8.3% high or 7.1% low. The bandwidth budget of 15.9 to 28 MHz becomes 14.8 to 30.3 MHz, outside the row, and CI, which runs only at the settings, never sees it.
+     - medium
+     - fref_code sets the reference in 5 MHz steps, which leaves R·Icp·Kvco within 0.9%. The model's bandwidth rows run at 300, 325, 350, 375 and 400 MHz.
+     - model rows ``bandwidth_low`` and ``bandwidth_high`` at the five references (pending: ``indaq:spec:bandwidth_low``, ``indaq:spec:bandwidth_high``)
+   * - 18
+     - Band tracking with thresholds at 0.3 and 0.7 of vdd trips on the window's edges at ss: 0.1995 and 0.4655 V at 0.665 V. A 3σ comparator offset of 38 mV puts the low trip at 0.16 V, below the pump's matched range. Neither the monitor's ladder nor the filter's taps gives a threshold while locked.
+     - medium
+     - Not built in this change. An always-on window reference at about 0.25 V and vdd − 0.25 V, inside the window by the 3σ offset and a margin; the largest band step in use, about 80 mV of vctrl at ss, must land between the two thresholds.
+     - pending: ``ring_band_tracking``; once built, the logic bench's band-tracking case, the window detector's bench and a rerun of the ring drift study

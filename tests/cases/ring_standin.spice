@@ -1,4 +1,4 @@
-* stand-ins for ring_vco, quad_div and the kit buffer in the ring bench's test
+* stand-ins for ring_vco, quad_div and the kit inverter in the ring bench's test
 * ring: 2.9 GHz x 1.044^code x (1 + 0.65 x (vctrl - 0.35 V)), so vlow 0.20 V and vhigh 0.50 V at 0.7 V give
 * fmin 2.617 GHz (code 0), fmax 12.09 GHz (code 31) and an overlap of 16.48% between every pair of codes
 .func hi(x) {0.5*(1+tanh((x)/0.1))}
@@ -40,9 +40,9 @@ Rq qqx qq 2k
 Cin ro vss 1.5f
 .ends quad_div
 
-* kit buffer stand-in: the kit cell's parasitic network costs ten times the rest of this deck
-.subckt BUFx2_ASAP7_75t_R VSS VDD A Y
-Bb yx VSS V=v(VDD,VSS)*on(v(A,VSS)-v(VDD,VSS)/2)
+* kit inverter stand-in: the kit cell with its parasitic network costs ten times the rest of this deck
+.subckt INVx1_ASAP7_75t_R VSS VDD A Y
+Bb yx VSS V=v(VDD,VSS)*on(v(VDD,VSS)/2-v(A,VSS))
 Rb yx Y 1k
 Cb Y VSS 0.5f
-.ends BUFx2_ASAP7_75t_R
+.ends INVx1_ASAP7_75t_R
