@@ -66,6 +66,9 @@ let st = 0
 let o = 0
 let s = 0
 let k = 0
+let grow = 1
+let ok = 0
+let edges = 0
 
 * code 0 at vlow alone gives the first period estimate
 * steps above 2.5 ps stall at the starving stacks' inner nodes
@@ -87,34 +90,45 @@ let tlow = (tb - ta)/4
 let thigh = tlow
 destroy all
 
-* step time and run length from the previous code's periods, with 25% margin
+* step time and run length from the previous code's periods, with 25% margin; a code
+* whose edges miss those windows runs again with windows twice and four times as long
 while k < 32
   let tmax = thigh/60
   if tmax > 2.5e-12
     let tmax = 2.5e-12
   end
-  let ts = 0.7e-9 + 7*tlow*1.25
-  let td = ts + 0.4e-9
-  let tstop = td + 6*thigh*1.25
-  alterparam code = $&k
-  alterparam tstep = $&ts
-  reset
-  tran $&tmax $&tstop 0 $&tmax uic > /dev/null
-  let ta = 0
-  let tb = 0
-  let tc = 0
-  let te = 0
-  meas tran ta when v(ro)=$&vh rise=2 td=0.7n > /dev/null
-  meas tran tb when v(ro)=$&vh rise=6 td=0.7n > /dev/null
-  meas tran tc when v(ro)=$&vh rise=1 td=$&td > /dev/null
-  meas tran te when v(ro)=$&vh rise=5 td=$&td > /dev/null
-  if (ta le 0) or (tb le ta) or (tc le 0) or (te le tc)
-    echo band $&k gives no figures: the ring stops or misses its edges
-    quit 1
-  end
-  if tb gt ts
-    echo band $&k gives no figures: its vlow window runs past the control step
-    quit 1
+  let grow = 1
+  let ok = 0
+  while ok eq 0
+    let ts = 0.7e-9 + 7*tlow*1.25*grow
+    let td = ts + 0.4e-9
+    let tstop = td + 6*thigh*1.25*grow
+    alterparam code = $&k
+    alterparam tstep = $&ts
+    reset
+    tran $&tmax $&tstop 0 $&tmax uic > /dev/null
+    let ta = 0
+    let tb = 0
+    let tc = 0
+    let te = 0
+    meas tran ta when v(ro)=$&vh rise=2 td=0.7n > /dev/null
+    meas tran tb when v(ro)=$&vh rise=6 td=0.7n > /dev/null
+    meas tran tc when v(ro)=$&vh rise=1 td=$&td > /dev/null
+    meas tran te when v(ro)=$&vh rise=5 td=$&td > /dev/null
+    let edges = (ta gt 0) and (tb gt ta) and (tc gt 0) and (te gt tc)
+    let ok = edges and (tb le ts)
+    if ok eq 0
+      if grow ge 4
+        if edges eq 0
+          echo band $&k gives no figures: the ring stops or misses its edges
+        else
+          echo band $&k gives no figures: its vlow window runs past the control step
+        end
+        quit 1
+      end
+      let grow = grow*2
+      destroy all
+    end
   end
   let tlow = (tb - ta)/4
   let thigh = (te - tc)/4

@@ -73,16 +73,27 @@ def dead(tmp_path_factory):
     return run_bench(folder)
 
 
-@pytest.fixture(scope="module")
-def late(tmp_path_factory):
-    # code 20 at half speed below mid control: its vlow window runs past the control step
-    folder = tmp_path_factory.mktemp("late")
+def slowed(tmp_path_factory, name, factor):
+    folder = tmp_path_factory.mktemp(name)
     copy_project(folder)
     cells = folder / STANDIN
     text = cells.read_text()
     assert text.count(FREQ) == 1
-    cells.write_text(text.replace(FREQ, FREQ.rstrip("\n") + "*(1-0.5*(abs(v(code,vss)-20)<0.5)*(v(vctrl,vss)<0.35))\n"))
+    cells.write_text(text.replace(FREQ, FREQ.rstrip("\n") + factor + "\n"))
     return run_bench(folder)
+
+
+@pytest.fixture(scope="module")
+def slow(tmp_path_factory):
+    # code 20 at 0.6 of its speed: edges past the windows set from code 19, measured on a rerun
+    return slowed(tmp_path_factory, "slow", "*(1-0.4*(abs(v(code,vss)-20)<0.5))")
+
+
+@pytest.fixture(scope="module")
+def late(tmp_path_factory):
+    # code 20 at a tenth of its speed below mid control: its vlow window runs past the control
+    # step even on the rerun with windows four times as long
+    return slowed(tmp_path_factory, "late", "*(1-0.9*(abs(v(code,vss)-20)<0.5)*(v(vctrl,vss)<0.35))")
 
 
 def test_fault_patch_says_it_is_a_test_bug():
@@ -107,6 +118,15 @@ def test_dead_code_fails_the_run(dead):
     assert "band 9 vlow" not in log, log
     for name in FIGURES:
         assert name not in log, log
+
+
+def test_slow_code_is_measured(slow):
+    code, log = slow
+    assert code == 0, log
+    # codes 20 and 21 overlap by 0.6 x 1.0975 / (0.9025 x 1.044) - 1
+    expected = (0.6 * (1 + 0.65 * 0.15) / ((1 - 0.65 * 0.15) * 1.044) - 1) * 100
+    assert figures(log)["overlap_pct"] == pytest.approx(expected, abs=0.3), log
+    assert figures(log)["fmin_ghz"] == pytest.approx(FMIN, rel=0.005), log
 
 
 def test_window_past_the_step_fails_the_run(late):
