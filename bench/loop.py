@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import math
 import os
 import re
@@ -16,9 +17,15 @@ sys.path.insert(0, str(ROOT))
 from indaq.measure import (  # noqa: E402
     average_power,
     crossings,
+    edge_delays,
+    edges_per_cycle,
+    fit_ring,
     frequency,
     lock_criterion,
+    overlap_widths,
+    pair_check,
     phase_errors,
+    rise_times,
     sample_before,
     settle_time,
     spur_dbc,
@@ -58,7 +65,36 @@ REF_START = 0.5e-9
 # abstol: trap rings in the kit cells' parasitic networks at a few pA, which a source
 # feeding a quiet kit cell never settles to the default 1 pA
 OPTIONS = ".options method=trap abstol=1e-10"
+# KLU factors the large split decks faster than the default solver
+SPLIT_OPTIONS = OPTIONS + " klu"
 WIRE_CAP = "{0.15f*wire}"
+
+# split loop mode: the settling run keeps these cells as transistors and stands in for the rest
+SETTLE_CELLS = ("bias", "pfd", "charge_pump", "loop_filter")
+PRESET_CELLS = ("bias", "charge_pump", "loop_filter")
+FREF_RANGE = (300e6, 400e6)
+RING_STOP = 4e-9
+RING_FROM = 1e-9
+RING_TMAX = 5e-12
+FINE_OFFSETS = (-0.04, -0.02, 0.0, 0.02, 0.04)
+FINE_STOP = 5e-9
+CHAIN_FROM = 1.5e-9
+PUMP_POINTS = 9
+# stands in for the monitor's bias diode, about 0.3 V at 4 uA
+MON_LOAD = "75k"
+SETTLE_STEP = 100e-12
+SETTLE_TMAX = 200e-12
+# the settling run's step guard keeps the step at PAIR_TMAX from GUARD_BEFORE ahead of each
+# fb and reference edge to GUARD_AFTER behind it
+GUARD = ROOT / "bench" / "split_guard.va"
+GUARD_BEFORE = 15e-12
+GUARD_AFTER = 100e-12
+PAIR_CYCLES = 10
+PAIR_STEP = 20e-12
+PAIR_TMAX = 3.1e-12
+FB_FROM = 1.5e-9
+PAIR_GAP = 0.6e-9
+MON_CODE = 32
 
 
 class BenchError(Exception):
@@ -69,8 +105,10 @@ def note(text):
     print(f"loop: {text}", file=sys.stderr, flush=True)
 
 
-def figure(name, value, digits=4):
+def figure(name, value, digits=4, run=None):
     text = str(value) if isinstance(value, (int, np.integer)) else f"{value:.{digits}g}"
+    if run:
+        note(f"{name} from the {run}")
     print(f"{name} = {text}", flush=True)
 
 
@@ -131,6 +169,67 @@ def count_devices(blocks, cell, memo):
     return total
 
 
+def deck_devices(blocks, lines):
+    """FinFETs in a deck's top-level lines and the subcircuits they call."""
+    memo = {}
+    total = 0
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith((".", "*")):
+            continue
+        kind = words[0][0].lower()
+        if kind == "x":
+            count = count_devices(blocks, instance_cell(words), memo)
+            total += count["n"] + count["m"]
+        elif kind in "nm":
+            total += 1
+    return total
+
+
+def ic_lines(values, per_line=8):
+    items = [f"v({n})={v:.9g}" for n, v in values.items()]
+    return [".ic " + " ".join(items[k:k + per_line]) for k in range(0, len(items), per_line)]
+
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_value(text, params):
+    """A netlist value such as 5p or {15k*rscale}: numbers with SPICE suffixes, params, + - * /."""
+    body = text.strip()
+    if body.startswith("{") and body.endswith("}"):
+        body = body[1:-1]
+    tokens = re.findall(r"\d+\.?\d*(?:e[+-]?\d+)?[a-z]*|\.\d+(?:e[+-]?\d+)?[a-z]*|[a-z_]\w*|[-+*/()]|\S", body, re.I)
+    out = []
+    for tok in tokens:
+        m = re.fullmatch(r"(\d+\.?\d*(?:e[+-]?\d+)?|\.\d+(?:e[+-]?\d+)?)([a-z]*)", tok, re.I)
+        if m:
+            unit = m[2].lower()
+            scale = next((v for k, v in SUFFIX.items() if unit.startswith(k)), 1.0) if unit else 1.0
+            out.append(repr(float(m[1]) * scale))
+        elif tok.lower() in params:
+            out.append(repr(float(params[tok.lower()])))
+        elif tok in "+-*/()":
+            out.append(tok)
+        else:
+            raise BenchError(f"cannot read the netlist value {text!r} ({tok!r})")
+    try:
+        return float(eval("".join(out), {"__builtins__": {}}))
+    except (SyntaxError, ZeroDivisionError) as why:
+        raise BenchError(f"cannot read the netlist value {text!r}: {why}") from None
+
+
+def device_nets(words):
+    kind = words[0][0].lower()
+    if kind == "x":
+        return [w for w in words[1:] if "=" not in w][:-1]
+    if kind in "nm":
+        return words[1:5]
+    if kind in "rclvibe":
+        return words[1:3]
+    raise BenchError(f"unknown device line {' '.join(words)!r}")
+
+
 class Bench:
     def __init__(self, args):
         env = os.environ
@@ -163,7 +262,11 @@ class Bench:
         if not TOP.is_file():
             raise BenchError(f"{TOP} is missing: run make")
         self.tmax = args.tmax
+        self.fref = args.fref
+        self.t_ref = 1 / self.fref
+        self.f_ring = RATIO * self.fref
         self.cpu = 0.0
+        self.runs = {}
         (self.dir / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
 
         cell_text = self.cells.read_text()
@@ -207,10 +310,31 @@ class Bench:
                     return other
         raise BenchError("loop_filter: no resistor from vctrl to a capacitor node (C1) found")
 
+    def filter_values(self):
+        ports, body = self.blocks["loop_filter"]
+        params = dict(rscale=self.rscale, cscale=self.cscale, wire=self.wire, vdd=self.vdd)
+        vctrl, vss = ports[2], ports[1]
+        c1 = self.c1_net()
+        found = {}
+        for words in body:
+            nets = set(words[1:3])
+            if words[0][0] in "rR" and nets == {vctrl, c1}:
+                found["r_ohm"] = spice_value(words[3], params)
+            elif words[0][0] in "cC" and nets == {c1, vss}:
+                found["c1_f"] = spice_value(words[3], params)
+            elif words[0][0] in "cC" and nets == {vctrl, vss} and not words[0].lower().startswith("cwire"):
+                found["c2_f"] = spice_value(words[3], params)
+        if sorted(found) != ["c1_f", "c2_f", "r_ohm"]:
+            raise BenchError(f"loop_filter: found {', '.join(sorted(found)) or 'none'} of R, C1 and C2")
+        return found
+
     def includes(self):
         return [f".include {self.header}", f".include {self.cells}", f".include {self.kit}"]
 
     def ngspice(self, name, deck, tstop):
+        return self.finish(self.start(name, deck), tstop)
+
+    def start(self, name, deck):
         path = self.dir / f"{name}.sp"
         raw = self.dir / f"{name}.raw"
         log = self.dir / f"{name}.log"
@@ -220,7 +344,13 @@ class Bench:
         with open(log, "w") as out:
             proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.dir, stdout=out,
                                     stderr=subprocess.STDOUT, env=env)
-            _, status, usage = os.wait4(proc.pid, 0)
+        return name, proc
+
+    def finish(self, started, tstop=None):
+        name, proc = started
+        raw = self.dir / f"{name}.raw"
+        log = self.dir / f"{name}.log"
+        _, status, usage = os.wait4(proc.pid, 0)
         proc.returncode = os.waitstatus_to_exitcode(status)
         cpu = usage.ru_utime + usage.ru_stime
         self.cpu += cpu
@@ -229,18 +359,21 @@ class Bench:
                if re.search(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small", line, re.I)]
         if proc.returncode or bad:
             raise BenchError(f"ngspice {name} failed (exit {proc.returncode}): {'; '.join(bad[:2])}; see {log}")
+        steps = re.search(r"Accepted timepoints\s*=\s*(\d+)", text)
+        if tstop is None:
+            return None, dict(cpu=cpu, steps=int(steps[1]) if steps else 0, log=text)
         data = read_raw(raw)
         if data["time"][-1] < tstop * (1 - 1e-6):
             raise BenchError(f"ngspice {name} stopped at {data['time'][-1]:g} s of {tstop:g} s; see {log}")
-        steps = re.search(r"Accepted timepoints\s*=\s*(\d+)", text)
         return data, dict(cpu=cpu, steps=int(steps[1]) if steps else len(data["time"]), log=text)
 
-    def tran(self, tstop):
+    def tran(self, tstop, tmax=None):
         # uic: TSPC nodes float in the operating point and leave Newton without a solution,
         # so every deck starts from zero with only vctrl and C1 preset
-        return f"tran 1p {tstop * 1e12:.0f}p 0 {self.tmax:g} uic"
+        return f"tran 1p {tstop * 1e12:.0f}p 0 {self.tmax if tmax is None else tmax:g} uic"
 
-    def ring(self, name, points, tstop):
+    def ring(self, name, points, tstop, tmax=None, start=2e-9, chain=None, min_edges=8):
+        """Ring frequency at each (band, vctrl); chain adds fb_div, the pfd and the monitor as loads on that point."""
         lines = [f"* loop ring measurement {name}", *self.includes(),
                  "Vdd vdd 0 {vdd}", f"Ven en 0 PWL(0 0 {EN_RISE:g} 0 {EN_RISE + 20e-12:g} {{vdd}})"]
         ports = self.blocks["ring_vco"][0]
@@ -257,45 +390,26 @@ class Bench:
                       f"Cli{k} ci{k} 0 100f", f"Clq{k} cq{k} 0 100f"]
             lines += [f"Cw{net}{k} {net}{k} 0 {WIRE_CAP}" for net in ("ro", "qi", "qq", "ci", "cq")]
             saves.append(f"v(ro{k})")
-        lines += [OPTIONS, ".control", "set filetype=binary", f"save {' '.join(saves)}", self.tran(tstop),
+        if chain is not None:
+            lines += self.chain_lines(chain)
+            saves += [f"v(ci{chain})", f"v(fb{chain})"]
+        lines += [OPTIONS, ".control", "set filetype=binary", f"save {' '.join(saves)}", self.tran(tstop, tmax),
                   "rusage all", f"write {name}.raw {' '.join(saves)}", ".endc", ".end"]
-        data, _ = self.ngspice(name, "\n".join(lines) + "\n", tstop)
+        data, stats = self.ngspice(name, "\n".join(lines) + "\n", tstop)
+        self.runs[name] = dict(stats, devices=deck_devices(self.blocks, lines))
+        self.ring_data = data
         freqs = []
         for k, (band, volts) in enumerate(points):
             edges = crossings(data["time"], data[f"v(ro{k})"], self.vdd / 2)
-            edges = edges[edges > 2e-9]
-            if edges.size < 8:
-                raise BenchError(f"ring band {band} at {volts:.3f} V: {edges.size} edges after 2 ns")
+            edges = edges[edges > start]
+            if edges.size < min_edges:
+                raise BenchError(f"ring band {band} at {volts:.3f} V: {edges.size} edges after {start * 1e9:g} ns")
             freqs.append(frequency(edges))
             note(f"ring band {band} at {volts:.3f} V: {freqs[-1] / 1e9:.3f} GHz")
         return np.array(freqs)
 
     def preset(self):
-        vmid = self.vdd / 2
-        coarse = [0, 4, 8, 12, 16, 20, 24, 28, 31]
-        f = self.ring("ring_coarse", [(b, vmid) for b in coarse], 6e-9)
-        above = np.flatnonzero(f >= F_RING)
-        if above.size == 0 or f[0] > F_RING:
-            raise BenchError(f"the ring spans {f.min() / 1e9:.2f} to {f.max() / 1e9:.2f} GHz at mid control, "
-                             f"not {F_RING / 1e9:.1f} GHz")
-        i = max(above[0], 1)
-        lo, hi = coarse[i - 1], coarse[i]
-        guess = lo + (hi - lo) * math.log(F_RING / f[i - 1]) / math.log(f[i] / f[i - 1])
-        bands = sorted({min(31, max(0, round(guess) + d)) for d in range(-2, 3)})
-        span = 0.1
-        points = [(b, vmid + s) for b in bands for s in (-span, span)]
-        f = self.ring("ring_bands", points, 6e-9).reshape(len(bands), 2)
-        window = (0.2, self.vdd - 0.2)
-        best = None
-        for band, (f_low, f_high) in zip(bands, f):
-            if f_high <= f_low:
-                continue
-            v = vmid - span + 2 * span * (F_RING - f_low) / (f_high - f_low)
-            if window[0] <= v <= window[1] and (best is None or abs(v - vmid) < abs(best[1] - vmid)):
-                best = (band, v)
-        if best is None:
-            raise BenchError(f"no band of {bands} reaches {F_RING / 1e9:.1f} GHz inside the control window")
-        band, v = best
+        band, v = self.choose_band(F_RING, 6e-9)
         fine = 0.02
         volts = [v - fine, v, v + fine]
         f = self.ring("ring_fine", [(band, x) for x in volts], 8e-9)
@@ -363,11 +477,537 @@ class Bench:
                   f"write loop.raw {' '.join(saves)}", ".endc", ".end"]
         return "\n".join(lines) + "\n", tstop
 
+    # split loop: ring measurement, pump preset, settling run, transistor pair
+
+    def instance(self, name, cell, nets):
+        ports = self.blocks[cell][0]
+        missing = [p for p in ports if p not in nets]
+        if missing:
+            raise BenchError(f"{cell}: no net given for {', '.join(missing)}")
+        return f"{name} " + " ".join(nets[p] for p in ports) + f" {cell}"
+
+    def chain_lines(self, k):
+        """fb_div, the pfd's fb input and the monitor's inputs on ring point k, as in indaq_pll."""
+        mon = {p: "0" for p in self.blocks["quad_monitor"][0]}
+        mon |= {"vdd": "vdd", "clk": f"ci{k}", "clkq": f"cq{k}", "out": f"mo{k}"}
+        return [self.instance(f"xf{k}", "fb_div", {"vdd": "vdd", "vss": "0", "clk": f"ci{k}", "clkq": f"cq{k}",
+                                                   "fb": f"fb{k}"}),
+                self.instance(f"xp{k}", "pfd", {"vdd": "vdd", "vss": "0", "ref": "0", "fb": f"fb{k}", "en": "0",
+                                                "up": f"up{k}", "upb": f"upb{k}", "dn": f"dn{k}", "dnb": f"dnb{k}"}),
+                self.instance(f"xm{k}", "quad_monitor", mon),
+                f"Cwfb{k} fb{k} 0 {WIRE_CAP}"]
+
+    def choose_band(self, f_ring, tstop, tmax=None, start=2e-9, min_edges=8):
+        vmid = self.vdd / 2
+        coarse = [0, 4, 8, 12, 16, 20, 24, 28, 31]
+        f = self.ring("ring_coarse", [(b, vmid) for b in coarse], tstop, tmax, start, min_edges=min_edges)
+        above = np.flatnonzero(f >= f_ring)
+        if above.size == 0 or f[0] > f_ring:
+            raise BenchError(f"the ring spans {f.min() / 1e9:.2f} to {f.max() / 1e9:.2f} GHz at mid control, "
+                             f"not {f_ring / 1e9:.1f} GHz")
+        i = max(above[0], 1)
+        lo, hi = coarse[i - 1], coarse[i]
+        guess = lo + (hi - lo) * math.log(f_ring / f[i - 1]) / math.log(f[i] / f[i - 1])
+        bands = sorted({min(31, max(0, round(guess) + d)) for d in range(-2, 3)})
+        span = 0.1
+        points = [(b, vmid + s) for b in bands for s in (-span, span)]
+        f = self.ring("ring_bands", points, tstop, tmax, start, min_edges=min_edges).reshape(len(bands), 2)
+        window = (0.2, self.vdd - 0.2)
+        best = None
+        for band, (f_low, f_high) in zip(bands, f):
+            if f_high <= f_low:
+                continue
+            v = vmid - span + 2 * span * (f_ring - f_low) / (f_high - f_low)
+            if window[0] <= v <= window[1] and (best is None or abs(v - vmid) < abs(best[1] - vmid)):
+                best = (band, v)
+        if best is None:
+            raise BenchError(f"no band of {bands} reaches {f_ring / 1e9:.1f} GHz inside the control window")
+        return best
+
+    def preset_split(self):
+        band, v = self.choose_band(self.f_ring, RING_STOP, RING_TMAX, RING_FROM, min_edges=5)
+        volts = v + np.array(FINE_OFFSETS)
+        centre = len(volts) // 2
+        hz = self.ring("ring_fine", [(band, x) for x in volts], FINE_STOP, PAIR_TMAX, RING_FROM, chain=centre)
+        try:
+            fit = fit_ring(volts, hz)
+            vctrl = fit.solve(self.f_ring)
+        except ValueError as why:
+            raise BenchError(f"band {band}: {why}") from None
+        kvco = float(fit.gain(vctrl))
+        icp = min(31, max(0, round(2 * math.pi * RATIO * CROSSOVER / (R_IUNIT * kvco) - ICP_BASE)))
+        note(f"ring measurement: band {band} fitted through {len(volts)} points, largest residual "
+             f"{fit.residual * 1e6:.1f} ppm")
+
+        data = self.ring_data
+        t, mid = data["time"], self.vdd / 2
+        late = t > CHAIN_FROM
+        ro = crossings(t, data[f"v(ro{centre})"], mid)
+        clk = crossings(t, data[f"v(ci{centre})"], mid)
+        fb = crossings(t, data[f"v(fb{centre})"], mid)
+        clk, fb = clk[clk > CHAIN_FROM], fb[fb > CHAIN_FROM]
+        if fb.size == 0 or clk.size < 2:
+            raise BenchError(f"ring_fine: {clk.size} clk and {fb.size} fb edges after {CHAIN_FROM * 1e9:g} ns")
+        quad = edge_delays(ro, clk)
+        fbd = edge_delays(clk, fb)
+        rise = rise_times(t[late], data[f"v(fb{centre})"][late], 0.2 * self.vdd, 0.8 * self.vdd)
+        period = 1 / hz[centre]
+        if quad.max() - quad.min() > 2e-12 or quad.max() > 0.8 * period:
+            raise BenchError(f"ring_fine: ro-to-clk delays {quad.min() * 1e12:.1f} to {quad.max() * 1e12:.1f} ps "
+                             f"against a ring period of {period * 1e12:.1f} ps")
+        chain = dict(quad_delay=float(quad.mean()), fb_delay=float(fbd.mean()), fb_rise=float(rise.mean()))
+        note(f"ring measurement: ro to clk {chain['quad_delay'] * 1e12:.1f} ps, clk to fb "
+             f"{chain['fb_delay'] * 1e12:.1f} ps, fb rise 20-80% {chain['fb_rise'] * 1e12:.1f} ps at the pfd input")
+        return dict(band=band, vctrl=vctrl, kvco=kvco, icp=icp, fit=fit, volts=volts, hz=hz, **chain)
+
+    def top_instance(self, cell):
+        found = [w for w in self.blocks["indaq_pll"][1] if w[0][0] in "xX" and instance_cell(w) == cell]
+        if len(found) != 1:
+            raise BenchError(f"indaq_pll holds {len(found)} {cell} instances, not one")
+        return found[0]
+
+    def net_of(self, cell, port):
+        words = self.top_instance(cell)
+        return dict(zip(self.blocks[cell][0], device_nets(words)))[port]
+
+    def wrapper(self, name, keep, exposed=(), extra=()):
+        """indaq_pll with only the cells in keep, some inner nets brought out as ports, and extra lines."""
+        ports, body = self.blocks["indaq_pll"]
+        kept = [w for w in body if w[0][0] in "xX" and instance_cell(w) in keep]
+        if sorted(instance_cell(w) for w in kept) != sorted(keep):
+            raise BenchError(f"indaq_pll does not hold one instance each of {', '.join(keep)}")
+        added = [line.split() for line in extra]
+        alive = set(ports) | set(exposed) | {n for w in kept + added for n in device_nets(w)}
+        others = [w for w in body if w[0][0] not in "xX" and set(device_nets(w)) <= alive]
+        all_ports = list(ports) + list(exposed)
+        self.blocks[name] = (all_ports, kept + others + added)
+        return "\n".join([f".subckt {name} {' '.join(all_ports)}", *(" ".join(w) for w in kept + others + added),
+                          f".ends {name}"])
+
+    def preset_nets(self):
+        """Every net of bias, charge_pump and loop_filter, and the top nets they drive, named from the deck top."""
+        ports = set(self.blocks["indaq_pll"][0])
+        names = []
+        for cell in PRESET_CELLS:
+            words = self.top_instance(cell)
+            inst = words[0].lower()
+            names += [n for n in device_nets(words) if n not in ports and n not in names]
+            cell_ports = set(self.blocks[cell][0])
+            # a node held by a voltage source takes no initial condition
+            held = {dev[1] for dev in self.blocks[cell][1] if dev[0][0].lower() in "veh"
+                    or (dev[0][0].lower() == "b" and any(w.lower().startswith("v=") for w in dev[3:]))}
+            for dev in self.blocks[cell][1]:
+                names += [f"{inst}.{n}" for n in device_nets(dev)
+                          if n not in cell_ports | held and n != "0" and f"{inst}.{n}" not in names]
+        return [f"xdut.{n}" for n in names]
+
+    def control_levels(self, band, icp, **levels):
+        out = {"pre": 0, "pre_sel[1]": 0, "pre_sel[0]": 1, "mon_en": 0, "mon_strobe": 0}
+        out |= {f"band[{b}]": band >> b & 1 for b in range(5)}
+        out |= {f"icp[{b}]": icp >> b & 1 for b in range(5)}
+        out |= {f"mon_sel[{b}]": 0 for b in range(3)}
+        out |= {f"mon_code[{b}]": 0 for b in range(6)}
+        return out | levels
+
+    def port_lines(self, net, sources):
+        """Sources for every top port of indaq_pll that net does not wire; sources maps port to level or text."""
+        lines = []
+        for port in self.top_ports:
+            if port in net:
+                continue
+            node = re.sub(r"\[(\d+)\]", r"\1", port)
+            net[port] = node
+            if port not in sources:
+                raise BenchError(f"no source for the indaq_pll port {port}")
+            level = sources[port]
+            src = level if isinstance(level, str) else ("{vdd}" if level else "0")
+            lines.append(f"V{node} {node} 0 {src}")
+        return lines
+
+    def pump_preset(self, band, icp, vctrl):
+        """Operating point of bias, pump and filter at vctrl with up and dn off, and the pump's currents."""
+        cp = {p: self.net_of("charge_pump", p) for p in ("vctrl", "up", "upb", "dn", "dnb")}
+        vss = self.top_ports[1]
+        load = f"Rmon_load {self.net_of('bias', 'i_mon')} {vss} {MON_LOAD}"
+        wrap = self.wrapper("indaq_pump", PRESET_CELLS, list(cp.values()), [load])
+        net = {"vdd": "vip", "vss": "0", "ref": "0", "clk": "0", "clkq": "0", "mon_out": "0"}
+        levels = self.control_levels(band, icp, en=1, pfd_en=0)
+        lines = ["* loop pump preset", *self.includes(), wrap, "Vip vip 0 {vdd}"]
+        lines += self.port_lines(net, levels)
+        drive = {"vctrl": f"{vctrl:.6f}", "up": "0", "upb": "{vdd}", "dn": "0", "dnb": "{vdd}"}
+        lines += [f"Vp{port} p{port} 0 {drive[port]}" for port in cp]
+        lines.append("xdut " + " ".join(net[p] for p in self.top_ports) + " " +
+                     " ".join(f"p{port}" for port in cp) + " indaq_pump")
+        nodes = self.preset_nets()
+        outer = {f"xdut.{n}": f"p{port}" for port, n in cp.items()}
+        lo, hi = 0.15, self.vdd - 0.15
+        grid = np.linspace(lo, hi, PUMP_POINTS)
+        step = (hi - lo) / (PUMP_POINTS - 1)
+        ctl = [SPLIT_OPTIONS, ".control", "set numdgt=12", "op"]
+        for k, node in enumerate(nodes):
+            ctl += [f"let pz{k} = v({outer.get(node, node)})", f'echo "preset {k} $&pz{k}"']
+        for name, on in (("up", {"up": "{vdd}", "upb": "0"}), ("dn", {"dn": "{vdd}", "dnb": "0"})):
+            ctl += [f"alter vp{p} dc = {self.vdd if v == '{vdd}' else 0}" for p, v in drive.items()
+                    if p != "vctrl"]
+            ctl += [f"alter vp{p} dc = {self.vdd if v == '{vdd}' else 0}" for p, v in on.items()]
+            ctl += [f"dc vpvctrl {lo:.6f} {hi + step / 2:.6f} {step:.6f}",
+                    f"let sw_{name} = v(pvctrl)", f"let cur_{name} = i(vpvctrl)",
+                    f'echo "sweep {name} $&sw_{name}"', f'echo "current {name} $&cur_{name}"']
+        ctl += ["rusage all", ".endc", ".end"]
+        lines += ctl
+        _, stats = self.ngspice("pump", "\n".join(lines) + "\n", None)
+        self.runs["pump"] = dict(stats, devices=deck_devices(self.blocks, lines))
+        log = stats["log"]
+        values = {int(k): float(v) for k, v in re.findall(r"(?m)^preset (\d+) (\S+)\s*$", log)}
+        if sorted(values) != list(range(len(nodes))):
+            raise BenchError(f"pump preset: {len(values)} of {len(nodes)} node values read; see {self.dir / 'pump.log'}")
+        preset = {node: values[k] for k, node in enumerate(nodes)}
+        table = {}
+        for name in ("up", "dn"):
+            # echo quotes a whole vector
+            sw = re.search(rf'(?m)^"?sweep {name} ([^"\n]+)"?\s*$', log)
+            cur = re.search(rf'(?m)^"?current {name} ([^"\n]+)"?\s*$', log)
+            if not sw or not cur:
+                raise BenchError(f"pump preset: no {name} sweep; see {self.dir / 'pump.log'}")
+            sw, cur = np.array(sw[1].split(), float), np.array(cur[1].split(), float)
+            if sw.size != PUMP_POINTS or cur.size != PUMP_POINTS or not np.allclose(sw, grid, atol=1e-6):
+                raise BenchError(f"pump preset: the {name} sweep holds {sw.size} points, not {PUMP_POINTS} "
+                                 f"from {lo:g} to {hi:g} V")
+            # i(source) is positive into the source, so up current into vctrl reads positive
+            table[name] = cur if name == "up" else -cur
+        if np.any(table["up"] <= 0) or np.any(table["dn"] <= 0):
+            raise BenchError("pump preset: a pump current has the wrong sign; see the pump log")
+        return preset, dict(vctrl=grid, up=table["up"], dn=table["dn"])
+
+    def osc_text(self, ring, delay, rise):
+        """Behavioural ring, quad_div, clk_buf and fb_div: fb from a phase integrated from the fitted f(vctrl)."""
+        fit = ring["fit"]
+        c0, c1, c2 = (c / 1e9 for c in fit.coef)
+        lo, hi = (x - fit.v0 for x in fit.span)
+        f_fb = self.f_ring / RATIO
+        width = rise * 2 * math.pi * f_fb / (2 * math.atanh(0.6))
+        return "\n".join([
+            ".subckt split_osc vdd vss vctrl fb off",
+            "* ring frequency in GHz, the quadratic fit inside its span and straight beyond",
+            f"Bdv dv vss V=v(vctrl,vss)-{fit.v0:.9g}",
+            f"Bdc dc vss V=min(max(v(dv,vss),{lo:.9g}),{hi:.9g})",
+            f"Bf f vss V=max(0.1,{c0:.12g}+{c1:.12g}*v(dc,vss)+{c2:.12g}*v(dc,vss)*v(dc,vss)"
+            f"+({c1:.12g}+2*{c2:.12g}*v(dc,vss))*(v(dv,vss)-v(dc,vss)))",
+            "* fb phase in fb cycles on 1 nF: the current in A is the fb frequency in GHz",
+            f"Bph vss ph I=v(f,vss)/{RATIO}",
+            "Cph ph vss 1n",
+            "Rph ph vss 1e12",
+            "* fb rises where the phase, less the ring-to-fb delay, is whole; the tanh width sets the measured rise",
+            f"Bfb fb vss V=v(vdd,vss)*0.5*(1+tanh(sin(6.283185307*(v(ph,vss)-v(f,vss)*{delay * 1e9 / RATIO:.9g}"
+            f"+v(off,vss)))/{width:.6g}))",
+            "Nguard ph f off split_guard_m",
+            ".ends split_osc",
+            f".model split_guard_m split_guard shift={delay * 1e9 / RATIO:.9g} ratio={RATIO} tref={self.t_ref:g} "
+            f"tfirst={REF_START:g} fine={PAIR_TMAX:g} before={GUARD_BEFORE:g} after={GUARD_AFTER:g}"])
+
+    def guard(self):
+        out = self.dir / "split_guard.osdi"
+        done = subprocess.run(["openvaf", str(GUARD), "-o", str(out)], capture_output=True, text=True)
+        if done.returncode or not out.is_file():
+            raise BenchError(f"openvaf {GUARD.name} failed: {(done.stdout + done.stderr).strip()[-300:]}")
+        return out
+
+    def settle_deck(self, ring, preset, cycles):
+        vss = self.top_ports[1]
+        self.blocks["split_osc"] = (["vdd", "vss", "vctrl", "fb", "off"], [])
+        osc = self.instance("xosc", "split_osc", {"vdd": self.top_ports[0], "vss": vss,
+                                                 "vctrl": self.net_of("charge_pump", "vctrl"),
+                                                 "fb": self.net_of("fb_div", "fb"), "off": "osc_offset"})
+        load = f"Rmon_load {self.net_of('bias', 'i_mon')} {vss} {MON_LOAD}"
+        delay = ring["quad_delay"] + ring["fb_delay"]
+        wrap = self.wrapper("indaq_split", SETTLE_CELLS, ["osc_offset"], [osc, load])
+        t_ref, mid = self.t_ref, self.vdd / 2
+        width = t_ref / 2 - 20e-12
+        stop = REF_START + 0.3e-9
+        t_en = REF_START + t_ref - 1e-9
+        tstop = REF_START + (cycles + 1.5) * t_ref
+        net = {"vdd": "vip", "vss": "0", "ref": "ref", "clk": "0", "clkq": "0", "mon_out": "0"}
+        levels = self.control_levels(ring["band"], ring["icp"], en=1,
+                                     pfd_en=f"PWL(0 0 {t_en:g} 0 {t_en + 20e-12:g} {{vdd}})")
+        lines = ["* loop settling run", *self.includes(), self.osc_text(ring, delay, ring["fb_rise"]), wrap,
+                 "Vip vip 0 {vdd}", "Vbench vbench 0 {vdd}",
+                 f"Vrefin refin 0 PULSE(0 {{vdd}} {REF_START:g} 20p 20p {width:g} {t_ref:g})",
+                 f"xref 0 vbench refin ref {REF_BUFFER}", f"Cwrefin refin 0 {WIRE_CAP}", "Voff osc_offset 0 0"]
+        lines += self.port_lines(net, levels)
+        lines.append("xdut " + " ".join(net[p] for p in self.top_ports) + " osc_offset indaq_split")
+        lines += ic_lines(preset)
+        nodes = list(preset)
+        saves = ["v(ref)", "v(xdut.fb)", "v(xdut.vctrl)", "v(xdut.up)", "v(xdut.dn)"]
+        shift = delay * 1e9 / RATIO
+        lines += [SPLIT_OPTIONS, ".control", f"pre_osdi {self.guard()}", "set filetype=binary", "set numdgt=12",
+                  f"save {' '.join(saves)} v(xdut.xosc.ph) v(xdut.xosc.f) " + " ".join(f"v({n})" for n in nodes),
+                  f"stop when time > {stop:g}",
+                  self.tran(tstop, SETTLE_TMAX),
+                  f"meas tran rr when v(ref)={mid:g} rise=1",
+                  f"meas tran pnow find v(xdut.xosc.ph) at={stop:g}",
+                  f"meas tran fnow find v(xdut.xosc.f) at={stop:g}",
+                  # fb rises where ph - f*shift + off is whole: place that STEP after the second ref edge
+                  f"let tfb = rr + {t_ref:g} + {SETTLE_STEP:g}",
+                  f"let phase = pnow - fnow * {shift:.9g} + fnow * 1e9 / {RATIO} * (tfb - {stop:g})",
+                  "let off = ceil(phase) - phase",
+                  "echo settle-close $&rr $&pnow $&fnow $&off",
+                  "alter voff dc = $&off",
+                  "delete all", "resume"]
+        lines += [f"meas tran fz{k} find v({n}) at={tstop - 1e-12:g}" for k, n in enumerate(nodes)]
+        lines += ["rusage all", f"write settle.raw {' '.join(saves)}", ".endc", ".end"]
+        return lines, tstop, nodes
+
+    def pair_deck(self, name, band, icp, preset, step, cycles):
+        """The whole transistor deck from the preset, closing with fb step late (negative: early)."""
+        t_ref, mid = self.t_ref, self.vdd / 2
+        width = t_ref / 2 - 20e-12
+        stop = FB_FROM + 1.05 * t_ref + 0.1e-9
+        tstop = stop + PAIR_GAP + t_ref + cycles * t_ref + 0.3e-9
+        net = {"vdd": "vip", "vss": "0", "ref": "ref", "clk": "clk", "clkq": "clkq", "mon_out": "mon_out"}
+        levels = self.control_levels(band, icp, en=1, pfd_en="PULSE(0 {vdd} 1 20p 20p 1 2)", mon_en=1,
+                                     mon_strobe=f"PULSE(0 {{vdd}} {t_ref / 2:g} 20p 20p {t_ref - 20e-12:g} "
+                                                f"{2 * t_ref:g})")
+        levels |= {f"mon_code[{b}]": MON_CODE >> b & 1 for b in range(6)}
+        lines = [f"* loop transistor run, fb {'late' if step > 0 else 'early'}", *self.includes(), f".include {TOP}",
+                 "Vip vip 0 {vdd}", "Vbench vbench 0 {vdd}",
+                 f"Vrefin refin 0 PULSE(0 {{vdd}} {REF_START:g} 20p 20p {width:g} {t_ref:g})",
+                 f"xref 0 vbench refin ref {REF_BUFFER}",
+                 "Cclk clk 0 100f", "Cclkq clkq 0 100f", f"Cwrefin refin 0 {WIRE_CAP}"]
+        lines += self.port_lines(net, levels)
+        lines.append("xdut " + " ".join(net[p] for p in self.top_ports) + " indaq_pll")
+        lines += ic_lines(preset)
+        saves = ["v(ref)", "v(xdut.fb)", "v(xdut.vctrl)", "v(xdut.ro)", "i(vip)"]
+        # close on an fb edge predicted from one fb edge and 16 ring periods, at least PAIR_GAP after the stop
+        lines += [SPLIT_OPTIONS, ".control", "set filetype=binary", "set numdgt=12", f"save {' '.join(saves)}",
+                  f"stop when time > {stop:g}",
+                  self.tran(tstop, PAIR_TMAX),
+                  f"meas tran r1 when v(xdut.ro)={mid:g} rise=1 from={RING_FROM:g}",
+                  f"meas tran r2 when v(xdut.ro)={mid:g} rise={RATIO + 1} from={RING_FROM:g}",
+                  f"meas tran fb1 when v(xdut.fb)={mid:g} rise=1 from={FB_FROM:g}",
+                  f"meas tran rr when v(ref)={mid:g} rise=1",
+                  "let per = r2 - r1",
+                  f"let tfb = fb1 + per * ceil(({stop:g} + {PAIR_GAP:g} - fb1) / per)",
+                  f"let tclose = tfb - {step:g}",
+                  f"let dbuf = rr - {REF_START:g}",
+                  f"let td = tclose - dbuf - {t_ref:g} * floor((tclose - dbuf) / {t_ref:g})",
+                  f"let ten = tclose - {PAIR_GAP - 0.1e-9:g}",
+                  "echo pair-close $&r1 $&r2 $&fb1 $&rr $&tfb $&td",
+                  f"alter @vrefin[pulse] = [ 0 {self.vdd:g} $&td 20p 20p {width:g} {t_ref:g} ]",
+                  f"alter @vpfd_en[pulse] = [ 0 {self.vdd:g} $&ten 20p 20p 1 2 ]",
+                  "delete all", "resume", "rusage all",
+                  f"write {name}.raw {' '.join(saves)}", ".endc", ".end"]
+        return lines, tstop
+
     def devices(self):
         return count_devices(self.blocks, "indaq_pll", {})
 
 
-def run(args):
+def run_figures(bench, name, label):
+    stats = bench.runs[name]
+    figure(f"{name}_devices", stats["devices"], run=label)
+    if stats["steps"]:
+        figure(f"{name}_time_steps", stats["steps"], run=label)
+    figure(f"{name}_cpu_min", stats["cpu"] / 60, 3, run=label)
+
+
+def pair_run(bench, name, data, log, step, kvco):
+    """Closing edge, per-cycle ring counts, phase errors and end vctrl of one transistor run."""
+    close = re.search(r"(?m)^pair-close" + r"\s+(\S+)" * 6, log)
+    if not close:
+        raise BenchError(f"{name}: the closing edge could not be placed; see {bench.dir / (name + '.log')}")
+    r1, r2, fb1, rr, t_fb, td = map(float, close.groups())
+    t_close = t_fb - step
+    t, mid = data["time"], bench.vdd / 2
+    ref = crossings(t, data["v(ref)"], mid)
+    ref = ref[ref > t_close - bench.t_ref / 4][:PAIR_CYCLES + 1]
+    if ref.size < PAIR_CYCLES + 1 or abs(ref[0] - t_close) > 5e-12:
+        raise BenchError(f"{name}: {ref.size} reference edges from the closing edge at {t_close * 1e9:.4f} ns, "
+                         f"first at {ref[0] * 1e9 if ref.size else float('nan'):.4f} ns")
+    fb = crossings(t, data["v(xdut.fb)"], mid)
+    times, errors = phase_errors(ref, fb[fb > t_close - bench.t_ref / 2])
+    if times.size != ref.size:
+        raise BenchError(f"{name}: {ref.size - times.size} reference edges have no fb edge within half a period")
+    counts = edges_per_cycle(ref, crossings(t, data["v(xdut.ro)"], mid))
+    vc = data["v(xdut.vctrl)"]
+    v_end = float(sample_before(t, vc, ref[-1:], LEAD)[0])
+    power = average_power(t, data["i(vip)"], bench.vdd, ref[2], ref[-1])
+    ripple = tone_amplitude(t, vc, bench.fref, ref[2], PAIR_CYCLES - 2)
+    note(f"transistor {name} run: ring period {(r2 - r1) / RATIO * 1e12:.3f} ps before closing, "
+         f"closing fb edge at {t_fb * 1e9:.4f} ns; errors {errors[0] * 1e12:+.2f} to {errors[-1] * 1e12:+.2f} ps, "
+         f"ring periods a cycle {counts.min()} to {counts.max()}, vctrl {v_end:.5f} V at the end, "
+         f"own ripple spur {spur_dbc(ripple, kvco, bench.fref):.1f} dBc, power {power * 1e3:.3f} mW")
+    return dict(ref=ref, errors=errors, counts=counts, v_end=v_end, power=power, t=t, vctrl=vc)
+
+
+def aligned_ripple(runs, t_ref, cycles):
+    """Ripple at fref of the mean of the runs' vctrl, each sampled at the same phase of its own cycles."""
+    n = 64
+    phase = np.arange(cycles * n + 1) / n
+    mean = np.zeros(phase.size)
+    for run in runs:
+        ref = run["ref"][2:2 + cycles + 1]
+        at = np.interp(phase, np.arange(ref.size), ref)
+        mean += np.interp(at, run["t"], run["vctrl"]) / len(runs)
+    return tone_amplitude(phase * t_ref, mean, 1 / t_ref, 0.0, cycles)
+
+
+def run_split(args):
+    bench = Bench(args)
+    note(f"corner {bench.corner} vdd {bench.vdd:g} V temp {bench.temp:g} C wire {bench.wire:g}, "
+         f"fref {bench.fref / 1e6:g} MHz, cells {bench.cells}")
+    if args.preset:
+        raise BenchError("--preset serves --mode full; loop mode fits its stand-in ring to its own measurement")
+    ring = bench.preset_split()
+    label = "ring measurement"
+    figure("preset_band", ring["band"], run=label)
+    figure("preset_vctrl", ring["vctrl"], run=label)
+    figure("kvco_ghz_per_v", ring["kvco"] / 1e9, run=label)
+    figure("icp_code", ring["icp"], run=label)
+    for name in ("ring_coarse", "ring_bands", "ring_fine"):
+        run_figures(bench, name, label)
+
+    preset, pump = bench.pump_preset(ring["band"], ring["icp"], ring["vctrl"])
+    label = "pump preset"
+    vbp = next((v for n, v in preset.items() if n.endswith(".vbp")), None)
+    note(f"pump preset: {len(preset)} nets of bias, charge_pump and loop_filter"
+         + (f", vbp {vbp:.4f} V" if vbp is not None else "")
+         + f"; up {np.interp(ring['vctrl'], pump['vctrl'], pump['up']) * 1e6:.2f} uA and dn "
+         f"{np.interp(ring['vctrl'], pump['vctrl'], pump['dn']) * 1e6:.2f} uA at {ring['vctrl']:.4f} V")
+    run_figures(bench, "pump", label)
+
+    lines, tstop, nodes = bench.settle_deck(ring, preset, args.cycles)
+    data, stats = bench.ngspice("settle", "\n".join(lines) + "\n", tstop)
+    bench.runs["settle"] = dict(stats, devices=deck_devices(bench.blocks, lines))
+    label = "settling run"
+    close = re.search(r"(?m)^settle-close" + r"\s+(\S+)" * 4, stats["log"])
+    if not close:
+        raise BenchError(f"settling run: the closing edge could not be placed; see {bench.dir / 'settle.log'}")
+    rr, _, f_now, _ = map(float, close.groups())
+    t_close = rr + bench.t_ref
+    final = {}
+    for k, node in enumerate(nodes):
+        found = re.search(rf"(?m)^fz{k}\s*=\s*(\S+)", stats["log"])
+        if not found:
+            raise BenchError(f"settling run: no final value of {node}; see {bench.dir / 'settle.log'}")
+        final[node] = float(found[1])
+    t, mid = data["time"], bench.vdd / 2
+    vc = data["v(xdut.vctrl)"]
+    held = np.interp(t_close - LEAD, t, vc)
+    note(f"settling run: stand-in ring at {f_now:.6g} GHz before closing, vctrl {held:.5f} V at the closing edge "
+         f"at {t_close * 1e9:.4f} ns")
+    if abs(held - ring["vctrl"]) > 2e-3:
+        raise BenchError(f"settling run: vctrl moved from the preset {ring['vctrl']:.4f} V to {held:.4f} V "
+                         "with the loop open")
+    ref_edges = crossings(t, data["v(ref)"], mid)
+    ref_edges = ref_edges[ref_edges > t_close - bench.t_ref / 4]
+    fb_edges = crossings(t, data["v(xdut.fb)"], mid)
+    fb_edges = fb_edges[fb_edges > t_close - bench.t_ref / 2]
+    run_figures(bench, "settle", label)
+    times, errors = phase_errors(ref_edges, fb_edges)
+    if times.size == 0 or abs(times[0] - t_close) > bench.t_ref / 4:
+        raise BenchError("settling run: no fb edge pairs with the closing reference edge")
+    figure("step_ps", errors[0] * 1e12, run=label)
+    grid = np.arange(t_close - 5e-9 if t_close > 5e-9 else t[0], t[-1], 20e-12)
+    np.savez_compressed(bench.dir / "loop_lock.npz", time=grid, vctrl=np.interp(grid, t, vc),
+                        ref_edges=ref_edges, fb_edges=fb_edges, cycle_times=times, errors=errors,
+                        vctrl_samples=sample_before(t, vc, times, LEAD), t_close=t_close, corner=bench.corner,
+                        wire=bench.wire, cells=str(bench.cells), kvco=ring["kvco"], band=ring["band"],
+                        icp=ring["icp"], run="settling run")
+    try:
+        lock = lock_criterion(ref_edges, fb_edges, t, vc, cycles=WINDOW, lead=LEAD)
+    except ValueError as why:
+        note(f"settling run: no lock: {why}")
+        lock = None
+    if lock is None or not lock.locked:
+        if lock is not None:
+            note(f"settling run: last {WINDOW} cycles: spread {lock.spread * 1e12:.3f} ps, "
+                 f"vctrl drift {lock.drift * 1e3:.3f} mV")
+        note("the settling run does not lock, so the transistor runs are skipped")
+        figure("settle_locked", 0, run=label)
+        figure("locked", 0, run=label)
+        figure("bench_cpu_min", bench.cpu / 60, 3, run="whole bench")
+        return 1
+    note(f"settling run: last {WINDOW} cycles: spread {lock.spread * 1e12:.3f} ps, "
+         f"vctrl drift {lock.drift * 1e3:.3f} mV")
+    figure("settle_locked", 1, run=label)
+    figure("phase_offset_ps", lock.offset * 1e12, run=label)
+    figure("settle_ns", (settle_time(times, errors, lock.offset, SETTLE_TOL) - t_close) * 1e9, run=label)
+    last = t > lock.ref_times[0]
+    widths = overlap_widths(t[last], data["v(xdut.up)"][last], data["v(xdut.dn)"][last], mid)
+    if widths.size < WINDOW // 2:
+        raise BenchError(f"settling run: {widths.size} pfd reset pulses in the last {WINDOW} cycles")
+    figure("pfd_reset_ps", widths.mean() * 1e12, run=label)
+    fit = ring["fit"]
+    record = dict(
+        corner=bench.corner, vdd=bench.vdd, temp=bench.temp, rscale=bench.rscale, cscale=bench.cscale,
+        wire=bench.wire, fref_hz=bench.fref, ratio=RATIO, band=int(ring["band"]), icp=int(ring["icp"]),
+        vctrl0=float(ring["vctrl"]),
+        ring=dict(vctrl=[float(v) for v in ring["volts"]], hz=[float(f) for f in fit.freq(ring["volts"])]),
+        pump=dict(vctrl=[float(v) for v in pump["vctrl"]], up_a=[float(i) for i in pump["up"]],
+                  dn_a=[float(i) for i in pump["dn"]]),
+        filter=bench.filter_values(), pfd_reset_s=float(widths.mean()), fb_delay_s=float(ring["fb_delay"]),
+        close_s=float(t_close), ref_times=[float(x) for x in times], errors_s=[float(e) for e in errors])
+    settle_json = bench.dir / "settle.json"
+    settle_json.write_text(json.dumps(record, indent=1) + "\n")
+    status = 0
+    try:
+        from model.agreement import model_error_pct
+    except ImportError as why:
+        note("*** THE MODEL COMPARISON IS NOT BUILT: model.agreement cannot be imported "
+             f"({why}), so no model_error_pct is printed ***")
+    else:
+        try:
+            figure("model_error_pct", model_error_pct(str(settle_json)), run="settling run against the model")
+        except Exception as why:  # noqa: BLE001 - any failure of the comparison fails the bench, after the rest
+            note(f"the model comparison failed: {why}")
+            status = 1
+
+    started = []
+    try:
+        for name, step in (("late", PAIR_STEP), ("early", -PAIR_STEP)):
+            lines, tstop = bench.pair_deck(name, ring["band"], ring["icp"], final, step, PAIR_CYCLES)
+            bench.runs[name] = dict(devices=deck_devices(bench.blocks, lines))
+            started.append((name, step, bench.start(name, "\n".join(lines) + "\n")))
+    finally:
+        done, errors_seen = {}, []
+        for name, step, proc in started:
+            try:
+                done[name] = bench.finish(proc, tstop)
+            except BenchError as why:
+                errors_seen.append(str(why))
+        if errors_seen:
+            raise BenchError("; ".join(errors_seen))
+    runs = {}
+    for name, step in (("late", PAIR_STEP), ("early", -PAIR_STEP)):
+        data, stats = done[name]
+        bench.runs[name] |= stats
+        run_figures(bench, name, f"transistor {name} run")
+        runs[name] = pair_run(bench, name, data, stats["log"], step, ring["kvco"])
+    label = "transistor runs"
+    counts = np.concatenate([runs["late"]["counts"], runs["early"]["counts"]])
+    figure("ring_periods_min", int(counts.min()), run=label)
+    figure("ring_periods_max", int(counts.max()), run=label)
+    pair = pair_check(runs["late"]["errors"], runs["early"]["errors"], runs["late"]["v_end"], runs["early"]["v_end"])
+    figure("vctrl_late_minus_early_mv", pair.vctrl_difference * 1e3, run=label)
+    figure("error_gap_start_ps", pair.gap_start * 1e12, run=label)
+    figure("error_gap_end_ps", pair.gap_end * 1e12, run=label)
+    ripple = aligned_ripple(list(runs.values()), bench.t_ref, PAIR_CYCLES - 2)
+    figure("spur_dbc", spur_dbc(ripple, ring["kvco"], bench.fref), run=label)
+    figure("power_mw", np.mean([r["power"] for r in runs.values()]) * 1e3, run=label)
+    count_ok = bool(np.all(counts == RATIO))
+    if not count_ok:
+        note(f"transistor runs: a reference cycle holds {counts.min()} to {counts.max()} ring periods, not {RATIO}")
+    if not pair.sign:
+        note("transistor runs: the late run ends with vctrl below the early run's")
+    if not pair.converged:
+        note("transistor runs: the phase errors of the two runs do not converge")
+    locked = count_ok and pair.sign and pair.converged
+    figure("locked", int(locked), run="settling run and transistor runs")
+    figure("bench_cpu_min", bench.cpu / 60, 3, run="whole bench")
+    return status if locked else 1
+
+
+def run_full(args):
     bench = Bench(args)
     note(f"corner {bench.corner} vdd {bench.vdd:g} V temp {bench.temp:g} C wire {bench.wire:g}, cells {bench.cells}")
     if args.preset:
@@ -441,15 +1081,20 @@ def main():
     parser.add_argument("--wire", type=float, default=1, help="wire load factor with --corner")
     parser.add_argument("--dir", help="run folder with --corner")
     parser.add_argument("--tmax", type=float, default=2e-12, help="largest time step")
-    parser.add_argument("--settle", type=int, default=SETTLE, help="reference cycles before closing")
+    parser.add_argument("--settle", type=int, default=SETTLE, help="reference cycles before closing (full mode)")
     parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles after closing")
-    parser.add_argument("--preset", help="band,vctrl,kvco_hz_per_v,icp in place of the ring measurement")
+    parser.add_argument("--preset", help="band,vctrl,kvco_hz_per_v,icp in place of the ring measurement (full mode)")
+    parser.add_argument("--fref", type=float, default=FREF, help="reference frequency, 300e6 to 400e6 Hz")
     args = parser.parse_args()
+    if not FREF_RANGE[0] <= args.fref <= FREF_RANGE[1]:
+        parser.error(f"--fref {args.fref:g} lies outside {FREF_RANGE[0]:g} to {FREF_RANGE[1]:g} Hz")
     if args.mode == "model":
         note("the model mode is not built yet")
         return 2
+    if args.mode == "full" and args.fref != FREF:
+        parser.error(f"--mode full runs at {FREF:g} Hz only")
     try:
-        return run(args)
+        return run_split(args) if args.mode == "loop" else run_full(args)
     except (BenchError, ValueError, FileNotFoundError) as why:
         note(f"failed: {why}")
         return 1

@@ -268,3 +268,139 @@ def average_power(t, current, volts, t_start, t_stop):
             "of the supply source, which is negative while it delivers power"
         )
     return mean
+
+
+def edges_per_cycle(ref_edges, edges):
+    """Number of edges in each reference cycle, from one ref edge up to the next."""
+    ref = _edges("ref_edges", ref_edges, 2)
+    edges = _edges("edges", edges, 1)
+    at = np.searchsorted(edges, ref, side="left")
+    return np.diff(at)
+
+
+def edge_delays(cause, effect):
+    """Each effect edge minus the latest cause edge before it.
+
+    Effect edges that come before the first cause edge are dropped.
+    """
+    cause = _edges("cause", cause, 1)
+    effect = _edges("effect", effect, 1)
+    k = np.searchsorted(cause, effect, side="left") - 1
+    keep = k >= 0
+    if not keep.any():
+        raise ValueError("edge_delays: no effect edge follows a cause edge")
+    return effect[keep] - cause[k[keep]]
+
+
+def rise_times(t, v, lo, hi):
+    """Time from the last rising crossing of lo to each rising crossing of hi."""
+    lo = _scalar("lo", lo)
+    hi = _scalar("hi", hi)
+    if hi <= lo:
+        raise ValueError(f"rise_times: hi ({hi:g}) must lie above lo ({lo:g})")
+    start = crossings(t, v, lo, "rise")
+    stop = crossings(t, v, hi, "rise")
+    if start.size == 0 or stop.size == 0:
+        raise ValueError(f"rise_times: no rising edge through {lo:g} and {hi:g}")
+    return edge_delays(start, stop)
+
+
+def overlap_widths(t, a, b, level):
+    """Length of each interval in which both a and b lie above level."""
+    t, a = _waveform(t, a, "t", "a")
+    _, b = _waveform(t, b, "t", "b")
+    level = _scalar("level", level)
+    both = np.minimum(a, b)
+    rise = crossings(t, both, level, "rise")
+    fall = crossings(t, both, level, "fall")
+    if rise.size == 0:
+        return np.zeros(0)
+    k = np.searchsorted(fall, rise, side="right")
+    keep = k < fall.size
+    return fall[k[keep]] - rise[keep]
+
+
+@dataclass(frozen=True)
+class RingFit:
+    """f(v) = c0 + c1 (v - v0) + c2 (v - v0)^2, fitted by least squares over span."""
+
+    v0: float
+    coef: tuple
+    span: tuple
+    residual: float
+
+    def freq(self, v):
+        d = np.asarray(v, dtype=float) - self.v0
+        return self.coef[0] + self.coef[1] * d + self.coef[2] * d * d
+
+    def gain(self, v):
+        return self.coef[1] + 2 * self.coef[2] * (np.asarray(v, dtype=float) - self.v0)
+
+    def solve(self, target):
+        """Control voltage inside the measured span where the fit reaches target."""
+        target = _scalar("target", target, positive=True)
+        c0, c1, c2 = self.coef
+        roots = np.roots([c2, c1, c0 - target]) if c2 else np.array([(target - c0) / c1])
+        lo, hi = self.span
+        found = [r.real + self.v0 for r in np.atleast_1d(roots)
+                 if abs(r.imag) < 1e-12 and lo <= r.real + self.v0 <= hi]
+        if not found:
+            raise ValueError(f"RingFit.solve: {target:g} Hz is not reached between {lo:g} and {hi:g} V")
+        return float(min(found, key=lambda v: abs(v - self.v0)))
+
+
+def fit_ring(volts, hz):
+    """Quadratic fit of ring frequency against control voltage, centred on the span.
+
+    Needs at least four distinct points, so that the residual says something,
+    and a frequency that rises with the control voltage over the whole span.
+    """
+    volts = _series("volts", volts, 4)
+    hz = _series("hz", hz, 4)
+    if volts.size != hz.size:
+        raise ValueError(f"volts and hz differ in length ({volts.size} and {hz.size})")
+    order = np.argsort(volts)
+    volts, hz = volts[order], hz[order]
+    if np.any(np.diff(volts) <= 0):
+        raise ValueError("fit_ring: control voltages repeat")
+    if np.any(hz <= 0):
+        raise ValueError("fit_ring: frequencies must be positive")
+    if np.any(np.diff(hz) <= 0):
+        raise ValueError("fit_ring: the frequency does not rise with the control voltage")
+    v0 = 0.5 * (volts[0] + volts[-1])
+    c2, c1, c0 = np.polyfit(volts - v0, hz, 2)
+    fit = RingFit(float(v0), (float(c0), float(c1), float(c2)), (float(volts[0]), float(volts[-1])), 0.0)
+    if np.any(fit.gain(volts) <= 0):
+        raise ValueError("fit_ring: the fitted gain changes sign inside the span")
+    residual = float(np.max(np.abs(fit.freq(volts) - hz) / hz))
+    return RingFit(fit.v0, fit.coef, fit.span, residual)
+
+
+@dataclass(frozen=True)
+class PairResult:
+    sign: bool
+    converged: bool
+    gap_start: float
+    gap_end: float
+    vctrl_difference: float
+
+
+def pair_check(late_errors, early_errors, late_vctrl, early_vctrl):
+    """Sign and convergence of two runs started with fb late and early.
+
+    errors are fb - ref per reference cycle from the closing edge on, one
+    list a run, cycle for cycle; vctrl is each run's control voltage at its
+    end. The late run must end with the higher vctrl (sign), and the gap
+    between the two phase errors must end smaller than it started.
+    """
+    late = _series("late_errors", late_errors, 2)
+    early = _series("early_errors", early_errors, 2)
+    if late.size != early.size:
+        raise ValueError(f"pair_check: the runs hold {late.size} and {early.size} cycles")
+    late_v = _scalar("late_vctrl", late_vctrl)
+    early_v = _scalar("early_vctrl", early_vctrl)
+    gap = late - early
+    if gap[0] <= 0:
+        raise ValueError(f"pair_check: the late run starts {gap[0]:g} s after the early run, not later")
+    return PairResult(bool(late_v > early_v), bool(abs(gap[-1]) < gap[0]), float(gap[0]), float(gap[-1]),
+                      float(late_v - early_v))
