@@ -73,11 +73,11 @@ WIRE_CAP = "{0.15f*wire}"
 SETTLE_CELLS = ("bias", "pfd", "charge_pump", "loop_filter")
 PRESET_CELLS = ("bias", "charge_pump", "loop_filter")
 FREF_RANGE = (300e6, 400e6)
-RING_STOP = 4e-9
+RING_STOP = 3e-9
 RING_FROM = 1e-9
-RING_TMAX = 5e-12
+# the starving stacks' inner nodes stall Newton above 2.5 to 3 ps
+RING_TMAX = 2.5e-12
 FINE_OFFSETS = (-0.04, -0.02, 0.0, 0.02, 0.04)
-FINE_STOP = 5e-9
 CHAIN_FROM = 1.5e-9
 PUMP_POINTS = 9
 # stands in for the monitor's bias diode, about 0.3 V at 4 uA
@@ -497,7 +497,7 @@ class Bench:
                 self.instance(f"xm{k}", "quad_monitor", mon),
                 f"Cwfb{k} fb{k} 0 {WIRE_CAP}"]
 
-    def choose_band(self, f_ring, tstop, tmax=None, start=2e-9, min_edges=8):
+    def choose_band(self, f_ring, tstop, tmax=None, start=2e-9, min_edges=8, spread=2):
         vmid = self.vdd / 2
         coarse = [0, 4, 8, 12, 16, 20, 24, 28, 31]
         f = self.ring("ring_coarse", [(b, vmid) for b in coarse], tstop, tmax, start, min_edges=min_edges)
@@ -508,7 +508,7 @@ class Bench:
         i = max(above[0], 1)
         lo, hi = coarse[i - 1], coarse[i]
         guess = lo + (hi - lo) * math.log(f_ring / f[i - 1]) / math.log(f[i] / f[i - 1])
-        bands = sorted({min(31, max(0, round(guess) + d)) for d in range(-2, 3)})
+        bands = sorted({min(31, max(0, round(guess) + d)) for d in range(-spread, spread + 1)})
         span = 0.1
         points = [(b, vmid + s) for b in bands for s in (-span, span)]
         f = self.ring("ring_bands", points, tstop, tmax, start, min_edges=min_edges).reshape(len(bands), 2)
@@ -525,10 +525,12 @@ class Bench:
         return best
 
     def preset_split(self):
-        band, v = self.choose_band(self.f_ring, RING_STOP, RING_TMAX, RING_FROM, min_edges=5)
+        band, v = self.choose_band(self.f_ring, RING_STOP, RING_TMAX, RING_FROM, min_edges=4, spread=1)
         volts = v + np.array(FINE_OFFSETS)
         centre = len(volts) // 2
-        hz = self.ring("ring_fine", [(band, x) for x in volts], FINE_STOP, PAIR_TMAX, RING_FROM, chain=centre)
+        # fb_div settles within 1.5 ns; one whole fb period after that holds a clean fb edge
+        stop = CHAIN_FROM + 1.1 * self.t_ref + 0.3e-9
+        hz = self.ring("ring_fine", [(band, x) for x in volts], stop, PAIR_TMAX, RING_FROM, chain=centre)
         try:
             fit = fit_ring(volts, hz)
             vctrl = fit.solve(self.f_ring)
