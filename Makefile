@@ -5,7 +5,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 NETLISTS := $(CELLS:%=build/cells/%.spice) build/indaq_pll.spice
 
-.PHONY: all netlists check test signoff clean ring-drift plots loop-full
+.PHONY: all netlists check test signoff clean ring-drift plots loop-full plot-loop-full
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -52,7 +52,11 @@ ring-drift: build/cells/ring_vco.spice build/cells/quad_div.spice
 RUNS := build/signoff/indaq/spec
 plots:
 	$(PYTHON) scripts/plot_ring.py doc/ring_bands.png tt=$(RUNS)/ring/tt_wire_1/run.log ss=$(RUNS)/ring/ss_wire_1/run.log ff=$(RUNS)/ring/ff_wire_1/run.log --title "ring_vco bands, schematic, wire = 1 (signoff run, ring bench)"
-	$(PYTHON) scripts/plot_lock.py $(RUNS)/loop/tt_wire_1/loop_lock.npz doc/lock_tt.png --run "loop bench, tt, wire = 1, schematic"
+	$(PYTHON) scripts/plot_lock.py $(RUNS)/loop/tt_wire_1/loop_lock.npz doc/lock_tt.png --run "loop bench settling run (stand-in ring and dividers; bias, pfd, pump and filter on transistors), tt, wire = 1"
+
+# the whole transistor loop's lock plot, after make loop-full at tt
+plot-loop-full:
+	$(PYTHON) scripts/plot_lock.py build/loop-full/tt_w1/loop_lock.npz doc/lock_full_tt.png --run "make loop-full, whole transistor loop, tt, wire = 1, schematic"
 
 # whole transistor loop at one corner, outside CI, about two CPU hours
 CORNER ?= tt

@@ -84,15 +84,21 @@ PUMP_POINTS = 9
 MON_LOAD = "75k"
 SETTLE_STEP = 100e-12
 SETTLE_TMAX = 200e-12
-# the settling run's step guard keeps the step at PAIR_TMAX from GUARD_BEFORE ahead of each
-# fb and reference edge to GUARD_AFTER behind it
+# the settling run's step guard keeps the step at GUARD_FINE from GUARD_BEFORE ahead of each fb and
+# reference edge to GUARD_AFTER behind a rising one, by when the pfd has reset, and GUARD_FALL_AFTER
+# behind a falling one, by when its flops' master latches have turned; longer steps inside either
+# stall Newton in the kit cells
 GUARD = ROOT / "bench" / "split_guard.va"
 GUARD_BEFORE = 15e-12
-GUARD_AFTER = 100e-12
+GUARD_FINE = 5e-12
+GUARD_AFTER = 450e-12
+GUARD_FALL_AFTER = 200e-12
+GUARD_START = 300e-12
 PAIR_CYCLES = 10
 PAIR_STEP = 20e-12
 PAIR_TMAX = 3.1e-12
-FB_FROM = 1.5e-9
+# the transistor runs start with the ring and dividers preset, so their edges are whole from the start
+PAIR_FROM = 0.3e-9
 PAIR_GAP = 0.6e-9
 MON_CODE = 32
 
@@ -341,9 +347,9 @@ class Bench:
         path.write_text(deck)
         raw.unlink(missing_ok=True)
         env = dict(os.environ, SPICE_USERINIT_DIR=str(self.dir), OMP_NUM_THREADS="1")
-        with open(log, "w") as out:
-            proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.dir, stdout=out,
-                                    stderr=subprocess.STDOUT, env=env)
+        # warnings go to a file of their own: written unbuffered, they would land inside echoed values
+        with open(log, "w") as out, open(self.dir / f"{name}.err", "w") as err:
+            proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.dir, stdout=out, stderr=err, env=env)
         return name, proc
 
     def finish(self, started, tstop=None):
@@ -355,7 +361,8 @@ class Bench:
         cpu = usage.ru_utime + usage.ru_stime
         self.cpu += cpu
         text = log.read_text(errors="replace")
-        bad = [line for line in text.splitlines()
+        warnings = (self.dir / f"{name}.err").read_text(errors="replace")
+        bad = [line for line in (text + "\n" + warnings).splitlines()
                if re.search(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small", line, re.I)]
         if proc.returncode or bad:
             raise BenchError(f"ngspice {name} failed (exit {proc.returncode}): {'; '.join(bad[:2])}; see {log}")
@@ -390,12 +397,22 @@ class Bench:
                       f"Cli{k} ci{k} 0 100f", f"Clq{k} cq{k} 0 100f"]
             lines += [f"Cw{net}{k} {net}{k} 0 {WIRE_CAP}" for net in ("ro", "qi", "qq", "ci", "cq")]
             saves.append(f"v(ro{k})")
+        snap = []
         if chain is not None:
             lines += self.chain_lines(chain)
             saves += [f"v(ci{chain})", f"v(fb{chain})"]
-        lines += [OPTIONS, ".control", "set filetype=binary", f"save {' '.join(saves)}", self.tran(tstop, tmax),
-                  "rusage all", f"write {name}.raw {' '.join(saves)}", ".endc", ".end"]
+            snap = list(self.chain_map(chain))
+        lines += [OPTIONS, ".control", "set filetype=binary",
+                  f"save {' '.join(saves)}" + "".join(f" v({n})" for n in snap), self.tran(tstop, tmax)]
+        lines += [f"meas tran rz{i} find v({n}) at={tstop - 1e-12:g}" for i, n in enumerate(snap)]
+        lines += ["rusage all", f"write {name}.raw {' '.join(saves)}", ".endc", ".end"]
         data, stats = self.ngspice(name, "\n".join(lines) + "\n", tstop)
+        if snap:
+            found = dict(re.findall(r"(?m)^rz(\d+)\s*=\s*(\S+)", stats["log"]))
+            if len(found) != len(snap):
+                raise BenchError(f"{name}: {len(found)} of {len(snap)} end values read; see {self.dir / (name + '.log')}")
+            mapping = self.chain_map(chain)
+            self.ring_state = {mapping[n]: float(found[str(i)]) for i, n in enumerate(snap)}
         self.runs[name] = dict(stats, devices=deck_devices(self.blocks, lines))
         self.ring_data = data
         freqs = []
@@ -497,6 +514,40 @@ class Bench:
                 self.instance(f"xm{k}", "quad_monitor", mon),
                 f"Cwfb{k} fb{k} 0 {WIRE_CAP}"]
 
+    def inner_nets(self, cell):
+        """Nets inside a cell that can take an initial condition: not its ports, not ground, not source-held."""
+        ports, body = self.blocks[cell]
+        held = {dev[1] for dev in body if dev[0][0].lower() in "veh"
+                or (dev[0][0].lower() == "b" and any(w.lower().startswith("v=") for w in dev[3:]))}
+        out = []
+        for dev in body:
+            out += [n for n in device_nets(dev) if n not in set(ports) | held and n != "0" and n not in out]
+        return out
+
+    def chain_map(self, k):
+        """Node of ring point k in the fine deck -> the same node in the whole deck: ring, quad_div, buffers, fb_div."""
+        ring, quad, fbd = (self.top_instance(c) for c in ("ring_vco", "quad_div", "fb_div"))
+        qi, qq = self.net_of("quad_div", "qi"), self.net_of("quad_div", "qq")
+        bufs = {}
+        for words in self.blocks["indaq_pll"][1]:
+            if words[0][0] in "xX" and instance_cell(words) == "clk_buf":
+                nets = dict(zip(self.blocks["clk_buf"][0], device_nets(words)))
+                bufs[nets["in"]] = (words[0].lower(), nets["out"])
+        if set(bufs) != {qi, qq}:
+            raise BenchError("indaq_pll: the two clk_buf instances do not take qi and qq")
+
+        def top(net):
+            return net if net in self.top_ports else f"xdut.{net}"
+
+        out = {f"ro{k}": top(self.net_of("ring_vco", "ro")), f"qi{k}": top(qi), f"qq{k}": top(qq),
+               f"ci{k}": top(bufs[qi][1]), f"cq{k}": top(bufs[qq][1]), f"fb{k}": top(self.net_of("fb_div", "fb"))}
+        for fine, words, cell in ((f"xr{k}", ring, "ring_vco"), (f"xq{k}", quad, "quad_div"),
+                                  (f"xbi{k}", None, "clk_buf"), (f"xbq{k}", None, "clk_buf"),
+                                  (f"xf{k}", fbd, "fb_div")):
+            inst = words[0].lower() if words else bufs[qi if fine.startswith("xbi") else qq][0]
+            out |= {f"{fine}.{n}": f"xdut.{inst}.{n}" for n in self.inner_nets(cell)}
+        return out
+
     def choose_band(self, f_ring, tstop, tmax=None, start=2e-9, min_edges=8, spread=2):
         vmid = self.vdd / 2
         coarse = [0, 4, 8, 12, 16, 20, 24, 28, 31]
@@ -594,13 +645,7 @@ class Bench:
             words = self.top_instance(cell)
             inst = words[0].lower()
             names += [n for n in device_nets(words) if n not in ports and n not in names]
-            cell_ports = set(self.blocks[cell][0])
-            # a node held by a voltage source takes no initial condition
-            held = {dev[1] for dev in self.blocks[cell][1] if dev[0][0].lower() in "veh"
-                    or (dev[0][0].lower() == "b" and any(w.lower().startswith("v=") for w in dev[3:]))}
-            for dev in self.blocks[cell][1]:
-                names += [f"{inst}.{n}" for n in device_nets(dev)
-                          if n not in cell_ports | held and n != "0" and f"{inst}.{n}" not in names]
+            names += [f"{inst}.{n}" for n in self.inner_nets(cell)]
         return [f"xdut.{n}" for n in names]
 
     def control_levels(self, band, icp, **levels):
@@ -610,6 +655,15 @@ class Bench:
         out |= {f"mon_sel[{b}]": 0 for b in range(3)}
         out |= {f"mon_code[{b}]": 0 for b in range(6)}
         return out | levels
+
+    def source_ic(self, net, sources, extra=("vip", "vbench")):
+        """.ic lines that start each supply and static control at its level: under uic the rest start at 0, and
+        a capacitor to vdd, such as the pump's 1 pF on vbp, would otherwise add the supply step to its node."""
+        values = {n: self.vdd for n in extra}
+        for port, level in sources.items():
+            if not isinstance(level, str) and port in net:
+                values[net[port]] = self.vdd if level else 0.0
+        return ic_lines(values)
 
     def port_lines(self, net, sources):
         """Sources for every top port of indaq_pll that net does not wire; sources maps port to level or text."""
@@ -681,7 +735,7 @@ class Bench:
             raise BenchError("pump preset: a pump current has the wrong sign; see the pump log")
         return preset, dict(vctrl=grid, up=table["up"], dn=table["dn"])
 
-    def osc_text(self, ring, delay, rise):
+    def osc_text(self, ring, delay, rise, t_en):
         """Behavioural ring, quad_div, clk_buf and fb_div: fb from a phase integrated from the fitted f(vctrl)."""
         fit = ring["fit"]
         c0, c1, c2 = (c / 1e9 for c in fit.coef)
@@ -705,7 +759,8 @@ class Bench:
             "Nguard ph f off split_guard_m",
             ".ends split_osc",
             f".model split_guard_m split_guard shift={delay * 1e9 / RATIO:.9g} ratio={RATIO} tref={self.t_ref:g} "
-            f"tfirst={REF_START:g} fine={PAIR_TMAX:g} before={GUARD_BEFORE:g} after={GUARD_AFTER:g}"])
+            f"tfirst={REF_START:g} fine={GUARD_FINE:g} before={GUARD_BEFORE:g} after={GUARD_AFTER:g} "
+            f"fall_after={GUARD_FALL_AFTER:g} start={GUARD_START:g} tevent={t_en:g}"])
 
     def guard(self):
         out = self.dir / "split_guard.osdi"
@@ -731,13 +786,13 @@ class Bench:
         net = {"vdd": "vip", "vss": "0", "ref": "ref", "clk": "0", "clkq": "0", "mon_out": "0"}
         levels = self.control_levels(ring["band"], ring["icp"], en=1,
                                      pfd_en=f"PWL(0 0 {t_en:g} 0 {t_en + 20e-12:g} {{vdd}})")
-        lines = ["* loop settling run", *self.includes(), self.osc_text(ring, delay, ring["fb_rise"]), wrap,
+        lines = ["* loop settling run", *self.includes(), self.osc_text(ring, delay, ring["fb_rise"], t_en), wrap,
                  "Vip vip 0 {vdd}", "Vbench vbench 0 {vdd}",
                  f"Vrefin refin 0 PULSE(0 {{vdd}} {REF_START:g} 20p 20p {width:g} {t_ref:g})",
                  f"xref 0 vbench refin ref {REF_BUFFER}", f"Cwrefin refin 0 {WIRE_CAP}", "Voff osc_offset 0 0"]
         lines += self.port_lines(net, levels)
         lines.append("xdut " + " ".join(net[p] for p in self.top_ports) + " osc_offset indaq_split")
-        lines += ic_lines(preset)
+        lines += ic_lines(preset) + self.source_ic(net, levels)
         nodes = list(preset)
         saves = ["v(ref)", "v(xdut.fb)", "v(xdut.vctrl)", "v(xdut.up)", "v(xdut.dn)"]
         shift = delay * 1e9 / RATIO
@@ -760,10 +815,13 @@ class Bench:
         return lines, tstop, nodes
 
     def pair_deck(self, name, band, icp, preset, step, cycles):
-        """The whole transistor deck from the preset, closing with fb step late (negative: early)."""
+        """The whole transistor deck from the preset, closing with fb step late (negative: early).
+
+        The preset holds the settling run's end for bias, pump and filter and the ring measurement's end
+        for the ring, quad_div, buffers and fb_div, so that nothing starts up and kicks vctrl."""
         t_ref, mid = self.t_ref, self.vdd / 2
         width = t_ref / 2 - 20e-12
-        stop = FB_FROM + 1.05 * t_ref + 0.1e-9
+        stop = PAIR_FROM + 1.05 * t_ref + 0.1e-9
         tstop = stop + PAIR_GAP + t_ref + cycles * t_ref + 0.3e-9
         net = {"vdd": "vip", "vss": "0", "ref": "ref", "clk": "clk", "clkq": "clkq", "mon_out": "mon_out"}
         levels = self.control_levels(band, icp, en=1, pfd_en="PULSE(0 {vdd} 1 20p 20p 1 2)", mon_en=1,
@@ -777,15 +835,15 @@ class Bench:
                  "Cclk clk 0 100f", "Cclkq clkq 0 100f", f"Cwrefin refin 0 {WIRE_CAP}"]
         lines += self.port_lines(net, levels)
         lines.append("xdut " + " ".join(net[p] for p in self.top_ports) + " indaq_pll")
-        lines += ic_lines(preset)
+        lines += ic_lines(preset) + self.source_ic(net, levels)
         saves = ["v(ref)", "v(xdut.fb)", "v(xdut.vctrl)", "v(xdut.ro)", "i(vip)"]
         # close on an fb edge predicted from one fb edge and 16 ring periods, at least PAIR_GAP after the stop
         lines += [SPLIT_OPTIONS, ".control", "set filetype=binary", "set numdgt=12", f"save {' '.join(saves)}",
                   f"stop when time > {stop:g}",
                   self.tran(tstop, PAIR_TMAX),
-                  f"meas tran r1 when v(xdut.ro)={mid:g} rise=1 from={RING_FROM:g}",
-                  f"meas tran r2 when v(xdut.ro)={mid:g} rise={RATIO + 1} from={RING_FROM:g}",
-                  f"meas tran fb1 when v(xdut.fb)={mid:g} rise=1 from={FB_FROM:g}",
+                  f"meas tran r1 when v(xdut.ro)={mid:g} rise=1 from={PAIR_FROM:g}",
+                  f"meas tran r2 when v(xdut.ro)={mid:g} rise={RATIO + 1} from={PAIR_FROM:g}",
+                  f"meas tran fb1 when v(xdut.fb)={mid:g} rise=1 from={PAIR_FROM:g}",
                   f"meas tran rr when v(ref)={mid:g} rise=1",
                   "let per = r2 - r1",
                   f"let tfb = fb1 + per * ceil(({stop:g} + {PAIR_GAP:g} - fb1) / per)",
@@ -914,7 +972,7 @@ def run_split(args):
                         ref_edges=ref_edges, fb_edges=fb_edges, cycle_times=times, errors=errors,
                         vctrl_samples=sample_before(t, vc, times, LEAD), t_close=t_close, corner=bench.corner,
                         wire=bench.wire, cells=str(bench.cells), kvco=ring["kvco"], band=ring["band"],
-                        icp=ring["icp"], run="settling run")
+                        icp=ring["icp"], run="loop bench settling run, stand-in ring and dividers, schematic")
     try:
         lock = lock_criterion(ref_edges, fb_edges, t, vc, cycles=WINDOW, lead=LEAD)
     except ValueError as why:
@@ -948,6 +1006,7 @@ def run_split(args):
         pump=dict(vctrl=[float(v) for v in pump["vctrl"]], up_a=[float(i) for i in pump["up"]],
                   dn_a=[float(i) for i in pump["dn"]]),
         filter=bench.filter_values(), pfd_reset_s=float(widths.mean()), fb_delay_s=float(ring["fb_delay"]),
+        quad_delay_s=float(ring["quad_delay"]),
         close_s=float(t_close), ref_times=[float(x) for x in times], errors_s=[float(e) for e in errors])
     settle_json = bench.dir / "settle.json"
     settle_json.write_text(json.dumps(record, indent=1) + "\n")
@@ -967,7 +1026,7 @@ def run_split(args):
     started = []
     try:
         for name, step in (("late", PAIR_STEP), ("early", -PAIR_STEP)):
-            lines, tstop = bench.pair_deck(name, ring["band"], ring["icp"], final, step, PAIR_CYCLES)
+            lines, tstop = bench.pair_deck(name, ring["band"], ring["icp"], final | bench.ring_state, step, PAIR_CYCLES)
             bench.runs[name] = dict(devices=deck_devices(bench.blocks, lines))
             started.append((name, step, bench.start(name, "\n".join(lines) + "\n")))
     finally:

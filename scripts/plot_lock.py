@@ -40,6 +40,9 @@ def load(path, args):
             if key not in data:
                 raise ValueError(f"{path}: no array {key!r}")
         t, vctrl = data["time"], data["vctrl"]
+        if args.run is None and "run" in data:
+            args.run = f"{data['run']}, {data['corner']}, wire = {float(data['wire']):g}" if "corner" in data \
+                else str(data["run"])
         if "ref_edges" in data and "fb_edges" in data:
             return t, vctrl, data["ref_edges"], data["fb_edges"]
         if "ref" in data and "fb" in data:
@@ -94,7 +97,7 @@ def main(argv=None):
     )
     ap.add_argument("input", help="ngspice raw file or npz")
     ap.add_argument("out", help="PNG to write")
-    ap.add_argument("--run", help="run named in the title (default: the input's name)")
+    ap.add_argument("--run", help="run named in the title (default: the run an npz names, else the input's name)")
     ap.add_argument("--ref", help="raw signal of the reference clock")
     ap.add_argument("--fb", help="raw signal of the feedback clock")
     ap.add_argument("--vctrl", help="raw signal of the control voltage")
