@@ -80,6 +80,8 @@ RING_TMAX = 2.5e-12
 FINE_OFFSETS = (-0.04, -0.02, 0.0, 0.02, 0.04)
 CHAIN_FROM = 1.5e-9
 PUMP_POINTS = 9
+# the pfd's start from zero and its reset settle within 1 ns
+PRESET_STOP = 1.5e-9
 # stands in for the monitor's bias diode, about 0.3 V at 4 uA
 MON_LOAD = "75k"
 SETTLE_STEP = 100e-12
@@ -637,8 +639,9 @@ class Bench:
         return "\n".join([f".subckt {name} {' '.join(all_ports)}", *(" ".join(w) for w in kept + others + added),
                           f".ends {name}"])
 
-    def preset_nets(self):
-        """Every net of bias, charge_pump and loop_filter, and the top nets they drive, named from the deck top."""
+    def preset_nets(self, pfd=True):
+        """Every net of bias, charge_pump and loop_filter and the top nets between them, and the pfd's own nets,
+        named from the deck top; the pfd's fb input is left to whatever drives it."""
         ports = set(self.blocks["indaq_pll"][0])
         names = []
         for cell in PRESET_CELLS:
@@ -646,7 +649,22 @@ class Bench:
             inst = words[0].lower()
             names += [n for n in device_nets(words) if n not in ports and n not in names]
             names += [f"{inst}.{n}" for n in self.inner_nets(cell)]
+        if pfd:
+            names += [f"{self.top_instance('pfd')[0].lower()}.{n}" for n in self.inner_nets("pfd")]
         return [f"xdut.{n}" for n in names]
+
+    def slow_nets(self, nets):
+        """Those of nets that hold a capacitor of their cell's own (not a wire load): vbp, pg, i_cp, C1, vctrl."""
+        slow = set()
+        for cell in PRESET_CELLS:
+            words = self.top_instance(cell)
+            inst = words[0].lower()
+            outer = dict(zip(self.blocks[cell][0], device_nets(words)))
+            for dev in self.blocks[cell][1]:
+                if dev[0][0] in "cC" and not dev[0].lower().startswith("cwire"):
+                    for n in dev[1:3]:
+                        slow.add(f"xdut.{outer[n]}" if n in outer else f"xdut.{inst}.{n}")
+        return [n for n in nets if n in slow]
 
     def control_levels(self, band, icp, **levels):
         out = {"pre": 0, "pre_sel[1]": 0, "pre_sel[0]": 1, "mon_en": 0, "mon_strobe": 0}
@@ -681,43 +699,40 @@ class Bench:
         return lines
 
     def pump_preset(self, band, icp, vctrl):
-        """Operating point of bias, pump and filter at vctrl with up and dn off, and the pump's currents."""
+        """The pump's up and dn currents against vctrl, and the operating point of bias, pfd, pump and filter
+        at vctrl with the pfd held reset: every slow node settled, as after the calibration's wait."""
         cp = {p: self.net_of("charge_pump", p) for p in ("vctrl", "up", "upb", "dn", "dnb")}
         vss = self.top_ports[1]
         load = f"Rmon_load {self.net_of('bias', 'i_mon')} {vss} {MON_LOAD}"
-        wrap = self.wrapper("indaq_pump", PRESET_CELLS, list(cp.values()), [load])
         net = {"vdd": "vip", "vss": "0", "ref": "0", "clk": "0", "clkq": "0", "mon_out": "0"}
         levels = self.control_levels(band, icp, en=1, pfd_en=0)
-        lines = ["* loop pump preset", *self.includes(), wrap, "Vip vip 0 {vdd}"]
-        lines += self.port_lines(net, levels)
-        drive = {"vctrl": f"{vctrl:.6f}", "up": "0", "upb": "{vdd}", "dn": "0", "dnb": "{vdd}"}
-        lines += [f"Vp{port} p{port} 0 {drive[port]}" for port in cp]
-        lines.append("xdut " + " ".join(net[p] for p in self.top_ports) + " " +
-                     " ".join(f"p{port}" for port in cp) + " indaq_pump")
-        nodes = self.preset_nets()
-        outer = {f"xdut.{n}": f"p{port}" for port, n in cp.items()}
         lo, hi = 0.15, self.vdd - 0.15
         grid = np.linspace(lo, hi, PUMP_POINTS)
         step = (hi - lo) / (PUMP_POINTS - 1)
-        ctl = [SPLIT_OPTIONS, ".control", "set numdgt=12", "op"]
+
+        wrap = self.wrapper("indaq_pump", PRESET_CELLS, list(cp.values()), [load])
+        lines = ["* loop pump currents", *self.includes(), wrap, "Vip vip 0 {vdd}"]
+        lines += self.port_lines(dict(net), levels)
+        drive = {"vctrl": f"{vctrl:.6f}", "up": "0", "upb": "{vdd}", "dn": "0", "dnb": "{vdd}"}
+        lines += [f"Vp{port} p{port} 0 {drive[port]}" for port in cp]
+        lines.append("xdut " + " ".join(net.get(p, re.sub(r"\[(\d+)\]", r"\1", p)) for p in self.top_ports) + " "
+                     + " ".join(f"p{port}" for port in cp) + " indaq_pump")
+        nodes = self.preset_nets(pfd=False)
+        outer = {f"xdut.{n}": f"p{port}" for port, n in cp.items()}
+        lines += [SPLIT_OPTIONS, ".control", "set numdgt=12", "op"]
         for k, node in enumerate(nodes):
-            ctl += [f"let pz{k} = v({outer.get(node, node)})", f'echo "preset {k} $&pz{k}"']
+            lines += [f"let pz{k} = v({outer.get(node, node)})", f'echo "preset {k} $&pz{k}"']
         for name, on in (("up", {"up": "{vdd}", "upb": "0"}), ("dn", {"dn": "{vdd}", "dnb": "0"})):
-            ctl += [f"alter vp{p} dc = {self.vdd if v == '{vdd}' else 0}" for p, v in drive.items()
-                    if p != "vctrl"]
-            ctl += [f"alter vp{p} dc = {self.vdd if v == '{vdd}' else 0}" for p, v in on.items()]
-            ctl += [f"dc vpvctrl {lo:.6f} {hi + step / 2:.6f} {step:.6f}",
-                    f"let sw_{name} = v(pvctrl)", f"let cur_{name} = i(vpvctrl)",
-                    f'echo "sweep {name} $&sw_{name}"', f'echo "current {name} $&cur_{name}"']
-        ctl += ["rusage all", ".endc", ".end"]
-        lines += ctl
+            lines += [f"alter vp{p} dc = {self.vdd if v == '{vdd}' else 0}" for p, v in drive.items()
+                      if p != "vctrl"]
+            lines += [f"alter vp{p} dc = {self.vdd if v == '{vdd}' else 0}" for p, v in on.items()]
+            lines += [f"dc vpvctrl {lo:.6f} {hi + step / 2:.6f} {step:.6f}",
+                      f"let sw_{name} = v(pvctrl)", f"let cur_{name} = i(vpvctrl)",
+                      f'echo "sweep {name} $&sw_{name}"', f'echo "current {name} $&cur_{name}"']
+        lines += ["rusage all", ".endc", ".end"]
         _, stats = self.ngspice("pump", "\n".join(lines) + "\n", None)
         self.runs["pump"] = dict(stats, devices=deck_devices(self.blocks, lines))
         log = stats["log"]
-        values = {int(k): float(v) for k, v in re.findall(r"(?m)^preset (\d+) (\S+)\s*$", log)}
-        if sorted(values) != list(range(len(nodes))):
-            raise BenchError(f"pump preset: {len(values)} of {len(nodes)} node values read; see {self.dir / 'pump.log'}")
-        preset = {node: values[k] for k, node in enumerate(nodes)}
         table = {}
         for name in ("up", "dn"):
             # echo quotes a whole vector
@@ -733,6 +748,34 @@ class Bench:
             table[name] = cur if name == "up" else -cur
         if np.any(table["up"] <= 0) or np.any(table["dn"] <= 0):
             raise BenchError("pump preset: a pump current has the wrong sign; see the pump log")
+        values = {int(k): float(v) for k, v in re.findall(r"(?m)^preset (\d+) (\S+)\s*$", log)}
+        if sorted(values) != list(range(len(nodes))):
+            raise BenchError(f"pump preset: {len(values)} of {len(nodes)} node values read; see {self.dir / 'pump.log'}")
+        op = {node: values[k] for k, node in enumerate(nodes)}
+
+        # the pfd's kit flops leave the operating point without a solution, so the pfd joins in a short
+        # transient from the pump's operating point, held reset, with vctrl held by a source
+        fb = self.net_of("pfd", "fb")
+        wrap = self.wrapper("indaq_preset", SETTLE_CELLS, [cp["vctrl"], fb], [load])
+        lines = ["* loop bias, pfd and pump preset", *self.includes(), wrap, "Vip vip 0 {vdd}",
+                 f"Vpvctrl pvctrl 0 {vctrl:.6f}", "Vpfb pfb 0 0"]
+        pnet = dict(net)
+        lines += self.port_lines(pnet, levels)
+        lines.append("xdut " + " ".join(pnet[p] for p in self.top_ports) + " pvctrl pfb indaq_preset")
+        held = f"xdut.{cp['vctrl']}"
+        lines += ic_lines({n: v for n, v in op.items() if n != held}) + self.source_ic(pnet, levels, ("vip",))
+        nodes = [n for n in self.preset_nets() if n != held]
+        lines += [SPLIT_OPTIONS, ".control", "set numdgt=12", f"save {' '.join(f'v({n})' for n in nodes)}",
+                  self.tran(PRESET_STOP, PAIR_TMAX)]
+        lines += [f"meas tran pz{k} find v({n}) at={PRESET_STOP - 1e-12:g}" for k, n in enumerate(nodes)]
+        lines += ["rusage all", ".endc", ".end"]
+        _, stats = self.ngspice("preset", "\n".join(lines) + "\n", None)
+        self.runs["preset"] = dict(stats, devices=deck_devices(self.blocks, lines))
+        values = dict(re.findall(r"(?m)^pz(\d+)\s*=\s*(\S+)", stats["log"]))
+        if len(values) != len(nodes):
+            raise BenchError(f"pump preset: {len(values)} of {len(nodes)} node values read; "
+                             f"see {self.dir / 'preset.log'}")
+        preset = {n: float(values[str(k)]) for k, n in enumerate(nodes)} | {held: vctrl}
         return preset, dict(vctrl=grid, up=table["up"], dn=table["dn"])
 
     def osc_text(self, ring, delay, rise, t_en):
@@ -793,7 +836,8 @@ class Bench:
         lines += self.port_lines(net, levels)
         lines.append("xdut " + " ".join(net[p] for p in self.top_ports) + " osc_offset indaq_split")
         lines += ic_lines(preset) + self.source_ic(net, levels)
-        nodes = list(preset)
+        # saving every preset net over the run makes ngspice take minutes to exit, so only the slow ones
+        nodes = self.slow_nets(list(preset))
         saves = ["v(ref)", "v(xdut.fb)", "v(xdut.vctrl)", "v(xdut.up)", "v(xdut.dn)"]
         shift = delay * 1e9 / RATIO
         lines += [SPLIT_OPTIONS, ".control", f"pre_osdi {self.guard()}", "set filetype=binary", "set numdgt=12",
@@ -934,6 +978,7 @@ def run_split(args):
          + f"; up {np.interp(ring['vctrl'], pump['vctrl'], pump['up']) * 1e6:.2f} uA and dn "
          f"{np.interp(ring['vctrl'], pump['vctrl'], pump['dn']) * 1e6:.2f} uA at {ring['vctrl']:.4f} V")
     run_figures(bench, "pump", label)
+    run_figures(bench, "preset", label)
 
     lines, tstop, nodes = bench.settle_deck(ring, preset, args.cycles)
     data, stats = bench.ngspice("settle", "\n".join(lines) + "\n", tstop)
@@ -944,7 +989,8 @@ def run_split(args):
         raise BenchError(f"settling run: the closing edge could not be placed; see {bench.dir / 'settle.log'}")
     rr, _, f_now, _ = map(float, close.groups())
     t_close = rr + bench.t_ref
-    final = {}
+    # the fast nets follow the slow ones within a reference cycle, so they keep their preset
+    final = dict(preset)
     for k, node in enumerate(nodes):
         found = re.search(rf"(?m)^fz{k}\s*=\s*(\S+)", stats["log"])
         if not found:

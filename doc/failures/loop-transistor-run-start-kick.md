@@ -1,0 +1,5 @@
+# loop: vctrl kicked when the ring started in a transistor run
+
+With the supplies fixed, the same run (tt, wire 1) still moved vctrl from its preset 0.3475 V to 0.3376 V at time zero and to 0.3338 V by 0.5 ns, and it had climbed back only to 0.3435 V when the loop closed at 6.5 ns; the ring ran at 157.5 ps a period against 156.25 ps and fb drifted late faster than the pump could pull it.
+Cause: the ring, quad_div, buffers and fb_div started from 0 V, and their start-up coupled charge into vctrl through the ring's control input; fb_div also gave two short pulses in the first 1.3 ns, so the close had to wait for a whole fb period after 1.5 ns.
+Fix: the ring measurement records the end state of its centre point, whose ring, quad_div, buffers and fb_div run at the preset band and control voltage, and the transistor runs start from it together with the settling run's end for bias, pump and filter. The ring and the dividers then run from the first picosecond, and the loop closes about 3.6 ns after the start.
