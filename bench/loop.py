@@ -376,10 +376,11 @@ class Bench:
             raise BenchError(f"ngspice {name} stopped at {data['time'][-1]:g} s of {tstop:g} s; see {log}")
         return data, dict(cpu=cpu, steps=int(steps[1]) if steps else len(data["time"]), log=text)
 
-    def tran(self, tstop, tmax=None):
+    def tran(self, tstop, tmax=None, uic=True):
         # uic: TSPC nodes float in the operating point and leave Newton without a solution,
-        # so every deck starts from zero with only vctrl and C1 preset
-        return f"tran 1p {tstop * 1e12:.0f}p 0 {self.tmax if tmax is None else tmax:g} uic"
+        # so every deck starts from zero with only vctrl and C1 preset; the split decks hold every
+        # such node by .ic instead and start from the operating point around them
+        return f"tran 1p {tstop * 1e12:.0f}p 0 {self.tmax if tmax is None else tmax:g}" + (" uic" if uic else "")
 
     def ring(self, name, points, tstop, tmax=None, start=2e-9, chain=None, min_edges=8):
         """Ring frequency at each (band, vctrl); chain adds fb_div, the pfd and the monitor as loads on that point."""
@@ -519,12 +520,27 @@ class Bench:
     def inner_nets(self, cell):
         """Nets inside a cell that can take an initial condition: not its ports, not ground, not source-held."""
         ports, body = self.blocks[cell]
-        held = {dev[1] for dev in body if dev[0][0].lower() in "veh"
-                or (dev[0][0].lower() == "b" and any(w.lower().startswith("v=") for w in dev[3:]))}
+        # nets compare without case, as in SPICE: the kit cells name VSS on their ports and vss inside
+        skip = {n.lower() for n in ports} | {"0"}
+        skip |= {dev[1].lower() for dev in body if dev[0][0].lower() in "veh"
+                 or (dev[0][0].lower() == "b" and any(w.lower().startswith("v=") for w in dev[3:]))}
         out = []
         for dev in body:
-            out += [n for n in device_nets(dev) if n not in set(ports) | held and n != "0" and n not in out]
+            out += [n for n in device_nets(dev) if n.lower() not in skip and n not in out]
         return out
+
+    def all_nets(self, cell, memo=None):
+        """inner_nets of cell and, below each instance in it, that instance's nets, as inst.net paths."""
+        memo = {} if memo is None else memo
+        if cell not in memo:
+            out = list(self.inner_nets(cell))
+            for dev in self.blocks[cell][1]:
+                # the kit's parasitic networks (x_PM_...%...) hang on the device nodes through resistors, and
+                # ngspice reads no vector whose name holds %
+                if dev[0][0] in "xX" and instance_cell(dev) in self.blocks and "%" not in dev[0]:
+                    out += [f"{dev[0].lower()}.{n}" for n in self.all_nets(instance_cell(dev), memo)]
+            memo[cell] = out
+        return memo[cell]
 
     def chain_map(self, k):
         """Node of ring point k in the fine deck -> the same node in the whole deck: ring, quad_div, buffers, fb_div."""
@@ -650,8 +666,12 @@ class Bench:
             names += [n for n in device_nets(words) if n not in ports and n not in names]
             names += [f"{inst}.{n}" for n in self.inner_nets(cell)]
         if pfd:
-            names += [f"{self.top_instance('pfd')[0].lower()}.{n}" for n in self.inner_nets("pfd")]
-        return [f"xdut.{n}" for n in names]
+            # the kit cells' inner nets too: started from 0 V they leave Newton crawling for minutes
+            names += [f"{self.top_instance('pfd')[0].lower()}.{n}" for n in self.all_nets("pfd")]
+        out = [f"xdut.{n}" for n in names]
+        if pfd:
+            out += [f"xref.{n}" for n in self.all_nets(REF_BUFFER)]
+        return out
 
     def slow_nets(self, nets):
         """Those of nets that hold a capacitor of their cell's own (not a wire load): vbp, pg, i_cp, C1, vctrl."""
@@ -757,25 +777,27 @@ class Bench:
         # transient from the pump's operating point, held reset, with vctrl held by a source
         fb = self.net_of("pfd", "fb")
         wrap = self.wrapper("indaq_preset", SETTLE_CELLS, [cp["vctrl"], fb], [load])
-        lines = ["* loop bias, pfd and pump preset", *self.includes(), wrap, "Vip vip 0 {vdd}",
-                 f"Vpvctrl pvctrl 0 {vctrl:.6f}", "Vpfb pfb 0 0"]
-        pnet = dict(net)
+        lines = ["* loop bias, pfd and pump preset", *self.includes(), wrap, "Vip vip 0 {vdd}", "Vbench vbench 0 {vdd}",
+                 f"Vpvctrl pvctrl 0 {vctrl:.6f}", "Vpfb pfb 0 0", f"xref 0 vbench 0 ref {REF_BUFFER}"]
+        pnet = dict(net, ref="ref")
         lines += self.port_lines(pnet, levels)
         lines.append("xdut " + " ".join(pnet[p] for p in self.top_ports) + " pvctrl pfb indaq_preset")
         held = f"xdut.{cp['vctrl']}"
-        lines += ic_lines({n: v for n, v in op.items() if n != held}) + self.source_ic(pnet, levels, ("vip",))
+        lines += ic_lines({n: v for n, v in op.items() if n != held}) + self.source_ic(pnet, levels)
         nodes = [n for n in self.preset_nets() if n != held]
         lines += [SPLIT_OPTIONS, ".control", "set numdgt=12", f"save {' '.join(f'v({n})' for n in nodes)}",
-                  self.tran(PRESET_STOP, PAIR_TMAX)]
-        lines += [f"meas tran pz{k} find v({n}) at={PRESET_STOP - 1e-12:g}" for k, n in enumerate(nodes)]
+                  self.tran(PRESET_STOP, PAIR_TMAX), "let last = length(time) - 1"]
+        for k, n in enumerate(nodes):
+            lines += [f"let pz{k} = v({n})[last]", f'echo "pz{k} = $&pz{k}"']
         lines += ["rusage all", ".endc", ".end"]
         _, stats = self.ngspice("preset", "\n".join(lines) + "\n", None)
         self.runs["preset"] = dict(stats, devices=deck_devices(self.blocks, lines))
-        values = dict(re.findall(r"(?m)^pz(\d+)\s*=\s*(\S+)", stats["log"]))
+        values = dict(re.findall(r"(?m)^pz(\d+) = (\S+)\s*$", stats["log"]))
         if len(values) != len(nodes):
             raise BenchError(f"pump preset: {len(values)} of {len(nodes)} node values read; "
                              f"see {self.dir / 'preset.log'}")
-        preset = {n: float(values[str(k)]) for k, n in enumerate(nodes)} | {held: vctrl}
+        # bias, pump and filter keep their operating point, which the supply step at time zero disturbs here
+        preset = {n: float(values[str(k)]) for k, n in enumerate(nodes)} | op | {held: vctrl}
         return preset, dict(vctrl=grid, up=table["up"], dn=table["dn"])
 
     def osc_text(self, ring, delay, rise, t_en):
@@ -835,7 +857,7 @@ class Bench:
                  f"xref 0 vbench refin ref {REF_BUFFER}", f"Cwrefin refin 0 {WIRE_CAP}", "Voff osc_offset 0 0"]
         lines += self.port_lines(net, levels)
         lines.append("xdut " + " ".join(net[p] for p in self.top_ports) + " osc_offset indaq_split")
-        lines += ic_lines(preset) + self.source_ic(net, levels)
+        lines += ic_lines(preset) + [".ic v(xdut.xosc.ph)=0"]
         # saving every preset net over the run makes ngspice take minutes to exit, so only the slow ones
         nodes = self.slow_nets(list(preset))
         saves = ["v(ref)", "v(xdut.fb)", "v(xdut.vctrl)", "v(xdut.up)", "v(xdut.dn)"]
@@ -843,7 +865,7 @@ class Bench:
         lines += [SPLIT_OPTIONS, ".control", f"pre_osdi {self.guard()}", "set filetype=binary", "set numdgt=12",
                   f"save {' '.join(saves)} v(xdut.xosc.ph) v(xdut.xosc.f) " + " ".join(f"v({n})" for n in nodes),
                   f"stop when time > {stop:g}",
-                  self.tran(tstop, SETTLE_TMAX),
+                  self.tran(tstop, SETTLE_TMAX, uic=False),
                   f"meas tran rr when v(ref)={mid:g} rise=1",
                   f"meas tran pnow find v(xdut.xosc.ph) at={stop:g}",
                   f"meas tran fnow find v(xdut.xosc.f) at={stop:g}",
@@ -879,12 +901,12 @@ class Bench:
                  "Cclk clk 0 100f", "Cclkq clkq 0 100f", f"Cwrefin refin 0 {WIRE_CAP}"]
         lines += self.port_lines(net, levels)
         lines.append("xdut " + " ".join(net[p] for p in self.top_ports) + " indaq_pll")
-        lines += ic_lines(preset) + self.source_ic(net, levels)
+        lines += ic_lines(preset)
         saves = ["v(ref)", "v(xdut.fb)", "v(xdut.vctrl)", "v(xdut.ro)", "i(vip)"]
         # close on an fb edge predicted from one fb edge and 16 ring periods, at least PAIR_GAP after the stop
         lines += [SPLIT_OPTIONS, ".control", "set filetype=binary", "set numdgt=12", f"save {' '.join(saves)}",
                   f"stop when time > {stop:g}",
-                  self.tran(tstop, PAIR_TMAX),
+                  self.tran(tstop, PAIR_TMAX, uic=False),
                   f"meas tran r1 when v(xdut.ro)={mid:g} rise=1 from={PAIR_FROM:g}",
                   f"meas tran r2 when v(xdut.ro)={mid:g} rise={RATIO + 1} from={PAIR_FROM:g}",
                   f"meas tran fb1 when v(xdut.fb)={mid:g} rise=1 from={PAIR_FROM:g}",
