@@ -109,6 +109,10 @@ class BenchError(Exception):
     pass
 
 
+class PumpSignError(BenchError):
+    pass
+
+
 def note(text):
     print(f"loop: {text}", file=sys.stderr, flush=True)
 
@@ -767,7 +771,8 @@ class Bench:
             # i(source) is positive into the source, so up current into vctrl reads positive
             table[name] = cur if name == "up" else -cur
         if np.any(table["up"] <= 0) or np.any(table["dn"] <= 0):
-            raise BenchError("pump preset: a pump current has the wrong sign; see the pump log")
+            raise PumpSignError(f"pump preset: up {table['up'].min() * 1e6:.2f} uA and dn {table['dn'].min() * 1e6:.2f} uA "
+                                "at their least, so the pump drives vctrl the wrong way")
         values = {int(k): float(v) for k, v in re.findall(r"(?m)^preset (\d+) (\S+)\s*$", log)}
         if sorted(values) != list(range(len(nodes))):
             raise BenchError(f"pump preset: {len(values)} of {len(nodes)} node values read; see {self.dir / 'pump.log'}")
@@ -992,7 +997,13 @@ def run_split(args):
     for name in ("ring_coarse", "ring_bands", "ring_fine"):
         run_figures(bench, name, label)
 
-    preset, pump = bench.pump_preset(ring["band"], ring["icp"], ring["vctrl"])
+    try:
+        preset, pump = bench.pump_preset(ring["band"], ring["icp"], ring["vctrl"])
+    except PumpSignError as why:
+        note(f"{why}; the loop cannot lock, so the settling and transistor runs are skipped")
+        figure("locked", 0, run="pump preset")
+        figure("bench_cpu_min", bench.cpu / 60, 3, run="whole bench")
+        return 1
     label = "pump preset"
     vbp = next((v for n, v in preset.items() if n.endswith(".vbp")), None)
     note(f"pump preset: {len(preset)} nets of bias, charge_pump and loop_filter"

@@ -67,8 +67,7 @@ def test_swapped_pump_does_not_lock(runs):
     code, found, log = runs["swapped"]
     assert code != 0, log
     assert found["locked"] == 0, log
-    assert found["settle_locked"] == 0, log
-    assert "transistor runs are skipped" in log
+    assert "drives vctrl the wrong way" in log
     assert "late_cpu_min" not in found and "spur_dbc" not in found, log
 
 
