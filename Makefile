@@ -5,7 +5,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 NETLISTS := $(CELLS:%=build/cells/%.spice) build/indaq_pll.spice
 
-.PHONY: all netlists check test signoff clean ring-drift plots loop-full model-params
+.PHONY: all netlists check test signoff clean ring-drift plots loop-full plot-loop-full model-params loop-polarity loop
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -30,13 +30,13 @@ clean:
 	rm -rf build
 
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests --ignore=tests/long
 
 signoff: netlists
 	signoff run signoff/indaq.toml
 
 check: netlists rtl
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests --ignore=tests/long
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
 	signoff run signoff/indaq.toml
@@ -52,7 +52,11 @@ ring-drift: build/cells/ring_vco.spice build/cells/quad_div.spice
 RUNS := build/signoff/indaq/spec
 plots:
 	$(PYTHON) scripts/plot_ring.py doc/ring_bands.png tt=$(RUNS)/ring/tt_wire_1/run.log ss=$(RUNS)/ring/ss_wire_1/run.log ff=$(RUNS)/ring/ff_wire_1/run.log --title "ring_vco bands, schematic, wire = 1 (signoff run, ring bench)"
-	$(PYTHON) scripts/plot_lock.py $(RUNS)/loop/tt_wire_1/loop_lock.npz doc/lock_tt.png --run "loop bench, tt, wire = 1, schematic"
+	$(PYTHON) scripts/plot_lock.py $(RUNS)/loop/tt_wire_1/loop_lock.npz doc/lock_tt.png --run "loop bench settling run (stand-in ring and dividers; bias, pfd, pump and filter on transistors), tt, wire = 1"
+
+# the whole transistor loop's lock plot, after make loop-full at tt
+plot-loop-full:
+	$(PYTHON) scripts/plot_lock.py build/loop-full/tt_w1/loop_lock.npz doc/lock_full_tt.png --run "make loop-full, whole transistor loop, tt, wire = 1, schematic"
 
 # whole transistor loop at one corner, outside CI, about two CPU hours
 CORNER ?= tt
@@ -92,3 +96,14 @@ model-params: netlists
 	cat $(CELLS:%=build/cells/%.spice) > build/model-params/cells.spice
 	$(PYTHON) bench/loop.py --mode model --corner tt --wire 1 --cells build/model-params/cells.spice --dir build/model-params/tt_w1
 	cp build/model-params/tt_w1/indaq_params.txt model/indaq_params_tt.txt
+
+# up and dn swapped in a copy: the split bench must read unlocked; about 20 CPU minutes, outside CI
+loop-polarity: netlists
+	$(PYTHON) -m pytest -q tests/long/test_loop_polarity.py
+
+# the split loop bench at one corner outside sign-off, with its steps on the terminal
+loop: netlists
+	@mkdir -p build/loop
+	cat $(CELLS:%=build/cells/%.spice) > build/loop/cells.spice
+	$(PYTHON) bench/loop.py --mode loop --corner $(CORNER) --wire $(WIRE) --cells build/loop/cells.spice \
+	  --dir build/loop/$(CORNER)_w$(WIRE)

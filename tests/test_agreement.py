@@ -27,7 +27,7 @@ def record(errors=None, ref_times=None):
         "ring": {"vctrl": grid.tolist(), "hz": (6.4e9 * np.exp(0.65 * (grid - 0.3763))).tolist()},
         "pump": {"vctrl": grid.tolist(), "up_a": [22e-6] * 15, "dn_a": [22e-6] * 15},
         "filter": {"r_ohm": 15e3, "c1_f": 5e-12, "c2_f": 125e-15},
-        "pfd_reset_s": 62.6e-12, "fb_delay_s": 30e-12, "close_s": close,
+        "pfd_reset_s": 62.6e-12, "quad_delay_s": 40e-12, "fb_delay_s": 30e-12, "close_s": close,
         "ref_times": list(map(float, ref)), "errors_s": list(map(float, errs)),
     }
 
@@ -95,7 +95,8 @@ def test_work_folder_is_used_and_temporary_one_removed(own, tmp_path):
     assert not list(tmp_path.glob("agreement_*"))
 
 
-@pytest.mark.parametrize("key", ["band", "vctrl0", "errors_s", "ring", "filter", "fb_delay_s", "close_s"])
+@pytest.mark.parametrize("key", ["band", "vctrl0", "errors_s", "ring", "filter", "quad_delay_s", "fb_delay_s",
+                                 "close_s"])
 def test_missing_key_fails(tmp_path, key):
     rec = record()
     del rec[key]
