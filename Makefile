@@ -5,7 +5,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 NETLISTS := $(CELLS:%=build/cells/%.spice) build/indaq_pll.spice
 
-.PHONY: all netlists check test signoff clean ring-drift plots loop-full plot-loop-full model-params loop-polarity loop
+.PHONY: all netlists check test signoff clean ring-drift plots loop-full plot-loop-full model-params loop-polarity loop loop-full-agreement
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -65,7 +65,8 @@ loop-full: netlists
 	@mkdir -p build/loop-full
 	cat $(CELLS:%=build/cells/%.spice) > build/loop-full/cells.spice
 	$(PYTHON) bench/loop.py --mode full --corner $(CORNER) --wire $(WIRE) --cells build/loop-full/cells.spice \
-	  --dir build/loop-full/$(CORNER)_w$(WIRE) --settle 112 --tmax 2.5e-12 > build/loop-full/$(CORNER)_w$(WIRE).txt; \
+	  --dir build/loop-full/$(CORNER)_w$(WIRE) --settle 112 --tmax 2.5e-12 > build/loop-full/$(CORNER)_w$(WIRE).txt \
+	  2> build/loop-full/$(CORNER)_w$(WIRE).log; \
 	  status=$$?; cat build/loop-full/$(CORNER)_w$(WIRE).txt; exit $$status
 
 # logic: lint, synthesis against the kit's RVT typical Liberty, ideal-clock bench and reset test, without the flow
@@ -107,3 +108,9 @@ loop: netlists
 	cat $(CELLS:%=build/cells/%.spice) > build/loop/cells.spice
 	$(PYTHON) bench/loop.py --mode loop --corner $(CORNER) --wire $(WIRE) --cells build/loop/cells.spice \
 	  --dir build/loop/$(CORNER)_w$(WIRE)
+
+# model_error_pct against a make loop-full run, with the model bench's parameter file of that corner
+loop-full-agreement:
+	@test -n "$(PARAMS)" || { echo "PARAMS: the model bench's parameter file of $(CORNER), wire $(WIRE)"; exit 1; }
+	$(PYTHON) scripts/loop_full_agreement.py build/loop-full/$(CORNER)_w$(WIRE) build/loop-full/$(CORNER)_w$(WIRE).log \
+	  $(PARAMS) --corner $(CORNER) --wire $(WIRE)
