@@ -1,12 +1,14 @@
 INDAQ datasheet
 ===============
 
-INDAQ is an integer-N charge-pump PLL that makes the quadrature clocks clk and clkq at 1.2 to 1.6 GHz from a 300 to 400 MHz reference, for the PHY of a wide stacked-memory interface. It is a pre-layout design on the ASAP7 predictive FinFET kit at 0.7 V ±5% from 0 to 105 °C. Every figure here comes from the schematic netlists with estimated wire loads of 0.15 fF a net (wire = 1), or with those loads doubled (wire = 2), and names the run that made it.
+INDAQ is an integer-N charge-pump PLL that makes the quadrature clocks clk and clkq at 1.2 to 1.6 GHz from a 300 to 400 MHz reference, for the PHY of a wide stacked-memory interface. It is a pre-layout design on the ASAP7 predictive FinFET kit at 0.7 V ±5% from 0 to 105 °C. The analog cells are schematics with estimated wire loads of 0.15 fF a net (wire = 1), and every row is also held with those loads doubled (wire = 2). The calibration logic is synthesisable SystemVerilog, and a real-number model of the whole IP closes the loop around it. Every figure here names the run that made it and says whether it comes from the schematic or the model.
 
 Operation
 ---------
 
-A three-stage current-starved ring runs at 16 times the reference. band[4:0] selects one of 32 bands, and vctrl tunes within the band. A reset-free Johnson counter of two TSPC flip-flops, both clocked by the same rising ring edge, divides the ring by 4, so clk and clkq change one ring period apart whatever the ring's duty cycle. clk_buf drives each output into 100 fF. fb_div divides clk by 4 and returns it to the PFD, where it is compared with the reference. The PFD drives a charge pump of (16 + icp) µA into a passive second-order filter. Before the loop is closed, vctrl is precharged from a ladder tap and the band and pump current are set; the calibration logic that chooses them is not built yet, and the benches preset them.
+A three-stage current-starved ring runs at 16 times the reference. band[4:0] selects one of 32 bands, and vctrl tunes within the band. A reset-free Johnson counter of two TSPC flip-flops, both clocked by the same rising ring edge, divides the ring by 4, so clk and clkq change one ring period apart whatever the ring's duty cycle. clk_buf drives each output into 100 fF. fb_div divides clk by 4 and returns it to the PFD, where it is compared with the reference. The PFD drives a charge pump of (16 + icp) µA into a passive second-order filter.
+
+The loop calibrates itself before it closes. After CTRL.start, indaq_ctrl enables the bias and the ring with vctrl precharged to mid control, finds the band whose ring count over 16 reference cycles is nearest 256 by a binary search and a check of the neighbouring band, counts ring periods over 64 reference cycles at 0.3 and 0.7 × vdd to measure the ring gain, and sets the pump current in proportion to 1/(gain × fref) from the reference setting fref_code. It then releases the precharge, enables the PFD and watches the clk count against the reference for lock. The pump's replica loop settles in about 240 ns at ss, long before the loop closes 347 reference cycles after en.
 
 Ports of indaq_pll
 ------------------
@@ -49,6 +51,47 @@ Ports of indaq_pll
      - out
      - monitor comparator output
 
+Ports of indaq_ctrl
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - Port
+     - Direction
+     - Function
+   * - ref_clk
+     - in
+     - reference clock, the logic's main clock
+   * - rst_n
+     - in
+     - asynchronous reset, low active
+   * - clk, clkq
+     - in
+     - quadrature clocks from indaq_pll, for the ring counters, the lock counter and the watchdog
+   * - mon_out
+     - in
+     - monitor comparator output
+   * - vc_low, vc_high
+     - in
+     - vctrl window detector outputs for band tracking; not used yet
+   * - psel, penable, pwrite, paddr[3:0], pwdata[7:0]
+     - in
+     - APB-lite register port on ref_clk
+   * - prdata[7:0], pready
+     - out
+     - APB-lite read data and ready (always high)
+   * - en, band[4:0], icp[4:0], pre, pre_sel[1:0], pfd_en, mon_en, mon_sel[2:0], mon_code[5:0], mon_strobe
+     - out
+     - controls of indaq_pll, named as its ports
+   * - lock
+     - out
+     - loop locked
+   * - cal_fail
+     - out
+     - calibration failed; lock is never asserted while it is set
+
 Blocks
 ------
 
@@ -84,48 +127,427 @@ Blocks
      - R = 15 kΩ·rscale and C1 = 5 pF·cscale in series, C2 = 125 fF·cscale. While pre is high a transmission gate puts the chosen tap of a resistor ladder onto the C1 node and a second gate shorts R, so both capacitors settle together; the ladder's head and foot switches cut its current while pre is low.
      - 48 FinFETs, 5 R, 2 C
    * - quad_monitor
-     - First cut: matched complements of clk and clkq, a two-level selector into one XNOR gate, a two-section RC filter, a 6-bit R-2R reference over 0.375 to 0.621 × vdd and a clocked comparator.
+     - First cut: matched complements of clk and clkq, a two-level selector into one XNOR gate, a two-section RC filter, a 6-bit R-2R reference over 0.375 to 0.621 × vdd and a clocked comparator whose output is 1 when the XOR mean is above (96 + code)/256 × vdd.
      - 84 FinFETs, 16 R, 3 C
+   * - indaq_ctrl
+     - Synthesisable SystemVerilog: start-up sequencer, band search, gain count and pump code, lock detection, watchdog, monitor sequencer and APB-lite registers (Calibration logic below). ``make rtl`` synthesises it against the kit's RVT typical Liberty.
+     - 2,830 cells, 402.7 µm² (Yosys, before placement)
+
+Calibration logic
+-----------------
+
+indaq_ctrl runs on ref_clk, with its frequency counters on the rising and falling edges of clk and clkq and its lock counter and watchdog on the falling edge of clk. It is reset by rst_n, asynchronously, and then waits with the ring off until software sets CTRL.start, so fref_code can be written first. A new start restarts calibration from any state. vc_low and vc_high, from the vctrl window detector, are inputs for band tracking, which is not built; the logic does not use them yet.
+
+Sequence
+~~~~~~~~
+
+Cycle counts are reference cycles, measured on the ideal-clock bench (``make rtl``, Icarus, ideal ring and loop). Every count of ring periods takes one cycle to start, its settling, its window, three cycles for the counters in the clk domains to stop, and one cycle to decide.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 62
+
+   * - Step
+     - Reference cycles
+     - Action
+   * - reset, idle
+     - while rst_n is low, then until CTRL.start
+     - en low (bias and ring off), pre high, pre_sel 01, pfd_en low, lock low
+   * - bias
+     - 32
+     - en high, band 16, vctrl precharged to 0.5 × vdd
+   * - band search
+     - 6 × 25 + 2 = 152
+     - each count: 4 cycles of settling and a 16-cycle window at pre_sel 01; five binary steps from band 16, then the neighbouring band; the count nearer 256 is kept
+   * - gain, low tap
+     - 77 = 1 + 8 + 64 + 3 + 1
+     - pre_sel 00 (0.3 × vdd), count over 64 cycles
+   * - gain, high tap
+     - 77
+     - pre_sel 10 (0.7 × vdd), count over 64 cycles; D = count(0.7) − count(0.3)
+   * - gain, return
+     - 9
+     - pre_sel 01 (0.5 × vdd) for at least 8 cycles while icp is computed (9 cycles)
+   * - close
+     - 1
+     - pre low, pfd_en high
+   * - lock detect
+     - 65 at least
+     - lock after four 16-cycle windows in a row of exactly 64 clk periods
+   * - total
+     - 413
+     - from CTRL.start to lock with a loop that is locked at close
+
+The architecture's plan gives 120 cycles for the band search and 152 for the gain step; the counter's start, drain and decision cycles add 32 and 11.
+
+Calibration rules
+~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Rule
+     - Definition
+   * - ring count
+     - the sum of four counters of rising clk, falling clk, rising clkq and falling clkq edges, each gated by the window synchronised into its own clock domain; 16 ring periods a reference cycle, so 256 for a 16-cycle window
+   * - search step
+     - band codes rise in frequency: a count below 256 keeps the trial bit, otherwise it is cleared
+   * - neighbour
+     - after the fifth step, band L + 1 when count(L) < 256 and L < 31, otherwise L − 1; the band whose count is nearer 256 is kept, L on a tie
+   * - band failure
+     - cal_fail when the kept count is more than 15 counts (6% of 256) from 256
+   * - gain failure
+     - cal_fail when D < 134: a band within its budget (Kvco/f at least 0.6 per volt) gives D ≥ 163, and below 134 the count's ±4 exceeds the 3% allowed for the count
+   * - icp
+     - with P = D × (300 + 5 × fref_code), 16 + icp = floor((2 × 2029750 + P) / (2 × P)), that is K / P rounded half up with K = 2.02975e6, which aims the crossover at 16.9 MHz, then icp clamped to 0 to 31; exact integer arithmetic, a restoring divider of 7 quotient bits
+   * - lock
+     - set after four 16-cycle windows in a row of exactly 64 clk periods; then the difference between clk periods and four per reference cycle is accumulated, never cleared while locked, and lock drops when it reaches +2 or −2; the windows start again
+   * - watchdog
+     - in the clk domain: when no reference edge arrives in 32 clk cycles, lock is cleared, pfd_en lowered and pre raised at once; when the reference returns, calibration restarts from the bias step
+   * - cal_fail
+     - lock is never asserted while cal_fail is set; the ring stays on at mid control in the kept band with the loop open; a new start clears it
+
+The clk counter for lock detection is Gray-coded, runs on the falling edge of clk and is sampled on ref_clk through two flip-flops; in lock the rising clk edges line up with ref_clk, and the falling edge keeps the counter's changes an eighth of a reference cycle from the sampling edge.
+
+Quadrature monitor
+~~~~~~~~~~~~~~~~~~
+
+Each reading selects a pair at the cell's one gate and finds, by a 6-bit successive approximation over mon_code, the code c at which the filtered XOR mean m crosses (96 + c)/256 × vdd, so c = floor(256 m) − 96. mon_en is high only while readings run. After a select change the filter settles for 10 cycles (25 ns at 400 MHz, 33 ns at 300 MHz), 16 cycles for the duty readings; each of the six steps gives the ladder 4 cycles, strobes the comparator for one cycle and takes mon_out through two flip-flops, 8 cycles in all.
+
+With clk high for Di and clkq high for Dq of the clk period, and clkq's rising edge d of a period later than a quarter period after clk's, the XOR means are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 60
+
+   * - mon_sel
+     - Inputs
+     - XOR mean
+   * - 000
+     - clk, clkq
+     - 1/2 + 2d − (Di − Dq)
+   * - 011
+     - clkq, clkb
+     - 1/2 − 2d + (Di − Dq)
+   * - 110
+     - clk alone
+     - Di
+   * - 111
+     - clkq alone
+     - Dq
+
+So 4d = m(000) − m(011) + 2 (m(110) − m(111)), and the quadrature code (c000 − c011) + 2 (c110 − c111) is the rising-edge error in units of 360/1024 = 0.352°, positive when clkq is late. The duty of clk is about (96.5 + c110)/256.
+
+The self-test takes three readings and passes when all three hold: 0 from clk with itself (sel 100, the XOR is always 0, below every tap), 63 from clk with its complement (sel 010, always 1, above every tap) and 32 ± 6 from clk alone (sel 110, the mean of clk is 0.5 × vdd, the tap (96 + 32)/256; ±6 covers duty 50 ± 2% and the ladder's offset).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 52
+
+   * - Run
+     - Reference cycles
+     - Readings
+   * - quadrature (CTRL.mon_run)
+     - 245
+     - 000, 011, 110, 111
+   * - self-test (CTRL.self_test)
+     - 181
+     - 100, 010, 110
+
+Registers
+~~~~~~~~~
+
+APB-lite on ref_clk: psel, penable, pwrite, paddr[3:0], pwdata[7:0], prdata[7:0]; pready is always high (no wait states). A write takes effect in the access phase; prdata is taken in the setup phase. Reserved bits read 0 and ignore writes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 8 8 8 54
+
+   * - Address
+     - Name
+     - Bits
+     - Access
+     - Reset
+     - Function
+   * - 0x0
+     - CTRL
+     - 0
+     - W1
+     - 0
+     - start: calibration from the bias step, from any state; clears cal_fail
+   * -
+     -
+     - 1
+     - W1
+     - 0
+     - stop: back to idle, ring and bias off, loop open
+   * -
+     -
+     - 2
+     - W1
+     - 0
+     - mon_run: a quadrature reading, ignored while the monitor is busy
+   * -
+     -
+     - 3
+     - W1
+     - 0
+     - self_test: the monitor self-test, ignored while the monitor is busy
+   * - 0x1
+     - FREF
+     - 4:0
+     - RW
+     - 20
+     - fref_code: reference 300 + 5 × fref_code MHz, 0 to 20; a write above 20 stores 20; write before CTRL.start
+   * - 0x2
+     - STATUS
+     - 0
+     - RO
+     - 0
+     - lock
+   * -
+     -
+     - 1
+     - RO
+     - 0
+     - cal_fail
+   * -
+     -
+     - 2
+     - RO
+     - 0
+     - calibration running (bias to close, or a watchdog restart)
+   * -
+     -
+     - 3
+     - RO
+     - 0
+     - monitor busy
+   * -
+     -
+     - 4
+     - RO
+     - 0
+     - self-test passed (last self-test)
+   * -
+     -
+     - 5
+     - RO
+     - 0
+     - self-test failed (last self-test)
+   * - 0x3
+     - STATE
+     - 3:0
+     - RO
+     - 0
+     - sequencer state: 0 idle, 1 bias, 2 band search, 3 gain at 0.3 × vdd, 4 gain at 0.7 × vdd, 5 return to 0.5 × vdd, 6 close, 7 lock detect, 8 locked, 9 failed, 10 watchdog restart
+   * - 0x4
+     - BAND
+     - 4:0
+     - RO
+     - 16
+     - band in use; after calibration the kept band
+   * - 0x5
+     - ICP
+     - 4:0
+     - RO
+     - 9
+     - pump current code, (16 + icp) µA at tt
+   * - 0x6
+     - COUNT_LO
+     - 7:0
+     - RO
+     - 0
+     - kept band's count of ring periods over 16 reference cycles, bits 7:0
+   * - 0x7
+     - COUNT_HI
+     - 3:0
+     - RO
+     - 0
+     - the same, bits 11:8
+   * - 0x8
+     - GAIN_LO
+     - 7:0
+     - RO
+     - 0
+     - D = count(0.7) − count(0.3) over 64 reference cycles, bits 7:0; 0 when count(0.7) ≤ count(0.3)
+   * - 0x9
+     - GAIN_HI
+     - 3:0
+     - RO
+     - 0
+     - the same, bits 11:8
+   * - 0xA
+     - MON_Q0
+     - 5:0
+     - RO
+     - 0
+     - code of reading 000 (clk, clkq)
+   * - 0xB
+     - MON_Q1
+     - 5:0
+     - RO
+     - 0
+     - code of reading 011 (clkq, clkb)
+   * - 0xC
+     - MON_DI
+     - 5:0
+     - RO
+     - 0
+     - code of reading 110 (clk alone), from the last quadrature reading or self-test
+   * - 0xD
+     - MON_DQ
+     - 5:0
+     - RO
+     - 0
+     - code of reading 111 (clkq alone)
+   * - 0xE
+     - MON_QUAD
+     - 7:0
+     - RO
+     - 0
+     - (MON_Q0 − MON_Q1) + 2 (MON_DI − MON_DQ), two's complement, saturated to −128 to 127; 0.352° a unit, positive when clkq is late
+   * - 0xF
+     - reserved
+     - 7:0
+     - RO
+     - 0
+     -
+
+A cold start writes FREF, then CTRL = 0x01, and polls STATUS until lock or cal_fail. To recalibrate, for example after a change of reference, write FREF and CTRL = 0x01 again.
+
+Model
+-----
+
+The model has two parts. model/transfer.py and model/calibration.py give the loop's bandwidth and phase margin from the sampled phase transfer, and the real-number SystemVerilog blocks in model/ run the logic's sequence around the analog cells' behaviour. Both take their parameters from block simulations of the schematic that the model bench (bench/loop.py --mode model) makes at each corner and writes into a parameter file. The real-number blocks, their ports, the parameter file and their use in an SoC testbench are described in the model reference (doc/model.rst).
+
+Block measurements
+~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Parameter
+     - Measurement
+   * - ring band table
+     - all 32 bands at four control voltages from 0.20 V to vdd − 0.20 V, ring_vco with quad_div as load
+   * - pump currents
+     - up and down currents over 0.18 V to vdd − 0.18 V at icp 0, 16 and 31, with the bias cell, by a DC sweep
+   * - R, C1, C2
+     - read from the netlist at the corner's rscale and cscale
+   * - quad_delay, fb_delay
+     - ring edge to clk, and the clk edge that fb_div switches on (its falling edge) to fb, with the ring at the 400 MHz lock point
+   * - pfd_reset, PFD delay
+     - the reset pulse with up and dn both high, and the input-to-output delay, with the pump as load
+
+Loop equations
+~~~~~~~~~~~~~~
+
+For each reference from 300 to 400 MHz in 25 MHz steps and each band whose lock point lies in the control window of 0.20 V to vdd − 0.20 V:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Quantity
+     - Equation
+   * - lock point
+     - f_b(v_L) = 16 × fref; Kvco is the slope there, from the quadratic through the three nearest table points
+   * - gain count
+     - D = floor(64 f_b(0.7 vdd) / fref) − floor(64 f_b(0.3 vdd) / fref)
+   * - pump code
+     - 16 + icp = floor((2K + P) / (2P)), P = D × fref_MHz, K = 2,029,750, clamped to icp 0 to 31 (the logic's rule, held to the RTL by a test)
+   * - pump current
+     - Icp = (I_up + I_dn)/2 at (icp, v_L), linear in code between the measured codes
+   * - filter
+     - Z(s) = (1 + s a) / (s (C1 + C2)(1 + s b)), a = R C1, b = R C1 C2 / (C1 + C2)
+   * - forward path
+     - H(s) = Kvco Z(s) e^(−sτ) / (N s), N = 16, τ = quad_delay + fb_delay + PFD delay
+   * - sampled open loop
+     - L(z) = Icp T K′ [T z/(z − 1)² + (a − b − τ)/(z − 1) − (a − b) e^(τ/b) q/(z − q)], K′ = Kvco / (N (C1 + C2)), T = 1/fref, q = e^(−T/b)
+   * - closed loop
+     - T_cl(f) = Icp H(j2πf) / (1 + L(e^(j2πfT)))
+   * - bandwidth, phase margin
+     - |T_cl| falls to 1/√2; 180° + arg L where |L| = 1
+
+K aims R × Icp × Kvco at 2π × 16 × 16.9 MHz. The ring's gain is not uniform over the control window: at tt it is 3.0 GHz/V from 0.20 to 0.25 V and 4.4 GHz/V from 0.30 to 0.40 V, and the gain count measures the secant from 0.3 to 0.7 × vdd. Lock points near 0.20 V therefore get a loop gain 25 to 31% below the aim and those near the top of the window about 15% above it, and the aim sits where both ends stay inside 15 to 30 MHz (the failure note ring_vco gain near the window floor).
+
+Typical parameters
+~~~~~~~~~~~~~~~~~~
+
+From ``make model-params`` (the model bench at tt, wire = 1, schematic), which writes model/indaq_params_tt.txt:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Parameter
+     - Value
+   * - R, C1, C2
+     - 15 kΩ, 5 pF, 125 fF
+   * - pump current at icp 0, 16, 31 (0.35 V)
+     - 15.9, 31.9, 46.8 µA up; 15.9, 31.8, 46.8 µA down
+   * - quad_delay, fb_delay, PFD delay
+     - 47.2, 22.3, 114.9 ps (loop delay 184.4 ps)
+   * - PFD reset pulse
+     - 58.2 ps
+
+Verification
+------------
+
+``signoff run signoff/indaq.toml`` runs every bench below at tt, ss and ff, each at wire = 1 and wire = 2 unless the bench has no corners, and holds each figure to the specification. The planted faults are patches applied to a copy: band bits 0 and 3 swapped at the capacitor bank (must fail band_overlap), the pump's unit mirror with half its fins (must fail bandwidth_low), and the band search's comparison inverted (must fail logic_bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 58
+
+   * - Bench
+     - Cells
+     - Method
+   * - ring
+     - ring_vco, quad_div as load
+     - bench/ring.sp: each band code from zero with band and en driven by kit inverters, four periods counted at 0.20 V and four at vdd − 0.20 V; a code whose edges are missing after windows four times as long stops the bench with no figures
+   * - loop
+     - every cell
+     - bench/loop.py, split of the closed loop (below)
+   * - model
+     - every cell
+     - bench/loop.py --mode model: block measurements, parameter file, loop transfer over bands and references, and the cold start of the logic with the real-number model at 300 and 400 MHz
+   * - logic
+     - none
+     - tb/logic.sh: the logic around the real-number model on model/indaq_params_tt.txt, ten self-checking cases (the model reference, Logic bench)
+   * - reset
+     - none
+     - tb/reset.py: Icarus runs indaq_ctrl through reset with clocks running and counts outputs that are X or Z
+
+The loop bench splits the closed loop, because one whole transistor loop takes 162 to 178 CPU minutes a corner:
+
+1. The ring is measured at the corner to choose the band and vctrl for 6.4 GHz and fit f(vctrl) through five points around the lock point; the same deck measures the ring-to-clk and clk-to-fb delays and the fb edge rate. The pump code is preset at the logic's crossover aim from the gain at the lock point.
+2. An operating point of bias, charge_pump and loop_filter, and a short held transient of the pfd, give every node of these cells settled, so the pump's replica loop does not start from zero.
+3. The settling run keeps bias, pfd, charge_pump and loop_filter as transistors and replaces ring_vco, quad_div, clk_buf and fb_div by a behavioural oscillator and divider fitted in step 1. The loop closes in the second reference cycle with fb 100 ps late and runs 150 reference cycles. It gives settle_ns, phase_offset_ps and model_error_pct, and the plot below.
+4. Two transistor runs of the whole deck, with the monitor running, start from the settling run's end and the ring measurement's end, close with fb 20 ps late and 20 ps early, and run ten reference cycles at a largest step of 3.1 ps. Both must count 16 ring periods in every reference cycle, the late run must end with vctrl above the early run's, and the two phase errors must end closer than the 40 ps they started apart. They give spur_dbc and power_mw.
+
+locked is 1 only when the settling run locks (over its last 16 cycles the fb-to-ref spread is under 2 ps and vctrl, sampled once a cycle just before the ref edge, drifts less than 1 mV) and both transistor runs show the count and the sign. A test runs the bench on behavioural stand-ins with the pump reversed, which must read unlocked; ``make loop-polarity`` runs the bench on a copy of the transistor design with up and dn swapped, which read locked = 0 with the error growing from 100 to 312 ps in seven cycles (tt, wire = 1, about 20 CPU minutes, outside CI).
+
+.. image:: lock_tt.png
 
 Results
 -------
 
-The ring rows below come from the ring bench in a whole ``signoff run`` of the committed netlists, on the schematic, at wire = 1 and wire = 2. The plot shows the band table of the same runs at wire = 1.
+RESULTS_TABLE
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 14 14 14 14
+Whole transistor loop
+---------------------
 
-   * - Row (wire = 1 / wire = 2)
-     - Limit
-     - tt
-     - ss
-     - ff
-   * - Lowest band at vctrl = 0.20 V (GHz)
-     - at most 4.8
-     - 3.014 / 3.006
-     - 2.309 / 2.303
-     - 4.236 / 4.224
-   * - Highest band at vctrl = vdd − 0.20 V (GHz)
-     - at least 6.4
-     - 10.37 / 10.09
-     - 7.627 / 7.418
-     - 14.21 / 13.82
-   * - Smallest overlap of adjacent bands (%)
-     - at least 5
-     - 17.9 / 17.1
-     - 12.0 / 11.4
-     - 20.6 / 17.7
-
-.. image:: ring_bands.png
-
-The closed loop on transistors is run by the loop bench: the ring is measured at the corner to preset the band, vctrl and icp, the whole transistor deck then runs with the reference at 400 MHz through a kit buffer, the loop closes 32 reference cycles after en with fb 100 ps late, and it runs 150 reference cycles more. The table gives the loop bench's figures from ``signoff sim signoff/indaq.toml loop --at wire=1`` on the committed netlists, schematic. The wire = 2 loop runs were not run in this session; CI runs them. Each run takes about 70 minutes of one core, over the 30-minute mark of the specification. The limits are: locked, spur at most −35 dBc, power at most 13 mW at tt.
+``make loop-full`` runs the whole transistor deck at one corner: the ring is measured to preset the band, vctrl and icp (aimed at a 13.5 MHz crossover from the gain at the lock point), every cell runs from zero, the loop closes 112 reference cycles after en, once the pump's replica loop has settled, with fb 100 ps late, and it runs 150 reference cycles more at a largest step of 2.5 ps. The runs below are of commit bbdc759, whose cells are those of this release, on the schematic at wire = 1. model_error_pct compares each run with the model from the same state (``make loop-full-agreement``, with the model bench's parameter file of that corner). The wire = 2 runs were not run.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Loop figure, wire = 1
+   * - make loop-full, wire = 1
      - tt
      - ss
      - ff
@@ -134,41 +556,43 @@ The closed loop on transistors is run by the loop bench: the ring is measured at
      - 1
      - 1
    * - settle_ns
+     - 200
      - 272.5
-     - 327.5
      - 147.5
    * - phase_offset_ps
-     - -13.6
-     - -19.1
-     - -11.1
+     - −13.3
+     - −16.9
+     - −11.1
    * - spur_dbc
-     - -58.1
-     - -54.1
-     - -57.3
+     - −58.4
+     - −55.7
+     - −57.3
    * - power_mw
-     - 0.64
-     - 0.51
+     - 0.640
+     - 0.510
      - 0.688
+   * - model_error_pct
+     - 17.8
+     - 23.4
+     - 16.3
    * - devices
      - 697
      - 697
      - 697
    * - time_steps
-     - 186071
-     - 186077
-     - 186071
+     - 267,031
+     - 267,037
+     - 267,037
    * - cpu_min
-     - 69.8
-     - 67
-     - 73.3
+     - 169
+     - 162
+     - 178
 
-.. image:: lock_tt.png
+.. image:: lock_full_tt.png
 
-At tt the phase error first grows to about 300 ps because the pump's up current is low until its bias settles, about 190 ns after en; this is listed as pump_bias_start.
-
-The remaining rows of the specification have no bench yet and are listed in ``signoff/pending``.
+The model has no term for the loop's static phase offset of −11 to −17 ps, which the pump and PFD set; it accounts for most of model_error_pct in these runs.
 
 Limitations
 -----------
 
-The logic, the real-number model, the quad and monitor benches and their rows are not built yet; ``signoff/pending`` lists each with its reason. A band kept at calibration can leave the control window when temperature and supply move together after lock; the measurement and the proposed band tracking are in the ring drift note.
+The quad and monitor benches, the noise budget behind the jitter rows, the logic's OpenROAD flow and band tracking are not built yet, and ``signoff/pending`` lists each with its reason. quad_monitor is a first cut. A band kept at calibration can leave the control window when temperature and supply move together after lock; the measurement and the planned band tracking are in the ring drift note. The step between bands 15 and 16 exceeds the 8% budget for adjacent codes at ss and ff, although the bands still overlap there. The split loop bench takes about twice its CPU budget (Verification above).

@@ -19,7 +19,7 @@ First review
      - A binary search at mid control voltage can keep a band whose centre lies a whole step below the target. At ss the loop would then need vctrl near 0.49 V, outside the window and the pump's matched range. The end bands are never counted.
      - high
      - After the 5-bit search the logic counts the neighbouring band and keeps the count nearer 256; cal_fail is raised when the kept count is more than 6% off.
-     - logic bench, lowest and highest band cases (pending: ``indaq:spec:logic_bench``); cold start at 300 and 400 MHz (pending: ``indaq:spec:cold_start``)
+     - logic bench, lowest and highest band cases (``logic_bench``); model row ``cold_start`` at 300 and 400 MHz
    * - 2
      - A ring span set from the capacitor spread alone misses the kit's own corner spread of 0.7 to 1.5 times. Band 0 at ff would start near 5.4 GHz and band 15 at ss would stop near 5.4 to 6.3 GHz.
      - high
@@ -34,17 +34,17 @@ First review
      - Counting clk periods between 0.4 and 0.6 of vdd gives about 17 counts at ss, so a ±2 count error is ±12% of gain and the bandwidth falls to 14.1 MHz.
      - high
      - Ring periods are counted on clk, clkq and both complements over 64-cycle windows at 0.3 and 0.7 of vdd, about 160 counts at ss; cal_fail below a floor.
-     - model rows ``bandwidth_low`` and ``bandwidth_high`` and the logic bench's failing-calibration case (pending: ``indaq:spec:bandwidth_low``, ``indaq:spec:bandwidth_high``, ``indaq:spec:logic_bench``)
+     - model rows ``bandwidth_low`` and ``bandwidth_high`` and the logic bench's failing-calibration case
    * - 5
      - A 20 MHz crossover gives a closed-loop −3 dB bandwidth of 32 to 35 MHz once the PFD's sampling is included, above the 30 MHz limit.
      - high
      - Bandwidth is defined as the −3 dB point of the sampled closed-loop phase transfer. The crossover is set to 13.5 MHz with C1/C2 = 40, icp has 5 bits, and the bias makes R·Icp follow vdd alone.
-     - model rows ``bandwidth_low``, ``bandwidth_high``, ``phase_margin`` (pending)
+     - model rows ``bandwidth_low``, ``bandwidth_high``, ``phase_margin``; the crossover aim was later raised to 16.9 MHz, because the ring gain's spread over the control window is wider than this budget assumed (the failure note ring_vco gain near the window floor)
    * - 6
      - A lock detector that tolerates ±3/64 stays asserted while a loop 1.2% slow slips a clk cycle every 21 reference cycles. With the reference stopped every lock register stops too, and vctrl falls to 0 within about 30 ns.
      - high
      - Lock is held on a running clk-to-reference count difference and drops at ±2. A watchdog in the clk domain opens the loop when the reference stops, and the ring's V-to-I floor keeps it above 2 GHz.
-     - logic bench cases for a step beyond the band's reach and a stopped reference (pending: ``indaq:spec:logic_bench``)
+     - logic bench cases for a step beyond the band's reach and a stopped reference
    * - 7
      - Each PFD reset pulse puts 1.4 to 3.5 mV on C2, so a lock criterion that reads the span of vctrl fails a loop that is locked.
      - high
@@ -91,7 +91,7 @@ A second reading of the plan raised three more cases. Each was checked with the 
      - The gain count over 64 reference cycles measures Kvco/fref, so the same count, and the same icp, is chosen at 300 and 400 MHz although Kvco is a third higher at 400 MHz. A crossover set for 350 MHz falls to 11.6 MHz at 300 MHz, and with the count and step errors the sampled bandwidth reaches about 14 MHz, under the 15 MHz limit.
      - high
      - Not built. The logic gets a reference-frequency setting, valid before calibration, and scales icp by 1/fref. The bandwidth rows are computed from the icp codes that the logic chooses at 300 and 400 MHz, never from a Kvco given in GHz/V.
-     - model rows ``bandwidth_low`` and ``bandwidth_high`` and the logic (pending: ``indaq:spec:bandwidth_low``, ``indaq_ctrl``)
+     - model rows ``bandwidth_low`` and ``bandwidth_high`` and the logic's gain step
    * - 13
      - With clk on input A and clkq on input B, the first reading is skew + tB − tA, and the second, with clkq's complement on B, is T/2 − skew + tA − tB. Half their difference keeps the whole input-to-input delay of the gate, so 3 ps between the inputs reads 1.7° at 1.6 GHz, above the 1.5° limit.
      - high
@@ -116,22 +116,22 @@ The revision moved the closed loop in CI to the split run of the specification, 
      - A logic-bench case that expects the icp codes at 300 and 400 MHz in the ratio 4:3 fails correct logic. The pump current is (16 + icp) µA, so codes in that ratio give currents in a ratio of 1.05 to 1.19, never 1.33. Logic written to pass the case sets the 300 MHz current 11 to 21% low, and the bandwidth falls to 12.6 to 14.2 MHz, under the lower limit.
      - high
      - The calibration case at 300 and 400 MHz checks R·(16 + icp) µA·Kvco, with Kvco from the model's ring, against the bandwidth budget at each reference, never a ratio of codes.
-     - logic bench, calibration case at 300 and 400 MHz; model rows ``bandwidth_low`` and ``bandwidth_high`` (pending: ``indaq:spec:logic_bench``, ``indaq:spec:bandwidth_low``, ``indaq:spec:bandwidth_high``)
+     - logic bench, calibration case at 300 and 400 MHz; model rows ``bandwidth_low`` and ``bandwidth_high``
    * - 15
      - Ten transistor cycles started from a behavioural preset test the preset's fit, not the loop. A fit error of 0.08% in the ring frequency, 1.3 mV of vctrl, drifts fb by 20 ps over the ten cycles. At 0.3% a correct loop ends with vctrl below its start after a late fb, and a loop with up and dn swapped can pass.
      - high
      - Two ten-cycle transistor runs start from one preset, one with fb 20 ps late and one 20 ps early. The late run must end with vctrl above the early run's, the phase errors of both must converge, and both must count 16 ring periods in every reference cycle.
-     - rows ``lock_tt`` and ``lock`` from the split loop; a planted fault that swaps up and dn in a copy must fail them (pending: ``loop_split``)
+     - rows ``lock_tt`` and ``lock`` from the split loop; the bench on stand-ins with the pump reversed must read unlocked (unit test), and ``make loop-polarity`` swaps up and dn in a copy of the transistor design, which reads locked = 0
    * - 16
      - Closing the loop only after the pump's replica has settled adds 96 reference cycles at ss, 615 ns in all. With bias, pump, filter and pfd as transistors the settling run nears 30 minutes, and the plan's own bench times with the planted faults come to about 47 minutes of CI on 8 cores.
      - high
      - A short pump run presets the pump's bias node and C1, and the settling run closes in the second reference cycle. The CI budget is set from timed runs; the model bench is held to 5 minutes because the pump fault reruns it at all six corner and wire settings.
-     - the split runs' ``cpu_min`` figures and CI's wall time at each landing (pending: ``pump_bias_start``, ``loop_split``)
+     - the split runs' ``cpu_min`` figures and CI's wall time at each landing; the bench takes about 30 CPU minutes a run against 15 (pending: ``loop_cpu_budget``)
    * - 17
      - With three reference settings, a 325 MHz reference is 25 MHz from the nearest one, so R·Icp·Kvco ends 8.3% high or 7.1% low. The bandwidth budget of 15.9 to 28 MHz becomes 14.8 to 30.3 MHz, outside the row, and CI, which runs only at the settings, never sees it.
      - medium
      - fref_code sets the reference in 5 MHz steps, which leaves R·Icp·Kvco within 0.9%. The model's bandwidth rows run at 300, 325, 350, 375 and 400 MHz.
-     - model rows ``bandwidth_low`` and ``bandwidth_high`` at the five references (pending: ``indaq:spec:bandwidth_low``, ``indaq:spec:bandwidth_high``)
+     - model rows ``bandwidth_low`` and ``bandwidth_high`` at the five references
    * - 18
      - Band tracking as the revision planned it, with thresholds at 0.3 and 0.7 of vdd, trips on the window's edges at ss: 0.1995 and 0.4655 V at 0.665 V. A 3σ comparator offset of 38 mV puts the low trip at 0.16 V, below the pump's matched range. Neither the monitor's ladder nor the filter's taps gives a threshold while locked.
      - medium
