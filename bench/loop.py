@@ -69,6 +69,9 @@ REF_START = 0.5e-9
 OPTIONS = ".options method=trap abstol=1e-10"
 # KLU factors the large split decks faster than the default solver
 SPLIT_OPTIONS = OPTIONS + " klu"
+# trap rings at ff on the kit reference buffer's gate network when the pfd resets, and the step
+# collapses to zero (3.3 ns into the ff settling run); the settling run has no ring, so gear serves it
+SETTLE_OPTIONS = ".options method=gear abstol=1e-10 klu"
 WIRE_CAP = "{0.15f*wire}"
 
 # split loop mode: the settling run keeps these cells as transistors and stands in for the rest
@@ -871,7 +874,7 @@ class Bench:
         nodes = self.slow_nets(list(preset))
         saves = ["v(ref)", "v(xdut.fb)", "v(xdut.vctrl)", "v(xdut.up)", "v(xdut.dn)"]
         shift = delay * 1e9 / RATIO
-        lines += [SPLIT_OPTIONS, ".control", f"pre_osdi {self.guard()}", "set filetype=binary", "set numdgt=12",
+        lines += [SETTLE_OPTIONS, ".control", f"pre_osdi {self.guard()}", "set filetype=binary", "set numdgt=12",
                   f"save {' '.join(saves)} v(xdut.xosc.ph) v(xdut.xosc.f) " + " ".join(f"v({n})" for n in nodes),
                   f"stop when time > {stop:g}",
                   self.tran(tstop, SETTLE_TMAX, uic=False),

@@ -470,7 +470,7 @@ For each reference from 300 to 400 MHz in 25 MHz steps and each band whose lock 
    * - closed loop
      - T_cl(f) = Icp H(j2πf) / (1 + L(e^(j2πfT)))
    * - bandwidth, phase margin
-     - |T_cl| falls to 1/√2; 180° + arg L where |L| = 1
+     - the magnitude of T_cl falls to 1/√2; 180° + arg L where the magnitude of L is 1
 
 K aims R × Icp × Kvco at 2π × 16 × 16.9 MHz. The ring's gain is not uniform over the control window: at tt it is 3.0 GHz/V from 0.20 to 0.25 V and 4.4 GHz/V from 0.30 to 0.40 V, and the gain count measures the secant from 0.3 to 0.7 × vdd. Lock points near 0.20 V therefore get a loop gain 25 to 31% below the aim and those near the top of the window about 15% above it, and the aim sits where both ends stay inside 15 to 30 MHz (the failure note ring_vco gain near the window floor).
 
