@@ -69,9 +69,10 @@ REF_START = 0.5e-9
 OPTIONS = ".options method=trap abstol=1e-10"
 # KLU factors the large split decks faster than the default solver
 SPLIT_OPTIONS = OPTIONS + " klu"
-# trap rings at ff on the kit reference buffer's gate network when the pfd resets, and the step
-# collapses to zero (3.3 ns into the ff settling run); the settling run has no ring, so gear serves it
-SETTLE_OPTIONS = ".options method=gear abstol=1e-10 klu"
+# at ff the kit reference buffer's parasitic nodes can stall the step when the pfd resets (3.3 ns
+# into the ff settling run); the settling run is then run once more with RETRY_OPTIONS and the guard's
+# fine step halved, and the bench says so
+RETRY_OPTIONS = ".options method=gear abstol=1e-10 klu"
 WIRE_CAP = "{0.15f*wire}"
 
 # split loop mode: the settling run keeps these cells as transistors and stands in for the rest
@@ -812,7 +813,7 @@ class Bench:
         preset = {n: float(values[str(k)]) for k, n in enumerate(nodes)} | op | {held: vctrl}
         return preset, dict(vctrl=grid, up=table["up"], dn=table["dn"])
 
-    def osc_text(self, ring, delay, rise, t_en):
+    def osc_text(self, ring, delay, rise, t_en, fine=GUARD_FINE):
         """Behavioural ring, quad_div, clk_buf and fb_div: fb from a phase integrated from the fitted f(vctrl)."""
         fit = ring["fit"]
         c0, c1, c2 = (c / 1e9 for c in fit.coef)
@@ -836,7 +837,7 @@ class Bench:
             "Nguard ph f off split_guard_m",
             ".ends split_osc",
             f".model split_guard_m split_guard shift={delay * 1e9 / RATIO:.9g} ratio={RATIO} tref={self.t_ref:g} "
-            f"tfirst={REF_START:g} fine={GUARD_FINE:g} before={GUARD_BEFORE:g} after={GUARD_AFTER:g} "
+            f"tfirst={REF_START:g} fine={fine:g} before={GUARD_BEFORE:g} after={GUARD_AFTER:g} "
             f"fall_after={GUARD_FALL_AFTER:g} start={GUARD_START:g} tevent={t_en:g}"])
 
     def guard(self):
@@ -846,7 +847,7 @@ class Bench:
             raise BenchError(f"openvaf {GUARD.name} failed: {(done.stdout + done.stderr).strip()[-300:]}")
         return out
 
-    def settle_deck(self, ring, preset, cycles):
+    def settle_deck(self, ring, preset, cycles, fine=GUARD_FINE, options=SPLIT_OPTIONS):
         vss = self.top_ports[1]
         self.blocks["split_osc"] = (["vdd", "vss", "vctrl", "fb", "off"], [])
         osc = self.instance("xosc", "split_osc", {"vdd": self.top_ports[0], "vss": vss,
@@ -863,7 +864,7 @@ class Bench:
         net = {"vdd": "vip", "vss": "0", "ref": "ref", "clk": "0", "clkq": "0", "mon_out": "0"}
         levels = self.control_levels(ring["band"], ring["icp"], en=1,
                                      pfd_en=f"PWL(0 0 {t_en:g} 0 {t_en + 20e-12:g} {{vdd}})")
-        lines = ["* loop settling run", *self.includes(), self.osc_text(ring, delay, ring["fb_rise"], t_en), wrap,
+        lines = ["* loop settling run", *self.includes(), self.osc_text(ring, delay, ring["fb_rise"], t_en, fine), wrap,
                  "Vip vip 0 {vdd}", "Vbench vbench 0 {vdd}",
                  f"Vrefin refin 0 PULSE(0 {{vdd}} {REF_START:g} 20p 20p {width:g} {t_ref:g})",
                  f"xref 0 vbench refin ref {REF_BUFFER}", f"Cwrefin refin 0 {WIRE_CAP}", "Voff osc_offset 0 0"]
@@ -874,7 +875,7 @@ class Bench:
         nodes = self.slow_nets(list(preset))
         saves = ["v(ref)", "v(xdut.fb)", "v(xdut.vctrl)", "v(xdut.up)", "v(xdut.dn)"]
         shift = delay * 1e9 / RATIO
-        lines += [SETTLE_OPTIONS, ".control", f"pre_osdi {self.guard()}", "set filetype=binary", "set numdgt=12",
+        lines += [options, ".control", f"pre_osdi {self.guard()}", "set filetype=binary", "set numdgt=12",
                   f"save {' '.join(saves)} v(xdut.xosc.ph) v(xdut.xosc.f) " + " ".join(f"v({n})" for n in nodes),
                   f"stop when time > {stop:g}",
                   self.tran(tstop, SETTLE_TMAX, uic=False),
@@ -1021,7 +1022,15 @@ def run_split(args):
     run_figures(bench, "preset", label)
 
     lines, tstop, nodes = bench.settle_deck(ring, preset, args.cycles)
-    data, stats = bench.ngspice("settle", "\n".join(lines) + "\n", tstop)
+    try:
+        data, stats = bench.ngspice("settle", "\n".join(lines) + "\n", tstop)
+    except BenchError as why:
+        if "Timestep too small" not in str(why):
+            raise
+        note(f"settling run: {why}; run once more with {RETRY_OPTIONS[9:]} and a {GUARD_FINE / 2 * 1e12:g} ps guard step")
+        lines, tstop, nodes = bench.settle_deck(ring, preset, args.cycles, GUARD_FINE / 2, RETRY_OPTIONS)
+        data, stats = bench.ngspice("settle", "\n".join(lines) + "\n", tstop)
+        figure("settle_retries", 1)
     bench.runs["settle"] = dict(stats, devices=deck_devices(bench.blocks, lines))
     label = "settling run"
     close = re.search(r"(?m)^settle-close" + r"\s+(\S+)" * 4, stats["log"])
