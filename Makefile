@@ -52,7 +52,7 @@ ring-drift: build/cells/ring_vco.spice build/cells/quad_div.spice
 RUNS := build/signoff/indaq/spec
 plots:
 	$(PYTHON) scripts/plot_ring.py doc/ring_bands.png tt=$(RUNS)/ring/tt_wire_1/run.log ss=$(RUNS)/ring/ss_wire_1/run.log ff=$(RUNS)/ring/ff_wire_1/run.log --title "ring_vco bands, schematic, wire = 1 (signoff run, ring bench)"
-	$(PYTHON) scripts/plot_lock.py $(RUNS)/loop/tt_wire_1/loop_lock.npz doc/lock_tt.png --run "loop bench settling run (stand-in ring and dividers; bias, pfd, pump and filter on transistors), tt, wire = 1"
+	$(PYTHON) scripts/plot_lock.py $(RUNS)/loop/tt_wire_1/loop_lock.npz doc/lock_tt.png --run "loop bench settling run, tt, wire = 1, schematic"
 
 # the whole transistor loop's lock plot, after make loop-full at tt
 plot-loop-full:

@@ -536,7 +536,123 @@ locked is 1 only when the settling run locks (over its last 16 cycles the fb-to-
 Results
 -------
 
-RESULTS_TABLE
+Every figure below comes from the whole ``signoff run`` of commit 583dc83 that ``.ci/run`` made on a clean clone with an empty HOME, on the schematic netlists. Each cell gives wire = 1 / wire = 2. The ring rows come from the ring bench, the model rows from the model bench (block measurements of the schematic at the corner, then the loop budget and the real-number model), and the loop rows from the split loop bench. Limits are the specification's; the last two loop rows have none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 14 14 14 12
+
+   * - Row (wire = 1 / wire = 2)
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Bench
+   * - Lowest band at vctrl = 0.20 V (GHz)
+     - at most 4.8
+     - 3.014 / 3.006
+     - 2.309 / 2.303
+     - 4.236 / 4.224
+     - ring
+   * - Highest band at vctrl = vdd − 0.20 V (GHz)
+     - at least 6.4
+     - 10.38 / 10.09
+     - 7.629 / 7.417
+     - 14.21 / 13.83
+     - ring
+   * - Smallest overlap of adjacent bands (%)
+     - at least 5
+     - 18 / 17.3
+     - 12 / 11.5
+     - 20.7 / 17.8
+     - ring
+   * - Lowest closed-loop bandwidth (MHz)
+     - at least 15
+     - 16.59 / 16
+     - 20.32 / 17.21
+     - 15.84 / 16.65
+     - model
+   * - Highest closed-loop bandwidth (MHz)
+     - at most 30
+     - 28.97 / 29.25
+     - 27.49 / 28.28
+     - 27.84 / 28.73
+     - model
+   * - Lowest phase margin (°)
+     - at least 55
+     - 67.5 / 67.4
+     - 66.1 / 65.6
+     - 66.9 / 66.7
+     - model
+   * - Cold start locks at 300 and 400 MHz (1 = yes)
+     - 1
+     - 1 / 1
+     - 1 / 1
+     - 1 / 1
+     - model
+   * - Lock from cold start (µs), stretch
+     - at most 1.5
+     - 1.45 / 1.45
+     - 1.45 / 1.45
+     - 1.4 / 1.45
+     - model
+   * - Closed loop locks on transistors (1 = yes)
+     - 1
+     - 1 / 1
+     - 1 / 1
+     - — / 1
+     - loop
+   * - Reference spur at the ring output (dBc)
+     - at most −35
+     - −57.6 / −56.8
+     - −56 / −55.6
+     - — / −55.1
+     - loop
+   * - Supply power, locked at 6.4 GHz (mW)
+     - at most 13 at tt
+     - 0.647 / 0.662
+     - 0.515 / 0.53
+     - — / 0.706
+     - loop
+   * - Model against the settling run (%)
+     - at most 20
+     - 16.5 / 20.9
+     - 18.9 / 24.5
+     - — / 17.3
+     - loop
+   * - Settling within 1 ps of the static offset after a 100 ps step (ns)
+     - 
+     - 170 / 180
+     - 230 / 215
+     - — / 142
+     - loop
+   * - Static phase offset, fb − ref (ps)
+     - 
+     - −13.3 / −15.7
+     - −15.6 / −19.8
+     - — / −13
+     - loop
+
+The logic bench ran its 10 cases with no failure, and the reset test left no output unknown. The model bench's cold start chose these bands and pump codes (wire = 1; at wire = 2 the same but for band 11 at ff and 400 MHz and icp 14 at tt and 300 MHz):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Reference
+     - tt
+     - ss
+     - ff
+   * - 300 MHz, band / icp
+     - 11 / 13
+     - 22 / 24
+     - 0 / 12
+   * - 400 MHz, band / icp
+     - 21 / 9
+     - 29 / 15
+     - 10 / 5
+
+The split loop bench costs about 25 CPU minutes a run (settling run 10 to 11, each transistor run 5 to 6.5, ring measurement about 3), against the architecture's budget of 15. At ff, wire = 1 the settling run stalls under trap and is run once more with gear and a finer step (the failure note loop settling run stalls at ff on the kit reference buffer).
 
 Whole transistor loop
 ---------------------
