@@ -600,37 +600,37 @@ Every figure below comes from the whole ``signoff run`` of commit 583dc83 that `
      - 1
      - 1 / 1
      - 1 / 1
-     - — / 1
+     - 1 / 1
      - loop
    * - Reference spur at the ring output (dBc)
      - at most −35
      - −57.6 / −56.8
      - −56 / −55.6
-     - — / −55.1
+     - −56 / −55.1
      - loop
    * - Supply power, locked at 6.4 GHz (mW)
      - at most 13 at tt
      - 0.647 / 0.662
      - 0.515 / 0.53
-     - — / 0.706
+     - 0.696 / 0.706
      - loop
    * - Model against the settling run (%)
      - at most 20
      - 16.5 / 20.9
      - 18.9 / 24.5
-     - — / 17.3
+     - 13.2 / 17.3
      - loop
    * - Settling within 1 ps of the static offset after a 100 ps step (ns)
      - 
      - 170 / 180
      - 230 / 215
-     - — / 142
+     - 142 / 142
      - loop
    * - Static phase offset, fb − ref (ps)
      - 
      - −13.3 / −15.7
      - −15.6 / −19.8
-     - — / −13
+     - −10.9 / −13
      - loop
 
 The logic bench ran its 10 cases with no failure, and the reset test left no output unknown. The model bench's cold start chose these bands and pump codes (wire = 1; at wire = 2 the same but for band 11 at ff and 400 MHz and icp 14 at tt and 300 MHz):

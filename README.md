@@ -30,12 +30,12 @@ Every figure below comes from a whole `signoff run` of commit 583dc83, run by `.
 | Lowest phase margin (°) | at least 55 | 67.5 / 67.4 | 66.1 / 65.6 | 66.9 / 66.7 | model |
 | Cold start locks at 300 and 400 MHz (1 = yes) | 1 | 1 / 1 | 1 / 1 | 1 / 1 | model |
 | Lock from cold start (µs), stretch | at most 1.5 | 1.45 / 1.45 | 1.45 / 1.45 | 1.4 / 1.45 | model |
-| Closed loop locks on transistors (1 = yes) | 1 | 1 / 1 | 1 / 1 | — / 1 | loop |
-| Reference spur at the ring output (dBc) | at most −35 | −57.6 / −56.8 | −56 / −55.6 | — / −55.1 | loop |
-| Supply power, locked at 6.4 GHz (mW) | at most 13 at tt | 0.647 / 0.662 | 0.515 / 0.53 | — / 0.706 | loop |
-| Model against the settling run (%) | at most 20 | 16.5 / 20.9 | 18.9 / 24.5 | — / 17.3 | loop |
-| Settling within 1 ps of the static offset after a 100 ps step (ns) |  | 170 / 180 | 230 / 215 | — / 142 | loop |
-| Static phase offset, fb − ref (ps) |  | −13.3 / −15.7 | −15.6 / −19.8 | — / −13 | loop |
+| Closed loop locks on transistors (1 = yes) | 1 | 1 / 1 | 1 / 1 | 1 / 1 | loop |
+| Reference spur at the ring output (dBc) | at most −35 | −57.6 / −56.8 | −56 / −55.6 | −56 / −55.1 | loop |
+| Supply power, locked at 6.4 GHz (mW) | at most 13 at tt | 0.647 / 0.662 | 0.515 / 0.53 | 0.696 / 0.706 | loop |
+| Model against the settling run (%) | at most 20 | 16.5 / 20.9 | 18.9 / 24.5 | 13.2 / 17.3 | loop |
+| Settling within 1 ps of the static offset after a 100 ps step (ns) |  | 170 / 180 | 230 / 215 | 142 / 142 | loop |
+| Static phase offset, fb − ref (ps) |  | −13.3 / −15.7 | −15.6 / −19.8 | −10.9 / −13 | loop |
 
 The logic bench ran 10 cases with 0 failures, and the reset test left 0 outputs unknown. The rows still open (quadrature, duty cycle, monitor, jitter, the logic's flow, and the model comparison) are listed in `signoff/pending` with their reasons; the planted faults band_overlap, bandwidth_low and logic_bench were each caught.
 
