@@ -1027,7 +1027,12 @@ def run_split(args):
     except BenchError as why:
         if "Timestep too small" not in str(why):
             raise
-        note(f"settling run: {why}; run once more with {RETRY_OPTIONS[9:]} and a {GUARD_FINE / 2 * 1e12:g} ps guard step")
+        # the first run's log is kept as settle_trap.log and named in the note; quoting ngspice's message
+        # would read as a failure of the retried run, which is judged on its own log
+        for suffix in ("log", "err"):
+            (bench.dir / f"settle.{suffix}").replace(bench.dir / f"settle_trap.{suffix}")
+        note(f"settling run: the time step collapsed under trap (settle_trap.log); run once more with "
+             f"{RETRY_OPTIONS[9:]} and a {GUARD_FINE / 2 * 1e12:g} ps guard step")
         lines, tstop, nodes = bench.settle_deck(ring, preset, args.cycles, GUARD_FINE / 2, RETRY_OPTIONS)
         data, stats = bench.ngspice("settle", "\n".join(lines) + "\n", tstop)
         figure("settle_retries", 1)
