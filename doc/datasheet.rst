@@ -536,7 +536,7 @@ locked is 1 only when the settling run locks (over its last 16 cycles the fb-to-
 Results
 -------
 
-Every figure below comes from the whole ``signoff run`` of commit 583dc83 that ``.ci/run`` made on a clean clone with an empty HOME, on the schematic netlists. Each cell gives wire = 1 / wire = 2. The ring rows come from the ring bench, the model rows from the model bench (block measurements of the schematic at the corner, then the loop budget and the real-number model), and the loop rows from the split loop bench. Limits are the specification's; the last two loop rows have none.
+Every figure below comes from the whole ``signoff run`` of commit 583dc83 that ``.ci/run`` made on a clean clone with an empty HOME, on the schematic netlists. Each cell gives wire = 1 / wire = 2. The ring rows come from the ring bench, the model rows from the model bench (block measurements of the schematic at the corner, then the loop budget and the real-number model), and the loop rows from the split loop bench. Limits are the specification's; the last two loop rows have none. At ff, wire = 1 the loop bench printed the loop figures shown, but the sign-off tool judged none of them in that run, because the bench's note quoted ngspice's message from the stalled first settling run; the next commit names the log instead (the failure note loop settling run stalls at ff on the kit reference buffer).
 
 .. list-table::
    :header-rows: 1

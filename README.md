@@ -18,7 +18,7 @@ A three-stage current-starved ring with 32 switched-capacitor bands runs at 4.8 
 
 ## Results
 
-Every figure below comes from a whole `signoff run` of commit 583dc83, run by `.ci/run` on a clean clone with an empty HOME, on the schematic netlists; each cell gives wire = 1 / wire = 2 (nominal and doubled wire loads). The model rows are from the model bench (block measurements of the schematic at the corner, then the Python loop budget and the real-number model); the loop rows are from the split loop bench (settling run with a behavioural ring and dividers, two ten-cycle runs of the whole transistor deck). Limits are the specification's.
+Every figure below comes from a whole `signoff run` of commit 583dc83, run by `.ci/run` on a clean clone with an empty HOME, on the schematic netlists; each cell gives wire = 1 / wire = 2 (nominal and doubled wire loads). The model rows are from the model bench (block measurements of the schematic at the corner, then the Python loop budget and the real-number model); the loop rows are from the split loop bench (settling run with a behavioural ring and dividers, two ten-cycle runs of the whole transistor deck). Limits are the specification's. At ff, wire = 1 the loop figures were printed by the bench but not judged in that run, because the bench's note quoted ngspice's message from a stalled first settling run; the following commit names the log instead, and its whole run is CI's.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
