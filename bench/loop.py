@@ -33,6 +33,7 @@ from indaq.measure import (  # noqa: E402
 )
 from indaq.netlist import logical_lines  # noqa: E402
 from indaq.raw import read_raw  # noqa: E402
+from model.calibration import CROSSOVER as CROSSOVER_AIM  # noqa: E402
 
 CORNERS = {
     "tt": dict(process="tt", vdd=0.70, temp=25, rscale=1.0, cscale=1.0),
@@ -50,8 +51,6 @@ RATIO = 16
 F_RING = RATIO * FREF
 T_REF = 1 / FREF
 CROSSOVER = 13.5e6
-# the split presets icp at the logic's crossover aim from the gain at the lock point; full mode keeps 13.5 MHz
-CROSSOVER_AIM = 16.9e6
 # the bias sets the unit as k*vdd/R with R of the filter's type, so R*Iunit holds 15 kOhm x 1 uA
 R_IUNIT = 15e3 * 1e-6
 ICP_BASE = 16
@@ -618,6 +617,7 @@ class Bench:
         except ValueError as why:
             raise BenchError(f"band {band}: {why}") from None
         kvco = float(fit.gain(vctrl))
+        # the logic's crossover aim from the gain at the lock point; full mode keeps 13.5 MHz
         icp = min(31, max(0, round(2 * math.pi * RATIO * CROSSOVER_AIM / (R_IUNIT * kvco) - ICP_BASE)))
         note(f"ring measurement: band {band} fitted through {len(volts)} points, largest residual "
              f"{fit.residual * 1e6:.1f} ppm")
