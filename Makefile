@@ -5,7 +5,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 NETLISTS := $(CELLS:%=build/cells/%.spice) build/indaq_pll.spice
 
-.PHONY: all netlists check test signoff clean ring-drift plots loop-full plot-loop-full model-params loop-polarity loop loop-full-agreement
+.PHONY: all netlists check test signoff clean ring-drift plots loop-full plot-loop-full model-params loop-polarity loop loop-full-agreement results-table
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -114,3 +114,9 @@ loop-full-agreement:
 	@test -n "$(PARAMS)" || { echo "PARAMS: the model bench's parameter file of $(CORNER), wire $(WIRE)"; exit 1; }
 	$(PYTHON) scripts/loop_full_agreement.py build/loop-full/$(CORNER)_w$(WIRE) build/loop-full/$(CORNER)_w$(WIRE).log \
 	  $(PARAMS) --corner $(CORNER) --wire $(WIRE)
+
+# the datasheet's results table from a whole signoff run's folder
+REPORT ?= build/signoff/indaq
+results-table:
+	@test -n "$(RUN)" || { echo "RUN: the run, as the datasheet names it"; exit 1; }
+	$(PYTHON) scripts/results_table.py $(REPORT) --run "$(RUN)"
