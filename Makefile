@@ -5,7 +5,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 NETLISTS := $(CELLS:%=build/cells/%.spice) build/indaq_pll.spice
 
-.PHONY: all netlists check test signoff clean ring-drift plots loop-full plot-loop-full model-params loop-polarity loop loop-full-agreement results-table
+.PHONY: all netlists check test signoff clean ring-drift plots loop-full plot-loop-full model-params loop-polarity loop loop-full-agreement results-table crossings
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -120,3 +120,8 @@ REPORT ?= build/signoff/indaq
 results-table:
 	@test -n "$(RUN)" || { echo "RUN: the run, as the datasheet names it"; exit 1; }
 	$(PYTHON) scripts/results_table.py $(REPORT) --run "$(RUN)"
+
+# each block's shortest bench at the crossings of the specification's ranges, wire = 1, one bench at a time,
+# outside CI; runs and verdicts in build/crossings/, the table for doc/crossings.rst in build/crossings/table.rst
+crossings: netlists
+	$(PYTHON) scripts/crossings.py --out build/crossings

@@ -189,37 +189,37 @@ class ModelBench:
     def pump_table(self):
         lo, hi = PUMP_MARGIN, self.vdd - PUMP_MARGIN
         step = (hi - lo) / (PUMP_POINTS - 1)
-        lines = ["* model pump currents, switches held on", *self.b.includes(), "Vdd vdd 0 {vdd}",
-                 f"Vsw vsw 0 {lo:.6f}"]
-        names = []
-        for code in PUMP_CODES:
-            for way in ("up", "dn"):
-                k = len(names)
-                up, upb, dn, dnb = ("vdd", "0", "0", "vdd") if way == "up" else ("0", "vdd", "vdd", "0")
-                lines += [f"xb{k} vdd 0 vdd icp{k} imon{k} bias", f"Vmon{k} imon{k} 0 0",
-                          f"xp{k} vdd 0 icp{k} {up} {upb} {dn} {dnb} {band_bits(code)} vc{k} charge_pump",
-                          f"Vm{k} vsw vc{k} 0", *wire_caps([f"icp{k}", f"vc{k}"], f"p{k}_")]
-                names.append((code, way, f"i(vm{k})"))
-        # the pump's dummy switches (drain on source) leave Newton and gmin stepping singular;
-        # source stepping finds the operating point. Bench.ngspice reads a transient, hence the short one.
-        lines += [".options gminsteps=0", ".control", f"dc Vsw {lo:.6f} {hi + step / 100:.6f} {step:.6f}",
-                  f"wrdata pump.txt {' '.join(n for _, _, n in names)}", "tran 0.1p 1p 0 0.1p uic",
-                  "rusage all", "write pump.raw v(vsw)", ".endc", ".end"]
-        self.b.ngspice("pump", "\n".join(lines) + "\n", 1e-12)
-        path = self.b.dir / "pump.txt"
-        try:
-            data = np.loadtxt(path, ndmin=2)
-        except ValueError as why:
-            raise BenchError(f"{path}: {why}") from None
-        if data.shape != (PUMP_POINTS, 2 * len(names)):
-            raise BenchError(f"{path}: {data.shape} values, not {PUMP_POINTS} points of {len(names)} currents")
-        vgrid = data[:, 0]
-        if not np.allclose(vgrid, lo + step * np.arange(PUMP_POINTS), atol=1e-6):
-            raise BenchError(f"{path}: the sweep points {vgrid} are not the grid")
+        names = [(code, way) for code in PUMP_CODES for way in ("up", "dn")]
+        # one deck a pump: at ss and 0 C source stepping fails on the six pumps together although it
+        # finds each alone, and the transient operating point that follows ran past the bench's time-out
+        columns = []
+        for k, (code, way) in enumerate(names):
+            up, upb, dn, dnb = ("vdd", "0", "0", "vdd") if way == "up" else ("0", "vdd", "vdd", "0")
+            lines = [f"* model pump current, {way} at icp {code}, switches held on", *self.b.includes(),
+                     "Vdd vdd 0 {vdd}", f"Vsw vsw 0 {lo:.6f}", "xb vdd 0 vdd icp imon bias", "Vmon imon 0 0",
+                     f"xp vdd 0 icp {up} {upb} {dn} {dnb} {band_bits(code)} vc charge_pump", "Vm vsw vc 0",
+                     *wire_caps(["icp", "vc"], "p_")]
+            # the pump's dummy switches (drain on source) leave Newton and gmin stepping singular;
+            # source stepping finds the operating point. Bench.ngspice reads a transient, hence the short one.
+            lines += [".options gminsteps=0", ".control", f"dc Vsw {lo:.6f} {hi + step / 100:.6f} {step:.6f}",
+                      f"wrdata pump_{k}.txt i(vm)", "tran 0.1p 1p 0 0.1p uic", "rusage all",
+                      f"write pump_{k}.raw v(vsw)", ".endc", ".end"]
+            self.b.ngspice(f"pump_{k}", "\n".join(lines) + "\n", 1e-12)
+            path = self.b.dir / f"pump_{k}.txt"
+            try:
+                data = np.loadtxt(path, ndmin=2)
+            except ValueError as why:
+                raise BenchError(f"{path}: {why}") from None
+            if data.shape != (PUMP_POINTS, 2):
+                raise BenchError(f"{path}: {data.shape} values, not {PUMP_POINTS} points of one current")
+            if not np.allclose(data[:, 0], lo + step * np.arange(PUMP_POINTS), atol=1e-6):
+                raise BenchError(f"{path}: the sweep points {data[:, 0]} are not the grid")
+            columns.append(data)
+        vgrid = columns[0][:, 0]
         up, dn = {}, {}
-        for i, (code, way, _) in enumerate(names):
+        for (code, way), data in zip(names, columns):
             # the ammeter's current flows into the pump: an up (source) current is negative
-            current = data[:, 2 * i + 1] * (-1 if way == "up" else 1)
+            current = data[:, 1] * (-1 if way == "up" else 1)
             if np.any(current <= 0):
                 raise BenchError(f"pump {way} at icp {code}: current {current} A is not positive")
             (up if way == "up" else dn)[code] = current
