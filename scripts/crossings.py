@@ -13,6 +13,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.params import read as read_params  # noqa: E402
+
 CONFIG = "signoff/indaq.toml"
 LIMITS = "signoff/indaq.limits.toml"
 WIRE = 1
@@ -30,6 +33,9 @@ BENCHES = ("ring", "model", "quad", "monitor")
 EXTRAS = {
     "model": ("band_300", "icp_300", "band_400", "icp_400", "loop_delay_ps"),
 }
+
+# rows of the ring deck that the model bench's ring table can stand in for
+RING_ROWS = ("ring_low", "ring_high", "band_overlap")
 
 VERDICT = re.compile(r"^row (\w+), (.+?): (.*)$")
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
@@ -152,6 +158,32 @@ def outcome(rows, stretch):
     return "not measured" if all(unmeasured) else "met where measured"
 
 
+def ring_table_figures(path):
+    """The ring deck's figures from the model bench's ring table: band 0 at its lowest grid point, band 31 at
+    its highest (GHz), and the smallest overlap of adjacent bands (%), as the ring deck takes them."""
+    hz = read_params(path).ring_hz
+    overlap = min((hz[k][-1] - hz[k + 1][0]) / hz[k + 1][0] * 100 for k in range(len(hz) - 1))
+    return {"ring_low": hz[0][0] / 1e9, "ring_high": hz[-1][-1] / 1e9, "band_overlap": overlap}
+
+
+def stand_in(limits, crossing, model_dir):
+    """The ring rows from the model bench's ring table, for a crossing at which signoff refuses the ring deck.
+
+    This is the project's own check, not the sign-off tool's: each figure against its row's limit."""
+    found = sorted(Path(model_dir).glob("spec/model/*/indaq_params.txt"))
+    if len(found) != 1:
+        raise FileNotFoundError(f"{model_dir}: {len(found)} parameter files, one due")
+    figures = ring_table_figures(found[0])
+    specs = {spec["name"]: spec for spec in limits["spec"]}
+    rows = {}
+    for name in RING_ROWS:
+        spec, value = specs[name], figures[name]
+        ok = spec.get("min", value) <= value <= spec.get("max", value)
+        rows[name] = ("met, stand-in" if ok else "missed, stand-in", value)
+    return dict(crossing=crossing, bench="ring table", command=f"from {found[0]}", cpu_min="",
+                outcome=outcome(rows, set()), rows=rows, figures={}, note="")
+
+
 def revision():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
@@ -221,9 +253,12 @@ def main(argv=None):
                                     rows={}, figures={}, note=f"no bench {bench} in {CONFIG}"))
             else:
                 results.append(run_one(limits, crossing, corner, settings, bench, root))
-            r = results[-1]
-            print(f"{crossing} {bench}: {r['outcome']}; {r['note'] or figures_text(r)}"
-                  + (f"; {r['cpu_min']} CPU min" if r["cpu_min"] else ""), flush=True)
+            ring = [r for r in results if r["crossing"] == crossing and r["bench"] == "ring"]
+            if bench == "model" and ring and ring[0]["outcome"] == "refused" and results[-1]["rows"]:
+                results.append(stand_in(limits, crossing, root / crossing / "model"))
+            for r in results[-2 if results[-1]["bench"] == "ring table" else -1:]:
+                print(f"{crossing} {r['bench']}: {r['outcome']}; {r['note'] or figures_text(r)}"
+                      + (f"; {r['cpu_min']} CPU min" if r["cpu_min"] else ""), flush=True)
 
     write_csv(root / "results.csv", results)
     (root / "table.rst").write_text(table(results, commit))
