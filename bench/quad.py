@@ -124,7 +124,7 @@ def source_nodes(text, top):
 
 def driven(words, nets, calls):
     kind = words[0][0]
-    if kind in "veh" or (kind == "b" and any(w.startswith("v=") for w in words[3:])):
+    if kind in "veh" or (kind == "b" and re.match(r"v\s*=", " ".join(words[3:]))):
         nets.add(words[1])
     elif kind == "x":
         names = [w for w in words if "=" not in w]
@@ -403,7 +403,7 @@ def run(args):
 
     found = worst(results)
     seed, edge, cycle = found.error_at
-    note(f"worst quadrature: seed {seed}, {edge} edges, cycle {cycle}, clkq "
+    note(f"worst quadrature: seed {seed}, {dict(rise='rising', fall='falling')[edge]} edges, cycle {cycle}, clkq "
          f"{abs(found.error_deg):.3f} deg {'late' if found.error_deg > 0 else 'early'}")
     for word, value, (seed, signal, cycle) in (("lowest", found.duty_min, found.duty_min_at),
                                                ("highest", found.duty_max, found.duty_max_at)):

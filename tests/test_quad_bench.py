@@ -56,7 +56,7 @@ def test_late_clkq_reads_positive(runs):
     # an RC 8 ps slower delays a step by 5.5 ps (3.2 deg at 1.6 GHz), an edge of finite rise a little more
     assert 3.0 < found["error_deg"] < 4.0, log
     assert found["nominal_error_deg"] == pytest.approx(found["error_deg"], abs=0.2), log
-    assert re.search(r"worst quadrature: seed \d+, \w+ edges, cycle \d, clkq [\d.]+ deg late", log), log
+    assert re.search(r"worst quadrature: seed \d+, (rising|falling) edges, cycle \d, clkq [\d.]+ deg late", log), log
 
 
 def test_stopped_ring_gives_no_figures(runs):
