@@ -114,3 +114,11 @@ loop-full-agreement:
 	@test -n "$(PARAMS)" || { echo "PARAMS: the model bench's parameter file of $(CORNER), wire $(WIRE)"; exit 1; }
 	$(PYTHON) scripts/loop_full_agreement.py build/loop-full/$(CORNER)_w$(WIRE) build/loop-full/$(CORNER)_w$(WIRE).log \
 	  $(PARAMS) --corner $(CORNER) --wire $(WIRE)
+
+# the quad bench at one corner outside sign-off, about 4 CPU minutes
+.PHONY: quad
+quad: netlists
+	@mkdir -p build/quad
+	cat $(CELLS:%=build/cells/%.spice) > build/quad/cells.spice
+	$(PYTHON) bench/quad.py --corner $(CORNER) --wire $(WIRE) --cells build/quad/cells.spice \
+	  --dir build/quad/$(CORNER)_w$(WIRE)

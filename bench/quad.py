@@ -59,6 +59,7 @@ LEAD = 0.75
 # trend over six cycles; a seed run's two cycles must agree within three times that
 SETTLED_DEG = 0.3
 SETTLED_DUTY = 1e-3
+EDGES = {"rise": "rising", "fall": "falling"}
 
 
 class BenchError(Exception):
@@ -361,6 +362,8 @@ class Bench:
         text, draws = mismatch.apply(self.cells_text + "\n" + "\n".join(top) + "\n", seed, MISMATCH_CELLS)
         note(mismatch.summary(seed, mismatch.SIGMA_1FIN, draws))
         name = f"seed{seed:02d}"
+        (self.dir / f"{name}_draws.txt").write_text(
+            "".join(f"{path} {device} {nfin} {nf} {value:.6e}\n" for path, device, nfin, nf, value in draws))
         # the mismatched copy carries the top lines too, so the deck adds only the initial state
         cells = self.dir / f"{name}_cells.spice"
         cells.write_text(text)
@@ -403,7 +406,7 @@ def run(args):
 
     found = worst(results)
     seed, edge, cycle = found.error_at
-    note(f"worst quadrature: seed {seed}, {dict(rise='rising', fall='falling')[edge]} edges, cycle {cycle}, clkq "
+    note(f"worst quadrature: seed {seed}, {EDGES[edge]} edges, cycle {cycle}, clkq "
          f"{abs(found.error_deg):.3f} deg {'late' if found.error_deg > 0 else 'early'}")
     for word, value, (seed, signal, cycle) in (("lowest", found.duty_min, found.duty_min_at),
                                                ("highest", found.duty_max, found.duty_max_at)):
