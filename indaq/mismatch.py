@@ -62,7 +62,7 @@ def _count(params, key, line, default=None):
 
 
 def _finfet(line):
-    """(nfin, nf, position of the first comment word) of a kit FinFET line, None for another device."""
+    """(nfin, nf, words, trailing comment words) of a kit FinFET line; None for another device."""
     words, comment = _words(line)
     if len(words) < 6 or any("=" in w for w in words[1:6]):
         raise ValueError(f"cannot read the device line {line!r}")
