@@ -209,7 +209,8 @@ class Bench:
                 lines.append(f"Vcode{bit} mon_code{bit} 0 {'{vdd}' if MON_CODE >> bit & 1 else '0'}")
             lines += [self.instance("xbi", "clk_buf", {"vdd": "vdd", "vss": "0", "in": "qi", "out": "clk"}),
                       self.instance("xbq", "clk_buf", {"vdd": "vdd", "vss": "0", "in": "qq", "out": "clkq"}),
-                      self.instance("xf", "fb_div", {"vdd": "vdd", "vss": "0", "clk": "clk", "clkq": "clkq", "fb": "fb"}),
+                      self.instance("xf", "fb_div",
+                                    {"vdd": "vdd", "vss": "0", "clk": "clk", "clkq": "clkq", "fb": "fb"}),
                       self.instance("xm", "quad_monitor", mon),
                       f"Cclk clk 0 {CLK_LOAD}", f"Cclkq clkq 0 {CLK_LOAD}"]
             nets += ["clk", "clkq", "fb", "mon_en", "mon_strobe", "i_mon", "mon_out"]
@@ -257,7 +258,7 @@ class Bench:
         return self.finish(self.start(name, deck), tstop)
 
     def run_all(self, jobs):
-        """Run (name, deck, tstop) jobs, PARALLEL at a time; every started run is waited for before a failure is raised."""
+        """Run (name, deck, tstop) jobs, PARALLEL at a time; every started run ends before a failure is raised."""
         results, running, failures = {}, [], []
         queue = list(jobs)
         while queue or running:
@@ -316,8 +317,8 @@ class Bench:
             found = self.solve(band, vmid, seen[band][0], span)
             if found:
                 return found
-        raise BenchError(f"no band reaches {F_RING / 1e9:g} GHz inside the control window: "
-                         + ", ".join(f"band {b} {f / 1e9:.3f} GHz" for b, (f, _) in sorted(seen.items())) + " at mid control")
+        reached = ", ".join(f"band {b} {f / 1e9:.3f} GHz" for b, (f, _) in sorted(seen.items()))
+        raise BenchError(f"no band reaches {F_RING / 1e9:g} GHz inside the control window: {reached} at mid control")
 
     def solve(self, band, v0, f0, span):
         """Secant steps on vctrl inside span from (v0, f0) until the ring is within F_TOLERANCE of F_RING."""
@@ -379,7 +380,8 @@ def settled(result):
 
 def run(args):
     bench = Bench(args)
-    note(f"corner {bench.corner}, vdd {bench.vdd:g} V, wire {bench.wire:g}, seeds {bench.seeds[0]} to {bench.seeds[-1]}")
+    note(f"corner {bench.corner}, vdd {bench.vdd:g} V, wire {bench.wire:g}, "
+         f"seeds {bench.seeds[0]} to {bench.seeds[-1]}")
     band, vctrl, f_ring, ring_start = bench.search()
     period = 4 / f_ring
     note(f"ring at band {band}, vctrl {vctrl:.4f} V: {f_ring / 1e9:.4f} GHz")

@@ -46,7 +46,8 @@ def quadrature(t, clk, clkq, level, start, cycles):
     q_fall = crossings(t, clkq, level, "fall")
     rises = clk_rise[clk_rise >= start]
     if rises.size < cycles + 1:
-        raise ValueError(f"quadrature: {rises.size} clk rises after {start:g} s, {cycles + 1} needed for {cycles} cycles")
+        raise ValueError(f"quadrature: {rises.size} clk rises after {start:g} s, "
+                         f"{cycles + 1} needed for {cycles} cycles")
 
     out = {k: np.zeros(cycles) for k in ("period", "rise_deg", "fall_deg", "clk_duty", "clkq_duty")}
     for k in range(cycles):
