@@ -120,3 +120,11 @@ REPORT ?= build/signoff/indaq
 results-table:
 	@test -n "$(RUN)" || { echo "RUN: the run, as the datasheet names it"; exit 1; }
 	$(PYTHON) scripts/results_table.py $(REPORT) --run "$(RUN)"
+
+# the quad bench at one corner outside sign-off, about 4 CPU minutes
+.PHONY: quad
+quad: netlists
+	@mkdir -p build/quad
+	cat $(CELLS:%=build/cells/%.spice) > build/quad/cells.spice
+	$(PYTHON) bench/quad.py --corner $(CORNER) --wire $(WIRE) --cells build/quad/cells.spice \
+	  --dir build/quad/$(CORNER)_w$(WIRE)
