@@ -5,7 +5,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 NETLISTS := $(CELLS:%=build/cells/%.spice) build/indaq_pll.spice
 
-.PHONY: all netlists check test signoff clean ring-drift plots loop-full plot-loop-full model-params loop-polarity loop loop-full-agreement results-table crossings
+.PHONY: all netlists check test signoff clean ring-drift plots loop-full plot-loop-full model-params loop-polarity loop loop-full-agreement results-table
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -121,7 +121,16 @@ results-table:
 	@test -n "$(RUN)" || { echo "RUN: the run, as the datasheet names it"; exit 1; }
 	$(PYTHON) scripts/results_table.py $(REPORT) --run "$(RUN)"
 
+# the quad bench at one corner outside sign-off, about 4 CPU minutes
+.PHONY: quad
+quad: netlists
+	@mkdir -p build/quad
+	cat $(CELLS:%=build/cells/%.spice) > build/quad/cells.spice
+	$(PYTHON) bench/quad.py --corner $(CORNER) --wire $(WIRE) --cells build/quad/cells.spice \
+	  --dir build/quad/$(CORNER)_w$(WIRE)
+
 # each block's shortest bench at the crossings of the specification's ranges, wire = 1, one bench at a time,
 # outside CI; runs and verdicts in build/crossings/, the table for doc/crossings.rst in build/crossings/table.rst
+.PHONY: crossings
 crossings: netlists
 	$(PYTHON) scripts/crossings.py --out build/crossings
