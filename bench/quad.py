@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import os
 import re
 import resource
@@ -219,9 +220,12 @@ class Bench:
         return lines
 
     def deck(self, title, cells, top, tstop, saves, ic=(), uic=True):
+        # at ss and 0 C a stop of 3243.750 ps ended in a last step of 3e-24 s, which ngspice rejects as too
+        # small; the stop is rounded up to whole largest steps, and 3245 ps ran to its end
+        stop = math.ceil(tstop / TMAX - 1e-6) * TMAX
         lines = [f"* quad {title}", f".include {self.header}", f".include {cells}", *top, *ic, OPTIONS,
                  ".control", "set filetype=binary", f"save {' '.join(saves)}",
-                 f"tran 1p {tstop * 1e12:.3f}p 0 {TMAX * 1e12:g}p" + (" uic" if uic else ""),
+                 f"tran 1p {stop * 1e12:.3f}p 0 {TMAX * 1e12:g}p" + (" uic" if uic else ""),
                  "rusage all", f"write {title}.raw", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
