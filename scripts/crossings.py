@@ -27,6 +27,8 @@ CROSSINGS = (
     ("fast_hot_low", "ff", (("temp", "105"), ("vdd", "0.665"))),
     ("slow_small_passives", "ss", (("rscale", "0.8"), ("cscale", "0.8"))),
     ("fast_large_passives", "ff", (("rscale", "1.2"), ("cscale", "1.2"))),
+    ("slow_cold_small_passives", "ss", (("temp", "0"), ("rscale", "0.8"), ("cscale", "0.8"))),
+    ("fast_hot_low_large_passives", "ff", (("temp", "105"), ("vdd", "0.665"), ("rscale", "1.2"), ("cscale", "1.2"))),
 )
 BENCHES = ("ring", "model", "quad", "monitor")
 
@@ -167,13 +169,23 @@ def ring_table_figures(path):
     return {"ring_low": hz[0][0] / 1e9, "ring_high": hz[-1][-1] / 1e9, "band_overlap": overlap}
 
 
-def stand_in(limits, crossing, model_dir):
+def folder_place(name):
+    """A run folder's place: ss_cscale_0.8_temp_0_wire_1.0 is corner ss and its settings as numbers."""
+    corner, *words = name.split("_")
+    if len(words) % 2:
+        raise ValueError(f"run folder {name}: settings do not pair")
+    return corner, {words[i]: float(words[i + 1]) for i in range(0, len(words), 2)}
+
+
+def stand_in(limits, crossing, corner, settings, model_dir):
     """The ring rows from the model bench's ring table, for a crossing at which signoff refuses the ring deck.
 
     This is the project's own check, not the sign-off tool's: each figure against its row's limit."""
-    found = sorted(Path(model_dir).glob("spec/model/*/indaq_params.txt"))
+    want = (corner, {name: float(value) for name, value in (("wire", WIRE), *settings)})
+    found = [path for path in sorted(Path(model_dir).glob("spec/model/*/indaq_params.txt"))
+             if folder_place(path.parent.name) == want]
     if len(found) != 1:
-        raise FileNotFoundError(f"{model_dir}: {len(found)} parameter files, one due")
+        raise FileNotFoundError(f"{model_dir}: {len(found)} parameter files of the crossing, one due")
     figures = ring_table_figures(found[0])
     specs = {spec["name"]: spec for spec in limits["spec"]}
     rows = {}
@@ -282,7 +294,7 @@ def main(argv=None):
                 runs = [run_one(limits, crossing, corner, settings, bench, root)]
             ring = [r for r in merge(previous, fresh) if r["crossing"] == crossing and r["bench"] == "ring"]
             if bench == "model" and ring and ring[0]["outcome"] == "refused" and runs[0]["rows"]:
-                runs.append(stand_in(limits, crossing, root / crossing / "model"))
+                runs.append(stand_in(limits, crossing, corner, settings, root / crossing / "model"))
             for r in runs:
                 r["commit"] = commit
                 print(f"{crossing} {r['bench']}: {r['outcome']}; {r['note'] or figures_text(r)}"
