@@ -114,3 +114,10 @@ loop-full-agreement:
 	@test -n "$(PARAMS)" || { echo "PARAMS: the model bench's parameter file of $(CORNER), wire $(WIRE)"; exit 1; }
 	$(PYTHON) scripts/loop_full_agreement.py build/loop-full/$(CORNER)_w$(WIRE) build/loop-full/$(CORNER)_w$(WIRE).log \
 	  $(PARAMS) --corner $(CORNER) --wire $(WIRE)
+
+# phase noise by source at tt, wire 1, from the model bench's table (by default of the last whole signoff run)
+NOISE_RUN ?= $(RUNS)/model/tt_wire_1
+NOISE_LABEL ?= signoff run, model bench, tt, wire = 1
+.PHONY: plot-phase-noise
+plot-phase-noise:
+	$(PYTHON) scripts/plot_phase_noise.py $(NOISE_RUN)/phase_noise.txt doc/phase_noise.png --run "$(NOISE_LABEL)"

@@ -7,13 +7,15 @@ from pathlib import Path
 
 import numpy as np
 
-from bench.loop import REF_BUFFER, WIRE_CAP, Bench, BenchError, figure, note
+from bench.loop import REF_BUFFER, WIRE_CAP, Bench, BenchError, device_nets, figure, note
 from indaq.measure import crossings
 from model import calibration as cal
+from model import noise
 from model.params import Params, read, write
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS_FILE = "indaq_params.txt"
+NOISE_FILE = "phase_noise.txt"
 
 # ring table: four points from 0.20 V (or the low gain tap) to vdd - 0.20 V (or the high tap)
 RING_POINTS = 4
@@ -38,6 +40,25 @@ PFD_SKEW = 50e-12
 PFD_GAP = 0.6e-9
 PFD_STOP = 1.3e-9
 OPTIONS = ".options method=trap abstol=1e-10"
+
+# impulse sensitivity: charge kicks on one stage node, spread over the cycle, three periods apart;
+# the ring's amplitude recovers within a period, so edges of the period after a kick are left out
+STAGE_NODE = "a1"
+KICKS = 24
+KICK_CHARGE = 2e-15
+KICK_WIDTH = 4e-12
+KICK_SPACING = 3
+KICK_SETTLE = 1.0
+KICK_START = 1.2e-9
+KICK_FIT_FROM = 0.6e-9
+KICK_STEPS = 160
+EDGE_NODES = ("a1", "a3", "ro")
+# device noise: the stage's terminal voltages at 16 points of the cycle before the first kick
+NOISE_POINTS = 16
+# above about 100 MHz the held node sees the pump's inner poles; the budget needs the low end
+NOISE_SWEEP = "dec 4 1k 100meg"
+NOISE_FILTER_SWEEP = "dec 10 10k 1g"
+STAGE_DEVICES_MAX = 40
 
 
 def band_bits(band):
@@ -125,6 +146,8 @@ class ModelBench:
     def __init__(self, bench):
         self.b = bench
         self.vdd = bench.vdd
+        self.slews = {}
+        self.pfd_reset = None
 
     def ring_deck(self, name, instances, tstop, tmax):
         lines = [f"* model ring table {name}", *self.b.includes(), "Vdd vdd 0 {vdd}",
@@ -282,6 +305,8 @@ class ModelBench:
                                for n in ("clk", "clkq") for e in ("rise", "fall")])
         fb_rise = after(edges["clk", "rise"], late(edges["fb", "rise"]), "clk rise", "fb rise")
         fb_fall = after(edges["clk", "fall"], late(edges["fb", "rise"]), "clk fall", "fb rise")
+        self.slews["clk"] = slew(t, data["v(clk)"], late(edges["clk", "rise"]))
+        self.slews["fb"] = slew(t, data["v(fb)"], late(edges["fb", "rise"]))
         # the delay from the clk edge that turns fb, which is the loop's delay whichever edge it is
         turn, fb_delay = ("rise", fb_rise) if fb_rise.mean() < fb_fall.mean() else ("fall", fb_fall)
         note(f"fb_div: fb rises {fb_rise.mean() * 1e12:.1f} ps after clk rises and {fb_fall.mean() * 1e12:.1f} ps "
@@ -309,6 +334,7 @@ class ModelBench:
         # from uic the flip-flops start set
         edges = {(n, e): (lambda x: x[x > PFD_START])(crossings(t, data[f"v({n})"], mid, e))
                  for n in ("ref", "fb", "up", "dn") for e in ("rise", "fall")}
+        self.slews["ref"] = slew(t, data["v(ref)"], edges["ref", "rise"])
         resets = overlaps(edges["up", "rise"], edges["up", "fall"], edges["dn", "rise"], edges["dn", "fall"])
         if resets.size != 2:
             raise BenchError(f"pfd: {resets.size} spans of up and dn both high, 2 due")
@@ -317,6 +343,193 @@ class ModelBench:
         if delay.size != 4:
             raise BenchError(f"pfd: {delay.size} input-to-output delays, 4 due")
         return float(resets.mean()), float(delay.mean())
+
+
+    # noise runs: the ring's impulse sensitivity, device noise of one stage through the cycle,
+    # the V-to-I, the pump and the filter
+
+    def stage_walk(self, node=STAGE_NODE):
+        """One ring stage: the devices whose channels reach node without crossing a rail or a port,
+        the nets inside it, and the nets that it takes from outside (gates, rails, ports)."""
+        ports, body = self.b.blocks["ring_vco"]
+        if node in ports or not any(node in device_nets(w) for w in body):
+            raise BenchError(f"ring_vco: no inner stage node {node}")
+        stops = set(ports)
+        inner, todo, found = {node}, [node], []
+        while todo:
+            net = todo.pop()
+            for words in body:
+                kind = words[0][0].lower()
+                if kind in "nm":
+                    channel = [words[1], words[3]]
+                elif kind in "rc":
+                    channel = words[1:3]
+                else:
+                    continue
+                if net not in channel or any(words is w for w in found):
+                    continue
+                found.append(words)
+                for other in channel:
+                    if other not in inner and other not in stops:
+                        inner.add(other)
+                        todo.append(other)
+        if len(found) > STAGE_DEVICES_MAX:
+            raise BenchError(f"ring_vco: {len(found)} devices reach {node}; the walk left the stage")
+        outside = sorted({n for w in found for n in device_nets(w)} - inner)
+        return found, inner, outside
+
+    def probe_cell(self, extra):
+        """ring_vco copied as ring_vco_probe, with inner nets brought out as ports after its own."""
+        ports, body = self.b.blocks["ring_vco"]
+        return [f".subckt ring_vco_probe {' '.join(ports + list(extra))}", *(" ".join(w) for w in body),
+                ".ends ring_vco_probe"]
+
+    def fixed_nets(self, band):
+        """ring_vco's ports as the stage sees them while running: rails, enable and band bits."""
+        ports = self.b.blocks["ring_vco"][0]
+        fixed = {ports[0]: "vdd", ports[1]: "0", ports[2]: "vdd"}
+        fixed |= dict(zip(ports[4:9], band_bits(band).split()))
+        return fixed
+
+    def kick_run(self, band, vctrl, f_ring):
+        """The ring at its lock point with KICKS charge kicks on the stage node; the impulse sensitivity,
+        and the stage's outside nets at NOISE_POINTS phases of a cycle before the first kick."""
+        period = 1 / f_ring
+        _, _, outside = self.stage_walk()
+        fixed = self.fixed_nets(band)
+        held = [n for n in outside if n not in fixed]
+        unknown = [n for n in held if n in self.b.blocks["ring_vco"][0]]
+        if unknown:
+            raise BenchError(f"ring_vco: the stage takes the port {unknown} that the noise runs do not set")
+        probes = [STAGE_NODE] + [n for n in dict.fromkeys(held + [n for n in EDGE_NODES if n != "ro"])
+                                 if n != STAGE_NODE]
+        net = {n: f"k_{n}" for n in probes} | {"ro": "ro"}
+        starts = [KICK_START + k * KICK_SPACING * period + k / KICKS * period for k in range(KICKS)]
+        peak = 2 * KICK_CHARGE / KICK_WIDTH
+        pwl = " ".join(f"{t:.6g} 0 {t + KICK_WIDTH / 2:.6g} {peak:.6g} {t + KICK_WIDTH:.6g} 0" for t in starts)
+        stop = starts[-1] + (KICK_SPACING + 0.2) * period
+        tmax = period / KICK_STEPS
+        lines = ["* model noise: ring impulse sensitivity from charge kicks", *self.b.includes(),
+                 *self.probe_cell(probes), "Vdd vdd 0 {vdd}", "Ven en 0 PWL(0 0 50p 0 70p {vdd})",
+                 f"Vc vc 0 {vctrl:.6f}",
+                 f"xr vdd 0 en vc {band_bits(band)} ro {' '.join(net[n] for n in probes)} ring_vco_probe",
+                 "xq vdd 0 ro qi qq quad_div", f"Ik 0 {net[STAGE_NODE]} PWL(0 0 {pwl})",
+                 *wire_caps(["en", "vc", "ro", "qi", "qq"], "k")]
+        saves = [f"v({net[n]})" for n in probes] + ["v(ro)"]
+        lines += control(saves, f"tran 1p {stop * 1e12:.0f}p 0 {tmax:.4g} uic", "kicks.raw")
+        data, _ = self.b.ngspice("kicks", "\n".join(lines) + "\n", stop)
+        t, mid = data["time"], self.vdd / 2
+        edges = {}
+        for n in EDGE_NODES:
+            for way in ("rise", "fall"):
+                e = crossings(t, data[f"v({net[n]})"], mid, way)
+                edges[f"{n} {way}"] = e[e > KICK_FIT_FROM]
+        kicks = np.array(starts)
+        phase, g, fitted, residual = noise.isf_from_edges(edges, kicks, KICK_CHARGE, KICK_SETTLE * period + KICK_WIDTH,
+                                                          period)
+        phase = (phase + KICK_WIDTH / 2 / fitted) % 1.0
+        note(f"kicks: {KICKS} of {KICK_CHARGE * 1e15:g} fC on {STAGE_NODE}, band {band} at {vctrl:.3f} V, period "
+             f"{fitted * 1e12:.2f} ps, edge fit residual {residual * 1e15:.1f} fs; phase step per fC "
+             f"{g.min() * 1e-15:.3f} to {g.max() * 1e-15:.3f} rad, mean {g.mean() * 1e-15:.4f} rad")
+        rise = edges[f"{STAGE_NODE} rise"]
+        before = rise[rise + period < starts[0]]
+        if before.size == 0:
+            raise BenchError("kicks: no whole cycle of the stage node before the first kick")
+        at = before[-1] + np.arange(NOISE_POINTS) * fitted / NOISE_POINTS
+        samples = {n: np.interp(at, t, data[f"v({net[n]})"]) for n in [STAGE_NODE] + held}
+        return phase, g, samples, fixed
+
+    def ring_noise(self, band, vctrl, samples, fixed):
+        """Short-circuit noise current of the stage into its node, held at each sampled point, and the
+        V-to-I's noise at the stages' bias gates referred to vctrl."""
+        found, inner, outside = self.stage_walk()
+        lines = ["* model noise: ring stage through the cycle and the V-to-I", *self.b.includes(),
+                 "Vdd vdd 0 {vdd}"]
+        for j in range(NOISE_POINTS):
+            rename = dict(fixed)
+            rename |= {n: f"h{j}_{n}" for n in outside if n not in fixed}
+            rename |= {n: f"{n}_{j}" for n in inner} | {STAGE_NODE: f"o{j}"}
+            lines += [f"Vo{j} o{j} 0 {samples[STAGE_NODE][j]:.6f} ac 1", f"Ho{j} n{j} 0 Vo{j} 1"]
+            lines += [f"Vh{j}_{k} h{j}_{n} 0 {samples[n][j]:.6f}" for k, n in enumerate(outside) if n not in fixed]
+            for words in found:
+                count = 4 if words[0][0].lower() in "nm" else 2
+                nets = [rename[w] for w in words[1:1 + count]]
+                lines.append(" ".join([f"{words[0]}_{j}", *nets, *words[1 + count:]]))
+        probes = [STAGE_NODE, "pb", "nb"]
+        lines += [*self.probe_cell(probes), f"Vcn vcn 0 {vctrl:.6f} ac 1", "Vva1 va1 0 {vdd/2}",
+                  f"xv vdd 0 vdd vcn {band_bits(band)} rov va1 vpb vnb ring_vco_probe",
+                  *wire_caps(["vcn", "rov"], "n"), OPTIONS, ".control"]
+        for j in range(NOISE_POINTS):
+            lines += [f"noise v(n{j}) Vo{j} {NOISE_SWEEP}", f"setplot noise{2 * j + 1}",
+                      f"wrdata stage_{j}.txt onoise_spectrum"]
+        for k, n in enumerate(("pb", "nb")):
+            lines += [f"noise v(v{n}) Vcn {NOISE_SWEEP}", f"setplot noise{2 * (NOISE_POINTS + k) + 1}",
+                      f"wrdata bias_{n}.txt onoise_spectrum inoise_spectrum"]
+        lines += ["rusage all", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def pump_noise_deck(self, icp, vctrl):
+        """Pump with both sources on into vctrl held at the lock point; the filter with the pump open."""
+        lines = ["* model noise: pump and filter at the lock point", *self.b.includes(), "Vdd vdd 0 {vdd}",
+                 "xb vdd 0 vdd icp imon bias", "Vmon imon 0 0",
+                 f"xp vdd 0 icp vdd 0 vdd 0 {band_bits(icp)} vo charge_pump",
+                 f"Vo vo 0 {vctrl:.6f} ac 1", "Ho np 0 Vo 1",
+                 "xf vdd 0 vf 0 0 0 loop_filter",
+                 # holds vctrl's level at DC only; noiseless, and its 1 TOhm leaves the filter open
+                 "Rh vf vh 1e12 noisy=0", f"Vh vh 0 {vctrl:.6f} ac 1",
+                 *wire_caps(["icp", "imon", "vo", "vf", "vh"], "p"),
+                 # as in the pump table, source stepping finds the operating point of the dummy switches
+                 OPTIONS, ".options gminsteps=0", ".control",
+                 f"noise v(np) Vo {NOISE_SWEEP}", "setplot noise1", "wrdata pump_noise.txt onoise_spectrum",
+                 f"noise v(vf) Vh {NOISE_FILTER_SWEEP}", "setplot noise3", "wrdata filter_noise.txt onoise_spectrum",
+                 "rusage all", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def spectrum(self, name, columns=1):
+        """A wrdata file of noise densities: frequencies and each column squared (per Hz)."""
+        path = self.b.dir / name
+        try:
+            data = np.loadtxt(path, ndmin=2)
+        except (OSError, ValueError) as why:
+            raise BenchError(f"{path}: {why}") from None
+        if data.shape[1] != 2 * columns or data.shape[0] < 4:
+            raise BenchError(f"{path}: {data.shape} values, not rows of {columns} frequency and density pairs")
+        f = data[:, 0]
+        if np.any(np.diff(f) <= 0) or not np.all(np.isfinite(data)) or np.any(data[:, 1::2] <= 0):
+            raise BenchError(f"{path}: the frequencies do not rise or a density is not positive")
+        return f, [data[:, 2 * k + 1] ** 2 for k in range(columns)]
+
+    def noise_inputs(self, band, vctrl, point, f_ring):
+        """Every simulated input of the noise budget at the lock point."""
+        self.b.ngspice("pump_noise", self.pump_noise_deck(point.icp, vctrl), None)
+        phase, g, samples, fixed = self.kick_run(band, vctrl, f_ring)
+        self.b.ngspice("ring_noise", self.ring_noise(band, vctrl, samples, fixed), None)
+        white, flicker = [], []
+        for j in range(NOISE_POINTS):
+            f, (s,) = self.spectrum(f"stage_{j}.txt")
+            w, k = noise.fit_noise(f, s)
+            white.append(w)
+            flicker.append(k)
+        bias = {}
+        for n in ("pb", "nb"):
+            f, (_, referred) = self.spectrum(f"bias_{n}.txt", 2)
+            bias[n] = noise.fit_noise(f, referred)
+        # vctrl-borne noise reaches pb and nb alike and moves both halves of each stage; noise on nb alone
+        # moves only the pull-down half, and so the frequency by half as much
+        bias_white = (3 * bias["pb"][0] + bias["nb"][0]) / 4
+        bias_flicker = (3 * bias["pb"][1] + bias["nb"][1]) / 4
+        f, (s,) = self.spectrum("pump_noise.txt")
+        pump_white, pump_flicker = noise.fit_noise(f, s)
+        filter_f, (filter_v,) = self.spectrum("filter_noise.txt")
+        note(f"stage noise at {NOISE_POINTS} points: white {min(white):.3g} to {max(white):.3g} A^2/Hz, flicker "
+             f"{min(flicker):.3g} to {max(flicker):.3g} A^2; V-to-I at vctrl {bias_white:.3g} V^2/Hz + "
+             f"{bias_flicker:.3g} V^2/f; pump {pump_white:.3g} A^2/Hz + {pump_flicker:.3g} A^2/f with both on")
+        return noise.Inputs(loop=point.loop, f_ring=f_ring, temp=self.b.temp, isf_phase=phase, isf=g,
+                            noise_phase=np.arange(NOISE_POINTS) / NOISE_POINTS, stage_white=np.array(white),
+                            stage_flicker=np.array(flicker), bias_white=bias_white, bias_flicker=bias_flicker,
+                            pump_white=pump_white, pump_flicker=pump_flicker, pump_on=self.pfd_reset,
+                            filter_f=filter_f, filter_v=filter_v, clk_slew=self.slews["clk"],
+                            fb_slew=self.slews["fb"], ref_slew=self.slews["ref"])
 
 
 def overlaps(a_rise, a_fall, b_rise, b_fall):
@@ -336,6 +549,17 @@ def overlaps(a_rise, a_fall, b_rise, b_fall):
             if hi > lo:
                 found.append(hi - lo)
     return np.array(found)
+
+
+def slew(t, v, edges):
+    """Mean slope of v at its crossings, from the samples either side of each (V/s)."""
+    if edges.size == 0:
+        raise BenchError("no edge to take an edge rate from")
+    k = np.clip(np.searchsorted(t, edges), 1, t.size - 1)
+    rates = np.abs((v[k] - v[k - 1]) / (t[k] - t[k - 1]))
+    if not np.all(rates > 0):
+        raise BenchError("an edge has no slope")
+    return float(rates.mean())
 
 
 def after(cause, effect, cname, ename, limit=0.5e-9):
@@ -459,6 +683,8 @@ def run(args):
     figure("bw_min_mhz", min(pt.bw for pt in points) / 1e6)
     figure("bw_max_mhz", max(pt.bw for pt in points) / 1e6)
     figure("pm_min_deg", min(pt.pm for pt in points))
+    mb.pfd_reset = times["pfd_reset"]
+    phase_noise(mb, bench, band, vctrl, points)
     cold = cold_start(bench.dir, bench.vdd, path)
     locked = all(c["locked"] and not c["cal_fail"] for c in cold.values())
     figure("cold_locked", int(locked))
@@ -471,6 +697,29 @@ def run(args):
     figure("pfd_reset_ps", times["pfd_reset"] * 1e12)
     figure("cpu_min", cpu_seconds() / 60, 3)
     return 0
+
+
+def phase_noise(mb, bench, band, vctrl, points):
+    """The noise runs at the 400 MHz lock point of the timing band, the budget, its table and figures."""
+    at = [pt for pt in points if pt.band == band and pt.fref == 400e6]
+    if len(at) != 1:
+        raise BenchError(f"band {band} has no 400 MHz operating point for the noise budget")
+    point = at[0]
+    f_ring = cal.RATIO * point.fref
+    out = noise.budget(mb.noise_inputs(band, vctrl, point, f_ring))
+    path = bench.dir / NOISE_FILE
+    noise.write_table(path, out, f"# generated by bench/loop.py --mode model at corner {bench.corner}, wire "
+                                 f"{bench.wire:g}; phase noise at the ring, band {band}, icp {point.icp}, an estimate "
+                                 "from simulated sensitivities and device noise")
+    for source in noise.SOURCES:
+        note(f"jitter from {source}: {out.jitter[source] * 1e12:.3f} ps ({100 * out.share(source):.1f}%)")
+    l_1mhz = out.ring_l(1e6)
+    note(f"free ring L(1 MHz) {l_1mhz:.1f} dBc/Hz at {f_ring / 1e9:.1f} GHz, "
+         f"{l_1mhz - 20 * math.log10(f_ring / 5.6e9):.1f} dBc/Hz scaled to 5.6 GHz; table in {path}")
+    figure("jitter_ps", out.total * 1e12)
+    for source in noise.SOURCES:
+        figure(f"jitter_{source}_ps", out.jitter[source] * 1e12)
+    figure("ring_l1mhz_dbc", l_1mhz)
 
 
 def timing_band(grid, table, vdd):
