@@ -41,11 +41,14 @@ PFD_GAP = 0.6e-9
 PFD_STOP = 1.3e-9
 OPTIONS = ".options method=trap abstol=1e-10"
 
-# impulse sensitivity: charge kicks on one stage node, spread over the cycle, three periods apart;
+# impulse sensitivity: charge kicks on one stage node, spread over the cycle, about three periods apart;
 # the ring's amplitude recovers within a period, so edges of the period after a kick are left out
 STAGE_NODE = "a1"
 KICKS = 24
-KICK_CHARGE = 2e-15
+KICK_CHARGE = 1e-15
+# kicks stepping by 1/KICKS of a cycle lock to the ring where a kick delays it by as much (2 fC at ss
+# did), so each kick lands a golden-ratio fraction of a cycle after the one before
+KICK_PHASE_STEP = (math.sqrt(5) - 1) / 2
 KICK_WIDTH = 4e-12
 KICK_SPACING = 3
 KICK_SETTLE = 1.0
@@ -404,7 +407,7 @@ class ModelBench:
         probes = [STAGE_NODE] + [n for n in dict.fromkeys(held + [n for n in EDGE_NODES if n != "ro"])
                                  if n != STAGE_NODE]
         net = {n: f"k_{n}" for n in probes} | {"ro": "ro"}
-        starts = [KICK_START + k * KICK_SPACING * period + k / KICKS * period for k in range(KICKS)]
+        starts = kick_times(period)
         peak = 2 * KICK_CHARGE / KICK_WIDTH
         pwl = " ".join(f"{t:.6g} 0 {t + KICK_WIDTH / 2:.6g} {peak:.6g} {t + KICK_WIDTH:.6g} 0" for t in starts)
         stop = starts[-1] + (KICK_SPACING + 0.2) * period
@@ -549,6 +552,11 @@ def overlaps(a_rise, a_fall, b_rise, b_fall):
             if hi > lo:
                 found.append(hi - lo)
     return np.array(found)
+
+
+def kick_times(period):
+    """Start times of the kicks: KICK_SPACING periods apart plus a golden-ratio step of phase each."""
+    return [KICK_START + (k * KICK_SPACING + (k * KICK_PHASE_STEP) % 1.0) * period for k in range(KICKS)]
 
 
 def slew(t, v, edges):

@@ -109,3 +109,14 @@ def test_plot_reads_the_table_and_fails_on_a_garbled_one(tmp_path):
     assert subprocess.run(run, capture_output=True).returncode == 1
     table.write_text("nothing\n")
     assert subprocess.run(run, capture_output=True).returncode == 1
+
+
+def test_kicks_cover_the_cycle_without_locking_to_it():
+    period = 156e-12
+    starts = np.array(mb.kick_times(period))
+    phase = np.sort(((starts - mb.KICK_START) / period) % 1)
+    assert np.max(np.diff(np.append(phase, phase[0] + 1))) < 2 / mb.KICKS
+    # successive kicks move on by far more of a cycle than a kick can shift the ring
+    advance = (np.diff(starts) / period) % 1
+    assert np.all((advance > 0.3) & (advance < 0.7))
+    assert np.all(np.diff(starts) > (mb.KICK_SETTLE + 1) * period)
