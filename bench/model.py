@@ -62,6 +62,10 @@ NOISE_POINTS = 16
 NOISE_SWEEP = "dec 4 1k 100meg"
 NOISE_FILTER_SWEEP = "dec 10 10k 1g"
 STAGE_DEVICES_MAX = 40
+# the nb mirror's own noise: a current into nb alone against a plain ring, read after start-up
+NB_CURRENT = 1e-6
+NB_FROM = 1.0e-9
+NB_STOP = 2.6e-9
 
 
 def band_bits(band):
@@ -347,7 +351,6 @@ class ModelBench:
             raise BenchError(f"pfd: {delay.size} input-to-output delays, 4 due")
         return float(resets.mean()), float(delay.mean())
 
-
     # noise runs: the ring's impulse sensitivity, device noise of one stage through the cycle,
     # the V-to-I, the pump and the filter
 
@@ -502,6 +505,37 @@ class ModelBench:
             raise BenchError(f"{path}: the frequencies do not rise or a density is not positive")
         return f, [data[:, 2 * k + 1] ** 2 for k in range(columns)]
 
+    def nb_share(self, band, vctrl, f_ring, gain_nb, kvco):
+        """The share of the ring's gain that passes through nb: two rings at the lock point, one with
+        NB_CURRENT into nb, give the frequency's slope in nb alone, taken times nb's gain from vctrl."""
+        period = 1 / f_ring
+        lines = ["* model noise: ring frequency against nb alone", *self.b.includes(), *self.probe_cell(["nb", "pb"]),
+                 "Vdd vdd 0 {vdd}", "Ven en 0 PWL(0 0 50p 0 70p {vdd})", f"Vc vc 0 {vctrl:.6f}"]
+        for k in range(2):
+            lines += [f"xr{k} vdd 0 en vc {band_bits(band)} ro{k} nb{k} pb{k} ring_vco_probe",
+                      f"xq{k} vdd 0 ro{k} qi{k} qq{k} quad_div", *wire_caps([f"ro{k}", f"qi{k}", f"qq{k}"], f"s{k}_")]
+        lines += [f"Inb 0 nb1 {NB_CURRENT:g}", *wire_caps(["en", "vc"], "s")]
+        saves = ["v(ro0)", "v(ro1)", "v(nb0)", "v(nb1)", "v(pb0)", "v(pb1)"]
+        lines += control(saves, f"tran 1p {NB_STOP * 1e12:.0f}p 0 {period / KICK_STEPS:.4g} uic", "nb_share.raw")
+        data, _ = self.b.ngspice("nb_share", "\n".join(lines) + "\n", NB_STOP)
+        t = data["time"]
+        window = t >= NB_FROM
+        f, nb, pb = [], [], []
+        for k in range(2):
+            e = crossings(t, data[f"v(ro{k})"], self.vdd / 2, "rise")
+            e = e[e >= NB_FROM]
+            if e.size < 4:
+                raise BenchError(f"nb_share: ring {k} has {e.size} edges after {NB_FROM * 1e9:g} ns")
+            f.append((e.size - 1) / (e[-1] - e[0]))
+            nb.append(float(data[f"v(nb{k})"][window].mean()))
+            pb.append(float(data[f"v(pb{k})"][window].mean()))
+        slope = (f[1] - f[0]) / (nb[1] - nb[0])
+        share = slope * gain_nb / kvco
+        note(f"nb alone: {NB_CURRENT * 1e6:g} uA moves nb {1e3 * (nb[1] - nb[0]):.2f} mV, pb {1e3 * (pb[1] - pb[0]):.3f} "
+             f"mV and the ring {(f[1] - f[0]) / 1e6:.1f} MHz; nb follows vctrl by {gain_nb:.4f}, so {share:.3f} of the "
+             "ring's gain passes through nb")
+        return share
+
     def noise_inputs(self, band, vctrl, point, f_ring):
         """Every simulated input of the noise budget at the lock point."""
         self.b.ngspice("pump_noise", self.pump_noise_deck(point.icp, vctrl), None)
@@ -515,12 +549,12 @@ class ModelBench:
             flicker.append(k)
         bias = {}
         for n in ("pb", "nb"):
-            f, (_, referred) = self.spectrum(f"bias_{n}.txt", 2)
+            f, (out, referred) = self.spectrum(f"bias_{n}.txt", 2)
             bias[n] = noise.fit_noise(f, referred)
-        # vctrl-borne noise reaches pb and nb alike and moves both halves of each stage; noise on nb alone
-        # moves only the pull-down half, and so the frequency by half as much
-        bias_white = (3 * bias["pb"][0] + bias["nb"][0]) / 4
-        bias_flicker = (3 * bias["pb"][1] + bias["nb"][1]) / 4
+            if n == "nb":
+                gain_nb = float(np.median(np.sqrt(out / referred)))
+        share = self.nb_share(band, vctrl, f_ring, gain_nb, point.kvco)
+        bias_white, bias_flicker = noise.bias_noise(bias["pb"], bias["nb"], share)
         f, (s,) = self.spectrum("pump_noise.txt")
         pump_white, pump_flicker = noise.fit_noise(f, s)
         filter_f, (filter_v,) = self.spectrum("filter_noise.txt")

@@ -199,6 +199,26 @@ def fm_noise(kvco, white, flicker):
     return kvco**2 * white, kvco**2 * flicker
 
 
+def bias_noise(pb, nb, share):
+    """White and flicker of the V-to-I referred to vctrl, from those of pb and nb (each referred to vctrl).
+
+    Noise from ahead of pb reaches pb and nb as vctrl does. Noise made in the nb mirror reaches nb
+    alone and moves the ring by share of what vctrl noise of its size would, share being the part of
+    the ring's gain that passes through nb.
+    """
+    if not 0 < share <= 1.2:
+        raise NoiseError(f"a share of {share!r} of the ring's gain through nb is not credible")
+    out = []
+    for p, n in zip(pb, nb):
+        if p < 0 or n < 0:
+            raise NoiseError("a noise density is negative")
+        # nb carries pb's noise as well, so its own part is the difference; fits may differ a little
+        if n < 0.9 * p:
+            raise NoiseError(f"nb's noise {n:.3g} is below pb's {p:.3g}, which reaches nb as well")
+        out.append(p + share**2 * max(n - p, 0.0))
+    return tuple(out)
+
+
 def power_law(f, a, b):
     f = np.asarray(f, dtype=float)
     return a / f**2 + b / f**3

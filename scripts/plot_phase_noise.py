@@ -34,7 +34,7 @@ def main():
         print(f"plot_phase_noise: {args.table} has no column {', '.join(missing)}", file=sys.stderr)
         return 1
     f = data[:, 0]
-    fig, ax = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    fig, ax = plt.subplots(figsize=(6.4, 4.4), dpi=80)
     for name, label in LABELS.items():
         style = dict(color="black", lw=2) if name == "total_dbc" else \
             dict(color="grey", ls="--") if name == "free_ring_dbc" else dict(lw=1)
@@ -42,7 +42,7 @@ def main():
     ax.set_xlabel("offset from the 6.4 GHz carrier (Hz)")
     ax.set_ylabel("L(f) at the ring (dBc/Hz)")
     top = max(data[:, names.index("total_dbc")].max(), data[:, names.index("free_ring_dbc")].max())
-    ax.set_ylim(top - 80, top + 5)
+    ax.set_ylim(top - 100, top + 5)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7, loc="lower left")
     ax.set_title(f"{args.run}\nestimate from simulated sensitivities and device noise", fontsize=8)

@@ -226,3 +226,18 @@ def test_table_round_trip_and_garbled_table(tmp_path):
         noise.read_table(path)
     with pytest.raises(noise.NoiseError):
         noise.read_table(tmp_path / "missing.txt")
+
+
+def test_bias_noise_counts_the_nb_mirror_by_its_share():
+    pb, nb = (3e-15, 1e-9), (1.1e-14, 3e-9)
+    assert noise.bias_noise(pb, nb, 0.5) == pytest.approx(((3 * pb[0] + nb[0]) / 4, (3 * pb[1] + nb[1]) / 4))
+    assert noise.bias_noise(pb, nb, 1.0) == pytest.approx(nb)
+    doubled = noise.bias_noise((6e-15, 2e-9), (2.2e-14, 6e-9), 0.5)
+    assert doubled == pytest.approx(tuple(2 * v for v in noise.bias_noise(pb, nb, 0.5)))
+
+
+@pytest.mark.parametrize("pb, nb, share", [((3e-15, 1e-9), (1e-15, 3e-9), 0.5), ((3e-15, 1e-9), (1e-14, 3e-9), 0.0),
+                                           ((3e-15, 1e-9), (1e-14, 3e-9), -0.5), ((-3e-15, 1e-9), (1e-14, 3e-9), 0.5)])
+def test_bias_noise_garbled_fails(pb, nb, share):
+    with pytest.raises(noise.NoiseError):
+        noise.bias_noise(pb, nb, share)
