@@ -531,9 +531,9 @@ class ModelBench:
             pb.append(float(data[f"v(pb{k})"][window].mean()))
         slope = (f[1] - f[0]) / (nb[1] - nb[0])
         share = slope * gain_nb / kvco
-        note(f"nb alone: {NB_CURRENT * 1e6:g} uA moves nb {1e3 * (nb[1] - nb[0]):.2f} mV, pb {1e3 * (pb[1] - pb[0]):.3f} "
-             f"mV and the ring {(f[1] - f[0]) / 1e6:.1f} MHz; nb follows vctrl by {gain_nb:.4f}, so {share:.3f} of the "
-             "ring's gain passes through nb")
+        note(f"nb alone: {NB_CURRENT * 1e6:g} uA moves nb {1e3 * (nb[1] - nb[0]):.2f} mV, "
+             f"pb {1e3 * (pb[1] - pb[0]):.3f} mV and the ring {(f[1] - f[0]) / 1e6:.1f} MHz; nb follows vctrl "
+             f"by {gain_nb:.4f}, so {share:.3f} of the ring's gain passes through nb")
         return share
 
     def noise_inputs(self, band, vctrl, point, f_ring):
