@@ -457,6 +457,7 @@ class ModelBench:
             rename |= {n: f"{n}_{j}" for n in inner} | {STAGE_NODE: f"o{j}"}
             lines += [f"Vo{j} o{j} 0 {samples[STAGE_NODE][j]:.6f} ac 1", f"Ho{j} n{j} 0 Vo{j} 1"]
             lines += [f"Vh{j}_{k} h{j}_{n} 0 {samples[n][j]:.6f}" for k, n in enumerate(outside) if n not in fixed]
+            lines += wire_caps([f"o{j}", f"n{j}", *(f"h{j}_{n}" for n in outside if n not in fixed)], f"s{j}_")
             for words in found:
                 count = 4 if words[0][0].lower() in "nm" else 2
                 nets = [rename[w] for w in words[1:1 + count]]
@@ -483,7 +484,7 @@ class ModelBench:
                  "xf vdd 0 vf 0 0 0 loop_filter",
                  # holds vctrl's level at DC only; noiseless, and its 1 TOhm leaves the filter open
                  "Rh vf vh 1e12 noisy=0", f"Vh vh 0 {vctrl:.6f} ac 1",
-                 *wire_caps(["icp", "imon", "vo", "vf", "vh"], "p"),
+                 *wire_caps(["icp", "imon", "vo", "np", "vf", "vh"], "p"),
                  # as in the pump table, source stepping finds the operating point of the dummy switches
                  OPTIONS, ".options gminsteps=0", ".control",
                  f"noise v(np) Vo {NOISE_SWEEP}", "setplot noise1", "wrdata pump_noise.txt onoise_spectrum",
