@@ -128,3 +128,10 @@ quad: netlists
 	cat $(CELLS:%=build/cells/%.spice) > build/quad/cells.spice
 	$(PYTHON) bench/quad.py --corner $(CORNER) --wire $(WIRE) --cells build/quad/cells.spice \
 	  --dir build/quad/$(CORNER)_w$(WIRE)
+
+# phase noise by source at tt, wire 1, from the model bench's table (by default of the last whole signoff run)
+NOISE_RUN ?= $(RUNS)/model/tt_wire_1
+NOISE_LABEL ?= signoff run, model bench, tt, wire = 1
+.PHONY: plot-phase-noise
+plot-phase-noise:
+	$(PYTHON) scripts/plot_phase_noise.py $(NOISE_RUN)/phase_noise.txt doc/phase_noise.png --run "$(NOISE_LABEL)"
