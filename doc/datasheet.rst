@@ -474,6 +474,15 @@ For each reference from 300 to 400 MHz in 25 MHz steps and each band whose lock 
 
 K aims R × Icp × Kvco at 2π × 16 × 16.9 MHz. The ring's gain is not uniform over the control window: at tt it is 3.0 GHz/V from 0.20 to 0.25 V and 4.4 GHz/V from 0.30 to 0.40 V, and the gain count measures the secant from 0.3 to 0.7 × vdd. Lock points near 0.20 V therefore get a loop gain 25 to 31% below the aim and those near the top of the window about 15% above it, and the aim sits where both ends stay inside 15 to 30 MHz (the failure note ring_vco gain near the window floor).
 
+Noise
+~~~~~
+
+Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. The model bench measures the ring's impulse sensitivity from 24 charge kicks of 1 fC in one transient at the 6.4 GHz lock point, the device noise of one stage by .noise at 16 bias points of the cycle, the V-to-I's noise referred to vctrl, and the noise of the locked pump and of the filter by .noise. The reference and the dividers are estimates with their reasons. model/noise.py shapes each source by the sampled loop's transfer at the corner and integrates from 100 kHz to 150 MHz. The method and the budget by source are in the phase noise reference (doc/noise.rst).
+
+The V-to-I sets about 80% of the jitter at every corner. The free ring's L(1 MHz) is −70.5 dBc/Hz at 6.4 GHz at tt (model bench, ``signoff sim`` at commit 0eeb37b, wire = 1), about 8 dB above the ring budget of the architecture (Budgets), while the stages alone meet it. The jitter rows are met with the margin given in Results.
+
+.. image:: phase_noise.png
+
 Typical parameters
 ~~~~~~~~~~~~~~~~~~
 
@@ -512,9 +521,12 @@ Verification
    * - loop
      - every cell
      - bench/loop.py, split of the closed loop (below)
+   * - quad
+     - ring_vco, quad_div, both clk_buf, fb_div and quad_monitor as loads
+     - bench/quad.py: the ring nominal at 6.4 GHz, 100 fF on clk and clkq, and for each of 30 fixed seeds a copy of quad_div, clk_buf, fb_div and quad_monitor with its own draw of delvtrand (18 mV/√(nfin × nf) on every FinFET, indaq/mismatch.py), each on its own nominal ring started from the nominal chain's state; rising- and falling-edge quadrature and the duty of clk and clkq at the 50% crossing over two clk cycles
    * - model
      - every cell
-     - bench/loop.py --mode model: block measurements, parameter file, loop transfer over bands and references, and the cold start of the logic with the real-number model at 300 and 400 MHz
+     - bench/loop.py --mode model: block measurements, parameter file, loop transfer over bands and references, the noise budget (Noise below), and the cold start of the logic with the real-number model at 300 and 400 MHz
    * - logic
      - none
      - tb/logic.sh: the logic around the real-number model on model/indaq_params_tt.txt, ten self-checking cases (the model reference, Logic bench)
