@@ -208,12 +208,13 @@ def number(value):
     return f"{value:.4g}".replace("-", "−")
 
 
-def figures_text(result):
+def figures_text(result, extras=True):
     parts = []
     for name, (status, value) in result["rows"].items():
         shown = number(value) if value is not None else "none"
         parts.append(f"{name} {shown}" + ("" if status.startswith("met") else f" ({status})"))
-    parts += [f"{name} {number(value)}" for name, value in result["figures"].items()]
+    if extras:
+        parts += [f"{name} {number(value)}" for name, value in result["figures"].items()]
     return ", ".join(parts)
 
 
@@ -226,7 +227,7 @@ def table(results):
              "   * - Crossing", "     - Bench", "     - Figures (row value; status where not met)", "     - Verdict",
              "     - Run"]
     for r in results:
-        detail = r["note"] or figures_text(r)
+        detail = r["note"] or figures_text(r, extras=False)
         if r["cpu_min"]:
             run = f"{r['cpu_min']} CPU min, commit {r['commit']}"
         else:
@@ -270,6 +271,7 @@ def main(argv=None):
                         help="this crossing only; the other runs of the last table stay in it")
     parser.add_argument("--bench", action="append", choices=BENCHES,
                         help="this bench only; the other runs of the last table stay in it")
+    parser.add_argument("--table", action="store_true", help="write the table of the last runs again, running none")
     args = parser.parse_args(argv)
     root = Path(args.out)
     root.mkdir(parents=True, exist_ok=True)
@@ -278,7 +280,11 @@ def main(argv=None):
     with open(CONFIG, "rb") as handle:
         built = {b["name"] for b in tomllib.load(handle).get("bench", [])}
     commit = revision()
-    previous = load(root / "results.json") if args.crossing or args.bench else []
+    previous = load(root / "results.json") if args.crossing or args.bench or args.table else []
+    if args.table:
+        write_csv(root / "results.csv", previous)
+        (root / "table.rst").write_text(table(previous))
+        return 0
 
     fresh = []
     for crossing, corner, settings in CROSSINGS:

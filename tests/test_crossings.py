@@ -109,11 +109,12 @@ def test_refusal_crash_and_silence_fail(tmp_path, monkeypatch):
 def test_table_names_commit_and_misses():
     results = [dict(crossing="slow_cold", bench="ring", command="c", cpu_min="3.80", outcome="missed", note="",
                     rows={"ring_low": ("met on the schematic", 2.129), "ring_high": ("missed on the schematic", 6.2)},
-                    figures={}, commit="abc1234"),
+                    figures={"band_400": 10}, commit="abc1234"),
                dict(crossing="slow_cold", bench="quad", command="", cpu_min="", outcome="not run", rows={}, figures={},
                     note="no bench quad in signoff/indaq.toml", commit="abc1234")]
     text = cx.table(results)
-    assert "     - ring_low 2.129, ring_high 6.2 (missed on the schematic)" in text
+    assert "     - ring_low 2.129, ring_high 6.2 (missed on the schematic)\n" in text
+    assert cx.figures_text(results[0]).endswith("band_400 10")
     assert "     - 3.80 CPU min, commit abc1234" in text
     assert "     - no bench quad in signoff/indaq.toml" in text and "     - not run" in text
 
