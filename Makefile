@@ -5,7 +5,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 NETLISTS := $(CELLS:%=build/cells/%.spice) build/indaq_pll.spice
 
-.PHONY: all netlists check test signoff clean ring-drift plots loop-full plot-loop-full model-params loop-polarity loop loop-full-agreement results-table
+.PHONY: all netlists check test unit-tests signoff clean ring-drift plots loop-full plot-loop-full model-params loop-polarity loop loop-full-agreement results-table
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -35,11 +35,15 @@ test:
 signoff: netlists
 	signoff run signoff/indaq.toml
 
+# the unit tests run beside the sign-off run and print when they end, so the verdict stays its last line
 check: netlists rtl
-	$(PYTHON) -m pytest -q tests --ignore=tests/long
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
-	signoff run signoff/indaq.toml
+	$(MAKE) --no-print-directory -j2 unit-tests signoff
+
+unit-tests:
+	@mkdir -p build
+	@$(PYTHON) -m pytest -q tests --ignore=tests/long > build/unit-tests.log 2>&1; status=$$?; cat build/unit-tests.log; exit $$status
 
 # longer sweeps, recorded in doc/
 ring-drift: build/cells/ring_vco.spice build/cells/quad_div.spice
