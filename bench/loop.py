@@ -98,16 +98,29 @@ SETTLE_TMAX = 200e-12
 GUARD = ROOT / "bench" / "split_guard.va"
 GUARD_BEFORE = 15e-12
 GUARD_FINE = 5e-12
+# where the pfd holds kit cells, the guard's step stays under this share of the fb edge's 20-80% rise at the
+# pfd input, which stands for their fastest edges at the corner: at ff, wire 1 (6.2 ps) a 5 ps step stalled
+# Newton in the pfd's first reset, and 4 ps did not
+GUARD_RISE_SHARE = 0.66
+KIT_CELL = re.compile(r"_ASAP7_75t_[A-Z]+$")
 GUARD_AFTER = 450e-12
 GUARD_FALL_AFTER = 200e-12
 GUARD_START = 300e-12
 PAIR_CYCLES = 10
 PAIR_STEP = 20e-12
 PAIR_TMAX = 3.1e-12
-# the transistor runs start with the ring and dividers preset, so their edges are whole from the start
-PAIR_FROM = 0.3e-9
-PAIR_GAP = 0.6e-9
+# the transistor runs start from the ring measurement's state SNAP_LEAD ahead of a rising fb edge, which is
+# longer than the ring-to-fb delay, so that edge comes SNAP_LEAD into the run whatever vctrl is; the loop
+# closes on the fb edge one fb period later, with the pfd enabled PFD_LEAD ahead of it, and the run ends
+# PAIR_TAIL after the last reference edge. Both are placed before the run: stopping it to measure fb and
+# resuming with altered sources stalled the time step at ff.
+SNAP_LEAD = 0.4e-9
+PFD_LEAD = 0.5e-9
+PAIR_TAIL = 0.3e-9
+# the first phase error may miss the placed step by this much before the bench stops
+PAIR_PLACE_TOL = 3e-12
 MON_CODE = 32
+PAIR_NETS = {"vdd": "vip", "vss": "0", "ref": "ref", "clk": "clk", "clkq": "clkq", "mon_out": "mon_out"}
 
 
 class BenchError(Exception):
@@ -418,13 +431,20 @@ class Bench:
             snap = list(self.chain_map(chain))
         lines += [OPTIONS, ".control", "set filetype=binary",
                   f"save {' '.join(saves)}" + "".join(f" v({n})" for n in snap), self.tran(tstop, tmax)]
-        lines += [f"meas tran rz{i} find v({n}) at={tstop - 1e-12:g}" for i, n in enumerate(snap)]
+        if snap:
+            # the state SNAP_LEAD ahead of a rising fb edge, so that the transistor runs see fb rise early
+            lines += ["set numdgt=12",
+                      f"meas tran fbs when v(fb{chain})={self.vdd / 2:g} rise=1 from={CHAIN_FROM + SNAP_LEAD:g}",
+                      f"let tsnap = fbs - {SNAP_LEAD:g}", "echo ring-snap $&fbs $&tsnap"]
+            lines += [f"meas tran rz{i} find v({n}) at=$&tsnap" for i, n in enumerate(snap)]
         lines += ["rusage all", f"write {name}.raw {' '.join(saves)}", ".endc", ".end"]
         data, stats = self.ngspice(name, "\n".join(lines) + "\n", tstop)
         if snap:
+            taken = re.search(r"(?m)^ring-snap\s+(\S+)\s+(\S+)", stats["log"])
             found = dict(re.findall(r"(?m)^rz(\d+)\s*=\s*(\S+)", stats["log"]))
-            if len(found) != len(snap):
-                raise BenchError(f"{name}: {len(found)} of {len(snap)} end values read; see {self.dir / (name + '.log')}")
+            if not taken or len(found) != len(snap):
+                raise BenchError(f"{name}: {len(found)} of {len(snap)} node values read before an fb edge; "
+                                 f"see {self.dir / (name + '.log')}")
             mapping = self.chain_map(chain)
             self.ring_state = {mapping[n]: float(found[str(i)]) for i, n in enumerate(snap)}
         self.runs[name] = dict(stats, devices=deck_devices(self.blocks, lines))
@@ -574,7 +594,7 @@ class Bench:
                                   (f"xbi{k}", None, "clk_buf"), (f"xbq{k}", None, "clk_buf"),
                                   (f"xf{k}", fbd, "fb_div")):
             inst = words[0].lower() if words else bufs[qi if fine.startswith("xbi") else qq][0]
-            out |= {f"{fine}.{n}": f"xdut.{inst}.{n}" for n in self.inner_nets(cell)}
+            out |= {f"{fine}.{n}": f"xdut.{inst}.{n}" for n in self.all_nets(cell)}
         return out
 
     def choose_band(self, f_ring, tstop, tmax=None, start=2e-9, min_edges=8, spread=2):
@@ -840,6 +860,13 @@ class Bench:
             f"tfirst={REF_START:g} fine={fine:g} before={GUARD_BEFORE:g} after={GUARD_AFTER:g} "
             f"fall_after={GUARD_FALL_AFTER:g} start={GUARD_START:g} tevent={t_en:g}"])
 
+    def guard_step(self, fb_rise):
+        """The step guard's fine step: shorter at a fast corner where the pfd is built of kit cells."""
+        if "pfd" not in self.blocks:
+            raise BenchError("no pfd cell to set the step guard by")
+        kit = [c for c in called(self.blocks, [["x", "pfd"]]) if KIT_CELL.search(c)]
+        return min(GUARD_FINE, GUARD_RISE_SHARE * fb_rise) if kit else GUARD_FINE
+
     def guard(self):
         out = self.dir / "split_guard.osdi"
         done = subprocess.run(["openvaf", str(GUARD), "-o", str(out)], capture_output=True, text=True)
@@ -893,49 +920,80 @@ class Bench:
         lines += ["rusage all", f"write settle.raw {' '.join(saves)}", ".endc", ".end"]
         return lines, tstop, nodes
 
-    def pair_deck(self, name, band, icp, preset, step, cycles):
+    def pair_deck(self, name, band, icp, preset, step, cycles, fb_period, ref_delay):
         """The whole transistor deck from the preset, closing with fb step late (negative: early).
 
-        The preset holds the settling run's end for bias, pump and filter and the ring measurement's end
-        for the ring, quad_div, buffers and fb_div, so that nothing starts up and kicks vctrl."""
-        t_ref, mid = self.t_ref, self.vdd / 2
+        The preset holds the settling run's end for bias, pump and filter, the ring measurement's state
+        SNAP_LEAD ahead of an fb edge for the ring, quad_div, buffers and fb_div, and the monitor's operating
+        point, so that nothing starts up and kicks vctrl. The loop closes fb_period after that first fb edge;
+        ref_delay is the reference buffer's delay in the settling run."""
+        t_ref = self.t_ref
         width = t_ref / 2 - 20e-12
-        stop = PAIR_FROM + 1.05 * t_ref + 0.1e-9
-        tstop = stop + PAIR_GAP + t_ref + cycles * t_ref + 0.3e-9
-        net = {"vdd": "vip", "vss": "0", "ref": "ref", "clk": "clk", "clkq": "clkq", "mon_out": "mon_out"}
-        levels = self.control_levels(band, icp, en=1, pfd_en="PULSE(0 {vdd} 1 20p 20p 1 2)", mon_en=1,
-                                     mon_strobe=f"PULSE(0 {{vdd}} {t_ref / 2:g} 20p 20p {t_ref - 20e-12:g} "
-                                                f"{2 * t_ref:g})")
-        levels |= {f"mon_code[{b}]": MON_CODE >> b & 1 for b in range(6)}
+        t_close = SNAP_LEAD + fb_period - step
+        td = t_close - ref_delay
+        # whole picoseconds, as the tran line gives it
+        tstop = math.ceil((t_close + cycles * t_ref + PAIR_TAIL) * 1e12) * 1e-12
+        net = dict(PAIR_NETS)
+        levels = self.pair_levels(band, icp)
+        levels["pfd_en"] = f"PWL(0 0 {t_close - PFD_LEAD:.6g} 0 {t_close - PFD_LEAD + 20e-12:.6g} {{vdd}})"
         lines = [f"* loop transistor run, fb {'late' if step > 0 else 'early'}", *self.includes(), f".include {TOP}",
                  "Vip vip 0 {vdd}", "Vbench vbench 0 {vdd}",
-                 f"Vrefin refin 0 PULSE(0 {{vdd}} {REF_START:g} 20p 20p {width:g} {t_ref:g})",
+                 f"Vrefin refin 0 PULSE(0 {{vdd}} {td:.9g} 20p 20p {width:g} {t_ref:g})",
                  f"xref 0 vbench refin ref {REF_BUFFER}",
                  "Cclk clk 0 100f", "Cclkq clkq 0 100f", f"Cwrefin refin 0 {WIRE_CAP}"]
         lines += self.port_lines(net, levels)
         lines.append("xdut " + " ".join(net[p] for p in self.top_ports) + " indaq_pll")
         lines += ic_lines(preset)
         saves = ["v(ref)", "v(xdut.fb)", "v(xdut.vctrl)", "v(xdut.ro)", "i(vip)"]
-        # close on an fb edge predicted from one fb edge and 16 ring periods, at least PAIR_GAP after the stop
-        lines += [SPLIT_OPTIONS, ".control", "set filetype=binary", "set numdgt=12", f"save {' '.join(saves)}",
-                  f"stop when time > {stop:g}",
-                  self.tran(tstop, PAIR_TMAX, uic=False),
-                  f"meas tran r1 when v(xdut.ro)={mid:g} rise=1 from={PAIR_FROM:g}",
-                  f"meas tran r2 when v(xdut.ro)={mid:g} rise={RATIO + 1} from={PAIR_FROM:g}",
-                  f"meas tran fb1 when v(xdut.fb)={mid:g} rise=1 from={PAIR_FROM:g}",
-                  f"meas tran rr when v(ref)={mid:g} rise=1",
-                  "let per = r2 - r1",
-                  f"let tfb = fb1 + per * ceil(({stop:g} + {PAIR_GAP:g} - fb1) / per)",
-                  f"let tclose = tfb - {step:g}",
-                  f"let dbuf = rr - {REF_START:g}",
-                  f"let td = tclose - dbuf - {t_ref:g} * floor((tclose - dbuf) / {t_ref:g})",
-                  f"let ten = tclose - {PAIR_GAP - 0.1e-9:g}",
-                  "echo pair-close $&r1 $&r2 $&fb1 $&rr $&tfb $&td",
-                  f"alter @vrefin[pulse] = [ 0 {self.vdd:g} $&td 20p 20p {width:g} {t_ref:g} ]",
-                  f"alter @vpfd_en[pulse] = [ 0 {self.vdd:g} $&ten 20p 20p 1 2 ]",
-                  "delete all", "resume", "rusage all",
+        lines += [SPLIT_OPTIONS, ".control", "set filetype=binary", f"save {' '.join(saves)}",
+                  self.tran(tstop, PAIR_TMAX, uic=False), "rusage all",
                   f"write {name}.raw {' '.join(saves)}", ".endc", ".end"]
-        return lines, tstop
+        return lines, tstop, t_close
+
+    def pair_levels(self, band, icp):
+        t_ref = self.t_ref
+        levels = self.control_levels(band, icp, en=1, pfd_en="PULSE(0 {vdd} 1 20p 20p 1 2)", mon_en=1,
+                                     mon_strobe=f"PULSE(0 {{vdd}} {t_ref / 2:g} 20p 20p {t_ref - 20e-12:g} "
+                                                f"{2 * t_ref:g})")
+        return levels | {f"mon_code[{b}]": MON_CODE >> b & 1 for b in range(6)}
+
+    def monitor_preset(self, band, icp, held):
+        """The monitor's own nets in the transistor runs' operating point, from an operating point of the
+        monitor alone with its inputs, bias and controls as those runs hold them at time zero. Left to the
+        whole deck, these nets take about a CPU minute of gmin stepping in each run."""
+        words = self.top_instance("quad_monitor")
+        inst = words[0].lower()
+        outer = dict(zip(self.blocks["quad_monitor"][0], device_nets(words)))
+        net = dict(PAIR_NETS)
+        lines = ["* loop monitor preset", *self.includes(), "Vip vip 0 {vdd}"]
+        lines += self.port_lines(net, self.pair_levels(band, icp))
+        conn = []
+        for port, name in outer.items():
+            if name in net:
+                node = net[name]
+                if node in held:
+                    lines.append(f"Vh{node} {node} 0 {held[node]:.9g}")
+            else:
+                node = f"h_{name}"
+                if f"xdut.{name}" not in held:
+                    raise BenchError(f"monitor preset: quad_monitor port {port} is on {name}, "
+                                     "which the preset does not hold")
+                lines.append(f"Vh{node} {node} 0 {held[f'xdut.{name}']:.9g}")
+            conn.append(node)
+        lines.append(f"{inst} {' '.join(conn)} quad_monitor")
+        out = net[outer["out"]]
+        nodes = [f"{inst}.{n}" for n in self.all_nets("quad_monitor")] + [out]
+        lines += [SPLIT_OPTIONS, ".control", "set numdgt=12", "op"]
+        for k, node in enumerate(nodes):
+            lines += [f"let mz{k} = v({node})", f'echo "mz{k} = $&mz{k}"']
+        lines += ["rusage all", ".endc", ".end"]
+        _, stats = self.ngspice("mon_preset", "\n".join(lines) + "\n", None)
+        self.runs["mon_preset"] = dict(stats, devices=deck_devices(self.blocks, lines))
+        values = dict(re.findall(r"(?m)^mz(\d+) = (\S+)\s*$", stats["log"]))
+        if len(values) != len(nodes):
+            raise BenchError(f"monitor preset: {len(values)} of {len(nodes)} node values read; "
+                             f"see {self.dir / 'mon_preset.log'}")
+        return {(f"xdut.{n}" if n != out else n): float(values[str(k)]) for k, n in enumerate(nodes)}
 
     def devices(self):
         return count_devices(self.blocks, "indaq_pll", {})
@@ -949,13 +1007,8 @@ def run_figures(bench, name, label):
     figure(f"{name}_cpu_min", stats["cpu"] / 60, 3, run=label)
 
 
-def pair_run(bench, name, data, log, step, kvco):
+def pair_run(bench, name, data, step, t_close, kvco):
     """Closing edge, per-cycle ring counts, phase errors and end vctrl of one transistor run."""
-    close = re.search(r"(?m)^pair-close" + r"\s+(\S+)" * 6, log)
-    if not close:
-        raise BenchError(f"{name}: the closing edge could not be placed; see {bench.dir / (name + '.log')}")
-    r1, r2, fb1, rr, t_fb, td = map(float, close.groups())
-    t_close = t_fb - step
     t, mid = data["time"], bench.vdd / 2
     ref = crossings(t, data["v(ref)"], mid)
     ref = ref[ref > t_close - bench.t_ref / 4][:PAIR_CYCLES + 1]
@@ -966,13 +1019,18 @@ def pair_run(bench, name, data, log, step, kvco):
     times, errors = phase_errors(ref, fb[fb > t_close - bench.t_ref / 2])
     if times.size != ref.size:
         raise BenchError(f"{name}: {ref.size - times.size} reference edges have no fb edge within half a period")
+    if abs(errors[0] - step) > PAIR_PLACE_TOL:
+        raise BenchError(f"{name}: the first phase error is {errors[0] * 1e12:+.2f} ps against the placed "
+                         f"{step * 1e12:+.0f} ps")
     counts = edges_per_cycle(ref, crossings(t, data["v(xdut.ro)"], mid))
     vc = data["v(xdut.vctrl)"]
     v_end = float(sample_before(t, vc, ref[-1:], LEAD)[0])
     power = average_power(t, data["i(vip)"], bench.vdd, ref[2], ref[-1])
     ripple = tone_amplitude(t, vc, bench.fref, ref[2], PAIR_CYCLES - 2)
-    note(f"transistor {name} run: ring period {(r2 - r1) / RATIO * 1e12:.3f} ps before closing, "
-         f"closing fb edge at {t_fb * 1e9:.4f} ns; errors {errors[0] * 1e12:+.2f} to {errors[-1] * 1e12:+.2f} ps, "
+    first = fb[fb > SNAP_LEAD / 2]
+    note(f"transistor {name} run: first fb edge at {first[0] * 1e12 if first.size else float('nan'):.2f} ps "
+         f"({SNAP_LEAD * 1e12:.0f} ps in the ring measurement), closing reference edge at {ref[0] * 1e9:.4f} ns; "
+         f"errors {errors[0] * 1e12:+.2f} to {errors[-1] * 1e12:+.2f} ps, "
          f"ring periods a cycle {counts.min()} to {counts.max()}, vctrl {v_end:.5f} V at the end, "
          f"own ripple spur {spur_dbc(ripple, kvco, bench.fref):.1f} dBc, power {power * 1e3:.3f} mW")
     return dict(ref=ref, errors=errors, counts=counts, v_end=v_end, power=power, t=t, vctrl=vc)
@@ -1021,7 +1079,9 @@ def run_split(args):
     run_figures(bench, "pump", label)
     run_figures(bench, "preset", label)
 
-    lines, tstop, nodes = bench.settle_deck(ring, preset, args.cycles)
+    fine = bench.guard_step(ring["fb_rise"])
+    note(f"settling run: guard step {fine * 1e12:.2f} ps")
+    lines, tstop, nodes = bench.settle_deck(ring, preset, args.cycles, fine)
     try:
         data, stats = bench.ngspice("settle", "\n".join(lines) + "\n", tstop)
     except BenchError as why:
@@ -1032,8 +1092,8 @@ def run_split(args):
         for suffix in ("log", "err"):
             (bench.dir / f"settle.{suffix}").replace(bench.dir / f"settle_trap.{suffix}")
         note(f"settling run: the time step collapsed under trap (settle_trap.log); run once more with "
-             f"{RETRY_OPTIONS[9:]} and a {GUARD_FINE / 2 * 1e12:g} ps guard step")
-        lines, tstop, nodes = bench.settle_deck(ring, preset, args.cycles, GUARD_FINE / 2, RETRY_OPTIONS)
+             f"{RETRY_OPTIONS[9:]} and a {fine / 2 * 1e12:.3g} ps guard step")
+        lines, tstop, nodes = bench.settle_deck(ring, preset, args.cycles, fine / 2, RETRY_OPTIONS)
         data, stats = bench.ngspice("settle", "\n".join(lines) + "\n", tstop)
         figure("settle_retries", 1)
     bench.runs["settle"] = dict(stats, devices=deck_devices(bench.blocks, lines))
@@ -1123,15 +1183,24 @@ def run_split(args):
             note(f"the model comparison failed: {why}")
             status = 1
 
-    started = []
+    vctrl_node = f"xdut.{bench.net_of('charge_pump', 'vctrl')}"
+    if vctrl_node not in final:
+        raise BenchError(f"settling run: no final value of {vctrl_node}")
+    start = final | bench.ring_state
+    start |= bench.monitor_preset(ring["band"], ring["icp"], start)
+    run_figures(bench, "mon_preset", "monitor preset")
+    fb_period = RATIO / float(ring["fit"].freq(final[vctrl_node]))
+    ref_delay = rr - REF_START
+    started, close_at = [], {}
     try:
         for name, step in (("late", PAIR_STEP), ("early", -PAIR_STEP)):
-            lines, tstop = bench.pair_deck(name, ring["band"], ring["icp"], final | bench.ring_state, step, PAIR_CYCLES)
+            lines, tstop, close_at[name] = bench.pair_deck(name, ring["band"], ring["icp"], start, step, PAIR_CYCLES,
+                                                           fb_period, ref_delay)
             bench.runs[name] = dict(devices=deck_devices(bench.blocks, lines))
-            started.append((name, step, bench.start(name, "\n".join(lines) + "\n")))
+            started.append((name, tstop, bench.start(name, "\n".join(lines) + "\n")))
     finally:
         done, errors_seen = {}, []
-        for name, step, proc in started:
+        for name, tstop, proc in started:
             try:
                 done[name] = bench.finish(proc, tstop)
             except BenchError as why:
@@ -1143,7 +1212,7 @@ def run_split(args):
         data, stats = done[name]
         bench.runs[name] |= stats
         run_figures(bench, name, f"transistor {name} run")
-        runs[name] = pair_run(bench, name, data, stats["log"], step, ring["kvco"])
+        runs[name] = pair_run(bench, name, data, step, close_at[name], ring["kvco"])
     label = "transistor runs"
     counts = np.concatenate([runs["late"]["counts"], runs["early"]["counts"]])
     figure("ring_periods_min", int(counts.min()), run=label)

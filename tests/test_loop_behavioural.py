@@ -52,6 +52,7 @@ def test_split_loop_locks(runs):
     for run_name in ("settle", "late", "early"):
         assert found[f"{run_name}_time_steps"] > 0, log
         assert f"{run_name}_cpu_min" in found, log
+    assert "mon_preset_cpu_min" in found, log
     assert "bench_cpu_min" in found, log
 
 

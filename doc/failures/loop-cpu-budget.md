@@ -1,0 +1,15 @@
+# loop: split bench over its CPU budget
+
+The architecture gives the split loop bench 15 CPU minutes a run. In the clean-clone sign-off run of commit 583dc83 it took 24.3 to 25.8, and about 33 at ff, wire 1, where the settling run stalled under trap and ran again with gear. Run by hand on this machine under load (tt, wire 1, before any change below), it took 26.4: ring measurement 2.5, pump and pfd presets 0.34, settling run 11.8 (30,883 steps), each transistor run 6.0 and 5.8 (10,368 and 10,358 steps).
+
+Cause: BSIM-CMG evaluation is 80 to 90% of every run's analysis time, and ngspice's OSDI devices have no bypass, so a run costs its Newton iterations times its devices. The settling run (506 devices) needs 3.0 iterations an attempt over about 200 accepted and 25 rejected steps a reference cycle for 150 cycles, and each transistor run (703 devices) 4.0 iterations a step over 25 ns at the architecture's largest step of 3.1 ps. At the ten-cycle length and step the transistor runs alone come to about 10 CPU minutes, and the settling run to 11, so the budget cannot be met without shortening a run that the architecture fixes.
+
+Three attempts, each measured against the run before it:
+
+1. Solver and tolerances. The default solver, itl4 = 25, pivtol and pivrel left the settling run's steps and iterations unchanged; vntol = 1e-5 cut the ring measurement's iterations by 2.4%, with frequencies within 20 ppm. LTE control of the kit cells' steps (chgtol = 1e-17, where the default 1e-14 never binds on their sub-femtocoulomb charges) took 1.6 ps steps on every pfd edge and 1.7 times the iterations of the 5 ps guard at ff. None was kept.
+2. Fewer settling-run steps. Guard windows of 330 ps behind a rising edge and 150 ps behind a falling one, against 450 and 200, took 14% fewer steps but only 8% fewer iterations over the first ten cycles at tt, with phase errors within 0.16 ps and vctrl within 9 µV. About a quarter of the steps are spent slowing from the 200 ps largest step to the guard's 5 ps ahead of each edge, and ngspice rejects one step in two there, because it judges each step against the bound at its end; slower approaches cost as many. The windows were kept, since the pfd's reset ends later at ss than at tt and a stall costs a rerun.
+3. Shorter transistor runs. Each run now starts from the ring measurement's state 0.4 ns ahead of an fb edge and closes on the next fb edge, with the reference and pfd enable placed before the run from the stand-in ring's period at the settled vctrl and the reference buffer's delay in the settling run; before, each run measured 16 ring periods, stopped at 3 ns and closed 0.6 to 3.1 ns later. The monitor's nets are preset from an operating point of the monitor alone, which removes about a CPU minute of gmin stepping from each run's operating point. At tt, wire 1 the runs took 9,292 and 9,295 steps and 5.15 and 5.28 CPU minutes, and the bench 24.6 (ring 2.3, presets 0.38, settling run 11.4). Kept.
+
+Figures of the kept change against the run before it (tt, wire 1, schematic): settle_ns 170, phase_offset_ps −13.26 and model_error_pct 16.46 unchanged (the settling run is the same deck); spur_dbc −57.54 against −57.63, power_mw 0.6465 against 0.6466, error_gap_start_ps 39.98 against 39.89, vctrl_late_minus_early_mv 0.390 against 0.397; the first phase errors are +19.11 and −20.86 ps for the placed ±20 ps. The bench stops when a first error misses its step by more than 3 ps.
+
+Open: the bench stays over its 15-minute budget by about 10 CPU minutes a run.
