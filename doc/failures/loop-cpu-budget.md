@@ -6,8 +6,8 @@ Cause: BSIM-CMG evaluation is 80 to 90% of every run's analysis time, and ngspic
 
 Three attempts, each measured against the run before it:
 
-1. Solver and tolerances. The default solver, itl4 = 25, pivtol and pivrel left the settling run's steps and iterations unchanged; vntol = 1e-5 cut the ring measurement's iterations by 2.4%, with frequencies within 20 ppm. LTE control of the kit cells' steps (chgtol = 1e-17, where the default 1e-14 never binds on their sub-femtocoulomb charges) took 1.6 ps steps on every pfd edge and 1.7 times the iterations of the 5 ps guard at ff. None was kept.
-2. Fewer settling-run steps. Guard windows of 330 ps behind a rising edge and 150 ps behind a falling one, against 450 and 200, took 14% fewer steps but only 8% fewer iterations over the first ten cycles at tt, with phase errors within 0.16 ps and vctrl within 9 µV. About a quarter of the steps are spent slowing from the 200 ps largest step to the guard's 5 ps ahead of each edge, and ngspice rejects one step in two there, because it judges each step against the bound at its end; slower approaches cost as many. The windows were kept, since the pfd's reset ends later at ss than at tt and a stall costs a rerun.
+1. Solver and tolerances. The default solver, itl4 = 25, pivtol and pivrel left the settling run's steps and iterations unchanged; vntol = 1e-5 cut the ring measurement's iterations by 2.4%, with frequencies within 12 ppm. LTE control of the kit cells' steps (chgtol = 1e-17, where the default 1e-14 never binds on their sub-femtocoulomb charges) took 1.6 ps steps on every pfd edge and 1.7 times the iterations of the 5 ps guard at ff. None was kept.
+2. Fewer settling-run steps. Guard windows of 330 ps behind a rising edge and 150 ps behind a falling one, against 450 and 200, took 14% fewer steps but only 8% fewer iterations over the first ten cycles at tt, with phase errors within 0.16 ps and vctrl within 9 µV. About a fifth of the steps are spent slowing from the 200 ps largest step to the guard's 5 ps ahead of each edge. ngspice judges each step against the bound at its end, which there is half the step, and the run's 25 rejected steps a cycle match one rejection for each step of those approaches; an approach slow enough to pass that test takes as many steps. The windows were kept, since the pfd's reset ends later at ss than at tt and a stall costs a rerun.
 3. Shorter transistor runs. Each run now starts from the ring measurement's state 0.4 ns ahead of an fb edge and closes on the next fb edge, with the reference and pfd enable placed before the run from the stand-in ring's period at the settled vctrl and the reference buffer's delay in the settling run; before, each run measured 16 ring periods, stopped at 3 ns and closed 0.6 to 3.1 ns later. The monitor's nets are preset from an operating point of the monitor alone, which removes about a CPU minute of gmin stepping from each run's operating point. At tt, wire 1 the runs took 9,292 and 9,295 steps and 5.15 and 5.28 CPU minutes, and the bench 24.6 (ring 2.3, presets 0.38, settling run 11.4). Kept.
 
 Figures of the kept change against the run before it (tt, wire 1, schematic): settle_ns 170, phase_offset_ps −13.26 and model_error_pct 16.46 unchanged (the settling run is the same deck); spur_dbc −57.54 against −57.63, power_mw 0.6465 against 0.6466, error_gap_start_ps 39.98 against 39.89, vctrl_late_minus_early_mv 0.390 against 0.397; the first phase errors are +19.11 and −20.86 ps for the placed ±20 ps. The bench stops when a first error misses its step by more than 3 ps.
