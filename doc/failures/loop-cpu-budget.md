@@ -10,6 +10,18 @@ Three attempts, each measured against the run before it:
 2. Fewer settling-run steps. Guard windows of 330 ps behind a rising edge and 150 ps behind a falling one, against 450 and 200, took 14% fewer steps but only 8% fewer iterations over the first ten cycles at tt, with phase errors within 0.16 ps and vctrl within 9 µV. About a fifth of the steps are spent slowing from the 200 ps largest step to the guard's 5 ps ahead of each edge. ngspice judges each step against the bound at its end, which there is half the step, and the run's 25 rejected steps a cycle match one rejection for each step of those approaches; an approach slow enough to pass that test takes as many steps. The windows were kept, since the pfd's reset ends later at ss than at tt and a stall costs a rerun.
 3. Shorter transistor runs. Each run now starts from the ring measurement's state 0.4 ns ahead of an fb edge and closes on the next fb edge, with the reference and pfd enable placed before the run from the stand-in ring's period at the settled vctrl and the reference buffer's delay in the settling run; before, each run measured 16 ring periods, stopped at 3 ns and closed 0.6 to 3.1 ns later. The monitor's nets are preset from an operating point of the monitor alone, which removes about a CPU minute of gmin stepping from each run's operating point. At tt, wire 1 the runs took 9,292 and 9,295 steps and 5.15 and 5.28 CPU minutes, and the bench 24.6 (ring 2.3, presets 0.38, settling run 11.4). Kept.
 
-Figures of the kept change against the run before it (tt, wire 1, schematic): settle_ns 170, phase_offset_ps −13.26 and model_error_pct 16.46 unchanged (the settling run is the same deck); spur_dbc −57.54 against −57.63, power_mw 0.6465 against 0.6466, error_gap_start_ps 39.98 against 39.89, vctrl_late_minus_early_mv 0.390 against 0.397; the first phase errors are +19.11 and −20.86 ps for the placed ±20 ps. The bench stops when a first error misses its step by more than 3 ps.
+Figures of the kept change against the run before it (tt, wire 1, schematic): settle_ns 170, phase_offset_ps −13.26 and model_error_pct 16.46 unchanged (the settling run is the same deck); spur_dbc −57.54 against −57.63, power_mw 0.6465 against 0.6466, error_gap_start_ps 39.98 against 39.89, vctrl_late_minus_early_mv 0.390 against 0.397; the first phase errors are +19.11 and −20.86 ps for the placed ±20 ps. The bench stops when a first error misses its step by more than 3 ps. Each transistor run's iterations fell from 41,524 to 36,795, and its operating point from 62 s to under 1 s of analysis time.
 
-Open: the bench stays over its 15-minute budget by about 10 CPU minutes a run.
+With these changes (`signoff sim signoff/indaq.toml loop`, wire 1, schematic, on this machine under load):
+
+| Run, CPU minutes (steps) | tt | ss | ff |
+|---|---|---|---|
+| ring measurement | 2.32 | 2.36 | 2.47 |
+| pump and pfd presets, monitor preset | 0.38 | 0.24 | 0.39 |
+| settling run | 11.4 (30,883) | 12.2 (31,070) | 9.05 (36,101) |
+| transistor runs, late and early | 5.15, 5.28 (9,292, 9,295) | 3.91, 3.95 (9,282, 9,295) | 4.09, 4.12 (9,293, 9,306) |
+| whole bench | 24.6 | 22.7 | 20.1 |
+
+The CPU time of a settling-run iteration ranged from 4.8 ms (ff) to 6.6 ms (tt, ss) between these runs with the machine's load, so steps and iterations are the figures to compare. The ff, wire 1 settling run now succeeds at the first attempt (the failure note on the settling run at ff), where the retry alone took 19.5 CPU minutes.
+
+Open: the bench stays over its 15-minute budget by 5 to 10 CPU minutes a run. Closing the transistor runs on the first fb edge instead of the second would save about 800 of their 9,300 steps each, but the ten cycles alone take about 8,100 steps of 3.1 ps at four iterations a step, and the settling run about 104,000 iterations.
