@@ -12,16 +12,19 @@ Three attempts, each measured against the run before it:
 
 Figures of the kept change against the run before it (tt, wire 1, schematic): settle_ns 170, phase_offset_ps −13.26 and model_error_pct 16.46 unchanged (the settling run is the same deck); spur_dbc −57.54 against −57.63, power_mw 0.6465 against 0.6466, error_gap_start_ps 39.98 against 39.89, vctrl_late_minus_early_mv 0.390 against 0.397; the first phase errors are +19.11 and −20.86 ps for the placed ±20 ps. The bench stops when a first error misses its step by more than 3 ps. Each transistor run's iterations fell from 41,524 to 36,795, and its operating point from 62 s to under 1 s of analysis time.
 
-With these changes (`signoff sim signoff/indaq.toml loop`, wire 1, schematic, on this machine under load):
+With these changes (`signoff sim signoff/indaq.toml loop`, schematic, on this machine under load), every run locked and no settling run needed the retry; each cell gives wire 1 / wire 2:
 
 | Run, CPU minutes (steps) | tt | ss | ff |
 |---|---|---|---|
-| ring measurement | 2.32 | 2.36 | 2.47 |
-| pump and pfd presets, monitor preset | 0.38 | 0.24 | 0.39 |
-| settling run | 11.4 (30,883) | 12.2 (31,070) | 9.05 (36,101) |
-| transistor runs, late and early | 5.15, 5.28 (9,292, 9,295) | 3.91, 3.95 (9,282, 9,295) | 4.09, 4.12 (9,293, 9,306) |
-| whole bench | 24.6 | 22.7 | 20.1 |
+| ring measurement | 2.32 / 2.65 | 2.36 / 2.47 | 2.47 / 1.77 |
+| pump, pfd and monitor presets | 0.38 / 0.57 | 0.24 / 0.29 | 0.39 / 0.31 |
+| settling run | 11.4 (30,883) / 9.88 (30,832) | 12.2 (31,070) / 9.92 (30,909) | 9.05 (36,101) / 9.66 (30,722) |
+| transistor run, late | 5.15 (9,292) / 4.58 (9,282) | 3.91 (9,282) / 4.65 (9,292) | 4.09 (9,293) / 4.97 (9,302) |
+| transistor run, early | 5.28 (9,295) / 4.85 (9,295) | 3.95 (9,295) / 4.63 (9,295) | 4.12 (9,306) / 4.77 (9,295) |
+| whole bench | 24.6 / 22.5 | 22.7 / 22.0 | 20.1 / 21.5 |
 
-The CPU time of a settling-run iteration ranged from 4.8 ms (ff) to 6.6 ms (tt, ss) between these runs with the machine's load, so steps and iterations are the figures to compare. The ff, wire 1 settling run now succeeds at the first attempt (the failure note on the settling run at ff), where the retry alone took 19.5 CPU minutes.
+Against the clean-clone run of commit 583dc83 (wire 1 / wire 2): settle_ns 170 / 180, 230 / 215 and 132.5 / 142.5 (ff, wire 1 was 142); phase_offset_ps −13.26 / −15.67, −15.56 / −19.81 and −11.68 / −12.99 (ff, wire 1 was −10.9); model_error_pct 16.46 / 20.92, 18.95 / 24.49 and 13.72 / 17.28 (ff, wire 1 was 13.2); spur_dbc −57.54 / −56.78, −56.44 / −55.64 and −55.75 / −54.82, within 0.5 dB; power_mw 0.6465 / 0.6616, 0.5146 / 0.5301 and 0.6963 / 0.7056, within 0.1%. Only ff, wire 1 runs a different settling deck (4.06 ps guard step).
+
+The CPU time of a settling-run iteration ranged from 4.8 ms (ff) to 6.6 ms (tt, ss) between the wire 1 runs with the machine's load, so steps and iterations are the figures to compare. The ff, wire 1 settling run now succeeds at the first attempt (the failure note on the settling run at ff), where the retry alone took 19.5 CPU minutes.
 
 Open: the bench stays over its 15-minute budget by 5 to 10 CPU minutes a run. Closing the transistor runs on the first fb edge instead of the second would save about 800 of their 9,300 steps each, but the ten cycles alone take about 8,100 steps of 3.1 ps at four iterations a step, and the settling run about 104,000 iterations.
