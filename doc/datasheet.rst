@@ -539,7 +539,7 @@ The loop bench splits the closed loop, because one whole transistor loop takes 1
 1. The ring is measured at the corner to choose the band and vctrl for 6.4 GHz and fit f(vctrl) through five points around the lock point; the same deck measures the ring-to-clk and clk-to-fb delays and the fb edge rate. The pump code is preset at the logic's crossover aim from the gain at the lock point.
 2. An operating point of bias, charge_pump and loop_filter, and a short held transient of the pfd, give every node of these cells settled, so the pump's replica loop does not start from zero.
 3. The settling run keeps bias, pfd, charge_pump and loop_filter as transistors and replaces ring_vco, quad_div, clk_buf and fb_div by a behavioural oscillator and divider fitted in step 1. The loop closes in the second reference cycle with fb 100 ps late and runs 150 reference cycles. It gives settle_ns, phase_offset_ps and model_error_pct, and the plot below.
-4. Two transistor runs of the whole deck, with the monitor running, start from the settling run's end and the ring measurement's end, close with fb 20 ps late and 20 ps early, and run ten reference cycles at a largest step of 3.1 ps. Both must count 16 ring periods in every reference cycle, the late run must end with vctrl above the early run's, and the two phase errors must end closer than the 40 ps they started apart. They give spur_dbc and power_mw.
+4. Two transistor runs of the whole deck, with the monitor running, start from the settling run's end for bias, pump and filter, from the ring measurement's state 0.4 ns before an fb edge for the ring and dividers, and from an operating point of the monitor alone. Each closes on the next fb edge, placed before the run with fb 20 ps late or 20 ps early, and runs ten reference cycles at a largest step of 3.1 ps; the bench stops when a first phase error misses its placed step by more than 3 ps. Both must count 16 ring periods in every reference cycle, the late run must end with vctrl above the early run's, and the two phase errors must end closer than the 40 ps they started apart. They give spur_dbc and power_mw.
 
 locked is 1 only when the settling run locks (over its last 16 cycles the fb-to-ref spread is under 2 ps and vctrl, sampled once a cycle just before the ref edge, drifts less than 1 mV) and both transistor runs show the count and the sign. A test runs the bench on behavioural stand-ins with the pump reversed, which must read unlocked; ``make loop-polarity`` runs the bench on a copy of the transistor design with up and dn swapped, which read locked = 0 with the error growing from 100 to 312 ps in seven cycles (tt, wire = 1, about 20 CPU minutes, outside CI).
 
@@ -664,7 +664,7 @@ The logic bench ran its 10 cases with no failure, and the reset test left no out
      - 29 / 15
      - 10 / 5
 
-The split loop bench costs about 25 CPU minutes a run (settling run 10 to 11, each transistor run 5 to 6.5, ring measurement about 3), against the architecture's budget of 15. At ff, wire = 1 the settling run stalls under trap and is run once more with gear and a finer step (the failure note loop settling run stalls at ff on the kit reference buffer).
+The split loop bench takes 20 to 25 CPU minutes a run (settling run 9 to 12, each transistor run 3.9 to 5.3, ring measurement 1.8 to 2.7, from ``signoff sim`` runs of the loop bench at every corner and wire load at commit 8f1bd04), against the architecture's budget of 15 (the failure note on the split bench's CPU budget). Where the pfd's kit cells switch fastest (ff, wire = 1) the settling run's guard step is 0.66 of the fb edge's rise time, 4.06 ps, and the first attempt succeeds at every corner and wire load; the retry with gear stays as a safety net.
 
 Whole transistor loop
 ---------------------
