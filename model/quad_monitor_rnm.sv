@@ -1,10 +1,10 @@
 `timescale 1ps/1fs
-// quad_monitor: one XOR of two selected clocks, a two-section low-pass, and a clocked comparator
+// quad_monitor: one XOR of two selected clocks, a three-section low-pass, and a clocked comparator
 // against the ladder tap (96 + code)/256 x vdd; out is high while en is low
 module quad_monitor_rnm #(
-  // poles of the two RC sections, ps
-  parameter real TAU1 = 1600.0,
-  parameter real TAU2 = 3600.0
+  // two poles, ps: the low-pass's 4.9 ns pole and its 1.3 and 0.4 ns poles as one
+  parameter real TAU1 = 1700.0,
+  parameter real TAU2 = 4900.0
 ) (
   input logic en,
   input logic clk,

@@ -47,13 +47,14 @@ module mon_seq (
   localparam logic [5:0] ST_DUTY_CODE = 6'd32;
   localparam logic [5:0] ST_DUTY_TOL  = 6'd6;
 
-  // filter settles in 25 ns after a select change: 10 cycles at 400 MHz, 33 ns at 300 MHz;
-  // the duty readings get 40 ns at 400 MHz for their larger ripple at clk
-  localparam logic [4:0] SETTLE_GATE = 5'd10;
-  localparam logic [4:0] SETTLE_DUTY = 5'd16;
-  // ladder settles 4 cycles, strobe 1, comparator output through a synchroniser 2, decide 1
-  localparam logic [4:0] STEP_CYCLES = 5'd8;
-  localparam logic [4:0] STROBE_AT   = 5'd4;
+  // a 64 LSB step settles to a quarter LSB in 29 ns at tt and 42 ns with the passives 20% high:
+  // 17 cycles at 400 MHz; the duty readings get the same, as the third filter section holds their ripple
+  localparam logic [4:0] SETTLE_GATE = 5'd17;
+  localparam logic [4:0] SETTLE_DUTY = 5'd17;
+  // ladder settles 2 cycles, strobe 1, comparator output through a synchroniser 2: the
+  // decision is on the fifth cycle, the first at which the synchronised output is new
+  localparam logic [4:0] STEP_CYCLES = 5'd5;
+  localparam logic [4:0] STROBE_AT   = 5'd2;
 
   typedef enum logic [1:0] {IDLE, SETTLE, STEP} state_t;
 

@@ -347,23 +347,31 @@ C {devices/lab_pin.sym} 1980 950 0 0 {name=l210 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 2020 980 0 1 {name=l211 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 950 0 1 {name=l212 sig_type=std_logic lab=vss}
 T {2 fins: oai stack} 2070 940 0 0 0.16 0.16 {}
-T {two-section low-pass} 2500 -120 0 0 0.3 0.3 {}
+T {three-section low-pass} 2500 -120 0 0 0.3 0.3 {}
 C {devices/res.sym} 2500 0 0 0 {name=R1 value="\{20k*rscale\}" footprint=1206 device=resistor m=1}
 C {devices/lab_pin.sym} 2500 -30 0 0 {name=l213 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 2500 30 0 0 {name=l214 sig_type=std_logic lab=f1}
-T {first pole with the gate's output resistance} 2520 -10 0 0 0.16 0.16 {}
-C {devices/capa.sym} 2500 150 0 0 {name=C1 value="\{120f*cscale\}" footprint=1206 device="ceramic capacitor" m=1}
+T {5 times the gate's output resistance: the mean follows the duty, not the drive} 2520 -10 0 0 0.16 0.16 {}
+C {devices/capa.sym} 2500 150 0 0 {name=C1 value="\{70f*cscale\}" footprint=1206 device="ceramic capacitor" m=1}
 C {devices/lab_pin.sym} 2500 120 0 0 {name=l215 sig_type=std_logic lab=f1}
 C {devices/lab_pin.sym} 2500 180 0 0 {name=l216 sig_type=std_logic lab=vss}
-T {1.6 and 3.6 ns poles: 25 ns settling} 2520 140 0 0 0.16 0.16 {}
-C {devices/res.sym} 2500 300 0 0 {name=R2 value="\{120k*rscale\}" footprint=1206 device=resistor m=1}
+T {poles 0.4, 1.3 and 4.9 ns at tt: a 64 LSB step settles in 29 ns} 2520 140 0 0 0.16 0.16 {}
+C {devices/res.sym} 2500 300 0 0 {name=R2 value="\{50k*rscale\}" footprint=1206 device=resistor m=1}
 C {devices/lab_pin.sym} 2500 270 0 0 {name=l217 sig_type=std_logic lab=f1}
-C {devices/lab_pin.sym} 2500 330 0 0 {name=l218 sig_type=std_logic lab=fout}
-T {second pole} 2520 290 0 0 0.16 0.16 {}
-C {devices/capa.sym} 2500 450 0 0 {name=C2 value="\{20f*cscale\}" footprint=1206 device="ceramic capacitor" m=1}
-C {devices/lab_pin.sym} 2500 420 0 0 {name=l219 sig_type=std_logic lab=fout}
+C {devices/lab_pin.sym} 2500 330 0 0 {name=l218 sig_type=std_logic lab=f2}
+T {second section} 2520 290 0 0 0.16 0.16 {}
+C {devices/capa.sym} 2500 450 0 0 {name=C2 value="\{15f*cscale\}" footprint=1206 device="ceramic capacitor" m=1}
+C {devices/lab_pin.sym} 2500 420 0 0 {name=l219 sig_type=std_logic lab=f2}
 C {devices/lab_pin.sym} 2500 480 0 0 {name=l220 sig_type=std_logic lab=vss}
-T {100 times the comparator gate: small kickback} 2520 440 0 0 0.16 0.16 {}
+T {ripple 0.03 LSB at 1.6 GHz, 0.11 at ff} 2520 440 0 0 0.16 0.16 {}
+C {devices/res.sym} 2500 600 0 0 {name=R3 value="\{80k*rscale\}" footprint=1206 device=resistor m=1}
+C {devices/lab_pin.sym} 2500 570 0 0 {name=l375 sig_type=std_logic lab=f2}
+C {devices/lab_pin.sym} 2500 630 0 0 {name=l376 sig_type=std_logic lab=fout}
+T {third section} 2520 590 0 0 0.16 0.16 {}
+C {devices/capa.sym} 2500 750 0 0 {name=C3 value="\{25f*cscale\}" footprint=1206 device="ceramic capacitor" m=1}
+C {devices/lab_pin.sym} 2500 720 0 0 {name=l377 sig_type=std_logic lab=fout}
+C {devices/lab_pin.sym} 2500 780 0 0 {name=l378 sig_type=std_logic lab=vss}
+T {over 100 times the comparator gate: small kickback} 2520 740 0 0 0.16 0.16 {}
 T {r-2r reference, inverted code} 3000 -120 0 0 0.3 0.3 {}
 C {asap7/pfet.sym} 3000 0 0 0 {name=Nd0p model=pmos_lvt nfin=2}
 C {devices/lab_pin.sym} 3020 -30 0 1 {name=l221 sig_type=std_logic lab=lg0}
