@@ -25,30 +25,30 @@ T {110  clk   0     clk duty} -400 640 0 0 0.25 0.25 {}
 T {111  clkq  0     clkq duty} -400 665 0 0 0.25 0.25 {}
 T {y is XNOR(A, B); out is 1 when the filtered XOR mean is above (96 + code)/256 x vdd; out is 1 while en is low} -400 700 0 0 0.25 0.25 {}
 T {matched complements} 0 -120 0 0 0.3 0.3 {}
-C {asap7/nfet.sym} 0 100 0 0 {name=Nic model=nmos_lvt nfin=2}
+C {asap7/nfet.sym} 0 100 0 0 {name=Nic model=nmos_lvt nfin=4}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l1 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l2 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {2 fins: matches clkq side} 70 90 0 0 0.16 0.16 {}
-C {asap7/pfet.sym} 0 0 0 0 {name=Nicp model=pmos_lvt nfin=2}
+T {4 fins: twin of Niq} 70 90 0 0 0.16 0.16 {}
+C {asap7/pfet.sym} 0 0 0 0 {name=Nicp model=pmos_lvt nfin=4}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l5 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l6 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {2 fins: drives one 1-fin tristate, short complement delay} 70 -10 0 0 0.16 0.16 {}
-C {asap7/nfet.sym} 0 300 0 0 {name=Niq model=nmos_lvt nfin=2}
+T {4 fins: its delay is the one term the difference keeps (+0.2 deg at tt)} 70 -10 0 0 0.16 0.16 {}
+C {asap7/nfet.sym} 0 300 0 0 {name=Niq model=nmos_lvt nfin=4}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l9 sig_type=std_logic lab=clkqb}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l10 sig_type=std_logic lab=clkq}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {2 fins: twin of Nic} 70 290 0 0 0.16 0.16 {}
-C {asap7/pfet.sym} 0 200 0 0 {name=Niqp model=pmos_lvt nfin=2}
+T {4 fins: twin of Nic, equal load on clkq} 70 290 0 0 0.16 0.16 {}
+C {asap7/pfet.sym} 0 200 0 0 {name=Niqp model=pmos_lvt nfin=4}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l13 sig_type=std_logic lab=clkqb}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l14 sig_type=std_logic lab=clkq}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {2 fins: twin of Nicp} 70 190 0 0 0.16 0.16 {}
+T {4 fins: twin of Nicp} 70 190 0 0 0.16 0.16 {}
 C {asap7/pfet.sym} 0 450 0 0 {name=Ns0p model=pmos_lvt nfin=1}
 C {devices/lab_pin.sym} 20 420 0 1 {name=l17 sig_type=std_logic lab=s0b}
 C {devices/lab_pin.sym} -20 450 0 0 {name=l18 sig_type=std_logic lab=sel[0]}
@@ -134,30 +134,30 @@ C {devices/lab_pin.sym} 480 750 0 0 {name=l70 sig_type=std_logic lab=clkq}
 C {devices/lab_pin.sym} 520 780 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 750 0 1 {name=l72 sig_type=std_logic lab=vss}
 T {1 fin: its Miller change with enable stays under 3 % of the input load} 570 740 0 0 0.16 0.16 {}
-C {asap7/pfet.sym} 500 900 0 0 {name=Nta2pd model=pmos_lvt nfin=1}
+C {asap7/pfet.sym} 500 900 0 0 {name=Nta2pd model=pmos_lvt nfin=3}
 C {devices/lab_pin.sym} 520 870 0 1 {name=l73 sig_type=std_logic lab=ta2p}
 C {devices/lab_pin.sym} 480 900 0 0 {name=l74 sig_type=std_logic lab=am0}
 C {devices/lab_pin.sym} 520 930 0 1 {name=l75 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 520 900 0 1 {name=l76 sig_type=std_logic lab=vdd}
-T {1 fin: always on, matches the second B level} 570 890 0 0 0.16 0.16 {}
-C {asap7/pfet.sym} 500 1000 0 0 {name=Nta2pe model=pmos_lvt nfin=1}
+T {3 fins: fast edges at the xnor, whose delays follow the other input's tail} 570 890 0 0 0.16 0.16 {}
+C {asap7/pfet.sym} 500 1000 0 0 {name=Nta2pe model=pmos_lvt nfin=3}
 C {devices/lab_pin.sym} 520 970 0 1 {name=l77 sig_type=std_logic lab=am}
 C {devices/lab_pin.sym} 480 1000 0 0 {name=l78 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 1030 0 1 {name=l79 sig_type=std_logic lab=ta2p}
 C {devices/lab_pin.sym} 520 1000 0 1 {name=l80 sig_type=std_logic lab=vdd}
-T {1 fin: series enable} 570 990 0 0 0.16 0.16 {}
-C {asap7/nfet.sym} 500 1100 0 0 {name=Nta2ne model=nmos_lvt nfin=1}
+T {3 fins: series enable} 570 990 0 0 0.16 0.16 {}
+C {asap7/nfet.sym} 500 1100 0 0 {name=Nta2ne model=nmos_lvt nfin=3}
 C {devices/lab_pin.sym} 520 1070 0 1 {name=l81 sig_type=std_logic lab=am}
 C {devices/lab_pin.sym} 480 1100 0 0 {name=l82 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 520 1130 0 1 {name=l83 sig_type=std_logic lab=ta2n}
 C {devices/lab_pin.sym} 520 1100 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {1 fin: series enable} 570 1090 0 0 0.16 0.16 {}
-C {asap7/nfet.sym} 500 1200 0 0 {name=Nta2nd model=nmos_lvt nfin=1}
+T {3 fins: series enable} 570 1090 0 0 0.16 0.16 {}
+C {asap7/nfet.sym} 500 1200 0 0 {name=Nta2nd model=nmos_lvt nfin=3}
 C {devices/lab_pin.sym} 520 1170 0 1 {name=l85 sig_type=std_logic lab=ta2n}
 C {devices/lab_pin.sym} 480 1200 0 0 {name=l86 sig_type=std_logic lab=am0}
 C {devices/lab_pin.sym} 520 1230 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 1200 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {1 fin: always on, matches the second B level} 570 1190 0 0 0.16 0.16 {}
+T {3 fins: fast edges at the xnor, whose delays follow the other input's tail} 570 1190 0 0 0.16 0.16 {}
 T {input B, first level} 1000 -120 0 0 0.3 0.3 {}
 C {asap7/pfet.sym} 1000 0 0 0 {name=Ntb0pd model=pmos_lvt nfin=1}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l89 sig_type=std_logic lab=tb0p}
@@ -238,54 +238,54 @@ C {devices/lab_pin.sym} 1020 1380 0 1 {name=l139 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1020 1350 0 1 {name=l140 sig_type=std_logic lab=vdd}
 T {1 fin: holds b2 high when sel[1] is high} 1070 1340 0 0 0.16 0.16 {}
 T {input B, second level} 1500 -120 0 0 0.3 0.3 {}
-C {asap7/pfet.sym} 1500 0 0 0 {name=Ntc0pd model=pmos_lvt nfin=1}
+C {asap7/pfet.sym} 1500 0 0 0 {name=Ntc0pd model=pmos_lvt nfin=3}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l141 sig_type=std_logic lab=tc0p}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l142 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l143 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l144 sig_type=std_logic lab=vdd}
-T {1 fin: same as first level} 1570 -10 0 0 0.16 0.16 {}
-C {asap7/pfet.sym} 1500 100 0 0 {name=Ntc0pe model=pmos_lvt nfin=1}
+T {3 fins: matches the A side's second level} 1570 -10 0 0 0.16 0.16 {}
+C {asap7/pfet.sym} 1500 100 0 0 {name=Ntc0pe model=pmos_lvt nfin=3}
 C {devices/lab_pin.sym} 1520 70 0 1 {name=l145 sig_type=std_logic lab=bm}
 C {devices/lab_pin.sym} 1480 100 0 0 {name=l146 sig_type=std_logic lab=sel[2]}
 C {devices/lab_pin.sym} 1520 130 0 1 {name=l147 sig_type=std_logic lab=tc0p}
 C {devices/lab_pin.sym} 1520 100 0 1 {name=l148 sig_type=std_logic lab=vdd}
-T {1 fin: series enable} 1570 90 0 0 0.16 0.16 {}
-C {asap7/nfet.sym} 1500 200 0 0 {name=Ntc0ne model=nmos_lvt nfin=1}
+T {3 fins: series enable} 1570 90 0 0 0.16 0.16 {}
+C {asap7/nfet.sym} 1500 200 0 0 {name=Ntc0ne model=nmos_lvt nfin=3}
 C {devices/lab_pin.sym} 1520 170 0 1 {name=l149 sig_type=std_logic lab=bm}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l150 sig_type=std_logic lab=s2b}
 C {devices/lab_pin.sym} 1520 230 0 1 {name=l151 sig_type=std_logic lab=tc0n}
 C {devices/lab_pin.sym} 1520 200 0 1 {name=l152 sig_type=std_logic lab=vss}
-T {1 fin: series enable} 1570 190 0 0 0.16 0.16 {}
-C {asap7/nfet.sym} 1500 300 0 0 {name=Ntc0nd model=nmos_lvt nfin=1}
+T {3 fins: series enable} 1570 190 0 0 0.16 0.16 {}
+C {asap7/nfet.sym} 1500 300 0 0 {name=Ntc0nd model=nmos_lvt nfin=3}
 C {devices/lab_pin.sym} 1520 270 0 1 {name=l153 sig_type=std_logic lab=tc0n}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l154 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 1520 330 0 1 {name=l155 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 300 0 1 {name=l156 sig_type=std_logic lab=vss}
-T {1 fin: same as first level} 1570 290 0 0 0.16 0.16 {}
-C {asap7/pfet.sym} 1500 450 0 0 {name=Ntc1pd model=pmos_lvt nfin=1}
+T {3 fins: matches the A side's second level} 1570 290 0 0 0.16 0.16 {}
+C {asap7/pfet.sym} 1500 450 0 0 {name=Ntc1pd model=pmos_lvt nfin=3}
 C {devices/lab_pin.sym} 1520 420 0 1 {name=l157 sig_type=std_logic lab=tc1p}
 C {devices/lab_pin.sym} 1480 450 0 0 {name=l158 sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} 1520 480 0 1 {name=l159 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1520 450 0 1 {name=l160 sig_type=std_logic lab=vdd}
-T {1 fin: same as first level} 1570 440 0 0 0.16 0.16 {}
-C {asap7/pfet.sym} 1500 550 0 0 {name=Ntc1pe model=pmos_lvt nfin=1}
+T {3 fins: matches the A side's second level} 1570 440 0 0 0.16 0.16 {}
+C {asap7/pfet.sym} 1500 550 0 0 {name=Ntc1pe model=pmos_lvt nfin=3}
 C {devices/lab_pin.sym} 1520 520 0 1 {name=l161 sig_type=std_logic lab=bm}
 C {devices/lab_pin.sym} 1480 550 0 0 {name=l162 sig_type=std_logic lab=s2b}
 C {devices/lab_pin.sym} 1520 580 0 1 {name=l163 sig_type=std_logic lab=tc1p}
 C {devices/lab_pin.sym} 1520 550 0 1 {name=l164 sig_type=std_logic lab=vdd}
-T {1 fin: series enable} 1570 540 0 0 0.16 0.16 {}
-C {asap7/nfet.sym} 1500 650 0 0 {name=Ntc1ne model=nmos_lvt nfin=1}
+T {3 fins: series enable} 1570 540 0 0 0.16 0.16 {}
+C {asap7/nfet.sym} 1500 650 0 0 {name=Ntc1ne model=nmos_lvt nfin=3}
 C {devices/lab_pin.sym} 1520 620 0 1 {name=l165 sig_type=std_logic lab=bm}
 C {devices/lab_pin.sym} 1480 650 0 0 {name=l166 sig_type=std_logic lab=sel[2]}
 C {devices/lab_pin.sym} 1520 680 0 1 {name=l167 sig_type=std_logic lab=tc1n}
 C {devices/lab_pin.sym} 1520 650 0 1 {name=l168 sig_type=std_logic lab=vss}
-T {1 fin: series enable} 1570 640 0 0 0.16 0.16 {}
-C {asap7/nfet.sym} 1500 750 0 0 {name=Ntc1nd model=nmos_lvt nfin=1}
+T {3 fins: series enable} 1570 640 0 0 0.16 0.16 {}
+C {asap7/nfet.sym} 1500 750 0 0 {name=Ntc1nd model=nmos_lvt nfin=3}
 C {devices/lab_pin.sym} 1520 720 0 1 {name=l169 sig_type=std_logic lab=tc1n}
 C {devices/lab_pin.sym} 1480 750 0 0 {name=l170 sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} 1520 780 0 1 {name=l171 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 750 0 1 {name=l172 sig_type=std_logic lab=vss}
-T {1 fin: same as first level} 1570 740 0 0 0.16 0.16 {}
+T {3 fins: matches the A side's second level} 1570 740 0 0 0.16 0.16 {}
 T {xnor of am and bm} 2000 -120 0 0 0.3 0.3 {}
 C {asap7/pfet.sym} 2000 0 0 0 {name=Nxdp1 model=pmos_lvt nfin=1}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l173 sig_type=std_logic lab=nd}
