@@ -64,7 +64,7 @@ OPTIONS = ".options method=trap abstol=1e-10"
 # XNOR mean of sel 000 at zero skew, seen in the first cut: the filter's idle state
 IDLE_MEAN = 0.53
 FILTER_NODES = ("f1", "f2", "fout")
-# the bridges' A devices lower trtol to 1 for the whole deck; the analog part keeps ngspice's default
+# the bridges' A devices lower trtol to 1 for the whole deck; 7, the analog default, stalls at reset
 XTRTOL = 3
 # two duty readings are shared only between runs whose clk and clkq duty agree this closely
 SHARE_TOL_PCT = 0.05
@@ -103,7 +103,7 @@ def rtl_timing(path=MON_SEQ):
 def reading_ends(timing, count):
     """Reference edges after the run edge at which each of the first count readings ends."""
     ends, edge = [], 0
-    for k, sel in enumerate(READING_SELS[:count]):
+    for sel in READING_SELS[:count]:
         settle = timing["settle_duty"] if sel[:2] == "11" else timing["settle_gate"]
         edge += settle + 6 * timing["step_cycles"]
         ends.append(edge)

@@ -7,3 +7,5 @@ The monitor bench's first run (tt, wire 1, commit f4ad025, 12 cases) missed the 
 Cause, from the filter output with the selection held (tt, wire 1, ±10° at the monitor's inputs): the edges at the gate's inputs am and bm move exactly with the skew, but the gate's delay from each input edge to its output changes by 0.5 to 1.4 ps as the time since the other input's last edge changes, so the XOR pulses widen 6.6% faster than the skew. The same held, within 1%, with the gate rebuilt as pass gates and no floating stack node, so the stack nodes are not the cause; the gate's delays follow the tail of the other input, driven by 1-fin stages. The offset is the complement inverter's delay, which only the 011 reading carries.
 
 Fix, in part: 3-fin second-level selectors (ta2, tc0, tc1) and 4-fin complement inverters. The same held-selection runs give a gain of 4.1% over 4/T (was 5.4%) and an offset of +0.21° (was −0.52°), so the error before quantization is at most 0.62° at ±10° (was 1.06°).
+
+With these, the monitor bench at tt, wire 1 (commit 36b4b12) meets the row at 1.27°, seed 2 at +10°; its nominal cases read −0.56°, −0.28°, +0.34°, +0.61° and +0.89° off at −10°, −5°, 0°, +5° and +10°. Mismatch moves the gain by a few percent (seed 2 reads ±11.25° at ±10°), so the margin is 0.23°. Left open: the remaining 4% of gain.
