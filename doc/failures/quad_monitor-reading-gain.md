@@ -9,3 +9,4 @@ Cause, from the filter output with the selection held (tt, wire 1, ±10° at the
 Fix, in part: 3-fin second-level selectors (ta2, tc0, tc1) and 4-fin complement inverters. The same held-selection runs give a gain of 4.1% over 4/T (was 5.4%) and an offset of +0.21° (was −0.52°), so the error before quantization is at most 0.62° at ±10° (was 1.06°).
 
 With these, the monitor bench at tt, wire 1 (commit 36b4b12) meets the row at 1.27°, seed 2 at +10°; its nominal cases read −0.56°, −0.28°, +0.34°, +0.61° and +0.89° off at −10°, −5°, 0°, +5° and +10°. Mismatch moves the gain by a few percent (seed 2 reads ±11.25° at ±10°), so the margin is 0.23°. Left open: the remaining 4% of gain.
+Outside sign-off, the bench's nominal cases alone (`bench/monitor.py --no-seeds`, wire 1) read at most 1.24° off at ss (+10°) and 0.62° at ff (+5°); the seeds were not run there, and at ss they may take the row past 1.5°.
