@@ -145,3 +145,12 @@ plot-phase-noise:
 .PHONY: crossings
 crossings: netlists
 	$(PYTHON) scripts/crossings.py --out build/crossings
+
+# the monitor bench at one corner, outside sign-off: about 80 CPU minutes a run, over the architecture's 5
+.PHONY: monitor
+monitor: netlists
+	@mkdir -p build/monitor
+	cat $(CELLS:%=build/cells/%.spice) > build/monitor/cells.spice
+	$(PYTHON) bench/monitor.py --corner $(CORNER) --wire $(WIRE) --cells build/monitor/cells.spice \
+	  --dir build/monitor/$(CORNER)_w$(WIRE) > build/monitor/$(CORNER)_w$(WIRE).txt 2> build/monitor/$(CORNER)_w$(WIRE).log; \
+	  status=$$?; cat build/monitor/$(CORNER)_w$(WIRE).txt; exit $$status
