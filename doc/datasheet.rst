@@ -127,8 +127,8 @@ Blocks
      - R = 15 kΩ·rscale and C1 = 5 pF·cscale in series, C2 = 125 fF·cscale. While pre is high a transmission gate puts the chosen tap of a resistor ladder onto the C1 node and a second gate shorts R, so both capacitors settle together; the ladder's head and foot switches cut its current while pre is low.
      - 48 FinFETs, 5 R, 2 C
    * - quad_monitor
-     - First cut: matched complements of clk and clkq, a two-level selector into one XNOR gate, a two-section RC filter, a 6-bit R-2R reference over 0.375 to 0.621 × vdd and a clocked comparator whose output is 1 when the XOR mean is above (96 + code)/256 × vdd.
-     - 84 FinFETs, 16 R, 3 C
+     - Matched complements of clk and clkq, a two-level selector with 3-fin second-level devices into one XNOR gate, a three-section RC filter (20 kΩ/70 fF, 50 kΩ/15 fF, 80 kΩ/25 fF), a 6-bit R-2R reference over 0.375 to 0.621 × vdd and a clocked comparator whose output is 1 when the XOR mean is above (96 + code)/256 × vdd.
+     - 84 FinFETs, 17 R, 4 C
    * - indaq_ctrl
      - Synthesisable SystemVerilog: start-up sequencer, band search, gain count and pump code, lock detection, watchdog, monitor sequencer and APB-lite registers (Calibration logic below). ``make rtl`` synthesises it against the kit's RVT typical Liberty.
      - 2,830 cells, 402.7 µm² (Yosys, before placement)
@@ -213,7 +213,7 @@ The clk counter for lock detection is Gray-coded, runs on the falling edge of cl
 Quadrature monitor
 ~~~~~~~~~~~~~~~~~~
 
-Each reading selects a pair at the cell's one gate and finds, by a 6-bit successive approximation over mon_code, the code c at which the filtered XOR mean m crosses (96 + c)/256 × vdd, so c = floor(256 m) − 96. mon_en is high only while readings run. After a select change the filter settles for 10 cycles (25 ns at 400 MHz, 33 ns at 300 MHz), 16 cycles for the duty readings; each of the six steps gives the ladder 4 cycles, strobes the comparator for one cycle and takes mon_out through two flip-flops, 8 cycles in all.
+Each reading selects a pair at the cell's one gate and finds, by a 6-bit successive approximation over mon_code, the code c at which the filtered XOR mean m crosses (96 + c)/256 × vdd, so c = floor(256 m) − 96. mon_en is high only while readings run. After a select change the filter settles for 17 cycles (42.5 ns at 400 MHz, 57 ns at 300 MHz; a 64-LSB step settles to a quarter LSB in 29 ns at tt and 42 ns with the passives 20% high). Each of the six steps gives the ladder 2 cycles, strobes the comparator for one cycle and takes mon_out through two flip-flops, 5 cycles in all, so a reading takes 47 cycles.
 
 With clk high for Di and clkq high for Dq of the clk period, and clkq's rising edge d of a period later than a quarter period after clk's, the XOR means are:
 
@@ -249,10 +249,10 @@ The self-test takes three readings and passes when all three hold: 0 from clk wi
      - Reference cycles
      - Readings
    * - quadrature (CTRL.mon_run)
-     - 245
+     - 189
      - 000, 011, 110, 111
    * - self-test (CTRL.self_test)
-     - 181
+     - 142
      - 100, 010, 110
 
 Registers
