@@ -137,3 +137,38 @@ The revision moved the closed loop in CI to the split run of the specification, 
      - medium
      - Not built in this change. An always-on window reference at about 0.25 V and vdd − 0.25 V, inside the window by the 3σ offset and a margin; the largest band step in use, about 80 mV of vctrl at ss, must land between the two thresholds.
      - pending: ``ring_band_tracking``; once built, the logic bench's band-tracking case, the window detector's bench and a rerun of the ring drift study
+
+Findings from the quadrature, monitor and noise benches
+-------------------------------------------------------
+
+The benches built after the revision found four more faults in the plan. They were found by running the benches, not by an independent review, and each is checked against the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The ring's V-to-I adds about 71 nV/√Hz of white noise referred to vctrl at tt, which a Kvco of 4.9 GHz/V turns into 80% of the jitter. The free ring's L(1 MHz) is −70.5 dBc/Hz at 6.4 GHz, about 8 dB above the ring budget of −80 dBc/Hz at 5.6 GHz; the stages alone meet it. Jitter is 3.1 to 3.7 ps at the corners against 5, and 4.14 and 4.19 ps at the fast, hot, low-supply crossings against the stretch row's 4.
+     - medium
+     - Not made in this change. The V-to-I's noise can be filtered at its mirror gates or lowered with longer (stacked) input devices; ring_vco is unchanged, so every ring and loop row stands as measured.
+     - model rows ``jitter`` and ``jitter_stretch``; the crossings record
+   * - 20
+     - The gain count measures the ring's secant from 0.3 to 0.7 × vdd. At ss, 0 °C with the passives at 0.8, band 14 at 400 MHz locks at 0.212 V, where the gain is 0.59 of the secant, and the bandwidth falls to 13.47 MHz against at least 15; the plan allows ±8% for the gain at the lock point.
+     - high
+     - Not made in this change: a gain count around the lock point, a V-to-I whose gain holds down to 0.20 V, or band tracking's lower threshold would mend it.
+     - pending: ``crossing_bandwidth_cold_small_passives``; own rows at ss and 0 °C for the bandwidth, phase margin and cold start
+   * - 21
+     - The monitor's XOR gate delays an edge of one input by 0.5 to 1.4 ps more or less as the time since the other input's last edge changes, so the difference of the two quadrature readings grows 5.4% faster than the skew and the first cut read 1.72° off at tt with a mismatch seed.
+     - medium
+     - 3-fin second-level selectors and 4-fin complement inverters: the gain error is 4.1% and the offset +0.21°, and the row is met at tt with 0.23° to spare.
+     - monitor row (``make monitor``); pending: ``quad_monitor_final``
+   * - 22
+     - The monitor budget of finding 10 counted the filter's settling but not the successive approximation. A reading takes 47 reference cycles, a case four readings and the bench twelve cases, about 4.7 µs at 1.6 GHz on transistors and about 80 CPU minutes a run against 5.
+     - high
+     - Not made in this change: the monitor bench runs outside CI, and the monitor row stays pending. A shorter sequence or a bench that checks the comparator and the filter in separate runs would be needed.
+     - pending: ``monitor_cpu_budget`` and ``indaq:spec:monitor``
