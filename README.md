@@ -60,8 +60,12 @@ make check
 | `make model`, `make logic` | build the real-number model in Icarus and lint it in Verilator; run the logic bench |
 | `make model-params` | regenerate model/indaq_params_tt.txt from the model bench at tt |
 | `make loop-full CORNER=tt WIRE=1` | the whole transistor loop at one corner, about two CPU hours |
+| `make quad CORNER=tt WIRE=1` | the quad bench at one corner outside the sign-off tool, about 4 CPU minutes |
+| `make monitor CORNER=tt WIRE=1` | the monitor bench at one corner, outside CI, about 80 CPU minutes |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (doc/crossings.rst) |
 | `make ring-drift` | the ring drift study |
-| `make plots` | redraw the plots in doc/ from the last whole `signoff run` |
+| `make plots`, `make plot-phase-noise` | redraw the plots in doc/ from the last whole `signoff run` |
+| `make results-table RUN="..."` | write the datasheet's results table (doc/results.rst) from the last whole `signoff run` |
 
 `signoff` is the project's sign-off tool, and the project needs it: it is installed on the chip image with ngspice, xschem, Icarus, Verilator, Yosys and the ASAP7 kit. Its last line is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason.
 
@@ -72,10 +76,10 @@ make check
 | xschem/ | leaf cells as xschem schematics, the device symbols and the kit cell symbols |
 | spice/ | the analog top, indaq_pll |
 | rtl/ | the calibration logic indaq_ctrl, one module a file |
-| model/ | the real-number SystemVerilog model, the Python loop budget, the parameter file and the model comparison |
+| model/ | the real-number SystemVerilog model, the Python loop and noise budgets, the parameter file and the model comparison |
 | tb/ | the logic bench, the reset test and the cold start |
-| bench/ | the ring deck and the loop and model bench |
-| indaq/ | measurement code used by the benches |
+| bench/ | the ring deck, the loop and model bench, the quad bench and the monitor bench |
+| indaq/ | measurement code used by the benches and the seeded mismatch generator |
 | scripts/ | netlist post-processing, synthesis and plots |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, model reference, design review, design failure notes and plots |
