@@ -64,6 +64,9 @@ NOISE_FILTER_SWEEP = "dec 10 10k 1g"
 STAGE_DEVICES_MAX = 40
 # the nb mirror's own noise: a current into nb alone against a plain ring, read after start-up
 NB_CURRENT = 1e-6
+# above about 30 MHz the pump's density rises through its parasitic feed-through, which W + K/f cannot follow
+# (27% misfit at ss under the half-mirror fault); the loop low-passes pump noise there, so the fit stops at 10 MHz
+PUMP_FIT_MAX = 10e6
 NB_FROM = 1.0e-9
 NB_STOP = 2.6e-9
 
@@ -557,7 +560,8 @@ class ModelBench:
         share = self.nb_share(band, vctrl, f_ring, gain_nb, point.kvco)
         bias_white, bias_flicker = noise.bias_noise(bias["pb"], bias["nb"], share)
         f, (s,) = self.spectrum("pump_noise.txt")
-        pump_white, pump_flicker = noise.fit_noise(f, s)
+        below = f <= PUMP_FIT_MAX
+        pump_white, pump_flicker = noise.fit_noise(f[below], s[below])
         filter_f, (filter_v,) = self.spectrum("filter_noise.txt")
         note(f"stage noise at {NOISE_POINTS} points: white {min(white):.3g} to {max(white):.3g} A^2/Hz, flicker "
              f"{min(flicker):.3g} to {max(flicker):.3g} A^2; V-to-I at vctrl {bias_white:.3g} V^2/Hz + "
