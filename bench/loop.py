@@ -32,17 +32,10 @@ from indaq.measure import (  # noqa: E402
     tone_amplitude,
 )
 from indaq.netlist import logical_lines  # noqa: E402
+from indaq.kit import CORNERS, MODELS, OSDI  # noqa: E402
 from indaq.raw import read_raw  # noqa: E402
 from model.calibration import CROSSOVER as CROSSOVER_AIM  # noqa: E402
 
-CORNERS = {
-    "tt": dict(process="tt", vdd=0.70, temp=25, rscale=1.0, cscale=1.0),
-    "ss": dict(process="ss", vdd=0.665, temp=105, rscale=1.2, cscale=1.2),
-    "ff": dict(process="ff", vdd=0.735, temp=0, rscale=0.8, cscale=0.8),
-}
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODELS = str(PDK_ROOT / "asap7" / "models" / "ngspice" / "7nm_{}.pm")
-OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 TOP = ROOT / "build" / "indaq_pll.spice"
 REF_BUFFER = "BUFx2_ASAP7_75t_R"
 

@@ -17,16 +17,9 @@ from indaq import mismatch  # noqa: E402
 from indaq.measure import crossings, frequency  # noqa: E402
 from indaq.netlist import logical_lines  # noqa: E402
 from indaq.quadrature import quadrature, worst  # noqa: E402
+from indaq.kit import CORNERS, MODELS, OSDI  # noqa: E402
 from indaq.raw import read_raw  # noqa: E402
 
-CORNERS = {
-    "tt": dict(process="tt", vdd=0.70, temp=25, rscale=1.0, cscale=1.0),
-    "ss": dict(process="ss", vdd=0.665, temp=105, rscale=1.2, cscale=1.2),
-    "ff": dict(process="ff", vdd=0.735, temp=0, rscale=0.8, cscale=0.8),
-}
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODELS = str(PDK_ROOT / "asap7" / "models" / "ngspice" / "7nm_{}.pm")
-OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 KIT_CELLS = ROOT / "scripts" / "kit_cells.py"
 
 CHAIN = ("ring_vco", "quad_div", "clk_buf", "fb_div", "quad_monitor")

@@ -15,9 +15,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from indaq import measure  # noqa: E402
+from indaq.kit import MODELS  # noqa: E402
 from indaq.raw import read_raw  # noqa: E402
 
-MODELS = "/opt/pdk/asap7/models/ngspice/7nm_{}.pm"
 PROCESSES = {"tt": ("TT", 1.0), "ss": ("SS", 1.2), "ff": ("FF", 0.8)}
 EXTREMES = ((0, 0.665), (0, 0.735), (105, 0.665), (105, 0.735))
 TARGETS_GHZ = (4.8, 5.6, 6.4)
