@@ -18,30 +18,23 @@ A three-stage current-starved ring with 32 switched-capacitor bands runs at 4.8 
 
 ## Results
 
-Every figure below comes from a whole `signoff run` of commit 583dc83, run by `.ci/run` on a clean clone with an empty HOME, on the schematic netlists; each cell gives wire = 1 / wire = 2 (nominal and doubled wire loads). The model rows are from the model bench (block measurements of the schematic at the corner, then the Python loop budget and the real-number model); the loop rows are from the split loop bench (settling run with a behavioural ring and dividers, two ten-cycle runs of the whole transistor deck). Limits are the specification's. At ff, wire = 1 the loop figures were printed by the bench but not judged in that run, because the bench's note quoted ngspice's message from a stalled first settling run; the following commit names the log instead, and its whole run is CI's.
+The figures below are the worst over tt, ss and ff at wire = 1 and wire = 2, from the whole `signoff run` of commit 221dc44 that `.ci/run` made on a clean clone with an empty HOME, on the schematic netlists. The datasheet (doc/datasheet.rst) gives every row at each corner and wire load, generated from that run.
 
-| Row | Limit | tt | ss | ff | Bench |
-|---|---|---|---|---|---|
-| Lowest band at vctrl = 0.20 V (GHz) | at most 4.8 | 3.014 / 3.006 | 2.309 / 2.303 | 4.236 / 4.224 | ring |
-| Highest band at vctrl = vdd − 0.20 V (GHz) | at least 6.4 | 10.38 / 10.09 | 7.629 / 7.417 | 14.21 / 13.83 | ring |
-| Smallest overlap of adjacent bands (%) | at least 5 | 18 / 17.3 | 12 / 11.5 | 20.7 / 17.8 | ring |
-| Lowest closed-loop bandwidth (MHz) | at least 15 | 16.59 / 16 | 20.32 / 17.21 | 15.84 / 16.65 | model |
-| Highest closed-loop bandwidth (MHz) | at most 30 | 28.97 / 29.25 | 27.49 / 28.28 | 27.84 / 28.73 | model |
-| Lowest phase margin (°) | at least 55 | 67.5 / 67.4 | 66.1 / 65.6 | 66.9 / 66.7 | model |
-| Cold start locks at 300 and 400 MHz (1 = yes) | 1 | 1 / 1 | 1 / 1 | 1 / 1 | model |
-| Lock from cold start (µs), stretch | at most 1.5 | 1.45 / 1.45 | 1.45 / 1.45 | 1.4 / 1.45 | model |
-| Closed loop locks on transistors (1 = yes) | 1 | 1 / 1 | 1 / 1 | 1 / 1 | loop |
-| Reference spur at the ring output (dBc) | at most −35 | −57.6 / −56.8 | −56 / −55.6 | −56 / −55.1 | loop |
-| Supply power, locked at 6.4 GHz (mW) | at most 13 at tt | 0.647 / 0.662 | 0.515 / 0.53 | 0.696 / 0.706 | loop |
-| Model against the settling run (%) | at most 20 | 16.5 / 20.9 | 18.9 / 24.5 | 13.2 / 17.3 | loop |
-| Settling within 1 ps of the static offset after a 100 ps step (ns) |  | 170 / 180 | 230 / 215 | 142 / 142 | loop |
-| Static phase offset, fb − ref (ps) |  | −13.3 / −15.7 | −15.6 / −19.8 | −10.9 / −13 | loop |
+| Row | Limit | Worst | Bench |
+|---|---|---|---|
+| Ring, lowest band at 0.20 V / highest band at vdd − 0.20 V (GHz) | ≤ 4.8 / ≥ 6.4 | 4.236 / 7.417 | ring |
+| Smallest band overlap (%) | ≥ 5 | 11.49 | ring |
+| clk-to-clkq error, 30 mismatch seeds (°) | ≤ 4 | 1.057 | quad |
+| Duty cycle, 30 mismatch seeds (%) | 48 to 52 | 49.56 to 50.46 | quad |
+| Closed-loop bandwidth (MHz) | 15 to 30 | 15.84 to 29.25 | model |
+| Phase margin (°) | ≥ 55 | 65.62 | model |
+| Integrated jitter, estimate (ps) | ≤ 5 | 3.703 | model |
+| Cold start at 300 and 400 MHz | locks | locks, 1.45 µs | model |
+| Closed loop on transistors | locks | locks | loop |
+| Reference spur (dBc) | ≤ −35 | −54.83 | loop |
+| Power at tt (mW) | ≤ 13 | 0.663 | loop |
 
-The logic bench ran 10 cases with 0 failures, and the reset test left 0 outputs unknown. The rows still open (quadrature, duty cycle, monitor, jitter, the logic's flow, and the model comparison) are listed in `signoff/pending` with their reasons; the planted faults band_overlap, bandwidth_low and logic_bench were each caught.
-
-The whole transistor loop (`make loop-full`, commit bbdc759, whose cells are those of this commit, wire = 1) locks at tt, ss and ff in 162 to 178 CPU minutes a corner; the datasheet gives its figures.
-
-The datasheet (doc/datasheet.rst) gives each block's design, the calibration sequence, the register map, the model's equations and the full tables.
+The rows still open are in `signoff/pending` with their reasons: the model's agreement with the settling run (24.5% at ss, wire = 2, against 20), the monitor (met at tt, wire = 1, missed under mismatch at ss and at wire = 2, and its bench too slow for CI) and the logic's flow. The planted faults band_overlap, bandwidth_low and logic_bench are each caught. The whole transistor loop (`make loop-full`) locks at tt, ss and ff at both wire loads in 142 to 178 CPU minutes a run.
 
 ## Use
 
