@@ -5,14 +5,16 @@ minutes from the figures that the command benches printed in their run folders.
 """
 import argparse
 import csv
-import re
 import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from scripts import crossings  # noqa: E402
+
 CORNERS = ("tt", "ss", "ff")
 WIRES = (1, 2)
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 # row, label; rows the limits file holds take their limit from it
 ROWS = (
@@ -69,15 +71,6 @@ def read_values(path):
     return values
 
 
-def read_printed(path):
-    figures = {}
-    for line in Path(path).read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
-
-
 def printed(spec_dir, bench):
     runs = {}
     folder = spec_dir / bench
@@ -87,7 +80,7 @@ def printed(spec_dir, bench):
         for wire in WIRES:
             log = folder / f"{corner}_wire_{wire}" / "command.log"
             if log.is_file():
-                runs[(corner, wire)] = read_printed(log)
+                runs[(corner, wire)] = crossings.printed(log)
     return runs
 
 
