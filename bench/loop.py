@@ -70,6 +70,15 @@ WIRE_CAP = "{0.15f*wire}"
 # split loop mode: the settling run keeps these cells as transistors and stands in for the rest
 SETTLE_CELLS = ("bias", "pfd", "charge_pump", "loop_filter")
 PRESET_CELLS = ("bias", "charge_pump", "loop_filter")
+# cells cut for a run to the devices on its moving nets (held_cells): (ports whose channel-connected devices
+# stay, nets whose drivers go). The static controls hold the bias core, the monitor's mirror where no monitor
+# runs, the filter's precharge logic, the pump's code inverters and the monitor's select and code drivers.
+SETTLE_HELD = {"bias": (("i_cp",), ()), "charge_pump": ((), tuple(f"icpb{b}" for b in range(5))),
+               "loop_filter": (("vctrl",), ())}
+# the pump's code inverters stay in the transistor runs: the operating point that prices their static load
+# would cost about what their ten devices save
+PAIR_HELD = {"bias": (("i_cp", "i_mon"), ()), "loop_filter": (("vctrl",), ()),
+             "quad_monitor": ((), ("s0b", "s1b", "s2b", "gsw", *(f"lg{b}" for b in range(6))))}
 FREF_RANGE = (300e6, 400e6)
 RING_STOP = 3e-9
 RING_FROM = 1e-9
@@ -104,11 +113,11 @@ PAIR_STEP = 20e-12
 PAIR_TMAX = 3.1e-12
 # the transistor runs start from the ring measurement's state SNAP_LEAD ahead of a rising fb edge, which is
 # longer than the ring-to-fb delay, so that edge comes SNAP_LEAD into the run whatever vctrl is; the loop
-# closes on the fb edge one fb period later, with the pfd enabled PFD_LEAD ahead of it, and the run ends
-# PAIR_TAIL after the last reference edge. Both are placed before the run: stopping it to measure fb and
-# resuming with altered sources stalled the time step at ff.
+# closes on that edge, with the pfd enabled PFD_LEAD ahead of it, and the run ends PAIR_TAIL after the last
+# reference edge. Both are placed before the run: stopping it to measure fb and resuming with altered sources
+# stalled the time step at ff.
 SNAP_LEAD = 0.4e-9
-PFD_LEAD = 0.5e-9
+PFD_LEAD = 0.3e-9
 PAIR_TAIL = 0.3e-9
 # the first phase error may miss the placed step by this much before the bench stops
 PAIR_PLACE_TOL = 3e-12
@@ -240,6 +249,68 @@ def spice_value(text, params):
         return float(eval("".join(out), {"__builtins__": {}}))
     except (SyntaxError, ZeroDivisionError) as why:
         raise BenchError(f"cannot read the netlist value {text!r}: {why}") from None
+
+
+def channel_nets(words):
+    """The nets a device's current flows between: drain and source of a FinFET, both ends of R and C."""
+    kind = words[0][0].lower()
+    if kind in "nm":
+        return [words[1], words[3]]
+    if kind in "rc":
+        return words[1:3]
+    raise BenchError(f"cannot hold a cell with the device {' '.join(words)!r}")
+
+
+def cone(ports, body, keep):
+    """The devices of a cell (ports, body) channel-connected to the nets keep, stopping at the supplies, which
+    are its first two ports, and the gate nets they leave, which a held copy must drive. A dropped device that
+    touches a kept net would load it, so the cell cannot be held that way."""
+    rails = set(ports[:2])
+    live = set(keep)
+    missing = live - set(ports)
+    if missing:
+        raise BenchError(f"no port {', '.join(sorted(missing))} to hold the cell by")
+    kept = []
+    todo = list(keep)
+    while todo:
+        net = todo.pop()
+        for k, dev in enumerate(body):
+            if k in kept or net not in channel_nets(dev):
+                continue
+            kept.append(k)
+            for other in channel_nets(dev):
+                if other not in live and other not in rails:
+                    live.add(other)
+                    todo.append(other)
+    held = []
+    for k in sorted(kept):
+        dev = body[k]
+        if dev[0][0].lower() in "nm":
+            held += [n for n in (dev[2], dev[4]) if n not in live and n not in rails and n not in held]
+    for k, dev in enumerate(body):
+        if k not in kept and set(device_nets(dev)) & live:
+            raise BenchError(f"{dev[0]} is dropped but touches {', '.join(sorted(set(device_nets(dev)) & live))}")
+    return [body[k] for k in sorted(kept)], [n for n in held if n not in ports]
+
+
+def drivers(ports, body, nets, static):
+    """The devices of a cell that only drive the nets given, with their current between those nets and the
+    supplies and their gates on those nets or on the static ports; the rest are kept."""
+    rails = set(ports[:2])
+    inner = set(nets)
+    missing = inner - {n for dev in body for n in device_nets(dev)}
+    if missing:
+        raise BenchError(f"no net {', '.join(sorted(missing))} to hold")
+    kept, dropped = [], []
+    for dev in body:
+        chan = set(channel_nets(dev))
+        (dropped if chan <= inner | rails and chan & inner else kept).append(dev)
+    allowed = inner | rails | set(static)
+    for dev in dropped:
+        loose = set(device_nets(dev)) - allowed
+        if loose:
+            raise BenchError(f"{dev[0]} drives a held net but touches {', '.join(sorted(loose))}")
+    return kept, [n for n in nets if n not in ports]
 
 
 def device_nets(words):
@@ -666,12 +737,15 @@ class Bench:
         words = self.top_instance(cell)
         return dict(zip(self.blocks[cell][0], device_nets(words)))[port]
 
-    def wrapper(self, name, keep, exposed=(), extra=()):
-        """indaq_pll with only the cells in keep, some inner nets brought out as ports, and extra lines."""
+    def wrapper(self, name, keep, exposed=(), extra=(), swap=None):
+        """indaq_pll with only the cells in keep, some inner nets brought out as ports, and extra lines; swap
+        maps a cell to the held copy that stands in for it."""
         ports, body = self.blocks["indaq_pll"]
         kept = [w for w in body if w[0][0] in "xX" and instance_cell(w) in keep]
         if sorted(instance_cell(w) for w in kept) != sorted(keep):
             raise BenchError(f"indaq_pll does not hold one instance each of {', '.join(keep)}")
+        swap = swap or {}
+        kept = [w[:-1] + [swap[w[-1]]] if w[-1] in swap else w for w in kept]
         added = [line.split() for line in extra]
         alive = set(ports) | set(exposed) | {n for w in kept + added for n in device_nets(w)}
         others = [w for w in body if w[0][0] not in "xX" and set(device_nets(w)) <= alive]
@@ -679,6 +753,91 @@ class Bench:
         self.blocks[name] = (all_ports, kept + others + added)
         return "\n".join([f".subckt {name} {' '.join(all_ports)}", *(" ".join(w) for w in kept + others + added),
                           f".ends {name}"])
+
+    def held_cells(self, run, plan, values, levels, supply=True):
+        """Held copies for one run of the cells in plan {cell: (ports to keep, nets to hold)}: the devices
+        channel-connected to those ports (all, where none are given), less those that only drive the nets to
+        hold, with every net they leave undriven held by a source at its preset value and, where supply is set,
+        the dropped devices' supply current drawn by a source. A cell that holds other than FinFETs, R and C
+        stays whole. Returns the map from cell to its held copy."""
+        made = {}
+        for cell, (keep, hold) in plan.items():
+            ports, body = self.blocks[cell]
+            words = self.top_instance(cell)
+            outer = dict(zip(ports, device_nets(words)))
+            static = [p for p, n in outer.items() if n in levels and not isinstance(levels[n], str)]
+            try:
+                kept, held = cone(ports, body, keep) if keep else (body, [])
+                kept, more = drivers(ports, kept, hold, static) if hold else (kept, [])
+            except BenchError as why:
+                note(f"{cell} runs whole in the {run} run: {why}")
+                continue
+            held += [n for n in more if n not in held]
+            inst = words[0].lower()
+            missing = [n for n in held if f"xdut.{inst}.{n}" not in values]
+            if missing:
+                raise BenchError(f"{cell}: no preset value for {', '.join(missing)} to hold")
+            name = f"{cell}_held_{run}"
+            body = kept + [["V" + re.sub(r"\W", "_", f"hold_{n}"), n, ports[1], f"{values[f'xdut.{inst}.{n}']:.9g}"]
+                           for n in held]
+            made[name] = cell
+            self.blocks[name] = (ports, body)
+        amps = self.static_loads(run, made, values, levels) if made and supply else {}
+        for name, cell in made.items():
+            ports, body = self.blocks[name]
+            if supply:
+                self.blocks[name] = (ports, body + [["Istatic", ports[0], ports[1], f"{amps[name]:.9g}"]])
+            dropped = count_devices(self.blocks, cell, {})["n"] - count_devices(self.blocks, name, {})["n"]
+            note(f"{name}: {dropped} devices held"
+                 + (f", {amps[name] * 1e6:.3f} uA static supply current" if supply else ""))
+        return {cell: name for name, cell in made.items()}
+
+    def static_loads(self, run, made, values, levels):
+        """Supply current of each whole cell less its held copy's, at the preset: the dropped devices' static
+        load, which the copy draws from its vdd so that the transistor runs' power keeps it."""
+        lines = [f"* loop held cells of the {run} run, static load", *self.includes()]
+        lines += [self.cell_text(name) for name in made]
+        nodesets = {}
+        for k, (name, cell) in enumerate(made.items()):
+            words = self.top_instance(cell)
+            inst = words[0].lower()
+            conn = []
+            for port, net in zip(self.blocks[cell][0][2:], device_nets(words)[2:]):
+                node = f"p{k}_{re.sub(r'[^0-9a-z_]', '_', port.lower())}"
+                if net in levels:
+                    level = levels[net]
+                    src = level if isinstance(level, str) else f"{self.vdd if level else 0:g}"
+                elif f"xdut.{net}" in values or net in values:
+                    src = f"{values.get(f'xdut.{net}', values.get(net)):.9g}"
+                else:
+                    raise BenchError(f"{cell}: no preset value for its port {port} on {net}")
+                lines.append(f"Vp{node} {node} 0 {src}")
+                conn.append(node)
+            lines += [f"Vf{k} vf{k} 0 {{vdd}}", f"Vr{k} vr{k} 0 {{vdd}}",
+                      f"xf{k} vf{k} 0 {' '.join(conn)} {cell}", f"xr{k} vr{k} 0 {' '.join(conn)} {name}"]
+            nodesets |= {f"xf{k}.{n}": values[f"xdut.{inst}.{n}"] for n in self.inner_nets(cell)
+                         if f"xdut.{inst}.{n}" in values}
+        lines += [line.replace(".ic", ".nodeset", 1) for line in ic_lines(nodesets)]
+        lines += [SPLIT_OPTIONS, ".control", "set numdgt=12", "op"]
+        for k in range(len(made)):
+            lines += [f"let sz{k} = i(vr{k}) - i(vf{k})", f'echo "sz{k} = $&sz{k}"']
+        lines += ["rusage all", ".endc", ".end"]
+        label = f"{run}_held"
+        _, stats = self.ngspice(label, "\n".join(lines) + "\n", None)
+        self.runs[label] = dict(stats, devices=deck_devices(self.blocks, lines))
+        found = dict(re.findall(r"(?m)^sz(\d+) = (\S+)\s*$", stats["log"]))
+        if len(found) != len(made):
+            raise BenchError(f"{run} run: {len(found)} of {len(made)} held cells' static loads read; "
+                             f"see {self.dir / (label + '.log')}")
+        return {name: float(found[str(k)]) for k, name in enumerate(made)}
+
+    def cell_text(self, name):
+        ports, body = self.blocks[name]
+        return "\n".join([f".subckt {name} {' '.join(ports)}", *(" ".join(w) for w in body), f".ends {name}"])
+
+    def deck_nets(self, top):
+        """Every net under top that an .ic can name, as xdut paths."""
+        return {f"xdut.{n}" for n in self.all_nets(top)}
 
     def preset_nets(self, pfd=True):
         """Every net of bias, charge_pump and loop_filter and the top nets between them, and the pfd's own nets,
@@ -867,7 +1026,12 @@ class Bench:
             raise BenchError(f"openvaf {GUARD.name} failed: {(done.stdout + done.stderr).strip()[-300:]}")
         return out
 
-    def settle_deck(self, ring, preset, cycles, fine=GUARD_FINE, options=SPLIT_OPTIONS):
+    def settle_levels(self, ring):
+        t_en = REF_START + self.t_ref - 1e-9
+        return self.control_levels(ring["band"], ring["icp"], en=1,
+                                   pfd_en=f"PWL(0 0 {t_en:g} 0 {t_en + 20e-12:g} {{vdd}})")
+
+    def settle_deck(self, ring, preset, cycles, fine=GUARD_FINE, options=SPLIT_OPTIONS, swap=None):
         vss = self.top_ports[1]
         self.blocks["split_osc"] = (["vdd", "vss", "vctrl", "fb", "off"], [])
         osc = self.instance("xosc", "split_osc", {"vdd": self.top_ports[0], "vss": vss,
@@ -875,21 +1039,24 @@ class Bench:
                                                  "fb": self.net_of("fb_div", "fb"), "off": "osc_offset"})
         load = f"Rmon_load {self.net_of('bias', 'i_mon')} {vss} {MON_LOAD}"
         delay = ring["quad_delay"] + ring["fb_delay"]
-        wrap = self.wrapper("indaq_split", SETTLE_CELLS, ["osc_offset"], [osc, load])
+        swap = swap or {}
+        wrap = self.wrapper("indaq_split", SETTLE_CELLS, ["osc_offset"], [osc, load], swap)
         t_ref, mid = self.t_ref, self.vdd / 2
         width = t_ref / 2 - 20e-12
         stop = REF_START + 0.3e-9
         t_en = REF_START + t_ref - 1e-9
         tstop = REF_START + (cycles + 1.5) * t_ref
         net = {"vdd": "vip", "vss": "0", "ref": "ref", "clk": "0", "clkq": "0", "mon_out": "0"}
-        levels = self.control_levels(ring["band"], ring["icp"], en=1,
-                                     pfd_en=f"PWL(0 0 {t_en:g} 0 {t_en + 20e-12:g} {{vdd}})")
-        lines = ["* loop settling run", *self.includes(), self.osc_text(ring, delay, ring["fb_rise"], t_en, fine), wrap,
+        levels = self.settle_levels(ring)
+        lines = ["* loop settling run", *self.includes(), self.osc_text(ring, delay, ring["fb_rise"], t_en, fine),
+                 *(self.cell_text(name) for name in swap.values()), wrap,
                  "Vip vip 0 {vdd}", "Vbench vbench 0 {vdd}",
                  f"Vrefin refin 0 PULSE(0 {{vdd}} {REF_START:g} 20p 20p {width:g} {t_ref:g})",
                  f"xref 0 vbench refin ref {REF_BUFFER}", f"Cwrefin refin 0 {WIRE_CAP}", "Voff osc_offset 0 0"]
         lines += self.port_lines(net, levels)
         lines.append("xdut " + " ".join(net[p] for p in self.top_ports) + " osc_offset indaq_split")
+        present = self.deck_nets("indaq_split")
+        preset = {n: v for n, v in preset.items() if not n.startswith("xdut.") or n in present}
         lines += ic_lines(preset) + [".ic v(xdut.xosc.ph)=0"]
         # saving every preset net over the run makes ngspice take minutes to exit, so only the slow ones
         nodes = self.slow_nets(list(preset))
@@ -913,30 +1080,35 @@ class Bench:
         lines += ["rusage all", f"write settle.raw {' '.join(saves)}", ".endc", ".end"]
         return lines, tstop, nodes
 
-    def pair_deck(self, name, band, icp, preset, step, cycles, fb_period, ref_delay):
+    def pair_deck(self, name, band, icp, preset, step, cycles, ref_delay, swap=None):
         """The whole transistor deck from the preset, closing with fb step late (negative: early).
 
         The preset holds the settling run's end for bias, pump and filter, the ring measurement's state
         SNAP_LEAD ahead of an fb edge for the ring, quad_div, buffers and fb_div, and the monitor's operating
-        point, so that nothing starts up and kicks vctrl. The loop closes fb_period after that first fb edge;
-        ref_delay is the reference buffer's delay in the settling run."""
+        point, so that nothing starts up and kicks vctrl. The loop closes on that first fb edge; ref_delay is
+        the reference buffer's delay in the settling run. swap maps a cell to its held copy."""
         t_ref = self.t_ref
         width = t_ref / 2 - 20e-12
-        t_close = SNAP_LEAD + fb_period - step
+        t_close = SNAP_LEAD - step
         td = t_close - ref_delay
         # whole picoseconds, as the tran line gives it
         tstop = math.ceil((t_close + cycles * t_ref + PAIR_TAIL) * 1e12) * 1e-12
         net = dict(PAIR_NETS)
         levels = self.pair_levels(band, icp)
         levels["pfd_en"] = f"PWL(0 0 {t_close - PFD_LEAD:.6g} 0 {t_close - PFD_LEAD + 20e-12:.6g} {{vdd}})"
-        lines = [f"* loop transistor run, fb {'late' if step > 0 else 'early'}", *self.includes(), f".include {TOP}",
+        swap = swap or {}
+        cells = [instance_cell(w) for w in self.blocks["indaq_pll"][1] if w[0][0] in "xX"]
+        wrap = self.wrapper("indaq_pair", cells, swap=swap)
+        lines = [f"* loop transistor run, fb {'late' if step > 0 else 'early'}", *self.includes(),
+                 *(self.cell_text(name) for name in swap.values()), wrap,
                  "Vip vip 0 {vdd}", "Vbench vbench 0 {vdd}",
                  f"Vrefin refin 0 PULSE(0 {{vdd}} {td:.9g} 20p 20p {width:g} {t_ref:g})",
                  f"xref 0 vbench refin ref {REF_BUFFER}",
                  "Cclk clk 0 100f", "Cclkq clkq 0 100f", f"Cwrefin refin 0 {WIRE_CAP}"]
         lines += self.port_lines(net, levels)
-        lines.append("xdut " + " ".join(net[p] for p in self.top_ports) + " indaq_pll")
-        lines += ic_lines(preset)
+        lines.append("xdut " + " ".join(net[p] for p in self.top_ports) + " indaq_pair")
+        present = self.deck_nets("indaq_pair")
+        lines += ic_lines({n: v for n, v in preset.items() if not n.startswith("xdut.") or n in present})
         saves = ["v(ref)", "v(xdut.fb)", "v(xdut.vctrl)", "v(xdut.ro)", "i(vip)"]
         lines += [SPLIT_OPTIONS, ".control", "set filetype=binary", f"save {' '.join(saves)}",
                   self.tran(tstop, PAIR_TMAX, uic=False), "rusage all",
@@ -1072,9 +1244,11 @@ def run_split(args):
     run_figures(bench, "pump", label)
     run_figures(bench, "preset", label)
 
+    # the settling run's supply is ideal and no figure reads its current, so its held cells draw no static load
+    settle_swap = bench.held_cells("settle", SETTLE_HELD, preset, bench.settle_levels(ring), supply=False)
     fine = bench.guard_step(ring["fb_rise"])
     note(f"settling run: guard step {fine * 1e12:.2f} ps")
-    lines, tstop, nodes = bench.settle_deck(ring, preset, args.cycles, fine)
+    lines, tstop, nodes = bench.settle_deck(ring, preset, args.cycles, fine, swap=settle_swap)
     try:
         data, stats = bench.ngspice("settle", "\n".join(lines) + "\n", tstop)
     except BenchError as why:
@@ -1086,7 +1260,7 @@ def run_split(args):
             (bench.dir / f"settle.{suffix}").replace(bench.dir / f"settle_trap.{suffix}")
         note(f"settling run: the time step collapsed under trap (settle_trap.log); run once more with "
              f"{RETRY_OPTIONS[9:]} and a {fine / 2 * 1e12:.3g} ps guard step")
-        lines, tstop, nodes = bench.settle_deck(ring, preset, args.cycles, fine / 2, RETRY_OPTIONS)
+        lines, tstop, nodes = bench.settle_deck(ring, preset, args.cycles, fine / 2, RETRY_OPTIONS, settle_swap)
         data, stats = bench.ngspice("settle", "\n".join(lines) + "\n", tstop)
         figure("settle_retries", 1)
     bench.runs["settle"] = dict(stats, devices=deck_devices(bench.blocks, lines))
@@ -1182,13 +1356,15 @@ def run_split(args):
     start = final | bench.ring_state
     start |= bench.monitor_preset(ring["band"], ring["icp"], start)
     run_figures(bench, "mon_preset", "monitor preset")
-    fb_period = RATIO / float(ring["fit"].freq(final[vctrl_node]))
+    pair_swap = bench.held_cells("pair", PAIR_HELD, start, bench.pair_levels(ring["band"], ring["icp"]))
+    if "pair_held" in bench.runs:
+        run_figures(bench, "pair_held", "held cells' static load")
     ref_delay = rr - REF_START
     started, close_at = [], {}
     try:
         for name, step in (("late", PAIR_STEP), ("early", -PAIR_STEP)):
             lines, tstop, close_at[name] = bench.pair_deck(name, ring["band"], ring["icp"], start, step, PAIR_CYCLES,
-                                                           fb_period, ref_delay)
+                                                           ref_delay, pair_swap)
             bench.runs[name] = dict(devices=deck_devices(bench.blocks, lines))
             started.append((name, tstop, bench.start(name, "\n".join(lines) + "\n")))
     finally:
