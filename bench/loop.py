@@ -75,8 +75,8 @@ PRESET_CELLS = ("bias", "charge_pump", "loop_filter")
 # runs, the filter's precharge logic, the pump's code inverters and the monitor's select and code drivers.
 SETTLE_HELD = {"bias": (("i_cp",), ()), "charge_pump": ((), tuple(f"icpb{b}" for b in range(5))),
                "loop_filter": (("vctrl",), ())}
-# the pump's code inverters stay in the transistor runs: the operating point that prices their static load
-# would cost about what their ten devices save
+# the pump's code inverters and the ring's enable inverter stay whole in the transistor runs: the operating
+# point that prices their static load costs more iterations than their twelve devices save
 PAIR_HELD = {"bias": (("i_cp", "i_mon"), ()), "loop_filter": (("vctrl",), ()),
              "quad_monitor": ((), ("s0b", "s1b", "s2b", "gsw", *(f"lg{b}" for b in range(6))))}
 FREF_RANGE = (300e6, 400e6)
