@@ -538,8 +538,8 @@ The loop bench splits the closed loop, because one whole transistor loop takes 1
 
 1. The ring is measured at the corner to choose the band and vctrl for 6.4 GHz and fit f(vctrl) through five points around the lock point; the same deck measures the ring-to-clk and clk-to-fb delays and the fb edge rate. The pump code is preset at the logic's crossover aim from the gain at the lock point.
 2. An operating point of bias, charge_pump and loop_filter, and a short held transient of the pfd, give every node of these cells settled, so the pump's replica loop does not start from zero.
-3. The settling run keeps bias, pfd, charge_pump and loop_filter as transistors and replaces ring_vco, quad_div, clk_buf and fb_div by a behavioural oscillator and divider fitted in step 1. The loop closes in the second reference cycle with fb 100 ps late and runs 150 reference cycles. It gives settle_ns, phase_offset_ps and model_error_pct, and the plot below.
-4. Two transistor runs of the whole deck, with the monitor running, start from the settling run's end for bias, pump and filter, from the ring measurement's state 0.4 ns before an fb edge for the ring and dividers, and from an operating point of the monitor alone. Each closes on the next fb edge, placed before the run with fb 20 ps late or 20 ps early, and runs ten reference cycles at a largest step of 3.1 ps; the bench stops when a first phase error misses its placed step by more than 3 ps. Both must count 16 ring periods in every reference cycle, the late run must end with vctrl above the early run's, and the two phase errors must end closer than the 40 ps they started apart. They give spur_dbc and power_mw.
+3. The settling run keeps pfd and charge_pump as transistors, bias cut to its pump mirror and loop_filter to its network and switches, with the static gate nets they leave held at the operating point of step 2, and replaces ring_vco, quad_div, clk_buf and fb_div by a behavioural oscillator and divider fitted in step 1. The loop closes in the second reference cycle with fb 100 ps late and runs 150 reference cycles. It gives settle_ns, phase_offset_ps and model_error_pct, and the plot below.
+4. Two transistor runs of the whole deck, with the monitor running, start from the settling run's end for bias, pump and filter, from the ring measurement's state 0.4 ns before an fb edge for the ring and dividers, and from an operating point of the monitor alone. The static logic of bias, loop_filter and quad_monitor (the bias core, the precharge logic, the monitor's select and code drivers and its ladder switch) is held at its operating point, and each held copy draws the supply current of the devices it leaves out, measured beside it, so power_mw keeps it. Each run closes on the fb edge 0.4 ns into the run, placed before the run with fb 20 ps late or 20 ps early, and runs ten reference cycles at a largest step of 3.1 ps; the bench stops when a first phase error misses its placed step by more than 3 ps. Both must count 16 ring periods in every reference cycle, the late run must end with vctrl above the early run's, and the two phase errors must end closer than the 40 ps they started apart. They give spur_dbc and power_mw.
 
 locked is 1 only when the settling run locks (over its last 16 cycles the fb-to-ref spread is under 2 ps and vctrl, sampled once a cycle just before the ref edge, drifts less than 1 mV) and both transistor runs show the count and the sign. A test runs the bench on behavioural stand-ins with the pump reversed, which must read unlocked; ``make loop-polarity`` runs the bench on a copy of the transistor design with up and dn swapped, which read locked = 0 with the error growing from 100 to 312 ps in seven cycles (tt, wire = 1, about 20 CPU minutes, outside CI).
 
@@ -573,7 +573,7 @@ In the same run the logic bench ran its 10 cases with no failure and the reset t
      - 29 / 15
      - 10 / 5
 
-The split loop bench takes 20 to 25 CPU minutes a run (settling run 9 to 12, each transistor run 3.9 to 5.3, ring measurement 1.8 to 2.7, from ``signoff sim`` runs of the loop bench at every corner and wire load at commit 8f1bd04), against the architecture's budget of 15 (the failure note on the split bench's CPU budget). Where the pfd's kit cells switch fastest (ff, wire = 1) the settling run's guard step is 0.66 of the fb edge's rise time, 4.06 ps, and the first attempt succeeds at every corner and wire load; the retry with gear stays as a safety net.
+The split loop bench costs 94 to 103 million device-iterations a run (``bench/loop.py --mode loop`` at tt, ss and ff, wire = 1, and tt, wire = 2, commit 55828b0), 14.4 to 21.9 CPU minutes as measured on a loaded machine, against the architecture's budget of 15; the failure note on the split bench's CPU budget gives its four attempts. Where the pfd's kit cells switch fastest (ff, wire = 1) the settling run's guard step is 0.66 of the fb edge's rise time, 4.06 ps, and the first attempt succeeds at every corner and wire load; the retry with gear stays as a safety net.
 
 Whole transistor loop
 ---------------------
@@ -633,4 +633,4 @@ Each block's shortest bench (ring, model and quad) was run once outside CI at th
 Limitations
 -----------
 
-The logic's OpenROAD flow and band tracking are not built yet, and ``signoff/pending`` lists them with every other open item and its reason. The monitor bench takes about 80 CPU minutes a run, far over the architecture's 5, so it runs outside CI as ``make monitor`` and the monitor row stays pending; quad_monitor settles more slowly than its budget and its difference reads 4.1% high. The ring's V-to-I sets most of the jitter and the free ring misses its phase-noise budget by about 8 dB (design review, finding 19). The gain count's secant leaves the bandwidth under 15 MHz at ss, 0 °C with small passives (finding 20). A band kept at calibration can leave the control window when temperature and supply move together after lock; the measurement and the planned band tracking are in the ring drift note. The step between bands 15 and 16 exceeds the 8% budget for adjacent codes at ss and ff, although the bands still overlap there. The split loop bench takes 20 to 25 CPU minutes a run against 15 (Verification above).
+The logic's OpenROAD flow and band tracking are not built yet, and ``signoff/pending`` lists them with every other open item and its reason. The monitor bench takes about 80 CPU minutes a run, far over the architecture's 5, so it runs outside CI as ``make monitor`` and the monitor row stays pending; quad_monitor settles more slowly than its budget and its difference reads 4.1% high. The ring's V-to-I sets most of the jitter and the free ring misses its phase-noise budget by about 8 dB (design review, finding 19). The gain count's secant leaves the bandwidth under 15 MHz at ss, 0 °C with small passives (finding 20). A band kept at calibration can leave the control window when temperature and supply move together after lock; the measurement and the planned band tracking are in the ring drift note. The step between bands 15 and 16 exceeds the 8% budget for adjacent codes at ss and ff, although the bands still overlap there. The split loop bench takes 14 to 22 CPU minutes a run against 15 (Verification above).

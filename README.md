@@ -43,7 +43,7 @@ make loop CORNER=tt
 make check
 ```
 
-`make loop CORNER=tt` builds the netlists and runs the loop bench's split at the typical corner outside the sign-off tool and says what it does at each step: it measures the ring and presets the band and vctrl, settles the pump's bias, closes the loop on the transistor bias, PFD, pump and filter with a behavioural ring and dividers fitted to the ring just measured, runs the whole transistor deck twice for ten reference cycles from the settled state, and prints its figures. It takes about 17 minutes of wall time and 20 to 25 CPU minutes; its two transistor runs go side by side.
+`make loop CORNER=tt` builds the netlists and runs the loop bench's split at the typical corner outside the sign-off tool and says what it does at each step: it measures the ring and presets the band and vctrl, settles the pump's bias, closes the loop on the transistor bias, PFD, pump and filter with a behavioural ring and dividers fitted to the ring just measured, runs the whole transistor deck twice for ten reference cycles from the settled state, and prints its figures. It takes 14 to 22 CPU minutes; its two transistor runs go side by side.
 
 `make check` builds the netlists, lints and synthesises the logic (`make rtl`), prints `signoff/pending`, and runs the unit tests beside `signoff run signoff/indaq.toml` over every corner and wire load; the unit tests print when they end. It is the project's test command and what `.ci/run` calls.
 
