@@ -75,7 +75,7 @@ loop-full: netlists
 
 # logic: lint, synthesis against the kit's RVT typical Liberty, ideal-clock bench and reset test, without the flow
 RTL_SRC := $(wildcard rtl/*.sv)
-.PHONY: rtl
+.PHONY: rtl flow
 rtl:
 	verilator --lint-only -Wall --top-module indaq_ctrl $(RTL_SRC)
 	$(PYTHON) scripts/rtl_synth.py --waivers scripts/rtl_waivers.txt --work build/rtl/synth $(RTL_SRC)
@@ -84,6 +84,10 @@ rtl:
 	vvp -n build/rtl/ctrl_tb.vvp > build/rtl/ctrl_tb.log; status=$$?; grep -v '^ok' build/rtl/ctrl_tb.log; \
 	  test $$status -eq 0 && grep -qx 'failures = 0' build/rtl/ctrl_tb.log
 	$(PYTHON) tb/reset.py --work build/rtl/reset
+
+# the logic through the kit's OpenROAD flow to the final report, at its slow and fast Liberty; about 28 CPU minutes
+flow:
+	$(PYTHON) flow/run.py build/flow
 
 # real-number model: builds in Icarus, lints in Verilator; the logic bench closes it around the logic
 MODEL_SRC := model/indaq_model.sv $(wildcard model/*_rnm.sv) $(RTL_SRC)

@@ -18,10 +18,11 @@ module freq_count (
   localparam int CW = 10;
   // clr needs two cycles; the window opens at the end of settle
   localparam logic [6:0] CLR_CYCLES = 7'd2;
-  // The counters stop within three clk periods of the window's end, so three
-  // reference cycles leave them still before the sum while clk is above 0.5 GHz
-  // (the ring's floor keeps it above 2 GHz).
-  localparam logic [6:0] DRAIN_CYCLES = 7'd3;
+  // The counters stop within three clk periods of the window's end and their
+  // carries settle within four more, so six reference cycles leave them still
+  // before the sum while clk is above 0.5 GHz (the ring's floor keeps it above
+  // 2 GHz).
+  localparam logic [6:0] DRAIN_CYCLES = 7'd6;
 
   typedef enum logic [1:0] {IDLE, SETTLE, WINDOW, DRAIN} state_t;
 
