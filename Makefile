@@ -85,7 +85,7 @@ rtl:
 	  test $$status -eq 0 && grep -qx 'failures = 0' build/rtl/ctrl_tb.log
 	$(PYTHON) tb/reset.py --work build/rtl/reset
 
-# the logic through the kit's OpenROAD flow to the final report, at its slow and fast Liberty; about 28 CPU minutes
+# the logic through the kit's OpenROAD flow to the final report, at its slow and fast Liberty; about 26 CPU minutes
 flow:
 	$(PYTHON) flow/run.py build/flow
 
