@@ -146,11 +146,13 @@ plot-phase-noise:
 crossings: netlists
 	$(PYTHON) scripts/crossings.py --out build/crossings
 
-# the monitor bench at one corner, outside sign-off: about 80 CPU minutes a run, over the architecture's 5
-.PHONY: monitor
-monitor: netlists
+# the monitor bench at one corner, outside sign-off: the split bench that sign-off runs, about 3 CPU minutes;
+# monitor-full runs each case's whole transistor deck, about 80 CPU minutes
+.PHONY: monitor monitor-full
+monitor monitor-full: RUN = $(if $(filter monitor-full,$@),full_)$(CORNER)_w$(WIRE)
+monitor monitor-full: netlists
 	@mkdir -p build/monitor
 	cat $(CELLS:%=build/cells/%.spice) > build/monitor/cells.spice
-	$(PYTHON) bench/monitor.py --corner $(CORNER) --wire $(WIRE) --cells build/monitor/cells.spice \
-	  --dir build/monitor/$(CORNER)_w$(WIRE) > build/monitor/$(CORNER)_w$(WIRE).txt 2> build/monitor/$(CORNER)_w$(WIRE).log; \
-	  status=$$?; cat build/monitor/$(CORNER)_w$(WIRE).txt; exit $$status
+	$(PYTHON) bench/monitor.py --mode $(if $(filter monitor-full,$@),full,split) --corner $(CORNER) --wire $(WIRE) \
+	  --cells build/monitor/cells.spice --dir build/monitor/$(RUN) > build/monitor/$(RUN).txt 2> build/monitor/$(RUN).log; \
+	  status=$$?; cat build/monitor/$(RUN).txt; exit $$status

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from indaq.measure import crossings, duty
+from indaq.netlist import logical_lines
 
 # quad code unit: the difference of two readings moves 4/T of the mean per second of skew
 LSB_DEG = 360 / 1024
@@ -137,3 +138,229 @@ def worst_error(cases):
         if worst is None or err > worst[1]:
             worst = (name, err)
     return worst
+
+
+SUPPLIES = ("vdd", "vss")
+
+
+def _terminals(line):
+    """(name, terminals, gate index or None) of a device line inside a subcircuit."""
+    words = [w for w in line.split() if "=" not in w and not w.startswith(("$", ";"))]
+    if not words:
+        raise ValueError(f"cannot read the device line {line!r}")
+    kind = words[0][0].lower()
+    if kind in "nm":
+        if len(words) < 6:
+            raise ValueError(f"a transistor line needs four nets and a model: {line!r}")
+        return words[0], [w.lower() for w in words[1:5]], 1
+    if kind in "rcl":
+        if len(words) < 4:
+            raise ValueError(f"a two-terminal line needs two nets and a value: {line!r}")
+        return words[0], [w.lower() for w in words[1:3]], None
+    if kind == "x":
+        return words[0], [w.lower() for w in words[1:-1]], None
+    raise ValueError(f"the split reads transistors, R, C, L and instances only, not {line!r}")
+
+
+def _subckt(text, cell):
+    """(head words, device lines) of subcircuit cell."""
+    lines = logical_lines(text)
+    start = None
+    for k, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            if start is not None:
+                raise ValueError(f"subcircuit {cell} is defined twice")
+            start = k
+        elif words[0].lower() == ".ends" and start is not None and k > start:
+            body = [ln for ln in lines[start + 1:k] if ln.split() and not ln.split()[0].startswith(("*", "$", ";"))]
+            return [w for w in lines[start].split() if "=" not in w], body
+    raise ValueError(f"no subcircuit {cell} in the netlist")
+
+
+def split_cell(text, cell, inputs, cut, supplies=SUPPLIES):
+    """The slow part of subcircuit cell: every device of the fast part removed, the cut made a port.
+
+    The fast part is every device reached from the input nets without passing through the
+    supplies, the cut or another port of the cell. Returns (subcircuit text named cell_slow,
+    removed device names, fast nets). The new subcircuit's ports are the cell's, less the
+    inputs, with the cut last. Raises ValueError when the cut does not separate the parts: a
+    fast device on a port other than at a transistor gate, a cut the fast part does not
+    drive, or a cut that carries more than one resistor and its wire capacitors afterwards.
+    """
+    head, body = _subckt(text, cell)
+    ports = [p.lower() for p in head[2:]]
+    inputs = [n.lower() for n in inputs]
+    cut = cut.lower()
+    supplies = {s.lower() for s in supplies}
+    missing = [n for n in inputs if n not in ports]
+    if missing:
+        raise ValueError(f"{cell}: the fast inputs {', '.join(missing)} are not ports")
+    devices = [(line, *_terminals(line)) for line in body]
+    if not any(cut in nets for _, _, nets, _ in devices):
+        raise ValueError(f"{cell}: the cut net {cut} is missing")
+    stop = supplies | {cut} | (set(ports) - set(inputs))
+    fast_nets, fast = set(inputs), set()
+    grown = True
+    while grown:
+        grown = False
+        for k, (_, name, nets, _) in enumerate(devices):
+            if k not in fast and fast_nets.intersection(nets):
+                fast.add(k)
+                new = set(nets) - stop - fast_nets
+                fast_nets |= new
+                grown = True
+    held = stop - supplies - {cut}
+    for k in sorted(fast):
+        _, name, nets, gate = devices[k]
+        for n, net in enumerate(nets):
+            # a fast gate may read a held control; nothing else of the fast part may reach one
+            if net in held and n != gate:
+                raise ValueError(f"{cell}: fast device {name} touches port {net}, so the cut at {cut} does not "
+                                 f"separate the fast part")
+    drivers = [devices[k][1] for k in fast if cut in devices[k][2]]
+    if not drivers:
+        raise ValueError(f"{cell}: no device of the fast part drives the cut net {cut}")
+    kept = [d for k, d in enumerate(devices) if k not in fast]
+    out = [" ".join([head[0], f"{head[1]}_slow", *[p for p in head[2:] if p.lower() not in inputs], cut])]
+    out += [line for line, *_ in kept]
+    out.append(f".ends {head[1]}_slow")
+    slow = "\n".join(out) + "\n"
+    check_split(slow, f"{head[1]}_slow", fast_nets, cut, supplies)
+    return slow, [devices[k][1] for k in sorted(fast)], fast_nets
+
+
+def check_split(text, cell, fast_nets, cut, supplies=SUPPLIES):
+    """Fails unless no device of cell touches a fast net and the cut carries one resistor and capacitors to ground."""
+    _, body = _subckt(text, cell)
+    ground = [s.lower() for s in supplies if s.lower() != "vdd"]
+    on_cut = []
+    for line in body:
+        name, nets, _ = _terminals(line)
+        touched = sorted(set(nets) & {n.lower() for n in fast_nets})
+        if touched:
+            raise ValueError(f"{cell}: {name} touches the fast net {touched[0]} after the split")
+        if cut.lower() in nets:
+            on_cut.append((name, nets))
+    resistors = [name for name, _ in on_cut if name[0].lower() == "r"]
+    others = [name for name, nets in on_cut
+              if name[0].lower() != "r" and not (name[0].lower() == "c" and set(nets) - {cut.lower()} <= set(ground))]
+    if len(resistors) != 1 or others:
+        raise ValueError(f"{cell}: the cut net {cut} carries {', '.join(n for n, _ in on_cut) or 'nothing'} after the "
+                         f"split, not one resistor and its wire capacitors")
+
+
+def _pwl_integral(t, v, a, b):
+    """Exact integral from a to b of the piecewise-linear curve through (t, v)."""
+    inside = (t > a) & (t < b)
+    tt = np.concatenate([[a], t[inside], [b]])
+    vv = np.concatenate([[np.interp(a, t, v)], v[inside], [np.interp(b, t, v)]])
+    return float(np.sum((vv[1:] + vv[:-1]) / 2 * np.diff(tt)))
+
+
+def period_means(t, v, t0, period, count):
+    """Means of v over count whole periods from t0."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.size < 2 or np.any(np.diff(t) < 0) or t.size != v.size:
+        raise ValueError("period means: the waveform is not a time series")
+    if t0 < t[0] or t0 + count * period > t[-1] * (1 + 1e-9):
+        raise ValueError(f"period means: {count} periods from {t0 * 1e9:.3f} ns leave the run "
+                         f"({t[0] * 1e9:.3f} to {t[-1] * 1e9:.3f} ns)")
+    return np.array([_pwl_integral(t, v, t0 + k * period, t0 + (k + 1) * period) / period for k in range(count)])
+
+
+def output_resistance(mean_v, mean_i):
+    """(R, V, worst residual) of mean_v = V - R mean_i over periods, least squares: the gate's output resistance."""
+    mean_v, mean_i = np.asarray(mean_v, float), np.asarray(mean_i, float)
+    if mean_v.size < 3 or mean_v.size != mean_i.size:
+        raise ValueError("output resistance: need the means of at least three periods")
+    a = np.c_[np.ones_like(mean_i), -mean_i]
+    (v, r), *_ = np.linalg.lstsq(a, mean_v, rcond=None)
+    return float(r), float(v), float(np.max(np.abs(a @ [v, r] - mean_v)))
+
+
+def thevenin_period(t, vy, i_load, r_out, t0, period, close_tol):
+    """One period from t0 of the Thevenin source v(y) + r_out i(load), as (times from t0, volts).
+
+    Fails when the period does not close: its two ends differ by more than close_tol.
+    """
+    t, vy, i_load = (np.asarray(x, float) for x in (t, vy, i_load))
+    if not (t.size == vy.size == i_load.size) or t.size < 2:
+        raise ValueError("thevenin: the waveforms differ in length")
+    if t0 < t[0] or t0 + period > t[-1] * (1 + 1e-9):
+        raise ValueError(f"thevenin: the period from {t0 * 1e9:.3f} ns leaves the run")
+    v = vy + r_out * i_load
+    inside = (t > t0) & (t < t0 + period)
+    times = np.concatenate([[0.0], t[inside] - t0, [period]])
+    volts = np.concatenate([[np.interp(t0, t, v)], v[inside], [np.interp(t0 + period, t, v)]])
+    if abs(volts[-1] - volts[0]) > close_tol:
+        raise ValueError(f"thevenin: the period does not close, {volts[0]:.4f} V at its start and "
+                         f"{volts[-1]:.4f} V at its end")
+    return times, volts
+
+
+def fourier(times, volts, period, harmonics):
+    """(mean, [(cos, sin) amplitude of harmonic k = 1..harmonics]) of one period given as a PWL."""
+    times, volts = np.asarray(times, float), np.asarray(volts, float)
+    if times[0] != 0 or abs(times[-1] - period) > 1e-6 * period or np.any(np.diff(times) <= 0):
+        raise ValueError("fourier: the times do not span one period in order")
+    mean = float(np.sum((volts[1:] + volts[:-1]) / 2 * np.diff(times)) / period)
+    # exact for a PWL: each segment's slope against the harmonic's integral
+    terms = []
+    for k in range(1, harmonics + 1):
+        w = 2 * np.pi * k / period
+        e = np.exp(-1j * w * times)
+        slope = np.diff(volts) / np.diff(times)
+        seg = (1j / w) * (volts[1:] * e[1:] - volts[:-1] * e[:-1]) + (slope / w ** 2) * (e[1:] - e[:-1])
+        c = 2 * np.sum(seg) / period
+        terms.append((float(c.real), float(-c.imag)))
+    return mean, terms
+
+
+def sel_changes(t, bits, level, merge):
+    """(time, sel) of each change of the sel word given by its bit waveforms, most significant first.
+
+    Crossings of different bits closer than merge are one change, at their mean time.
+    """
+    t = np.asarray(t, float)
+    high = np.array([np.asarray(b, float) > level for b in bits])
+    events = sorted(x for b in bits for edge in ("rise", "fall") for x in crossings(t, b, level, edge))
+    groups = []
+    for x in events:
+        if groups and x - groups[-1][-1] < merge:
+            groups[-1].append(x)
+        else:
+            groups.append([x])
+    out = []
+    for group in groups:
+        k = min(np.searchsorted(t, group[-1] + merge / 2), t.size - 1)
+        out.append((float(np.mean(group)), "".join("1" if h else "0" for h in high[:, k])))
+    return out
+
+
+def check_schedule(expected, observed, tol):
+    """Fails unless the observed (time, sel) changes are the expected ones, each within tol of its time."""
+    for k, ((te, se), (to, so)) in enumerate(zip(expected, observed)):
+        if se != so or abs(te - to) > tol:
+            raise ValueError(f"sel change {k + 1}: to {so} at {to * 1e9:.3f} ns, the RTL's timing gives "
+                             f"{se} at {te * 1e9:.3f} ns")
+    if len(observed) != len(expected):
+        extra = (observed if len(observed) > len(expected) else expected)[min(len(observed), len(expected))]
+        raise ValueError(f"{len(observed)} sel changes against {len(expected)} in the RTL's timing "
+                         f"(first unmatched: {extra[1]} at {extra[0] * 1e9:.3f} ns)")
+
+
+def ripple_charge(terms, period, t0):
+    """The charge whose time derivative is the ripple of a Fourier series, as a function of time.
+
+    terms are the (cos, sin) amplitudes of harmonics 1, 2, ... about t0; returns
+    f(t) = sum over k of (a_k sin(k w (t - t0)) - b_k cos(k w (t - t0))) / (k w), in volt-seconds.
+    """
+    w = 2 * np.pi / period
+
+    def charge(t):
+        x = np.asarray(t, float) - t0
+        return sum((a * np.sin(k * w * x) - b * np.cos(k * w * x)) / (k * w) for k, (a, b) in enumerate(terms, 1))
+    return charge
