@@ -146,7 +146,7 @@ plot-phase-noise:
 crossings: netlists
 	$(PYTHON) scripts/crossings.py --out build/crossings
 
-# the monitor bench at one corner, outside sign-off: the split bench that sign-off runs, about 3 CPU minutes;
+# the monitor bench at one corner, outside sign-off: the split bench that sign-off runs, 3 to 5 CPU minutes;
 # monitor-full runs each case's whole transistor deck, about 80 CPU minutes
 .PHONY: monitor monitor-full
 monitor monitor-full: RUN = $(if $(filter monitor-full,$@),full_)$(CORNER)_w$(WIRE)

@@ -74,11 +74,13 @@ XTRTOL = 3
 SHARE_TOL_PCT = 0.05
 JOBS = 2
 EDGE_TOL = 50e-12
+# split mode
 SPLIT_JOBS = 3
 FAST_INPUTS = ("clk", "clkq")
 CUT = "y"
 CUT_LOAD = "r1"
-# run A: clock periods 1 to 3 give the output resistance and the steady state; period 3 is the source
+# run A: clock periods 1 to 3 give the output resistance and the steady state; period 3 is the source.
+# trtol as the full bench's xtrtol
 FAST_PERIODS = 4
 FAST_OPTIONS = ".options method=trap abstol=1e-10 trtol=3"
 # ends of the recorded period and the fit's residual, against an LSB of 2.73 mV at 0.7 V
@@ -87,7 +89,7 @@ STEADY_TOL = 0.05e-3
 # a run A whose filter sat further than this from the level it predicts is run again at that level
 PRESET_TOL = 10e-3
 R_OUT_RANGE = (300.0, 100e3)
-# fifth harmonic of clk and above reach fout below a microvolt through the three sections
+# the ripple's shape to the fifth harmonic of clk; the rest reaches fout below a microvolt
 HARMONICS = 5
 # the ripple's capacitor, less than y's wire load
 C_RIPPLE = 0.1e-15
@@ -96,14 +98,14 @@ C_RIPPLE = 0.1e-15
 COSIM_DELAY = 1e-9
 SEL_DELAY = BRIDGE_EDGE / 2 + 1e-12 + COSIM_DELAY + BRIDGE_EDGE / 2
 SEL_MERGE = 30e-12
-# run B: the filter's level does not depend on the step (see sources), so the step may reach 100 ps and
-# trtol its analog default. It is kept short around each mon_seq output edge, longest after a strobe rise,
-# where a longer step stalls as the comparator resolves (77 ps after the edge at ss). The pacing knots sit
-# off the picosecond grid of the bridges' events
+# run B: the filter's level does not depend on the step (see sources), so the step may reach 100 ps. Around
+# each mon_seq output edge it is held short by pacing knots, closest after a strobe rise: a longer step
+# stalls there 20 to 80 ps after the edge, as the bridges' ramps end and the comparator resolves. The knots
+# sit off the picosecond grid of the bridges' events
 TMAX_SLOW = 100e-12
-XTRTOL_SLOW = 7
-PACE = dict(strobe=(-20e-12, 300e-12, 10e-12), other=(-20e-12, 60e-12, 10e-12))
-PACE_RETRY = dict(strobe=(-40e-12, 400e-12, 5e-12), other=(-40e-12, 200e-12, 5e-12))
+XTRTOL_SLOW = 3
+PACE = dict(strobe=(-10e-12, 100e-12, 5e-12), other=(-10e-12, 50e-12, 10e-12))
+PACE_RETRY = dict(strobe=(-40e-12, 200e-12, 2.5e-12), other=(-40e-12, 120e-12, 5e-12))
 PACE_OFFSET = 0.37e-12
 
 
@@ -402,12 +404,12 @@ class SplitBench(Bench):
         return path, f"{name}_slow", len(removed)
 
     def level(self, case, sel):
-        """The filter's level on sel from the architecture's means, with the gate offset seen at zero skew."""
-        d = case.skew / 360
-        xor = {"000": 0.5 + 2 * d, "011": 0.5 - 2 * d, "110": 0.5, "111": case.duty_q}[sel]
+        """The filter's level on sel: mon_seq's mean for the source's skew and duty, less the gate's offset."""
+        d, di, dq = case.skew / 360, 0.5, case.duty_q
+        xor = {"000": 0.5 + 2 * d - (di - dq), "011": 0.5 - 2 * d + (di - dq), "110": di, "111": dq}[sel]
         return self.vdd * (1 - xor - (IDLE_MEAN - 0.5))
 
-    def fast_deck(self, case, sel, preset, dut):
+    def fast_deck(self, case, sel, preset, dut, tmax=TMAX):
         t_q = CLK_START + T_CLK / 4 + case.skew / 360 * T_CLK
         high = lambda d: d * T_CLK - SOURCE_EDGE  # noqa: E731
         held = dict(zip(("s2", "s1", "s0"), sel), en="1", st="0", c5="1", c4="0", c3="0", c2="0", c1="0", c0="0")
@@ -426,7 +428,7 @@ class SplitBench(Bench):
                  ".ic " + " ".join(f"v(xmon.{n})={preset:.4f}" for n in self.filter_nodes),
                  FAST_OPTIONS, ".control", "set filetype=binary",
                  f"save v(clk) v(clkq) v(xmon.{CUT}) v(xmon.{self.filter_nodes[0]}) @r.xmon.{CUT_LOAD}[i]",
-                 f"tran 1p {tstop * 1e12:.0f}p 0 {TMAX * 1e12:g}p uic",
+                 f"tran 1p {tstop * 1e12:.0f}p 0 {tmax * 1e12:g}p uic",
                  "rusage all", "write {tag}.raw", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
@@ -452,7 +454,7 @@ class SplitBench(Bench):
                     duty_q=duty_pct(t, data["v(clkq)"], level, t1, tstop), preset=preset)
 
     def run_jobs(self, jobs):
-        """Run the decks of jobs, self.jobs at once; each job's done(tag, log, usage) may queue more."""
+        """Run the decks of jobs, self.jobs at once; each job's done(log, usage) may queue more."""
         queue, running = list(jobs), {}
         try:
             while queue or running:
@@ -503,7 +505,7 @@ class SplitBench(Bench):
             raise BenchError(f"ngspice {tag} failed (exit {code}): {'; '.join(bad[:2])}; see {self.dir / tag}.log")
         return log
 
-    def fast_job(self, case, sel, preset, dut, tries=1):
+    def fast_job(self, case, sel, preset, dut, tries=1, tmax=TMAX):
         tag = f"{self.tag(case)}_a{sel}"
 
         def done(log, usage):
@@ -516,16 +518,21 @@ class SplitBench(Bench):
             if abs(r["load"] - r["mean"]) > PRESET_TOL and tries < 2:
                 note(f"{case.name}, sel {sel}: filter {abs(r['load'] - r['mean']) * 1e3:.1f} mV from its level, "
                      f"so it is run again preset at {r['mean']:.4f} V")
-                return [self.fast_job(case, sel, r["mean"], dut, tries + 1)]
+                return [self.fast_job(case, sel, r["mean"], dut, tries + 1, tmax)]
             case.fast[sel] = r
             return []
-        return Job(tag, self.fast_deck(case, sel, preset, dut), done)
+
+        def retry():
+            note(f"run A of {case.name}, sel {sel} again with a largest step of {TMAX_RETRY * 1e12:g} ps")
+            return self.fast_job(case, sel, preset, dut, tries, TMAX_RETRY)
+        return Job(tag, self.fast_deck(case, sel, preset, dut, tmax), done, retry if tmax == TMAX else None)
 
     def sources(self, case):
         """The gate's Thevenin source as a Norton pair: (piecewise-constant mean, ripple charge over C_RIPPLE, r_out).
 
         The mean drives y through r_out from a constant, so the filter's level does not depend on the step;
-        the ripple enters as the charge of a capacitor on y, which trap integration keeps exactly.
+        the ripple enters as the charge of a capacitor on y, which trap integration keeps exactly. Each
+        reading's mean takes its own selection's output resistance, since its filter sat off its level.
         """
         r_out = float(np.mean([case.fast[s]["r_out"] for s in case.sels]))
         means, charges, offsets = [], [], []
@@ -533,13 +540,18 @@ class SplitBench(Bench):
         switches = self.sel_times(case)
         for n, sel in enumerate(case.sels):
             f = case.fast[sel]
+            mean = fourier(*thevenin_period(f["t"], f["vy"], f["i"], f["r_out"], t0, T_CLK, CLOSE_TOL), T_CLK, 0)[0]
             times, volts = thevenin_period(f["t"], f["vy"], f["i"], r_out, t0, T_CLK, CLOSE_TOL)
-            mean, terms = fourier(times, volts, T_CLK, HARMONICS)
+            terms = fourier(times, volts, T_CLK, HARMONICS)[1]
             case.means[sel] = mean
             means.append(mean)
             charges.append((terms, ripple_charge(terms, T_CLK, CLK_START)))
             # each reading's charge starts where the last one stopped
-            offsets.append(0.0 if n == 0 else offsets[-1] + charges[-2][1](switches[n - 1]) - charges[-1][1](switches[n - 1]))
+            if n:
+                at = switches[n - 1]
+                offsets.append(offsets[-1] + charges[-2][1](at) - charges[-1][1](at))
+            else:
+                offsets.append(0.0)
         w = 2 * np.pi / T_CLK
         scale = 1 / (r_out * C_RIPPLE)
         parts = []
@@ -606,9 +618,9 @@ class SplitBench(Bench):
                  ".endc", ".end"]
         return "\n".join(lines) + "\n", tstop
 
-    def slow_job(self, case, pace=PACE):
+    def slow_job(self, case, retried=False):
         tag = f"{self.tag(case)}_b"
-        text, tstop = self.slow_deck(case, pace)
+        text, tstop = self.slow_deck(case, PACE_RETRY if retried else PACE)
 
         def done(log, usage):
             self.slow_result(case, tag, log, tstop)
@@ -616,9 +628,10 @@ class SplitBench(Bench):
             return []
 
         def retry():
-            note(f"run B of {case.name} again with pacing knots every {PACE_RETRY['strobe'][2] * 1e12:g} ps")
-            return self.slow_job(case, PACE_RETRY)
-        return Job(tag, text, done, retry if pace is PACE else None)
+            note(f"run B of {case.name} again with pacing knots every {PACE_RETRY['strobe'][2] * 1e12:g} ps "
+                 f"after a strobe rise")
+            return self.slow_job(case, True)
+        return Job(tag, text, done, None if retried else retry)
 
     def slow_result(self, case, tag, log, tstop):
         printed = re.search(r"mon_seq timing settle_gate=(\d+) settle_duty=(\d+) step=(\d+) strobe_at=(\d+)", log)

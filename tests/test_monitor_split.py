@@ -228,7 +228,8 @@ def test_ripple_charge_is_the_integral_of_the_ripple():
     charge = ripple_charge(terms, T, 0.1e-9)
     t = 0.1e-9 + np.linspace(0, 3 * T, 3001)
     w = 2 * np.pi / T
-    ripple = sum(a * np.cos(k * w * (t - 0.1e-9)) + b * np.sin(k * w * (t - 0.1e-9)) for k, (a, b) in enumerate(terms, 1))
+    x = t - 0.1e-9
+    ripple = sum(a * np.cos(k * w * x) + b * np.sin(k * w * x) for k, (a, b) in enumerate(terms, 1))
     # the charge's slope is the ripple and it closes over a period, so it carries no mean
     assert np.gradient(charge(t), t) == pytest.approx(ripple, abs=2e-3)
     assert charge(t[0] + T) == pytest.approx(charge(t[0]), abs=1e-18)
