@@ -86,8 +86,9 @@ FAST_OPTIONS = ".options method=trap abstol=1e-10 trtol=3"
 # ends of the recorded period and the fit's residual, against an LSB of 2.73 mV at 0.7 V
 CLOSE_TOL = 2e-3
 STEADY_TOL = 0.05e-3
-# a run A whose filter sat further than this from the level it predicts is run again at that level
-PRESET_TOL = 10e-3
+# a run A whose filter sat further than this from the level it predicts is run again at that level; at tt,
+# wire 1, presets 20 mV apart moved the filter by up to 10.8 mV and the predicted level by at most 0.01 mV
+PRESET_TOL = 15e-3
 R_OUT_RANGE = (300.0, 100e3)
 # the ripple's shape to the fifth harmonic of clk; the rest reaches fout below a microvolt
 HARMONICS = 5
