@@ -9,6 +9,8 @@ import sys
 import textwrap
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -32,8 +34,6 @@ from indaq.monitor import (  # noqa: E402
 )
 from indaq.kit import CORNERS, MODELS, OSDI  # noqa: E402
 from indaq.raw import read_raw  # noqa: E402
-
-import numpy as np  # noqa: E402
 
 CELLS = ("quad_monitor", "clk_buf")
 KIT_BUFFER = "BUFx2_ASAP7_75t_R"
@@ -385,7 +385,7 @@ class SplitBench(Bench):
         self.preset_shift = getattr(args, "preset_shift", 0.0) * 1e-3
 
     def slow_cell(self, case):
-        """(path of the slow part's netlist, its subcircuit name) for the case's draw."""
+        """(path of the slow part's netlist, its subcircuit's name, devices removed) for the case's draw."""
         if case.seed is None:
             text, name = self.cells_text, "quad_monitor"
         else:
