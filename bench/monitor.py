@@ -60,10 +60,11 @@ RST_AT = 1.5e-9
 RUN_FROM, RUN_TO = 2.5e-9, 5.0e-9
 BRIDGE_EDGE = 20e-12
 WIRE_CAP = "{0.15f*wire}"
-# at 8 ps the step stalls on the kit buffer's parasitic nodes and as the comparator resolves;
-# abstol as in the loop bench. A run whose step stalls all the same is run once more with a finer step
-TMAX = 4e-12
-TMAX_RETRY = 2.5e-12
+# at 4 ps the gate's mean sits up to 0.26 mV off its 2 ps value, enough to move a reading at a code's
+# edge (the failure note on the split's agreement); abstol as in the loop bench. A run whose step
+# stalls all the same is run once more with a finer step
+TMAX = 2e-12
+TMAX_RETRY = 1.25e-12
 OPTIONS = ".options method=trap abstol=1e-10"
 # XNOR mean of sel 000 at zero skew, seen in the first cut: the filter's idle state
 IDLE_MEAN = 0.53
