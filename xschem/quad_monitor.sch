@@ -23,117 +23,117 @@ T {100  clk   clk   XOR(clk, clk), zero} -400 590 0 0 0.25 0.25 {}
 T {101  clkq  clk   XOR(clkq, clk), spare} -400 615 0 0 0.25 0.25 {}
 T {110  clk   0     clk duty} -400 640 0 0 0.25 0.25 {}
 T {111  clkq  0     clkq duty} -400 665 0 0 0.25 0.25 {}
-T {y is XNOR(A, B); out is 1 when the filtered XOR mean is above (96 + code)/256 x vdd; out is 1 while en is low} -400 700 0 0 0.25 0.25 {}
+T {yg is XNOR(A, B), buffered to y; out is 1 when the filtered XOR mean is above (96 + code)/256 x vdd; out is 1 while en is low} -400 700 0 0 0.25 0.25 {}
 T {matched complements} 0 -120 0 0 0.3 0.3 {}
-C {asap7/nfet.sym} 0 100 0 0 {name=Nic model=nmos_lvt nfin=4}
+C {asap7/nfet.sym} 0 100 0 0 {name=Nic model=nmos_lvt nfin=12}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l1 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l2 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {4 fins: twin of Niq} 70 90 0 0 0.16 0.16 {}
-C {asap7/pfet.sym} 0 0 0 0 {name=Nicp model=pmos_lvt nfin=4}
+T {12 fins: fast clkb under the 4-fin tb1, the difference's offset within 0.2 deg} 70 90 0 0 0.16 0.16 {}
+C {asap7/pfet.sym} 0 0 0 0 {name=Nicp model=pmos_lvt nfin=12}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l5 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l6 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {4 fins: its delay is the one term the difference keeps (+0.2 deg at tt)} 70 -10 0 0 0.16 0.16 {}
-C {asap7/nfet.sym} 0 300 0 0 {name=Niq model=nmos_lvt nfin=4}
+T {12 fins: twin of Nic} 70 -10 0 0 0.16 0.16 {}
+C {asap7/nfet.sym} 0 300 0 0 {name=Niq model=nmos_lvt nfin=12}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l9 sig_type=std_logic lab=clkqb}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l10 sig_type=std_logic lab=clkq}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {4 fins: twin of Nic, equal load on clkq} 70 290 0 0 0.16 0.16 {}
-C {asap7/pfet.sym} 0 200 0 0 {name=Niqp model=pmos_lvt nfin=4}
+T {12 fins: twin of Nic, equal load on clkq} 70 290 0 0 0.16 0.16 {}
+C {asap7/pfet.sym} 0 200 0 0 {name=Niqp model=pmos_lvt nfin=12}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l13 sig_type=std_logic lab=clkqb}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l14 sig_type=std_logic lab=clkq}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {4 fins: twin of Nicp} 70 190 0 0 0.16 0.16 {}
-C {asap7/pfet.sym} 0 450 0 0 {name=Ns0p model=pmos_lvt nfin=1}
+T {12 fins: twin of Nicp} 70 190 0 0 0.16 0.16 {}
+C {asap7/pfet.sym} 0 450 0 0 {name=Ns0p model=pmos_lvt nfin=4}
 C {devices/lab_pin.sym} 20 420 0 1 {name=l17 sig_type=std_logic lab=s0b}
 C {devices/lab_pin.sym} -20 450 0 0 {name=l18 sig_type=std_logic lab=sel[0]}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {1 fin: static select} 70 440 0 0 0.16 0.16 {}
-C {asap7/nfet.sym} 0 550 0 0 {name=Ns0n model=nmos_lvt nfin=1}
+T {4 fins: holds s0b against the 4-fin enables' gate kicks} 70 440 0 0 0.16 0.16 {}
+C {asap7/nfet.sym} 0 550 0 0 {name=Ns0n model=nmos_lvt nfin=4}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l21 sig_type=std_logic lab=s0b}
 C {devices/lab_pin.sym} -20 550 0 0 {name=l22 sig_type=std_logic lab=sel[0]}
 C {devices/lab_pin.sym} 20 580 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {1 fin: static select} 70 540 0 0 0.16 0.16 {}
-C {asap7/pfet.sym} 0 670 0 0 {name=Ns1p model=pmos_lvt nfin=1}
+T {4 fins: as the pull-up} 70 540 0 0 0.16 0.16 {}
+C {asap7/pfet.sym} 0 670 0 0 {name=Ns1p model=pmos_lvt nfin=4}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l25 sig_type=std_logic lab=s1b}
 C {devices/lab_pin.sym} -20 670 0 0 {name=l26 sig_type=std_logic lab=sel[1]}
 C {devices/lab_pin.sym} 20 700 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {1 fin: static select} 70 660 0 0 0.16 0.16 {}
-C {asap7/nfet.sym} 0 770 0 0 {name=Ns1n model=nmos_lvt nfin=1}
+T {4 fins: holds s1b against the 4-fin enables' gate kicks} 70 660 0 0 0.16 0.16 {}
+C {asap7/nfet.sym} 0 770 0 0 {name=Ns1n model=nmos_lvt nfin=4}
 C {devices/lab_pin.sym} 20 740 0 1 {name=l29 sig_type=std_logic lab=s1b}
 C {devices/lab_pin.sym} -20 770 0 0 {name=l30 sig_type=std_logic lab=sel[1]}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {1 fin: static select} 70 760 0 0 0.16 0.16 {}
-C {asap7/pfet.sym} 0 890 0 0 {name=Ns2p model=pmos_lvt nfin=1}
+T {4 fins: as the pull-up} 70 760 0 0 0.16 0.16 {}
+C {asap7/pfet.sym} 0 890 0 0 {name=Ns2p model=pmos_lvt nfin=4}
 C {devices/lab_pin.sym} 20 860 0 1 {name=l33 sig_type=std_logic lab=s2b}
 C {devices/lab_pin.sym} -20 890 0 0 {name=l34 sig_type=std_logic lab=sel[2]}
 C {devices/lab_pin.sym} 20 920 0 1 {name=l35 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 890 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {1 fin: static select} 70 880 0 0 0.16 0.16 {}
-C {asap7/nfet.sym} 0 990 0 0 {name=Ns2n model=nmos_lvt nfin=1}
+T {4 fins: holds s2b against the 4-fin enables' gate kicks} 70 880 0 0 0.16 0.16 {}
+C {asap7/nfet.sym} 0 990 0 0 {name=Ns2n model=nmos_lvt nfin=4}
 C {devices/lab_pin.sym} 20 960 0 1 {name=l37 sig_type=std_logic lab=s2b}
 C {devices/lab_pin.sym} -20 990 0 0 {name=l38 sig_type=std_logic lab=sel[2]}
 C {devices/lab_pin.sym} 20 1020 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 990 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {1 fin: static select} 70 980 0 0 0.16 0.16 {}
+T {4 fins: as the pull-up} 70 980 0 0 0.16 0.16 {}
 T {input A mux} 500 -120 0 0 0.3 0.3 {}
-C {asap7/pfet.sym} 500 0 0 0 {name=Nta0pd model=pmos_lvt nfin=1}
+C {asap7/pfet.sym} 500 0 0 0 {name=Nta0pd model=pmos_lvt nfin=4}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l41 sig_type=std_logic lab=ta0p}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l42 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {1 fin: its Miller change with enable stays under 3 % of the input load} 570 -10 0 0 0.16 0.16 {}
-C {asap7/pfet.sym} 500 100 0 0 {name=Nta0pe model=pmos_lvt nfin=1}
+T {4 fins: half the 1-fin mismatch; sel moves clk's delay by under 0.01 ps} 570 -10 0 0 0.16 0.16 {}
+C {asap7/pfet.sym} 500 100 0 0 {name=Nta0pe model=pmos_lvt nfin=4}
 C {devices/lab_pin.sym} 520 70 0 1 {name=l45 sig_type=std_logic lab=am0}
 C {devices/lab_pin.sym} 480 100 0 0 {name=l46 sig_type=std_logic lab=sel[0]}
 C {devices/lab_pin.sym} 520 130 0 1 {name=l47 sig_type=std_logic lab=ta0p}
 C {devices/lab_pin.sym} 520 100 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {1 fin: series enable} 570 90 0 0 0.16 0.16 {}
-C {asap7/nfet.sym} 500 200 0 0 {name=Nta0ne model=nmos_lvt nfin=1}
+T {4 fins: series enable} 570 90 0 0 0.16 0.16 {}
+C {asap7/nfet.sym} 500 200 0 0 {name=Nta0ne model=nmos_lvt nfin=4}
 C {devices/lab_pin.sym} 520 170 0 1 {name=l49 sig_type=std_logic lab=am0}
 C {devices/lab_pin.sym} 480 200 0 0 {name=l50 sig_type=std_logic lab=s0b}
 C {devices/lab_pin.sym} 520 230 0 1 {name=l51 sig_type=std_logic lab=ta0n}
 C {devices/lab_pin.sym} 520 200 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {1 fin: series enable} 570 190 0 0 0.16 0.16 {}
-C {asap7/nfet.sym} 500 300 0 0 {name=Nta0nd model=nmos_lvt nfin=1}
+T {4 fins: series enable} 570 190 0 0 0.16 0.16 {}
+C {asap7/nfet.sym} 500 300 0 0 {name=Nta0nd model=nmos_lvt nfin=4}
 C {devices/lab_pin.sym} 520 270 0 1 {name=l53 sig_type=std_logic lab=ta0n}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l54 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 520 330 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 300 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {1 fin: its Miller change with enable stays under 3 % of the input load} 570 290 0 0 0.16 0.16 {}
-C {asap7/pfet.sym} 500 450 0 0 {name=Nta1pd model=pmos_lvt nfin=1}
+T {4 fins: half the 1-fin mismatch; sel moves clk's delay by under 0.01 ps} 570 290 0 0 0.16 0.16 {}
+C {asap7/pfet.sym} 500 450 0 0 {name=Nta1pd model=pmos_lvt nfin=4}
 C {devices/lab_pin.sym} 520 420 0 1 {name=l57 sig_type=std_logic lab=ta1p}
 C {devices/lab_pin.sym} 480 450 0 0 {name=l58 sig_type=std_logic lab=clkq}
 C {devices/lab_pin.sym} 520 480 0 1 {name=l59 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 520 450 0 1 {name=l60 sig_type=std_logic lab=vdd}
-T {1 fin: its Miller change with enable stays under 3 % of the input load} 570 440 0 0 0.16 0.16 {}
-C {asap7/pfet.sym} 500 550 0 0 {name=Nta1pe model=pmos_lvt nfin=1}
+T {4 fins: half the 1-fin mismatch; sel moves clk's delay by under 0.01 ps} 570 440 0 0 0.16 0.16 {}
+C {asap7/pfet.sym} 500 550 0 0 {name=Nta1pe model=pmos_lvt nfin=4}
 C {devices/lab_pin.sym} 520 520 0 1 {name=l61 sig_type=std_logic lab=am0}
 C {devices/lab_pin.sym} 480 550 0 0 {name=l62 sig_type=std_logic lab=s0b}
 C {devices/lab_pin.sym} 520 580 0 1 {name=l63 sig_type=std_logic lab=ta1p}
 C {devices/lab_pin.sym} 520 550 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {1 fin: series enable} 570 540 0 0 0.16 0.16 {}
-C {asap7/nfet.sym} 500 650 0 0 {name=Nta1ne model=nmos_lvt nfin=1}
+T {4 fins: series enable} 570 540 0 0 0.16 0.16 {}
+C {asap7/nfet.sym} 500 650 0 0 {name=Nta1ne model=nmos_lvt nfin=4}
 C {devices/lab_pin.sym} 520 620 0 1 {name=l65 sig_type=std_logic lab=am0}
 C {devices/lab_pin.sym} 480 650 0 0 {name=l66 sig_type=std_logic lab=sel[0]}
 C {devices/lab_pin.sym} 520 680 0 1 {name=l67 sig_type=std_logic lab=ta1n}
 C {devices/lab_pin.sym} 520 650 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {1 fin: series enable} 570 640 0 0 0.16 0.16 {}
-C {asap7/nfet.sym} 500 750 0 0 {name=Nta1nd model=nmos_lvt nfin=1}
+T {4 fins: series enable} 570 640 0 0 0.16 0.16 {}
+C {asap7/nfet.sym} 500 750 0 0 {name=Nta1nd model=nmos_lvt nfin=4}
 C {devices/lab_pin.sym} 520 720 0 1 {name=l69 sig_type=std_logic lab=ta1n}
 C {devices/lab_pin.sym} 480 750 0 0 {name=l70 sig_type=std_logic lab=clkq}
 C {devices/lab_pin.sym} 520 780 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 750 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {1 fin: its Miller change with enable stays under 3 % of the input load} 570 740 0 0 0.16 0.16 {}
+T {4 fins: half the 1-fin mismatch; sel moves clk's delay by under 0.01 ps} 570 740 0 0 0.16 0.16 {}
 C {asap7/pfet.sym} 500 900 0 0 {name=Nta2pd model=pmos_lvt nfin=3}
 C {devices/lab_pin.sym} 520 870 0 1 {name=l73 sig_type=std_logic lab=ta2p}
 C {devices/lab_pin.sym} 480 900 0 0 {name=l74 sig_type=std_logic lab=am0}
@@ -159,78 +159,78 @@ C {devices/lab_pin.sym} 520 1230 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 1200 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {3 fins: fast edges at the xnor, whose delays follow the other input's tail} 570 1190 0 0 0.16 0.16 {}
 T {input B, first level} 1000 -120 0 0 0.3 0.3 {}
-C {asap7/pfet.sym} 1000 0 0 0 {name=Ntb0pd model=pmos_lvt nfin=1}
+C {asap7/pfet.sym} 1000 0 0 0 {name=Ntb0pd model=pmos_lvt nfin=4}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l89 sig_type=std_logic lab=tb0p}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l90 sig_type=std_logic lab=clkq}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l91 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l92 sig_type=std_logic lab=vdd}
-T {1 fin: its Miller change with enable stays under 3 % of the input load} 1070 -10 0 0 0.16 0.16 {}
-C {asap7/pfet.sym} 1000 100 0 0 {name=Ntb0pe model=pmos_lvt nfin=1}
+T {4 fins: half the 1-fin mismatch; sel moves clk's delay by under 0.01 ps} 1070 -10 0 0 0.16 0.16 {}
+C {asap7/pfet.sym} 1000 100 0 0 {name=Ntb0pe model=pmos_lvt nfin=4}
 C {devices/lab_pin.sym} 1020 70 0 1 {name=l93 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 980 100 0 0 {name=l94 sig_type=std_logic lab=sel[1]}
 C {devices/lab_pin.sym} 1020 130 0 1 {name=l95 sig_type=std_logic lab=tb0p}
 C {devices/lab_pin.sym} 1020 100 0 1 {name=l96 sig_type=std_logic lab=vdd}
-T {1 fin: series enable} 1070 90 0 0 0.16 0.16 {}
-C {asap7/nfet.sym} 1000 200 0 0 {name=Ntb0ne model=nmos_lvt nfin=1}
+T {4 fins: series enable} 1070 90 0 0 0.16 0.16 {}
+C {asap7/nfet.sym} 1000 200 0 0 {name=Ntb0ne model=nmos_lvt nfin=4}
 C {devices/lab_pin.sym} 1020 170 0 1 {name=l97 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l98 sig_type=std_logic lab=s1b}
 C {devices/lab_pin.sym} 1020 230 0 1 {name=l99 sig_type=std_logic lab=tb0n}
 C {devices/lab_pin.sym} 1020 200 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {1 fin: series enable} 1070 190 0 0 0.16 0.16 {}
-C {asap7/nfet.sym} 1000 300 0 0 {name=Ntb0nd model=nmos_lvt nfin=1}
+T {4 fins: series enable} 1070 190 0 0 0.16 0.16 {}
+C {asap7/nfet.sym} 1000 300 0 0 {name=Ntb0nd model=nmos_lvt nfin=4}
 C {devices/lab_pin.sym} 1020 270 0 1 {name=l101 sig_type=std_logic lab=tb0n}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l102 sig_type=std_logic lab=clkq}
 C {devices/lab_pin.sym} 1020 330 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 300 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {1 fin: its Miller change with enable stays under 3 % of the input load} 1070 290 0 0 0.16 0.16 {}
-C {asap7/pfet.sym} 1000 450 0 0 {name=Ntb1pd model=pmos_lvt nfin=1}
+T {4 fins: half the 1-fin mismatch; sel moves clk's delay by under 0.01 ps} 1070 290 0 0 0.16 0.16 {}
+C {asap7/pfet.sym} 1000 450 0 0 {name=Ntb1pd model=pmos_lvt nfin=4}
 C {devices/lab_pin.sym} 1020 420 0 1 {name=l105 sig_type=std_logic lab=tb1p}
 C {devices/lab_pin.sym} 980 450 0 0 {name=l106 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 1020 480 0 1 {name=l107 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1020 450 0 1 {name=l108 sig_type=std_logic lab=vdd}
-T {1 fin: its Miller change with enable stays under 3 % of the input load} 1070 440 0 0 0.16 0.16 {}
-C {asap7/pfet.sym} 1000 550 0 0 {name=Ntb1pe model=pmos_lvt nfin=1}
+T {4 fins: half the 1-fin mismatch; sel moves clk's delay by under 0.01 ps} 1070 440 0 0 0.16 0.16 {}
+C {asap7/pfet.sym} 1000 550 0 0 {name=Ntb1pe model=pmos_lvt nfin=4}
 C {devices/lab_pin.sym} 1020 520 0 1 {name=l109 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 980 550 0 0 {name=l110 sig_type=std_logic lab=s1b}
 C {devices/lab_pin.sym} 1020 580 0 1 {name=l111 sig_type=std_logic lab=tb1p}
 C {devices/lab_pin.sym} 1020 550 0 1 {name=l112 sig_type=std_logic lab=vdd}
-T {1 fin: series enable} 1070 540 0 0 0.16 0.16 {}
-C {asap7/nfet.sym} 1000 650 0 0 {name=Ntb1ne model=nmos_lvt nfin=1}
+T {4 fins: series enable} 1070 540 0 0 0.16 0.16 {}
+C {asap7/nfet.sym} 1000 650 0 0 {name=Ntb1ne model=nmos_lvt nfin=4}
 C {devices/lab_pin.sym} 1020 620 0 1 {name=l113 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 980 650 0 0 {name=l114 sig_type=std_logic lab=sel[1]}
 C {devices/lab_pin.sym} 1020 680 0 1 {name=l115 sig_type=std_logic lab=tb1n}
 C {devices/lab_pin.sym} 1020 650 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {1 fin: series enable} 1070 640 0 0 0.16 0.16 {}
-C {asap7/nfet.sym} 1000 750 0 0 {name=Ntb1nd model=nmos_lvt nfin=1}
+T {4 fins: series enable} 1070 640 0 0 0.16 0.16 {}
+C {asap7/nfet.sym} 1000 750 0 0 {name=Ntb1nd model=nmos_lvt nfin=4}
 C {devices/lab_pin.sym} 1020 720 0 1 {name=l117 sig_type=std_logic lab=tb1n}
 C {devices/lab_pin.sym} 980 750 0 0 {name=l118 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 1020 780 0 1 {name=l119 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 750 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {1 fin: its Miller change with enable stays under 3 % of the input load} 1070 740 0 0 0.16 0.16 {}
-C {asap7/pfet.sym} 1000 900 0 0 {name=Ntb2pd model=pmos_lvt nfin=1}
+T {4 fins: half the 1-fin mismatch; sel moves clk's delay by under 0.01 ps} 1070 740 0 0 0.16 0.16 {}
+C {asap7/pfet.sym} 1000 900 0 0 {name=Ntb2pd model=pmos_lvt nfin=4}
 C {devices/lab_pin.sym} 1020 870 0 1 {name=l121 sig_type=std_logic lab=tb2p}
 C {devices/lab_pin.sym} 980 900 0 0 {name=l122 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 1020 930 0 1 {name=l123 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1020 900 0 1 {name=l124 sig_type=std_logic lab=vdd}
-T {1 fin: its Miller change with enable stays under 3 % of the input load} 1070 890 0 0 0.16 0.16 {}
-C {asap7/pfet.sym} 1000 1000 0 0 {name=Ntb2pe model=pmos_lvt nfin=1}
+T {4 fins: half the 1-fin mismatch; sel moves clk's delay by under 0.01 ps} 1070 890 0 0 0.16 0.16 {}
+C {asap7/pfet.sym} 1000 1000 0 0 {name=Ntb2pe model=pmos_lvt nfin=4}
 C {devices/lab_pin.sym} 1020 970 0 1 {name=l125 sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} 980 1000 0 0 {name=l126 sig_type=std_logic lab=sel[1]}
 C {devices/lab_pin.sym} 1020 1030 0 1 {name=l127 sig_type=std_logic lab=tb2p}
 C {devices/lab_pin.sym} 1020 1000 0 1 {name=l128 sig_type=std_logic lab=vdd}
-T {1 fin: series enable} 1070 990 0 0 0.16 0.16 {}
-C {asap7/nfet.sym} 1000 1100 0 0 {name=Ntb2ne model=nmos_lvt nfin=1}
+T {4 fins: series enable} 1070 990 0 0 0.16 0.16 {}
+C {asap7/nfet.sym} 1000 1100 0 0 {name=Ntb2ne model=nmos_lvt nfin=4}
 C {devices/lab_pin.sym} 1020 1070 0 1 {name=l129 sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} 980 1100 0 0 {name=l130 sig_type=std_logic lab=s1b}
 C {devices/lab_pin.sym} 1020 1130 0 1 {name=l131 sig_type=std_logic lab=tb2n}
 C {devices/lab_pin.sym} 1020 1100 0 1 {name=l132 sig_type=std_logic lab=vss}
-T {1 fin: series enable} 1070 1090 0 0 0.16 0.16 {}
-C {asap7/nfet.sym} 1000 1200 0 0 {name=Ntb2nd model=nmos_lvt nfin=1}
+T {4 fins: series enable} 1070 1090 0 0 0.16 0.16 {}
+C {asap7/nfet.sym} 1000 1200 0 0 {name=Ntb2nd model=nmos_lvt nfin=4}
 C {devices/lab_pin.sym} 1020 1170 0 1 {name=l133 sig_type=std_logic lab=tb2n}
 C {devices/lab_pin.sym} 980 1200 0 0 {name=l134 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 1020 1230 0 1 {name=l135 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 1200 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {1 fin: its Miller change with enable stays under 3 % of the input load} 1070 1190 0 0 0.16 0.16 {}
+T {4 fins: half the 1-fin mismatch; sel moves clk's delay by under 0.01 ps} 1070 1190 0 0 0.16 0.16 {}
 C {asap7/pfet.sym} 1000 1350 0 0 {name=Ntb2pu model=pmos_lvt nfin=1}
 C {devices/lab_pin.sym} 1020 1320 0 1 {name=l137 sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} 980 1350 0 0 {name=l138 sig_type=std_logic lab=s1b}
@@ -318,25 +318,25 @@ C {devices/lab_pin.sym} 2020 480 0 1 {name=l191 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2020 450 0 1 {name=l192 sig_type=std_logic lab=vdd}
 T {2 fins: oai stack} 2070 440 0 0 0.16 0.16 {}
 C {asap7/pfet.sym} 2000 550 0 0 {name=Nxp2 model=pmos_lvt nfin=2}
-C {devices/lab_pin.sym} 2020 520 0 1 {name=l193 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 2020 520 0 1 {name=l193 sig_type=std_logic lab=yg}
 C {devices/lab_pin.sym} 1980 550 0 0 {name=l194 sig_type=std_logic lab=bm}
 C {devices/lab_pin.sym} 2020 580 0 1 {name=l195 sig_type=std_logic lab=xq}
 C {devices/lab_pin.sym} 2020 550 0 1 {name=l196 sig_type=std_logic lab=vdd}
 T {2 fins: oai stack} 2070 540 0 0 0.16 0.16 {}
 C {asap7/pfet.sym} 2000 650 0 0 {name=Nxp3 model=pmos_lvt nfin=1}
-C {devices/lab_pin.sym} 2020 620 0 1 {name=l197 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 2020 620 0 1 {name=l197 sig_type=std_logic lab=yg}
 C {devices/lab_pin.sym} 1980 650 0 0 {name=l198 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 2020 680 0 1 {name=l199 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2020 650 0 1 {name=l200 sig_type=std_logic lab=vdd}
 T {1 fin: oai single pull-up} 2070 640 0 0 0.16 0.16 {}
 C {asap7/nfet.sym} 2000 750 0 0 {name=Nxn1 model=nmos_lvt nfin=2}
-C {devices/lab_pin.sym} 2020 720 0 1 {name=l201 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 2020 720 0 1 {name=l201 sig_type=std_logic lab=yg}
 C {devices/lab_pin.sym} 1980 750 0 0 {name=l202 sig_type=std_logic lab=am}
 C {devices/lab_pin.sym} 2020 780 0 1 {name=l203 sig_type=std_logic lab=xo}
 C {devices/lab_pin.sym} 2020 750 0 1 {name=l204 sig_type=std_logic lab=vss}
 T {2 fins: oai pull-down} 2070 740 0 0 0.16 0.16 {}
 C {asap7/nfet.sym} 2000 850 0 0 {name=Nxn2 model=nmos_lvt nfin=2}
-C {devices/lab_pin.sym} 2020 820 0 1 {name=l205 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 2020 820 0 1 {name=l205 sig_type=std_logic lab=yg}
 C {devices/lab_pin.sym} 1980 850 0 0 {name=l206 sig_type=std_logic lab=bm}
 C {devices/lab_pin.sym} 2020 880 0 1 {name=l207 sig_type=std_logic lab=xo}
 C {devices/lab_pin.sym} 2020 850 0 1 {name=l208 sig_type=std_logic lab=vss}
@@ -530,30 +530,30 @@ C {devices/lab_pin.sym} 4480 200 0 0 {name=l312 sig_type=std_logic lab=fout}
 C {devices/lab_pin.sym} 4520 230 0 1 {name=l313 sig_type=std_logic lab=tl}
 C {devices/lab_pin.sym} 4520 200 0 1 {name=l314 sig_type=std_logic lab=vss}
 T {4 fins slvt: twin of Ncp} 4570 190 0 0 0.16 0.16 {}
-C {asap7/nfet.sym} 4500 300 0 0 {name=Nclp model=nmos_lvt nfin=2}
+C {asap7/nfet.sym} 4500 300 0 0 {name=Nclp model=nmos_lvt nfin=8}
 C {devices/lab_pin.sym} 4520 270 0 1 {name=l315 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 4480 300 0 0 {name=l316 sig_type=std_logic lab=xm}
 C {devices/lab_pin.sym} 4520 330 0 1 {name=l317 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 4520 300 0 1 {name=l318 sig_type=std_logic lab=vss}
-T {2 fins: latch} 4570 290 0 0 0.16 0.16 {}
-C {asap7/nfet.sym} 4500 400 0 0 {name=Ncln model=nmos_lvt nfin=2}
+T {8 fins: latch mismatch, referred to the input, moves with the level} 4570 290 0 0 0.16 0.16 {}
+C {asap7/nfet.sym} 4500 400 0 0 {name=Ncln model=nmos_lvt nfin=8}
 C {devices/lab_pin.sym} 4520 370 0 1 {name=l319 sig_type=std_logic lab=xm}
 C {devices/lab_pin.sym} 4480 400 0 0 {name=l320 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 4520 430 0 1 {name=l321 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 4520 400 0 1 {name=l322 sig_type=std_logic lab=vss}
-T {2 fins: latch} 4570 390 0 0 0.16 0.16 {}
-C {asap7/pfet.sym} 4500 500 0 0 {name=Ncpp model=pmos_lvt nfin=2}
+T {8 fins: latch mismatch, referred to the input, moves with the level} 4570 390 0 0 0.16 0.16 {}
+C {asap7/pfet.sym} 4500 500 0 0 {name=Ncpp model=pmos_lvt nfin=8}
 C {devices/lab_pin.sym} 4520 470 0 1 {name=l323 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 4480 500 0 0 {name=l324 sig_type=std_logic lab=xm}
 C {devices/lab_pin.sym} 4520 530 0 1 {name=l325 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 4520 500 0 1 {name=l326 sig_type=std_logic lab=vdd}
-T {2 fins: latch} 4570 490 0 0 0.16 0.16 {}
-C {asap7/pfet.sym} 4500 600 0 0 {name=Ncpn model=pmos_lvt nfin=2}
+T {8 fins: latch, as Nclp} 4570 490 0 0 0.16 0.16 {}
+C {asap7/pfet.sym} 4500 600 0 0 {name=Ncpn model=pmos_lvt nfin=8}
 C {devices/lab_pin.sym} 4520 570 0 1 {name=l327 sig_type=std_logic lab=xm}
 C {devices/lab_pin.sym} 4480 600 0 0 {name=l328 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 4520 630 0 1 {name=l329 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 4520 600 0 1 {name=l330 sig_type=std_logic lab=vdd}
-T {2 fins: latch} 4570 590 0 0 0.16 0.16 {}
+T {8 fins: latch, as Nclp} 4570 590 0 0 0.16 0.16 {}
 C {asap7/pfet.sym} 4500 700 0 0 {name=Ncrp model=pmos_lvt nfin=1}
 C {devices/lab_pin.sym} 4520 670 0 1 {name=l331 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 4480 700 0 0 {name=l332 sig_type=std_logic lab=strobe}
@@ -622,3 +622,28 @@ C {devices/lab_pin.sym} 5480 100 0 0 {name=l372 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 5520 130 0 1 {name=l373 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 5520 100 0 1 {name=l374 sig_type=std_logic lab=vss}
 T {2 fins: no bias current while en is low} 5570 90 0 0 0.16 0.16 {}
+T {filter driver} 6000 -120 0 0 0.3 0.3 {}
+C {asap7/pfet.sym} 6000 0 0 0 {name=Nbf1p model=pmos_lvt nfin=3}
+C {devices/lab_pin.sym} 6020 -30 0 1 {name=l375 sig_type=std_logic lab=yb}
+C {devices/lab_pin.sym} 5980 0 0 0 {name=l376 sig_type=std_logic lab=yg}
+C {devices/lab_pin.sym} 6020 30 0 1 {name=l377 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 6020 0 0 1 {name=l378 sig_type=std_logic lab=vdd}
+T {3 fins: light load on the xnor} 6070 -10 0 0 0.16 0.16 {}
+C {asap7/nfet.sym} 6000 100 0 0 {name=Nbf1n model=nmos_lvt nfin=3}
+C {devices/lab_pin.sym} 6020 70 0 1 {name=l379 sig_type=std_logic lab=yb}
+C {devices/lab_pin.sym} 5980 100 0 0 {name=l380 sig_type=std_logic lab=yg}
+C {devices/lab_pin.sym} 6020 130 0 1 {name=l381 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 6020 100 0 1 {name=l382 sig_type=std_logic lab=vss}
+T {3 fins: light load on the xnor} 6070 90 0 0 0.16 0.16 {}
+C {asap7/pfet.sym} 6000 200 0 0 {name=Nbf2p model=pmos_lvt nfin=8}
+C {devices/lab_pin.sym} 6020 170 0 1 {name=l383 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 5980 200 0 0 {name=l384 sig_type=std_logic lab=yb}
+C {devices/lab_pin.sym} 6020 230 0 1 {name=l385 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 6020 200 0 1 {name=l386 sig_type=std_logic lab=vdd}
+T {8 fins: R1's current, which follows the filter's ripple, no longer moves the xnor's edges} 6070 190 0 0 0.16 0.16 {}
+C {asap7/nfet.sym} 6000 300 0 0 {name=Nbf2n model=nmos_lvt nfin=8}
+C {devices/lab_pin.sym} 6020 270 0 1 {name=l387 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 5980 300 0 0 {name=l388 sig_type=std_logic lab=yb}
+C {devices/lab_pin.sym} 6020 330 0 1 {name=l389 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 6020 300 0 1 {name=l390 sig_type=std_logic lab=vss}
+T {8 fins: twin of Nbf2p} 6070 290 0 0 0.16 0.16 {}
