@@ -146,8 +146,8 @@ plot-phase-noise:
 crossings: netlists
 	$(PYTHON) scripts/crossings.py --out build/crossings
 
-# the monitor bench at one corner, outside sign-off: the split bench that sign-off runs, 3 to 5 CPU minutes;
-# monitor-full runs each case's whole transistor deck, about 80 CPU minutes
+# the monitor bench at one corner, outside sign-off: the split bench that sign-off runs, about 6 CPU minutes;
+# monitor-full runs each case's whole transistor deck, over 100 CPU minutes at the 2 ps step
 .PHONY: monitor monitor-full
 monitor monitor-full: RUN = $(if $(filter monitor-full,$@),full_)$(CORNER)_w$(WIRE)
 monitor monitor-full: netlists

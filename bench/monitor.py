@@ -22,6 +22,7 @@ from indaq.monitor import (  # noqa: E402
     duty_pct,
     fourier,
     output_resistance,
+    pooled_output_resistance,
     parse_steps,
     period_means,
     reading_deg,
@@ -106,8 +107,8 @@ SEL_MERGE = 30e-12
 # sit off the picosecond grid of the bridges' events
 TMAX_SLOW = 100e-12
 XTRTOL_SLOW = 3
-PACE = dict(strobe=(-10e-12, 100e-12, 5e-12), other=(-10e-12, 50e-12, 10e-12))
-PACE_RETRY = dict(strobe=(-40e-12, 200e-12, 2.5e-12), other=(-40e-12, 120e-12, 5e-12))
+PACE = dict(strobe=(-40e-12, 200e-12, 2.5e-12), other=(-40e-12, 120e-12, 5e-12))
+PACE_RETRY = dict(strobe=(-40e-12, 250e-12, 1.25e-12), other=(-40e-12, 150e-12, 2.5e-12))
 PACE_OFFSET = 0.37e-12
 
 
@@ -441,9 +442,10 @@ class SplitBench(Bench):
         n = FAST_PERIODS - 1
         mv, mi = period_means(t, vy, t1, T_CLK, n), period_means(t, i, t1, T_CLK, n)
         r_out, v_mean, residual = output_resistance(mv, mi)
+        # one selection's periods may not resolve a strong driver's resistance: then the level for the
+        # preset check is the last period's, whose load current is small, and sources() fits all at once
         if not R_OUT_RANGE[0] <= r_out <= R_OUT_RANGE[1]:
-            raise BenchError(f"{case.name}, sel {sel}: output resistance {r_out:.0f} ohm from the period means, "
-                             f"outside {R_OUT_RANGE[0]:g} to {R_OUT_RANGE[1]:g}")
+            v_mean = float(mv[-1])
         if residual > STEADY_TOL:
             raise BenchError(f"{case.name}, sel {sel}: the gate is not in steady state over periods 1 to {n} "
                              f"({residual * 1e3:.3f} mV from the fit)")
@@ -451,7 +453,7 @@ class SplitBench(Bench):
         tstop = CLK_START + FAST_PERIODS * T_CLK
         skew, spread = skew_deg(t, data["v(clk)"], data["v(clkq)"], level, t1, tstop)
         load = period_means(t, data[f"v(xmon.{self.filter_nodes[0]})"], t1, T_CLK, n)[-1]
-        return dict(t=t, vy=vy, i=i, r_out=r_out, mean=v_mean, load=load, skew=skew, spread=spread,
+        return dict(t=t, vy=vy, i=i, r_out=r_out, mean=v_mean, load=load, skew=skew, spread=spread, mv=mv, mi=mi,
                     duty_i=duty_pct(t, data["v(clk)"], level, t1, tstop),
                     duty_q=duty_pct(t, data["v(clkq)"], level, t1, tstop), preset=preset)
 
@@ -533,10 +535,18 @@ class SplitBench(Bench):
         """The gate's Thevenin source as a Norton pair: (piecewise-constant mean, ripple charge over C_RIPPLE, r_out).
 
         The mean drives y through r_out from a constant, so the filter's level does not depend on the step;
-        the ripple enters as the charge of a capacitor on y, which trap integration keeps exactly. Each
-        reading's mean takes its own selection's output resistance, since its filter sat off its level.
+        the ripple enters as the charge of a capacitor on y, which trap integration keeps exactly. The gate
+        reaches y through one buffer for every selection, so r_out is fitted from all of a case's selections.
         """
-        r_out = float(np.mean([case.fast[s]["r_out"] for s in case.sels]))
+        r_out, _, residual = pooled_output_resistance([(case.fast[s]["mv"], case.fast[s]["mi"]) for s in case.sels])
+        if not R_OUT_RANGE[0] <= r_out <= R_OUT_RANGE[1]:
+            raise BenchError(f"{case.name}: output resistance {r_out:.0f} ohm from the period means, "
+                             f"outside {R_OUT_RANGE[0]:g} to {R_OUT_RANGE[1]:g}")
+        if residual > STEADY_TOL:
+            raise BenchError(f"{case.name}: the gate is not in steady state ({residual * 1e3:.3f} mV from the "
+                             f"fit of all its selections)")
+        for s in case.sels:
+            case.fast[s]["r_out"] = r_out
         means, charges, offsets = [], [], []
         t0 = CLK_START + (FAST_PERIODS - 1) * T_CLK
         switches = self.sel_times(case)

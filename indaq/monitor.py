@@ -281,6 +281,26 @@ def output_resistance(mean_v, mean_i):
     return float(r), float(v), float(np.max(np.abs(a @ [v, r] - mean_v)))
 
 
+def pooled_output_resistance(groups):
+    """(R, [V per group], worst residual) of mean_v = V_g - R mean_i, one V for each group and one R for all.
+
+    groups holds (mean_v, mean_i) over the periods of each selection: one driver sources every selection,
+    so its resistance is fitted from all of them at once.
+    """
+    groups = [(np.asarray(v, float), np.asarray(i, float)) for v, i in groups]
+    if not groups or any(v.size < 3 or v.size != i.size for v, i in groups):
+        raise ValueError("output resistance: need the means of at least three periods in every selection")
+    rows = sum(v.size for v, _ in groups)
+    a, b, k = np.zeros((rows, len(groups) + 1)), np.zeros(rows), 0
+    for g, (v, i) in enumerate(groups):
+        a[k:k + v.size, g] = 1.0
+        a[k:k + v.size, -1] = -i
+        b[k:k + v.size] = v
+        k += v.size
+    x, *_ = np.linalg.lstsq(a, b, rcond=None)
+    return float(x[-1]), [float(v) for v in x[:-1]], float(np.max(np.abs(a @ x - b)))
+
+
 def thevenin_period(t, vy, i_load, r_out, t0, period, close_tol):
     """One period from t0 of the Thevenin source v(y) + r_out i(load), as (times from t0, volts).
 

@@ -14,6 +14,7 @@ from indaq.monitor import (  # noqa: E402
     check_split,
     fourier,
     output_resistance,
+    pooled_output_resistance,
     period_means,
     ripple_charge,
     sel_changes,
@@ -168,6 +169,36 @@ def test_output_resistance_of_a_drifting_load():
     assert residual < 1e-6
     with pytest.raises(ValueError):
         output_resistance(mv[:2], mi[:2])
+
+
+def test_pooled_resistance_resolves_a_flat_selection():
+    # 650 ohm shared; the second selection's load current barely moves, the first's does
+    r_true, levels = 650.0, (0.33, 0.41)
+    groups = []
+    for level, currents in zip(levels, ([2e-6, 1e-6, 0.4e-6], [1.0e-8, 1.1e-8, 0.9e-8])):
+        mi = np.array(currents)
+        groups.append((level - r_true * mi, mi))
+    r, v, residual = pooled_output_resistance(groups)
+    assert r == pytest.approx(r_true, rel=1e-6)
+    assert v == pytest.approx(list(levels), abs=1e-9)
+    assert residual < 1e-9
+    # the order of the selections does not matter
+    r2, v2, _ = pooled_output_resistance(groups[::-1])
+    assert r2 == pytest.approx(r_true, rel=1e-6) and v2 == pytest.approx(list(levels[::-1]), abs=1e-9)
+
+
+def test_pooled_resistance_shows_two_drivers():
+    mi = np.array([2e-6, 1e-6, 0.4e-6])
+    _, _, residual = pooled_output_resistance([(0.33 - 650 * mi, mi), (0.41 - 8000 * mi, mi)])
+    assert residual > 1e-3
+
+
+def test_pooled_resistance_needs_three_periods_everywhere():
+    mi = np.array([2e-6, 1e-6, 0.4e-6])
+    with pytest.raises(ValueError):
+        pooled_output_resistance([(0.33 - 650 * mi, mi), (np.array([0.4, 0.4]), np.array([1e-6, 0.5e-6]))])
+    with pytest.raises(ValueError):
+        pooled_output_resistance([])
 
 
 def sel_bits(changes, t_stop=40e-9, edge=20e-12):

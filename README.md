@@ -54,7 +54,7 @@ make check
 | `make model-params` | regenerate model/indaq_params_tt.txt from the model bench at tt |
 | `make loop-full CORNER=tt WIRE=1` | the whole transistor loop at one corner, about two CPU hours |
 | `make quad CORNER=tt WIRE=1` | the quad bench at one corner outside the sign-off tool, about 4 CPU minutes |
-| `make monitor CORNER=tt WIRE=1` | the monitor bench at one corner, outside CI, about 80 CPU minutes |
+| `make monitor CORNER=tt WIRE=1` | the monitor bench at one corner outside the sign-off tool, about 6 CPU minutes; `make monitor-full` runs its whole transistor decks, over 100 CPU minutes |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (doc/crossings.rst) |
 | `make ring-drift` | the ring drift study |
 | `make plots`, `make plot-phase-noise` | redraw the plots in doc/ from the last whole `signoff run` |
