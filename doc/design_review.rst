@@ -165,10 +165,15 @@ The benches built after the revision found four more faults in the plan. They we
    * - 21
      - The monitor's XOR gate delays an edge of one input by 0.5 to 1.4 ps more or less as the time since the other input's last edge changes, so the difference of the two quadrature readings grows 5.4% faster than the skew and the first cut read 1.72° off at tt with a mismatch seed.
      - medium
-     - 3-fin second-level selectors and 4-fin complement inverters: the gain error is 4.1% and the offset +0.21°, and the row is met at tt with 0.23° to spare.
-     - monitor row (``make monitor``); pending: ``quad_monitor_final``
+     - 3-fin second-level selectors and 4-fin complement inverters took the gain error to 4.1% at tt, but it was 7 to 9% at ss. The cause was R1 on the gate's output, whose current follows the filter's ripple and so the skew; a two-inverter buffer now drives the filter, and the gain error is 0.3 to 0.9% at tt, ss and ff (the failure note on the monitor's third attempt).
+     - monitor row (monitor bench, every corner and wire load)
    * - 22
      - The monitor budget of finding 10 counted the filter's settling but not the successive approximation. A reading takes 47 reference cycles, a case four readings and the bench twelve cases, about 4.7 µs at 1.6 GHz on transistors and about 80 CPU minutes a run against 5.
      - high
-     - Not made in this change: the monitor bench runs outside CI, and the monitor row stays pending. A shorter sequence or a bench that checks the comparator and the filter in separate runs would be needed.
-     - pending: ``monitor_cpu_budget`` and ``indaq:spec:monitor``
+     - The monitor bench is split at the buffer's output: four clock periods of the whole monitor at each selection, then filter, ladder and comparator under mon_seq with the buffer as a source. It runs in CI at 6 to 7 CPU minutes a run, still over 5.
+     - monitor row; pending: ``monitor_cpu_budget``
+   * - 23
+     - Under mismatch the monitor's clk-alone and clkq-alone readings pass through different 1-fin first-level tristates, whose rise and fall delays differ by up to 2 codes at equal duty, which the quadrature formula doubles: 2.69° at ss with seed 2.
+     - high
+     - 4-fin first-level tristates and select inverters, 12-fin complement inverters and an 8-fin comparator latch; the duty-leg term falls from 0.93° to 0.16° at ss, and the monitor reads within 0.86 to 0.97° at every corner and wire load. The input load on clk and clkq rises to 2.3 to 2.5 fF, which moves their edges by 0.23 ps through clk_buf with 100 fF, and follows sel by under 0.01 ps.
+     - monitor row; quad bench (the monitor as load)
