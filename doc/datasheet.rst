@@ -636,4 +636,4 @@ Each block's shortest bench (ring, model and quad) was run once outside CI at th
 Limitations
 -----------
 
-The logic's OpenROAD flow and band tracking are not built yet, and ``signoff/pending`` lists them with every other open item and its reason. The split monitor bench takes 6 to 10 CPU minutes a run on a loaded machine, over the architecture's 5, and quad_monitor's filter settles to a quarter LSB in 29 ns at tt and 42 ns with the passives 20% high, against the budget's 25. The ring's V-to-I sets most of the jitter and the free ring misses its phase-noise budget by about 8 dB (design review, finding 19). The gain count's secant leaves the bandwidth under 15 MHz at ss, 0 °C with small passives (finding 20). A band kept at calibration can leave the control window when temperature and supply move together after lock; the measurement and the planned band tracking are in the ring drift note. The step between bands 15 and 16 exceeds the 8% budget for adjacent codes at ss and ff, although the bands still overlap there. The split loop bench takes 14 to 22 CPU minutes a run against 15 (Verification above).
+``make flow`` takes indaq_ctrl through the kit's stock OpenROAD flow on asap7 (flow/config.mk, flow/constraint.sdc: CORNERS = slow fast, a 5% derate, ref_clk at 2.5 ns, clk and clkq at 0.33 ns) in about 26 CPU minutes, over the 15 a bench run may take in CI, so the flow rows are judged outside CI and stay pending. Its first run missed setup by 0.35 ns at the slow corner in the binary ring counters (the failure note on the ring-clock counters); a segmented counter met every flow row (setup slack 21.5 ps, hold slack 9.0 ps, no route violations, 467 µm²), but lengthened calibration past the lock time and was not kept, so the logic's timing at 0.33 ns is open. Band tracking is not built yet, and ``signoff/pending`` lists it with every other open item and its reason. The split monitor bench takes 6 to 10 CPU minutes a run on a loaded machine, over the architecture's 5, and quad_monitor's filter settles to a quarter LSB in 29 ns at tt and 42 ns with the passives 20% high, against the budget's 25. The ring's V-to-I sets most of the jitter and the free ring misses its phase-noise budget by about 8 dB (design review, finding 19). The gain count's secant leaves the bandwidth under 15 MHz at ss, 0 °C with small passives (finding 20). A band kept at calibration can leave the control window when temperature and supply move together after lock; the measurement and the planned band tracking are in the ring drift note. The step between bands 15 and 16 exceeds the 8% budget for adjacent codes at ss and ff, although the bands still overlap there. The split loop bench takes 14 to 22 CPU minutes a run against 15 (Verification above).
