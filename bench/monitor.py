@@ -252,31 +252,40 @@ class Bench:
             k += 1
         return REF_START + k * T_REF
 
-    def deck(self, case):
-        vdd = self.vdd
+    @staticmethod
+    def clocks(case):
+        """clk and clkq at the case's skew and duty through kit buffers, with their loads."""
         t_q = CLK_START + T_CLK / 4 + case.skew / 360 * T_CLK
         high = lambda d: d * T_CLK - SOURCE_EDGE  # noqa: E731
+        return [f"Vsi si 0 PULSE(0 {{vdd}} {CLK_START:g} {SOURCE_EDGE:g} {SOURCE_EDGE:g} {high(0.5):g} {T_CLK:g})",
+                f"Vsq sq 0 PULSE(0 {{vdd}} {t_q:g} {SOURCE_EDGE:g} {SOURCE_EDGE:g} {high(case.duty_q):g} {T_CLK:g})",
+                f"xbi 0 vdd si bi {KIT_BUFFER}", f"xbq 0 vdd sq bq {KIT_BUFFER}",
+                f"Cli clk 0 {CLK_LOAD}", f"Clq clkq 0 {CLK_LOAD}"]
+
+    def sequencer(self, vdd):
+        """Reference, reset and run sources and mon_seq in d_cosim between its bridges."""
+        return [f"Vref refa 0 PULSE(0 {{vdd}} {REF_START:g} {BRIDGE_EDGE:g} {BRIDGE_EDGE:g} {T_REF / 2 - BRIDGE_EDGE:g} {T_REF:g})",
+                f"Vrst rsta 0 PWL(0 0 {RST_AT:g} 0 {RST_AT + BRIDGE_EDGE:g} {{vdd}})",
+                f"Vrun runa 0 PWL(0 0 {RUN_FROM:g} 0 {RUN_FROM + BRIDGE_EDGE:g} {{vdd}} {RUN_TO:g} {{vdd}} "
+                f"{RUN_TO + BRIDGE_EDGE:g} 0)",
+                "aadc [refa rsta runa out] [refd rstd rund outd] adcb",
+                f".model adcb adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1e-12 fall_delay=1e-12",
+                "aseq [refd rstd rund outd] [end s2d s1d s0d c5d c4d c3d c2d c1d c0d std] mseq",
+                f".model mseq d_cosim simulation=\"ivlng\" sim_args=[\"{self.vvp.name}\"]",
+                "adac [end s2d s1d s0d c5d c4d c3d c2d c1d c0d std] [en s2 s1 s0 c5 c4 c3 c2 c1 c0 st] dacb",
+                f".model dacb dac_bridge out_low=0 out_high={vdd:g} t_rise={BRIDGE_EDGE:g} t_fall={BRIDGE_EDGE:g}"]
+
+    def deck(self, case):
+        vdd = self.vdd
         nets = ["si", "sq", "bi", "bq", "clk", "clkq", "imon", "en", "s2", "s1", "s0",
                 "c5", "c4", "c3", "c2", "c1", "c0", "st", "out"]
         fout = vdd * (1 - IDLE_MEAN - 2 * case.skew / 360)
         tstop = self.tstop(case)
         lines = [f"* monitor bench: {case.name}", f".include {self.header}", *self.dut(case), f".include {self.kit}",
                  "Vdd vdd 0 {vdd}",
-                 f"Vsi si 0 PULSE(0 {{vdd}} {CLK_START:g} {SOURCE_EDGE:g} {SOURCE_EDGE:g} {high(0.5):g} {T_CLK:g})",
-                 f"Vsq sq 0 PULSE(0 {{vdd}} {t_q:g} {SOURCE_EDGE:g} {SOURCE_EDGE:g} {high(case.duty_q):g} {T_CLK:g})",
-                 f"xbi 0 vdd si bi {KIT_BUFFER}", f"xbq 0 vdd sq bq {KIT_BUFFER}",
-                 f"Cli clk 0 {CLK_LOAD}", f"Clq clkq 0 {CLK_LOAD}",
+                 *self.clocks(case),
                  f"Imon vdd imon {I_MON}",
-                 f"Vref refa 0 PULSE(0 {{vdd}} {REF_START:g} {BRIDGE_EDGE:g} {BRIDGE_EDGE:g} {T_REF / 2 - BRIDGE_EDGE:g} {T_REF:g})",
-                 f"Vrst rsta 0 PWL(0 0 {RST_AT:g} 0 {RST_AT + BRIDGE_EDGE:g} {{vdd}})",
-                 f"Vrun runa 0 PWL(0 0 {RUN_FROM:g} 0 {RUN_FROM + BRIDGE_EDGE:g} {{vdd}} {RUN_TO:g} {{vdd}} "
-                 f"{RUN_TO + BRIDGE_EDGE:g} 0)",
-                 "aadc [refa rsta runa out] [refd rstd rund outd] adcb",
-                 f".model adcb adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1e-12 fall_delay=1e-12",
-                 "aseq [refd rstd rund outd] [end s2d s1d s0d c5d c4d c3d c2d c1d c0d std] mseq",
-                 f".model mseq d_cosim simulation=\"ivlng\" sim_args=[\"{self.vvp.name}\"]",
-                 "adac [end s2d s1d s0d c5d c4d c3d c2d c1d c0d std] [en s2 s1 s0 c5 c4 c3 c2 c1 c0 st] dacb",
-                 f".model dacb dac_bridge out_low=0 out_high={vdd:g} t_rise={BRIDGE_EDGE:g} t_fall={BRIDGE_EDGE:g}",
+                 *self.sequencer(vdd),
                  *[f"Cw{n} {n} 0 {WIRE_CAP}" for n in nets],
                  # the idle monitor's filter has settled on sel 000 since reset
                  *([".ic " + " ".join(f"v(xmon.{n})={fout:.4f}" for n in self.filter_nodes)] if self.filter_nodes else []),
@@ -299,27 +308,9 @@ class Bench:
 
     def finish(self, case, status, usage, tstop):
         tag = self.tag(case)
-        code = os.waitstatus_to_exitcode(status)
-        log = (self.dir / f"{tag}.log").read_text(errors="replace")
-        warnings = (self.dir / f"{tag}.err").read_text(errors="replace")
-        bad = [line for line in (log + "\n" + warnings).splitlines()
-               if re.search(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|IC on non-existent node", line, re.I)]
-        if any("Timestep too small" in line for line in bad):
-            for ext in ("log", "err"):
-                os.replace(self.dir / f"{tag}.{ext}", self.dir / f"{tag}_first.{ext}")
-            raise StepError(f"{case.name}: the step stalled (log kept as {tag}_first.log)")
-        if code or bad:
-            raise BenchError(f"ngspice {case.name} failed (exit {code}): {'; '.join(bad[:2])}; see {self.dir / tag}.log")
-        printed = re.search(r"mon_seq timing settle_gate=(\d+) settle_duty=(\d+) step=(\d+) strobe_at=(\d+)", log)
-        if not printed:
-            raise BenchError(f"{case.name}: mon_seq printed no timing; see {self.dir / tag}.log")
-        if tuple(map(int, printed.groups())) != tuple(self.timing[k] for k in
-                                                       ("settle_gate", "settle_duty", "step_cycles", "strobe_at")):
-            raise BenchError(f"{case.name}: mon_seq ran with {printed[0]}, the bench read {self.timing}")
-        data = read_raw(self.dir / f"{tag}.raw")
+        log = self.checked_log(tag, status)
+        data = self.sequenced_run(case, tag, log, tstop)
         t = data["time"]
-        if t[-1] < tstop * (1 - 1e-6):
-            raise BenchError(f"ngspice {case.name} stopped at {t[-1] * 1e9:.2f} of {tstop * 1e9:.2f} ns")
         readings = parse_steps(log)
         codes = codes_by_sel(readings, READING_SELS[:case.readings])
         ends = [self.run_edge() + k * T_REF for k in reading_ends(self.timing, case.readings)]
@@ -336,6 +327,34 @@ class Bench:
         case.result = dict(skew=skew, spread=spread, duty_i=duty_i, duty_q=duty_q,
                            cpu=usage.ru_utime + usage.ru_stime,
                            steps=int(m[1]) if (m := re.search(r"Accepted timepoints\s*=\s*(\d+)", log)) else 0)
+
+    def checked_log(self, tag, status):
+        code = os.waitstatus_to_exitcode(status)
+        log = (self.dir / f"{tag}.log").read_text(errors="replace")
+        warnings = (self.dir / f"{tag}.err").read_text(errors="replace")
+        bad = [line for line in (log + "\n" + warnings).splitlines()
+               if re.search(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|IC on non-existent node", line, re.I)]
+        if any("Timestep too small" in line for line in bad):
+            for ext in ("log", "err"):
+                os.replace(self.dir / f"{tag}.{ext}", self.dir / f"{tag}_first.{ext}")
+            raise StepError(f"{tag}: the step stalled (log kept as {tag}_first.log)")
+        if code or bad:
+            raise BenchError(f"ngspice {tag} failed (exit {code}): {'; '.join(bad[:2])}; see {self.dir / tag}.log")
+        return log
+
+    def sequenced_run(self, case, tag, log, tstop):
+        """The run's waveforms, once mon_seq printed the bench's timing and the run reached tstop."""
+        printed = re.search(r"mon_seq timing settle_gate=(\d+) settle_duty=(\d+) step=(\d+) strobe_at=(\d+)", log)
+        if not printed:
+            raise BenchError(f"{case.name}: mon_seq printed no timing; see {self.dir / tag}.log")
+        if tuple(map(int, printed.groups())) != tuple(self.timing[k] for k in
+                                                       ("settle_gate", "settle_duty", "step_cycles", "strobe_at")):
+            raise BenchError(f"{case.name}: mon_seq ran with {printed[0]}, the bench read {self.timing}")
+        data = read_raw(self.dir / f"{tag}.raw")
+        end = data["time"][-1]
+        if end < tstop * (1 - 1e-6):
+            raise BenchError(f"ngspice {case.name} stopped at {end * 1e9:.2f} of {tstop * 1e9:.2f} ns")
+        return data
 
     def run(self, todo):
         running = {}
@@ -413,18 +432,13 @@ class SplitBench(Bench):
         return self.vdd * (1 - xor - (IDLE_MEAN - 0.5))
 
     def fast_deck(self, case, sel, preset, dut, tmax=TMAX):
-        t_q = CLK_START + T_CLK / 4 + case.skew / 360 * T_CLK
-        high = lambda d: d * T_CLK - SOURCE_EDGE  # noqa: E731
         held = dict(zip(("s2", "s1", "s0"), sel), en="1", st="0", c5="1", c4="0", c3="0", c2="0", c1="0", c0="0")
         nets = ["si", "sq", "bi", "bq", "clk", "clkq", "imon", "en", "s2", "s1", "s0",
                 "c5", "c4", "c3", "c2", "c1", "c0", "st", "out"]
         tstop = CLK_START + FAST_PERIODS * T_CLK
         lines = [f"* monitor run A: {case.name}, sel {sel}", f".include {self.header}", *dut, f".include {self.kit}",
                  "Vdd vdd 0 {vdd}",
-                 f"Vsi si 0 PULSE(0 {{vdd}} {CLK_START:g} {SOURCE_EDGE:g} {SOURCE_EDGE:g} {high(0.5):g} {T_CLK:g})",
-                 f"Vsq sq 0 PULSE(0 {{vdd}} {t_q:g} {SOURCE_EDGE:g} {SOURCE_EDGE:g} {high(case.duty_q):g} {T_CLK:g})",
-                 f"xbi 0 vdd si bi {KIT_BUFFER}", f"xbq 0 vdd sq bq {KIT_BUFFER}",
-                 f"Cli clk 0 {CLK_LOAD}", f"Clq clkq 0 {CLK_LOAD}",
+                 *self.clocks(case),
                  f"Imon vdd imon {I_MON}",
                  *[f"V{n} {n} 0 {'{vdd}' if v == '1' else '0'}" for n, v in held.items()],
                  *[f"Cw{n} {n} 0 {WIRE_CAP}" for n in nets],
@@ -494,20 +508,6 @@ class SplitBench(Bench):
                     os.waitpid(pid, 0)
                 except (ChildProcessError, ProcessLookupError):
                     pass
-
-    def checked_log(self, tag, status):
-        code = os.waitstatus_to_exitcode(status)
-        log = (self.dir / f"{tag}.log").read_text(errors="replace")
-        warnings = (self.dir / f"{tag}.err").read_text(errors="replace")
-        bad = [line for line in (log + "\n" + warnings).splitlines()
-               if re.search(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|IC on non-existent node", line, re.I)]
-        if any("Timestep too small" in line for line in bad):
-            for ext in ("log", "err"):
-                os.replace(self.dir / f"{tag}.{ext}", self.dir / f"{tag}_first.{ext}")
-            raise StepError(f"{tag}: the step stalled (log kept as {tag}_first.log)")
-        if code or bad:
-            raise BenchError(f"ngspice {tag} failed (exit {code}): {'; '.join(bad[:2])}; see {self.dir / tag}.log")
-        return log
 
     def fast_job(self, case, sel, preset, dut, tries=1, tmax=TMAX):
         tag = f"{self.tag(case)}_a{sel}"
@@ -612,16 +612,7 @@ class SplitBench(Bench):
                  f"Cq q ymon {C_RIPPLE:g}",
                  f"Vpace pace 0 PWL(0 0 {pace_pwl})", "Rpace pace 0 1k",
                  f"Imon vdd imon {I_MON}",
-                 f"Vref refa 0 PULSE(0 {{vdd}} {REF_START:g} {BRIDGE_EDGE:g} {BRIDGE_EDGE:g} {T_REF / 2 - BRIDGE_EDGE:g} {T_REF:g})",
-                 f"Vrst rsta 0 PWL(0 0 {RST_AT:g} 0 {RST_AT + BRIDGE_EDGE:g} {{vdd}})",
-                 f"Vrun runa 0 PWL(0 0 {RUN_FROM:g} 0 {RUN_FROM + BRIDGE_EDGE:g} {{vdd}} {RUN_TO:g} {{vdd}} "
-                 f"{RUN_TO + BRIDGE_EDGE:g} 0)",
-                 "aadc [refa rsta runa out] [refd rstd rund outd] adcb",
-                 f".model adcb adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1e-12 fall_delay=1e-12",
-                 "aseq [refd rstd rund outd] [end s2d s1d s0d c5d c4d c3d c2d c1d c0d std] mseq",
-                 f".model mseq d_cosim simulation=\"ivlng\" sim_args=[\"{self.vvp.name}\"]",
-                 "adac [end s2d s1d s0d c5d c4d c3d c2d c1d c0d std] [en s2 s1 s0 c5 c4 c3 c2 c1 c0 st] dacb",
-                 f".model dacb dac_bridge out_low=0 out_high={vdd:g} t_rise={BRIDGE_EDGE:g} t_fall={BRIDGE_EDGE:g}",
+                 *self.sequencer(vdd),
                  *[f"Cw{n} {n} 0 {WIRE_CAP}" for n in nets],
                  ".ic " + " ".join(f"v(xmon.{n})={fout:.4f}" for n in self.filter_nodes),
                  OPTIONS, ".control", "set filetype=binary", f"set xtrtol={XTRTOL_SLOW}",
@@ -646,16 +637,8 @@ class SplitBench(Bench):
         return Job(tag, text, done, None if retried else retry)
 
     def slow_result(self, case, tag, log, tstop):
-        printed = re.search(r"mon_seq timing settle_gate=(\d+) settle_duty=(\d+) step=(\d+) strobe_at=(\d+)", log)
-        if not printed:
-            raise BenchError(f"{case.name}: mon_seq printed no timing; see {self.dir / tag}.log")
-        if tuple(map(int, printed.groups())) != tuple(self.timing[k] for k in
-                                                       ("settle_gate", "settle_duty", "step_cycles", "strobe_at")):
-            raise BenchError(f"{case.name}: mon_seq ran with {printed[0]}, the bench read {self.timing}")
-        data = read_raw(self.dir / f"{tag}.raw")
+        data = self.sequenced_run(case, tag, log, tstop)
         t = data["time"]
-        if t[-1] < tstop * (1 - 1e-6):
-            raise BenchError(f"ngspice {case.name} stopped at {t[-1] * 1e9:.2f} of {tstop * 1e9:.2f} ns")
         readings = parse_steps(log)
         codes = codes_by_sel(readings, case.sels)
         ends = [self.run_edge() + k * T_REF for k in reading_ends(self.timing, case.readings)]
