@@ -1,0 +1,7 @@
+# loop: ring measurement stalls at ff, wire 1
+
+In the clean-clone sign-off run of commit 2c7afe8 the loop bench stopped at ff, wire = 1 in its ring measurement (ring_fine: five ring points, the centre one with quad_div, both clk_buf, fb_div and the monitor as loads), 1.25 ns into the run, at the inner node of a starving stack of the first ring point (xr0.nm2). The same deck had run at every corner before; the monitor's stronger input stage of its third attempt changed the deck's step sequence, and the stall is numerical.
+
+Cause: the ring measurement runs at the transistor runs' largest step of 3.1 ps, while the ring deck already notes that steps above 2.5 ps can stall at the starving stacks' inner nodes.
+
+Fix: a ring measurement whose step collapses runs once more at a largest step of 2 ps, its first log kept beside it as NAME_trap.log and named in the bench's note, which does not quote ngspice. The same ring_fine deck at 2 ps ran past the point where it had stalled. The bench prints ring_fine_retries = 1 when the retry ran.
