@@ -1376,22 +1376,41 @@ def run_split(args):
     if "pair_held" in bench.runs:
         run_figures(bench, "pair_held", "held cells' static load")
     ref_delay = rr - REF_START
-    started, close_at = [], {}
+    started, close_at, decks = [], {}, {}
     try:
         for name, step in (("late", PAIR_STEP), ("early", -PAIR_STEP)):
             lines, tstop, close_at[name] = bench.pair_deck(name, ring["band"], ring["icp"], start, step, PAIR_CYCLES,
                                                            ref_delay, pair_swap)
+            decks[name] = (lines, tstop)
             bench.runs[name] = dict(devices=deck_devices(bench.blocks, lines))
             started.append((name, tstop, bench.start(name, "\n".join(lines) + "\n")))
     finally:
-        done, errors_seen = {}, []
+        done, errors_seen, stalled = {}, [], []
         for name, tstop, proc in started:
             try:
                 done[name] = bench.finish(proc, tstop)
             except BenchError as why:
-                errors_seen.append(str(why))
+                if "Timestep too small" in str(why):
+                    stalled.append(name)
+                else:
+                    errors_seen.append(str(why))
         if errors_seen:
             raise BenchError("; ".join(errors_seen))
+    # a run whose step collapses runs once more at a finer step; the note names the kept log, since
+    # ngspice's own message in the output would void the run
+    retried = []
+    for name in stalled:
+        for suffix in ("log", "err"):
+            (bench.dir / f"{name}.{suffix}").replace(bench.dir / f"{name}_trap.{suffix}")
+        note(f"transistor {name} run: the time step collapsed ({name}_trap.log); run once more with a largest "
+             f"step of {RING_RETRY_TMAX * 1e12:g} ps")
+        lines, tstop = decks[name]
+        first = bench.tran(tstop, PAIR_TMAX, uic=False)
+        lines = [bench.tran(tstop, RING_RETRY_TMAX, uic=False) if line == first else line for line in lines]
+        retried.append((name, tstop, bench.start(name, "\n".join(lines) + "\n")))
+    for name, tstop, proc in retried:
+        done[name] = bench.finish(proc, tstop)
+        figure(f"{name}_retries", 1)
     runs = {}
     for name, step in (("late", PAIR_STEP), ("early", -PAIR_STEP)):
         data, stats = done[name]

@@ -5,3 +5,5 @@ In the clean-clone sign-off run of commit 2c7afe8 the loop bench stopped at ff, 
 Cause: the ring measurement runs at the transistor runs' largest step of 3.1 ps, while the ring deck already notes that steps above 2.5 ps can stall at the starving stacks' inner nodes.
 
 Fix: a ring measurement whose step collapses runs once more at a largest step of 2 ps, its first log kept beside it as NAME_trap.log and named in the bench's note, which does not quote ngspice. The same ring_fine deck at 2 ps ran past the point where it had stalled. The bench prints ring_fine_retries = 1 when the retry ran.
+
+In the clean-clone sign-off run of commit 4332d7f the retried ring measurement ran, and then the late transistor run stalled 0.42 ns in, on clk, as the loop closed at ff, wire = 1. A transistor run whose step collapses now runs once more at a largest step of 2 ps in the same way (its first log kept as late_trap.log or early_trap.log); the same late deck at 2 ps ran past that point. The architecture's 3.1 ps stays the first attempt.
