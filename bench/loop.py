@@ -111,9 +111,10 @@ GUARD_START = 300e-12
 PAIR_CYCLES = 10
 PAIR_STEP = 20e-12
 PAIR_TMAX = 3.1e-12
-# steps above 2.5 ps can stall at the starving stacks' inner nodes (the ring deck): a ring measurement
-# whose step collapses runs once more at 2 ps, its first log kept beside it
-RING_RETRY_TMAX = 2e-12
+# steps above 2.5 ps can stall at the starving stacks' inner nodes (the ring deck): a ring measurement or
+# transistor run whose step collapses runs once more at 2 ps, its first log kept beside it
+STALL_RETRY_TMAX = 2e-12
+STALLED = "Timestep too small"
 # the transistor runs start from the ring measurement's state SNAP_LEAD ahead of a rising fb edge, which is
 # longer than the ring-to-fb delay, so that edge comes SNAP_LEAD into the run whatever vctrl is; the loop
 # closes on that edge, with the pfd enabled PFD_LEAD ahead of it, and the run ends PAIR_TAIL after the last
@@ -380,7 +381,7 @@ class Bench:
             if name in self.blocks:
                 continue
             self.blocks[name] = (ports, body)
-            extra_text += f".subckt {name} {' '.join(ports)}\n" + "".join(" ".join(w) + "\n" for w in body) + f".ends {name}\n"
+            extra_text += self.cell_text(name) + "\n"
         self.kit = self.dir / "bench_kit.spice"
         self.kit.write_text(extra_text)
 
@@ -467,6 +468,12 @@ class Bench:
             raise BenchError(f"ngspice {name} stopped at {data['time'][-1]:g} s of {tstop:g} s; see {log}")
         return data, dict(cpu=cpu, steps=int(steps[1]) if steps else len(data["time"]), log=text)
 
+    def set_aside(self, name):
+        """Keep a stalled run's log as NAME_trap.log for the note to name: the rerun is judged on its own
+        log, and ngspice's message quoted in the bench's output would void it."""
+        for suffix in ("log", "err"):
+            (self.dir / f"{name}.{suffix}").replace(self.dir / f"{name}_trap.{suffix}")
+
     def tran(self, tstop, tmax=None, uic=True):
         # uic: TSPC nodes float in the operating point and leave Newton without a solution,
         # so every deck starts from zero with only vctrl and C1 preset; the split decks hold every
@@ -508,15 +515,13 @@ class Bench:
         try:
             data, stats = self.ngspice(name, "\n".join(lines) + "\n", tstop)
         except BenchError as why:
-            if "Timestep too small" not in str(why):
+            if STALLED not in str(why):
                 raise
-            # the note names the kept log: ngspice's own message in the output would void the run
-            for suffix in ("log", "err"):
-                (self.dir / f"{name}.{suffix}").replace(self.dir / f"{name}_trap.{suffix}")
+            self.set_aside(name)
             note(f"{name}: the time step collapsed ({name}_trap.log); run once more with a largest step of "
-                 f"{RING_RETRY_TMAX * 1e12:g} ps")
+                 f"{STALL_RETRY_TMAX * 1e12:g} ps")
             first = self.tran(tstop, tmax)
-            lines = [self.tran(tstop, RING_RETRY_TMAX) if line == first else line for line in lines]
+            lines = [self.tran(tstop, STALL_RETRY_TMAX) if line == first else line for line in lines]
             data, stats = self.ngspice(name, "\n".join(lines) + "\n", tstop)
             figure(f"{name}_retries", 1)
         if snap:
@@ -1268,12 +1273,9 @@ def run_split(args):
     try:
         data, stats = bench.ngspice("settle", "\n".join(lines) + "\n", tstop)
     except BenchError as why:
-        if "Timestep too small" not in str(why):
+        if STALLED not in str(why):
             raise
-        # the first run's log is kept as settle_trap.log and named in the note; quoting ngspice's message
-        # would read as a failure of the retried run, which is judged on its own log
-        for suffix in ("log", "err"):
-            (bench.dir / f"settle.{suffix}").replace(bench.dir / f"settle_trap.{suffix}")
+        bench.set_aside("settle")
         note(f"settling run: the time step collapsed under trap (settle_trap.log); run once more with "
              f"{RETRY_OPTIONS[9:]} and a {fine / 2 * 1e12:.3g} ps guard step")
         lines, tstop, nodes = bench.settle_deck(ring, preset, args.cycles, fine / 2, RETRY_OPTIONS, settle_swap)
@@ -1390,23 +1392,20 @@ def run_split(args):
             try:
                 done[name] = bench.finish(proc, tstop)
             except BenchError as why:
-                if "Timestep too small" in str(why):
+                if STALLED in str(why):
                     stalled.append(name)
                 else:
                     errors_seen.append(str(why))
         if errors_seen:
             raise BenchError("; ".join(errors_seen))
-    # a run whose step collapses runs once more at a finer step; the note names the kept log, since
-    # ngspice's own message in the output would void the run
     retried = []
     for name in stalled:
-        for suffix in ("log", "err"):
-            (bench.dir / f"{name}.{suffix}").replace(bench.dir / f"{name}_trap.{suffix}")
+        bench.set_aside(name)
         note(f"transistor {name} run: the time step collapsed ({name}_trap.log); run once more with a largest "
-             f"step of {RING_RETRY_TMAX * 1e12:g} ps")
+             f"step of {STALL_RETRY_TMAX * 1e12:g} ps")
         lines, tstop = decks[name]
         first = bench.tran(tstop, PAIR_TMAX, uic=False)
-        lines = [bench.tran(tstop, RING_RETRY_TMAX, uic=False) if line == first else line for line in lines]
+        lines = [bench.tran(tstop, STALL_RETRY_TMAX, uic=False) if line == first else line for line in lines]
         retried.append((name, tstop, bench.start(name, "\n".join(lines) + "\n")))
     for name, tstop, proc in retried:
         done[name] = bench.finish(proc, tstop)
