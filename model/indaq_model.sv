@@ -1,7 +1,8 @@
 `timescale 1ps/1fs
 // INDAQ as one real-number module: indaq_ctrl driving the model's analog blocks.
 // The ring, pump and delays follow the parameter file, measured at its own vdd; the vdd
-// port sets the precharge taps and the rails, and the ring stops below 90% of the file's vdd.
+// port sets the precharge taps, the rails and the window detector's upper threshold, and the
+// ring stops below 90% of the file's vdd.
 // PARAMS is untyped: Icarus 13 cannot pass a string-typed parameter down
 module indaq_model #(
   parameter PARAMS = "model/indaq_params_tt.txt"
@@ -31,6 +32,7 @@ module indaq_model #(
   logic ro, fb, up, dn;
   logic vdd_ok;
   logic en_a;
+  logic vc_low, vc_high;
   real vctrl, vctrl_slope, i_cp;
 
   initial params_read(params_path(PARAMS));
@@ -42,8 +44,14 @@ module indaq_model #(
 
   assign en_a = en & vdd_ok;
 
+  // vc_window: the lower threshold stands from vss, the upper one from vdd
+  always @(vctrl or vdd) begin
+    vc_low = par_loaded && vctrl < par_window_low;
+    vc_high = par_loaded && vctrl > par_window_high + (vdd - par_vdd);
+  end
+
   indaq_ctrl u_ctrl (
-    .ref_clk, .rst_n, .clk, .clkq, .mon_out, .vc_low(1'b0), .vc_high(1'b0),
+    .ref_clk, .rst_n, .clk, .clkq, .mon_out, .vc_low, .vc_high,
     .psel, .penable, .pwrite, .paddr, .pwdata,
     .en, .band, .icp, .pre, .pre_sel, .pfd_en, .mon_en, .mon_sel, .mon_code, .mon_strobe,
     .lock, .cal_fail, .prdata, .pready

@@ -12,6 +12,8 @@ real par_filter_r, par_filter_c1, par_filter_c2;
 real par_pfd_reset, par_quad_delay, par_fb_delay;
 // net charge a reference cycle into vctrl at zero phase error, either sign
 real par_pump_charge;
+// vctrl window detector thresholds at the file's vdd; the upper one keeps its distance from vdd
+real par_window_low, par_window_high;
 int par_ring_n;
 real par_ring_v[0:PAR_GRID-1];
 real par_ring_f[0:PAR_BANDS-1][0:PAR_GRID-1];
@@ -93,7 +95,7 @@ task automatic par_count(int want);
   if (par_ntok != want) par_fail($sformatf("%0d values where %0d are due", par_ntok - 1, want - 1));
 endtask
 
-localparam int PAR_KEYS = 12;
+localparam int PAR_KEYS = 14;
 
 function automatic string par_key_name(int idx);
   case (idx)
@@ -108,7 +110,9 @@ function automatic string par_key_name(int idx);
     8: return "pfd_reset";
     9: return "quad_delay";
     10: return "fb_delay";
-    default: return "pump_charge";
+    11: return "pump_charge";
+    12: return "window_low";
+    default: return "window_high";
   endcase
 endfunction
 
@@ -119,7 +123,7 @@ function automatic int par_key(string key);
 endfunction
 
 // Icarus 13 mis-indexes arrays local to automatic tasks, so the reader's state is static
-bit par_seen[0:11];
+bit par_seen[0:PAR_KEYS-1];
 bit par_band_seen[0:PAR_BANDS-1];
 bit par_up_seen[0:PAR_CODES-1];
 bit par_dn_seen[0:PAR_CODES-1];
@@ -208,6 +212,8 @@ task params_read(string path);
       7: par_filter_c2 = x;
       8: par_pfd_reset = x;
       9: par_quad_delay = x;
+      12: par_window_low = x;
+      13: par_window_high = x;
       default: par_fb_delay = x;
     endcase
   end
@@ -215,6 +221,9 @@ task params_read(string path);
   par_lineno = 0;
   for (i = 0; i < PAR_KEYS; i++)
     if (!par_seen[i]) par_fail({"missing key ", par_key_name(i)});
+  if (par_window_low >= par_window_high || par_window_high >= par_vdd)
+    par_fail($sformatf("window_low %g V and window_high %g V do not lie in order below vdd %g V",
+                       par_window_low, par_window_high, par_vdd));
   for (i = 0; i < PAR_BANDS; i++)
     if (!par_band_seen[i]) par_fail($sformatf("band %0d missing from the ring table", i));
   par_codes = 0;

@@ -17,6 +17,9 @@ module ring_vco_rnm #(
   // chooses; gscale scales the table's vctrl axis about mid control and so the gain
   real fscale = 1.0;
   real gscale = 1.0;
+  // drift input: the frequency factor of temperature and supply since the table, which a
+  // bench moves in time (the ring runs 7.4 to 11% faster at 105 C, 0.735 V than at 0 C, 0.665 V)
+  real drift = 1.0;
 
   // frequency at t0 in cycles a ps, and its slope in cycles a ps squared
   real f0 = 0.0;
@@ -30,7 +33,7 @@ module ring_vco_rnm #(
   longint updates = 0;
 
   function real hz(int b, real v);
-    return fscale * ring_hz(b, 0.5 * par_vdd + gscale * (v - 0.5 * par_vdd));
+    return drift * fscale * ring_hz(b, 0.5 * par_vdd + gscale * (v - 0.5 * par_vdd));
   endfunction
 
   function real freq();
@@ -116,5 +119,5 @@ module ring_vco_rnm #(
     update();
   end
 
-  always @(en or band or vctrl or vctrl_slope or fscale or gscale) update();
+  always @(en or band or vctrl or vctrl_slope or fscale or gscale or drift) update();
 endmodule

@@ -17,6 +17,7 @@ module ctrl_regs (
   output logic             mon_run,
   output logic             self_test,
   output logic [4:0]       fref_code,
+  output logic             trk_en,
   input  logic             lock,
   input  logic             cal_fail,
   input  logic             cal_busy,
@@ -29,6 +30,9 @@ module ctrl_regs (
   input  logic [11:0]      band_count,
   input  logic [11:0]      gain_d,
   input  logic             gain_low,
+  input  logic [5:0]       trk_steps,
+  input  logic             trk_dir,
+  input  logic             trk_stuck,
   input  logic [5:0]       code_quad_a,
   input  logic [5:0]       code_quad_b,
   input  logic [5:0]       code_duty_clk,
@@ -51,6 +55,7 @@ module ctrl_regs (
   localparam logic [3:0] A_MON_DCLK   = 4'hC;
   localparam logic [3:0] A_MON_DCLKQ  = 4'hD;
   localparam logic [3:0] A_MON_QUAD   = 4'hE;
+  localparam logic [3:0] A_TRACK      = 4'hF;
 
   // 400 MHz
   localparam logic [4:0] FREF_RESET = 5'd20;
@@ -76,7 +81,7 @@ module ctrl_regs (
 
   always_comb begin
     case (paddr)
-      A_STATUS:    rd_mux = {2'b00, st_fail, st_pass, mon_busy, cal_busy, cal_fail, lock};
+      A_STATUS:    rd_mux = {1'b0, trk_stuck, st_fail, st_pass, mon_busy, cal_busy, cal_fail, lock};
       A_FREF:      rd_mux = {3'b000, fref_code};
       A_STATE:     rd_mux = {4'h0, state_code};
       A_BAND:      rd_mux = {3'b000, band};
@@ -90,6 +95,7 @@ module ctrl_regs (
       A_MON_DCLK:  rd_mux = {2'b00, code_duty_clk};
       A_MON_DCLKQ: rd_mux = {2'b00, code_duty_clkq};
       A_MON_QUAD:  rd_mux = quad;
+      A_TRACK:     rd_mux = {trk_steps, trk_dir, trk_en};
       default:     rd_mux = 8'h00;
     endcase
   end
@@ -102,11 +108,13 @@ module ctrl_regs (
       stop      <= 1'b0;
       mon_run   <= 1'b0;
       self_test <= 1'b0;
+      trk_en    <= 1'b1;
     end else begin
       start     <= wr && paddr == A_CTRL && pwdata[0];
       stop      <= wr && paddr == A_CTRL && pwdata[1];
       mon_run   <= wr && paddr == A_CTRL && pwdata[2];
       self_test <= wr && paddr == A_CTRL && pwdata[3];
+      if (wr && paddr == A_TRACK) trk_en <= pwdata[0];
       if (wr && paddr == A_FREF) fref_code <= pwdata[4:0] > FREF_MAX ? FREF_MAX : pwdata[4:0];
       if (rd) prdata <= rd_mux;
     end

@@ -50,10 +50,10 @@ module indaq_ctrl (
   logic [5:0]  code_quad_a, code_quad_b, code_duty_clk, code_duty_clkq;
   logic signed [7:0] quad;
   logic        cal_busy;
-  logic        unused_vc;
-
-  // band tracking is later work: the window detector's outputs are not used yet
-  assign unused_vc = vc_low | vc_high;
+  logic [4:0]  bs_band;
+  logic        vc_low_s, vc_high_s;
+  logic        trk_en, trk_dir, trk_stuck;
+  logic [5:0]  trk_steps;
 
   reset_sync u_rst_ref (.clk(ref_clk), .rst_n(rst_n), .rst_sync_n(rst_ref_n));
 
@@ -68,6 +68,7 @@ module indaq_ctrl (
     .start, .stop, .mon_run, .self_test, .fref_code,
     .lock, .cal_fail, .cal_busy, .mon_busy, .st_pass, .st_fail, .state_code,
     .band, .icp, .band_count, .gain_d, .gain_low,
+    .trk_en, .trk_steps, .trk_dir, .trk_stuck,
     .code_quad_a, .code_quad_b, .code_duty_clk, .code_duty_clkq, .quad
   );
 
@@ -75,6 +76,7 @@ module indaq_ctrl (
     .clk(ref_clk), .rst_n(rst_ref_n),
     .start, .stop, .wd_seen,
     .fc_done, .fc_count, .bs_last, .bs_done, .bs_fail, .bs_count(band_count), .icp_done, .lock(lock_q),
+    .bs_band, .trk_en, .vc_low(vc_low_s), .vc_high(vc_high_s), .band, .trk_steps, .trk_dir, .trk_stuck,
     .state_code, .busy(cal_busy), .en, .pre(pre_q), .pre_sel, .pfd_en(pfd_en_q), .cal_fail, .wd_ack,
     .fc_start, .fc_abort, .fc_long, .fc_settle, .bs_init, .bs_advance, .icp_start,
     .lock_enable, .gain_d, .gain_low
@@ -89,7 +91,7 @@ module indaq_ctrl (
   band_search u_band (
     .clk(ref_clk), .rst_n(rst_ref_n),
     .init(bs_init), .advance(bs_advance), .count(fc_count),
-    .band, .last(bs_last), .done(bs_done), .fail(bs_fail), .kept_count(band_count)
+    .band(bs_band), .last(bs_last), .done(bs_done), .fail(bs_fail), .kept_count(band_count)
   );
 
   icp_calc u_icp (
@@ -102,6 +104,10 @@ module indaq_ctrl (
   );
 
   sync2 u_wd_sync (.clk(ref_clk), .rst_n(rst_ref_n), .d(wd_trip), .q(wd_seen));
+
+  // the window detector is asynchronous to ref_clk
+  sync2 u_low_sync (.clk(ref_clk), .rst_n(rst_ref_n), .d(vc_low), .q(vc_low_s));
+  sync2 u_high_sync (.clk(ref_clk), .rst_n(rst_ref_n), .d(vc_high), .q(vc_high_s));
 
   lock_detect u_lock (
     .clk(ref_clk), .rst_n(rst_ref_n), .enable(lock_enable), .gray, .lock(lock_q)

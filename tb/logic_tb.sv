@@ -11,17 +11,30 @@ module logic_tb;
   localparam logic [3:0] A_ICP = 4'h5;
   localparam logic [3:0] A_GAIN_HI = 4'h9;
   localparam logic [3:0] A_QUAD = 4'hE;
+  localparam logic [3:0] A_TRACK = 4'hF;
   localparam int ST_LOCK = 0;
   localparam int ST_CAL_FAIL = 1;
   localparam int ST_MON_BUSY = 3;
   localparam int ST_PASS = 4;
   localparam int ST_FAIL = 5;
+  localparam int ST_TRACK_END = 6;
   localparam int LOCK_LIMIT = 3000;
   localparam int RUN_LIMIT = 40000;
   localparam real CROSSOVER = 16.3e6;
   localparam real RATIO = 16.0;
   // the budget's R*Icp*Kvco holds within +-19% of the value for the crossover
   localparam real BW_TOL = 0.19;
+  // the ring drift study: 7.4 to 11% faster at 105 C, 0.735 V than at 0 C, 0.665 V
+  localparam real DRIFT = 0.11;
+  localparam real VDD_COLD = 0.665;
+  localparam real VDD_HOT = 0.735;
+  localparam real T_SPAN = 105.0;
+  // the pump's matched window
+  localparam real WINDOW_EDGE = 0.20;
+  // reference cycles of each ramp, cold to hot and back; +drift_cycles=N for a rate search
+  localparam int DRIFT_CYCLES = 12000;
+  localparam int SEQ_LOCKED = 8;
+  localparam int SEQ_TRK_PRES = 11;
 
   real vdd = 0.7;
   real t_ref = 2500.0;
@@ -407,6 +420,8 @@ module logic_tb;
     want[A_FREF] = 8'd20;
     want[A_BAND] = 8'd16;
     want[A_ICP] = 8'd9;
+    // tracking enabled
+    want[A_TRACK] = 8'h01;
     set_fref(400e6);
     reset();
     for (int a = 0; a < 16; a++) begin
@@ -422,6 +437,12 @@ module logic_tb;
     apb_write(A_BAND, 8'd3);
     read(A_BAND, d);
     check(d === 8'd16, $sformatf("BAND is read-only: reads %0d after a write of 3", d));
+    apb_write(A_TRACK, 8'hfe);
+    read(A_TRACK, d);
+    check(d === 8'h00, $sformatf("TRACK written fe reads %02h: tracking off, step count and direction read-only", d));
+    apb_write(A_TRACK, 8'h01);
+    read(A_TRACK, d);
+    check(d === 8'h01, $sformatf("TRACK written 01 reads %02h", d));
     reset();
     read(A_FREF, d);
     check(d === 8'd20, $sformatf("FREF back to 20 after reset, reads %0d", d));
@@ -487,6 +508,139 @@ module logic_tb;
     end
   endtask
 
+  // the drift of temperature and supply after lock, at a ramp of n reference cycles each way
+  task automatic drift_to(input real x);
+    dut.u_ring.drift = 1.0 + DRIFT * x;
+    vdd = VDD_COLD + (VDD_HOT - VDD_COLD) * x;
+  endtask
+
+  task automatic case_drift();
+    bit ok, got, locked_now, relocking;
+    logic [7:0] b, c, t, s;
+    int n, k, steps, fall_at, relock_max, open_cycles, unexpected, outside, band_now, band_was, in_pulse;
+    real x, v, v1, lo_margin, hi_margin, open_lo, open_hi, pulse_lo, pulse_hi, c1_lo, c1_hi, f_edge, us;
+    string dir;
+    if (!$value$plusargs("drift_cycles=%d", n)) n = DRIFT_CYCLES;
+    set_fref(300e6);
+    drift_to(0.0);
+    // the kept band's mid frequency 0.35 of a step above the target, so the lock point starts below mid
+    dut.u_ring.fscale = 1.0;
+    begin
+      int nearest;
+      nearest = 0;
+      for (int j = 1; j < 32; j++)
+        if ((dut.u_ring.hz(j, mid()) - target_hz()) ** 2 < (dut.u_ring.hz(nearest, mid()) - target_hz()) ** 2)
+          nearest = j;
+      if (nearest < 1 || nearest > 30 || nearest == 15 || nearest == 16)
+        $fatal(1, "logic_tb: band %0d has no neighbours in frequency for this case", nearest);
+      dut.u_ring.fscale = off_mid(nearest, 1);
+    end
+    reset();
+    #1;
+    lock_at(0, $sformatf("300 MHz at 0 C, %.3f V, ring table x %.4f", vdd, dut.u_ring.fscale), ok, b, c);
+    if (!ok) return;
+    // without tracking the kept band cannot hold the target at the other extreme
+    f_edge = (1.0 + DRIFT) * dut.u_ring.hz(b, WINDOW_EDGE) / dut.u_ring.drift;
+    $display("  info band %0d at 105 C, 0.735 V runs %.3f GHz at %.2f V against the target %.3f GHz",
+             b, f_edge / 1e9, WINDOW_EDGE, target_hz() / 1e9);
+    check(f_edge > target_hz(), "without tracking the kept band would leave the window at the hot extreme");
+    us = n * t_ref * 1e-6;
+    $display("  info drift of %.0f%% over %0d reference cycles each way (%.1f us): %.2f C/us and %.2f mV/us",
+             100.0 * DRIFT, n, us, T_SPAN / us, 1e3 * (VDD_HOT - VDD_COLD) / us);
+    steps = 0;
+    fall_at = -1;
+    relock_max = 0;
+    relocking = 0;
+    open_cycles = 0;
+    unexpected = 0;
+    outside = 0;
+    in_pulse = 0;
+    pulse_lo = 1.0;
+    pulse_hi = 0.0;
+    c1_lo = 1.0;
+    c1_hi = 0.0;
+    lo_margin = 1.0;
+    hi_margin = 1.0;
+    open_lo = 1.0;
+    open_hi = 0.0;
+    band_was = b;
+    locked_now = 1;
+    // up, back and a tail of 4096 cycles at the cold extreme
+    for (k = 0; k < 2 * n + 4096; k++) begin
+      @(posedge ref_clk);
+      if (k % 8 == 0) begin
+        x = k < n ? real'(k) / n : k < 2 * n ? real'(2 * n - k) / n : 0.0;
+        drift_to(x);
+      end
+      #(t_ref - 20.0);
+      dut.u_lf.sample();
+      v = dut.u_lf.vctrl;
+      v1 = dut.u_lf.v1;
+      band_now = dut.band;
+      if (band_now != band_was && dut.u_ctrl.u_seq.state == 4) begin
+        steps++;
+        dir = band_now > band_was ? "up" : "down";
+        $display("  info step %0d at cycle %0d (drift %+.2f%%, vdd %.4f V): band %0d to %0d",
+                 steps, k, 100.0 * (dut.u_ring.drift - 1.0), vdd, band_was, band_now);
+        band_was = band_now;
+      end
+      if (dut.pfd_en === 1'b1) begin
+        // C1 holds the loop's operating point; vctrl on C2 adds I*R while a pump pulse is on
+        if (v1 < c1_lo) c1_lo = v1;
+        if (v1 > c1_hi) c1_hi = v1;
+        if (dut.up === 1'b1 || dut.dn === 1'b1) begin
+          in_pulse++;
+          if (v < pulse_lo) pulse_lo = v;
+          if (v > pulse_hi) pulse_hi = v;
+        end else begin
+          if (v - WINDOW_EDGE < lo_margin) lo_margin = v - WINDOW_EDGE;
+          if (vdd - WINDOW_EDGE - v < hi_margin) hi_margin = vdd - WINDOW_EDGE - v;
+        end
+        if (v1 < WINDOW_EDGE || v1 > vdd - WINDOW_EDGE ||
+            (dut.up !== 1'b1 && dut.dn !== 1'b1 && (v < WINDOW_EDGE || v > vdd - WINDOW_EDGE))) begin
+          if (outside < 5) $display("  info cycle %0d: vctrl %.4f V, C1 %.4f V outside %.2f to %.4f V", k, v, v1, WINDOW_EDGE, vdd - WINDOW_EDGE);
+          outside++;
+        end
+      end else begin
+        open_cycles++;
+        if (v < open_lo) open_lo = v;
+        if (v > open_hi) open_hi = v;
+      end
+      if (locked_now && lock !== 1'b1) begin
+        locked_now = 0;
+        fall_at = k;
+        // a drop is due only when the sequencer has left LOCKED for a tracking count
+        if (dut.u_ctrl.u_seq.state != SEQ_TRK_PRES) begin
+          unexpected++;
+          $display("  info cycle %0d: lock dropped in state %0d, not for a tracking step", k, dut.u_ctrl.u_seq.state);
+        end
+      end else if (!locked_now && lock === 1'b1) begin
+        locked_now = 1;
+        if (k - fall_at > relock_max) relock_max = k - fall_at;
+        $display("  info cycle %0d: lock regained %0d reference cycles after it dropped, band %0d, vctrl %.4f V",
+                 k, k - fall_at, dut.band, v);
+      end else if (!locked_now && k - fall_at > LOCK_LIMIT) begin
+        check(0, $sformatf("lock regained within %0d reference cycles of the drop at cycle %0d", LOCK_LIMIT, fall_at));
+        fall_at = k;
+      end
+    end
+    read(A_TRACK, t);
+    read(A_STATUS, s);
+    $display("  info %0d tracking steps, TRACK %02h; loop closed: vctrl %.4f V to vdd - %.4f V, C1 %.4f to %.4f V",
+             steps, t, WINDOW_EDGE + lo_margin, WINDOW_EDGE + hi_margin, c1_lo, c1_hi);
+    $display("  info %0d closed-loop samples inside a pump pulse, vctrl %.4f to %.4f V; %0d open cycles at the taps, %.4f to %.4f V",
+             in_pulse, pulse_lo, pulse_hi, open_cycles, open_lo, open_hi);
+    check(steps >= 1, $sformatf("%0d tracking steps taken", steps));
+    check(t[7:2] == steps, $sformatf("TRACK counts %0d steps, %0d seen", t[7:2], steps));
+    check(!s[ST_TRACK_END], $sformatf("STATUS %02h: no step refused at an end band", s));
+    check(unexpected == 0, $sformatf("%0d lock drops without a tracking step", unexpected));
+    check(outside == 0 && lo_margin >= 0.0 && hi_margin >= 0.0,
+          $sformatf("vctrl between pump pulses and C1 inside %.2f V to vdd - %.2f V in every closed-loop cycle (%0d outside)",
+                    WINDOW_EDGE, WINDOW_EDGE, outside));
+    check(locked_now && lock === 1'b1 && cal_fail === 1'b0, "locked at the end, no cal_fail");
+    $display("  info longest relock %0d reference cycles", relock_max);
+  endtask
+
   initial begin
     if (!$value$plusargs("case=%s", name)) $fatal(1, "logic_tb: give +case=NAME");
     #1;
@@ -502,6 +656,7 @@ module logic_tb;
     else if (name == "monitor") case_monitor();
     else if (name == "registers") case_registers();
     else if (name == "bandwidth") case_bandwidth();
+    else if (name == "drift") case_drift();
     else $fatal(1, "logic_tb: no case %s", name);
     $display("  info %0d filter steps, %0d ring updates", dut.u_lf.steps, dut.u_ring.updates);
     $display("case %s %s (%0d reference cycles)", name, errors == 0 ? "PASS" : "FAIL", ref_cycles);
