@@ -95,6 +95,9 @@ def _grid(values, where):
 def _check(p):
     if not math.isfinite(p.pump_charge) or abs(p.pump_charge) > PUMP_CHARGE_MAX:
         raise ParamsError(f"pump_charge {p.pump_charge} C is not a charge of at most {PUMP_CHARGE_MAX} C a cycle")
+    if not (math.isfinite(p.window_low) and math.isfinite(p.window_high) and 0 < p.window_low < p.window_high < p.vdd):
+        raise ParamsError(f"window_low {p.window_low} V and window_high {p.window_high} V do not lie in order "
+                          f"between 0 and vdd {p.vdd} V")
     for name in SCALARS:
         if getattr(p, name) <= 0:
             raise ParamsError(f"{name} must be positive, got {getattr(p, name)}")

@@ -189,6 +189,8 @@ module ctrl_seq (
             cal_fail  <= 1'b0;
             trk_own   <= 1'b0;
             trk_stuck <= 1'b0;
+            trk_steps <= '0;
+            trk_dir   <= 1'b0;
           end
           BAND: begin
             fc_start  <= 1'b1;

@@ -14,6 +14,8 @@ module ctrl_tb;
   real duty_q    = 0.5;
   real skew      = 0.0;     // clkq rising edge beyond a quarter period, share of the period
   real loop_off  = 40.0;    // ps, clk rise after ref
+  real seam      = 1.0;     // bands from seam_at up against the uniform steps
+  int  seam_at   = 16;
 
   logic ref_clk = 1'b0;
   logic rst_n;
@@ -36,6 +38,7 @@ module ctrl_tb;
   logic [5:0] mon_code;
   logic       mon_out;
   logic       stuck = 1'b0;
+  logic       vc_low = 1'b0, vc_high = 1'b0;
 
   int failures = 0;
   int cases = 0;
@@ -43,7 +46,7 @@ module ctrl_tb;
   bit seen_high = 1'b0;
 
   indaq_ctrl dut (
-    .ref_clk, .rst_n, .clk, .clkq, .mon_out, .vc_low(1'b0), .vc_high(1'b0),
+    .ref_clk, .rst_n, .clk, .clkq, .mon_out, .vc_low, .vc_high,
     .psel, .penable, .pwrite, .paddr, .pwdata,
     .en, .band, .icp, .pre, .pre_sel, .pfd_en, .mon_en, .mon_sel, .mon_code, .mon_strobe,
     .lock, .cal_fail, .prdata, .pready
@@ -60,7 +63,7 @@ module ctrl_tb;
   endfunction
 
   function automatic real ring_hz(input int b, input real v_rel);
-    return ring_f0 * (band_step ** b) * (1.0 + kv_rel * vdd * (v_rel - 0.5));
+    return ring_f0 * (band_step ** b) * (b >= seam_at ? seam : 1.0) * (1.0 + kv_rel * vdd * (v_rel - 0.5));
   endfunction
 
   assign closed = pfd_en && !slip && ref_run;
@@ -235,6 +238,19 @@ module ctrl_tb;
     apb_write(4'h0, 8'h01);
   endtask
 
+  // two readings beyond a threshold, the step and the relock; cycles from the drop to lock
+  task automatic track_step(output bit got, output int cycles);
+    got = 1'b0;
+    cycles = 0;
+    for (int i = 0; i < 2200 && lock; i++) @(posedge ref_clk);
+    if (lock) return;
+    for (int i = 0; i < 2000 && !got; i++) begin
+      @(posedge ref_clk);
+      cycles++;
+      got = lock;
+    end
+  endtask
+
   task automatic wait_lock(input int limit, output bit got);
     got = 1'b0;
     for (int i = 0; i < limit && !got; i++) begin
@@ -243,7 +259,7 @@ module ctrl_tb;
     end
   endtask
 
-  logic [7:0] r;
+  logic [7:0] r, pwdata_seen;
   bit got;
   int t0;
   int ref_cycles;
@@ -356,6 +372,81 @@ module ctrl_tb;
     apb_write(4'h0, 8'h02);
     wait_ref(4);
     check("stop: ring off, loop open", !en && pre && !pfd_en && !lock);
+
+    // band tracking across a seam like ss's between bands 20 and 21: band 21 runs 7% below
+    // band 20 and band 22 3% below it, band 23 above it; the search keeps band 20 on target
+    cases++;
+    seam_at = 21;
+    seam = 0.93 / band_step;
+    ring_f0 = 16.0 * 400.0e6 / band_step ** 20;
+    cold_start(20);
+    wait_lock(2000, got);
+    apb_read(4'h4, r);
+    check($sformatf("seam: locks in band %0d, 20 due", r), got && r == 8'd20);
+    vc_high = 1'b1;
+    track_step(got, t0);
+    apb_read(4'h4, r);
+    check($sformatf("seam, vctrl high: steps to band %0d, the first faster code 23 due, relocks after %0d cycles", r, t0),
+          got && r == 8'd23);
+    apb_read(4'hF, r);
+    check($sformatf("seam: TRACK %02h counts one step up, tracking on", r), r == 8'h07);
+    vc_high = 1'b0;
+    vc_low = 1'b1;
+    track_step(got, t0);
+    apb_read(4'h4, r);
+    check($sformatf("vctrl low: steps to band %0d, 22 due, relocks after %0d cycles", r, t0), got && r == 8'd22);
+    apb_read(4'hF, r);
+    check($sformatf("TRACK %02h counts two steps, the last down", r), r == 8'h09);
+    vc_low = 1'b0;
+
+    cases++;
+    // no faster code within three: the band stays and STATUS flags it
+    seam = 0.88 / band_step;
+    cold_start(20);
+    wait_lock(2000, got);
+    apb_read(4'h4, r);
+    check($sformatf("deep seam: locks in band %0d, 20 due", r), got && r == 8'd20);
+    vc_high = 1'b1;
+    track_step(got, t0);
+    apb_read(4'h4, r);
+    check($sformatf("deep seam: band %0d kept, relocks after %0d cycles", r, t0), got && r == 8'd20);
+    apb_read(4'h2, r);
+    check($sformatf("deep seam: STATUS %02h flags the refused step, locked", r), r[6] && r[0]);
+    apb_read(4'hF, r);
+    check($sformatf("deep seam: TRACK %02h counts no step", r), r == 8'h03);
+    wait_ref(2200);
+    check("deep seam: the flagged direction does not open the loop again", lock && dut.u_seq.state == 4'd8);
+    vc_high = 1'b0;
+    seam = 1.0;
+    seam_at = 16;
+    ring_f0 = 3.0e9;
+
+    cases++;
+    // tracking off: readings beyond a threshold change nothing
+    cold_start(20);
+    wait_lock(2000, got);
+    apb_write(4'hF, 8'h00);
+    apb_read(4'h4, r);
+    vc_low = 1'b1;
+    wait_ref(2200);
+    apb_read(4'h4, pwdata_seen);
+    check($sformatf("tracking off: band %0d kept and lock held", pwdata_seen), pwdata_seen == r && lock);
+    vc_low = 1'b0;
+    apb_write(4'hF, 8'h01);
+
+    // band 0: no slower code, the loop stays locked and STATUS flags it
+    cases++;
+    ring_f0 = 16.0 * 400.0e6 / (1.0 + 0.004);
+    cold_start(20);
+    wait_lock(2000, got);
+    apb_read(4'h4, r);
+    check($sformatf("band %0d at the bottom, 0 due", r), got && r == 8'd0);
+    vc_low = 1'b1;
+    wait_ref(2200);
+    apb_read(4'h2, r);
+    check($sformatf("band 0, vctrl low: STATUS %02h flags it, lock held", r), r[6] && r[0] && lock && band == 5'd0);
+    vc_low = 1'b0;
+    ring_f0 = 3.0e9;
 
     check("the gain step ran on both halves", seen_low && seen_high);
 

@@ -6,7 +6,7 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 dir=${SIGNOFF_DIR:-$root/build/logic}
 params=${LOGIC_PARAMS:-$root/model/indaq_params_tt.txt}
-cases="lock_mid lock_low lock_high cal_fail relock beyond_reach ref_stop monitor registers bandwidth"
+cases="lock_mid lock_low lock_high cal_fail relock beyond_reach ref_stop monitor registers bandwidth drift"
 sim=${LOGIC_SIM:-icarus}
 sources=("$root/tb/logic_tb.sv" "$root/model/indaq_model.sv" "$root"/model/*_rnm.sv "$root"/rtl/*.sv)
 case "$sim" in

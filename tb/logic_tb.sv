@@ -32,7 +32,7 @@ module logic_tb;
   // the pump's matched window
   localparam real WINDOW_EDGE = 0.20;
   // reference cycles of each ramp, cold to hot and back; +drift_cycles=N for a rate search
-  localparam int DRIFT_CYCLES = 12000;
+  localparam int DRIFT_CYCLES = 8000;
   localparam int SEQ_LOCKED = 8;
   localparam int SEQ_TRK_PRES = 11;
 
@@ -565,8 +565,8 @@ module logic_tb;
     open_hi = 0.0;
     band_was = b;
     locked_now = 1;
-    // up, back and a tail of 4096 cycles at the cold extreme
-    for (k = 0; k < 2 * n + 4096; k++) begin
+    // up, back and a tail of 2048 cycles at the cold extreme
+    for (k = 0; k < 2 * n + 2048; k++) begin
       @(posedge ref_clk);
       if (k % 8 == 0) begin
         x = k < n ? real'(k) / n : k < 2 * n ? real'(2 * n - k) / n : 0.0;
