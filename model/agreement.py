@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 MODEL = Path(__file__).resolve().parent
+WINDOW_MARGIN = 0.25
 SOURCES = ["agreement_top.sv", "ring_vco_rnm.sv", "quad_div_rnm.sv", "fb_div_rnm.sv", "pfd_rnm.sv",
            "charge_pump_rnm.sv", "loop_filter_rnm.sv"]
 SCALARS = ["vdd", "rscale", "cscale", "fref_hz", "ratio", "band", "icp", "vctrl0", "pfd_reset_s", "quad_delay_s",
@@ -120,6 +121,8 @@ def write_params(rec, path):
     lines += [f"filter_r {filt['r_ohm']:.10g}", f"filter_c1 {filt['c1_f']:.10g}", f"filter_c2 {filt['c2_f']:.10g}",
               f"pfd_reset {rec['pfd_reset_s']:.10g}", f"quad_delay {rec['quad_delay_s']:.10g}",
               f"fb_delay {rec['fb_delay_s']:.10g}", f"pump_charge {rec['pump_charge_c']:.10g}"]
+    # agreement_top has no window detector; the reader takes the design thresholds of model/params.py
+    lines += [f"window_low {WINDOW_MARGIN:.10g}", f"window_high {rec['vdd'] - WINDOW_MARGIN:.10g}"]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
