@@ -75,7 +75,7 @@ Ports of indaq_ctrl
      - monitor comparator output
    * - vc_low, vc_high
      - in
-     - vctrl window detector outputs for band tracking; not used yet
+     - vctrl window detector outputs for band tracking: vc_low high while vctrl is below about 0.25 V, vc_high while it is above about vdd − 0.25 V; asynchronous, each taken through two flip-flops on ref_clk
    * - psel, penable, pwrite, paddr[3:0], pwdata[7:0]
      - in
      - APB-lite register port on ref_clk
@@ -130,13 +130,13 @@ Blocks
      - Matched 12-fin complements of clk and clkq, a two-level selector (4-fin first level, 3-fin second level) into one XNOR gate, a two-inverter buffer (3 and 8 fins) that drives a three-section RC filter (20 kΩ/70 fF, 50 kΩ/15 fF, 80 kΩ/25 fF), a 6-bit R-2R reference over 0.375 to 0.621 × vdd and a clocked comparator with an 8-fin latch whose output is 1 when the XOR mean is above (96 + code)/256 × vdd. The buffer keeps the filter's current off the gate, whose edges otherwise moved 4 to 9% faster than the skew (the failure note on the monitor's third attempt).
      - 88 FinFETs, 17 R, 4 C
    * - indaq_ctrl
-     - Synthesisable SystemVerilog: start-up sequencer, band search, gain count and pump code, lock detection, watchdog, monitor sequencer and APB-lite registers (Calibration logic below). ``make rtl`` synthesises it against the kit's RVT typical Liberty.
-     - 2,899 cells, 409.0 µm² (``make rtl``, Yosys at the typical Liberty, commit addb237); placed area in Logic implementation below
+     - Synthesisable SystemVerilog: start-up sequencer, band search, gain count and pump code, lock detection, band tracking, watchdog, monitor sequencer and APB-lite registers (Calibration logic below). ``make rtl`` synthesises it against the kit's RVT typical Liberty.
+     - 3,175 cells, 448.25 µm² (``make rtl``, Yosys at the typical Liberty, commit 05d6853; 2,931 cells, 414.64 µm² before band tracking, commit a28db12); placed area in Logic implementation below
 
 Calibration logic
 -----------------
 
-indaq_ctrl runs on ref_clk, with its frequency counters on the rising and falling edges of clk and clkq and its lock counter and watchdog on the falling edge of clk. It is reset by rst_n, asynchronously, and then waits with the ring off until software sets CTRL.start, so fref_code can be written first. A new start restarts calibration from any state. vc_low and vc_high, from the vctrl window detector, are inputs for band tracking, which is not built; the logic does not use them yet.
+indaq_ctrl runs on ref_clk, with its frequency counters on the rising and falling edges of clk and clkq and its lock counter and watchdog on the falling edge of clk. It is reset by rst_n, asynchronously, and then waits with the ring off until software sets CTRL.start, so fref_code can be written first. A new start restarts calibration from any state. While locked, the logic tracks the band: it reads the vctrl window detector every 1024 reference cycles and, after two readings in a row beyond the same threshold, steps to the next band in frequency order towards the window's centre, counts its gain and relocks (Band tracking below).
 
 Sequence
 ~~~~~~~~
@@ -177,6 +177,18 @@ Cycle counts are reference cycles, measured on the ideal-clock bench (``make rtl
    * - total
      - 413
      - from CTRL.start to lock with a loop that is locked at close
+   * - locked, tracking
+     - a reading every 1024
+     - vc_low and vc_high, synchronised, are read in the 1024th cycle of each run of locked cycles; two readings in a row beyond the same threshold start a tracking step
+   * - tracking, present band
+     - 77
+     - lock dropped, pre high at pre_sel 01 (0.5 × vdd), the present band counted over 64 cycles
+   * - tracking, candidates
+     - 77 each, up to 3
+     - the next code in the wanted direction counted at 0.5 × vdd; if its count is not beyond the present band's in that direction, the next code, up to three codes
+   * - gain, return, close, lock detect
+     - 77 + 9 + 1 + 65 at least
+     - as in calibration, from the kept candidate's count at mid control; with no candidate beyond, the old band and pump code are kept and the loop closes at once
 
 The architecture's plan gives 120 cycles for the band search and 152 for the gain step; the counter's start, drain and decision cycles add 32 and 11.
 
@@ -209,10 +221,56 @@ Calibration rules
      - in the clk domain: when no reference edge arrives in 32 clk cycles, lock is cleared, pfd_en lowered and pre raised at once; when the reference returns, calibration restarts from the bias step
    * - cal_fail
      - lock is never asserted while cal_fail is set; the ring stays on at mid control in the kept band with the loop open; a new start clears it
+   * - tracking reading
+     - while locked and TRACK.enable is set, in every 1024th locked cycle: low when vc_low is high and vc_high low, high when vc_high is high and vc_low low, otherwise none; a reading of none, or leaving the locked state, forgets the last reading
+   * - tracking step
+     - two readings in a row low ask for a slower band, two high for a faster one; the present band's count over 64 cycles at 0.5 × vdd is taken again, then band ± 1, ± 2 and ± 3 in turn until one counts more (faster) or less (slower) than it; that band is kept with its count as the gain step's mid count, the gain is counted on the lower half when that count is above 1024, and icp follows from the gain as in calibration
+   * - tracking refused
+     - at band 31 for a faster band or band 0 for a slower one the loop stays closed and locked; with no code beyond within three the old band, icp and gain are kept and the loop closes again; both set STATUS.track_end, and while it is set, readings in the same direction start no step
 
 The clk counter for lock detection is Gray-coded, runs on the falling edge of clk and is sampled on ref_clk through two flip-flops; in lock the rising clk edges line up with ref_clk, and the falling edge keeps the counter's changes an eighth of a reference cycle from the sampling edge.
 
 Only one flip-flop of each ring counter runs on the edge it counts: a toggle stage, the count's lowest bit, which toggles while the synchronised window is high. Its falling edge, one for each pair of counted edges, clocks the upper nine bits and the saturation flag through a kit buffer (clk_cell) that carries a generated clock in the flow's constraints, so the 0.33 ns counter clock sees one flip-flop and an XOR, and the nine-bit increment has two ring periods. The count is exact, holds 1023 once it would wrap, and settles in the same clk period as a binary counter, within three clk periods of the window's end. clk_watch keeps the lowest bit of its 6-bit Gray code and a toggle stage on clk and steps the upper five bits on the toggle stage's falling edge, so each clk period still changes one bit of the code. The watchdog counts quiet clk periods in a 4-bit Gray code above a prescale bit, with the next code and the last-code flag registered a period ahead; it trips on the 32nd quiet period and wraps after it, which an acknowledge, the only thing that clears the trip, also restarts. tests/test_rtl_counters.py holds both modules to the binary counters they replaced, edge by edge.
+
+Band tracking
+~~~~~~~~~~~~~
+
+The band kept at calibration holds its target only while the drift of temperature and supply after lock stays inside the control window: from 0 °C, 0.665 V to 105 °C, 0.735 V the ring runs 7.4 to 11% faster at fixed vctrl, which a band's 17 to 30% over the window cannot take from every calibration point (the ring drift note). The window detector vc_window sets vc_low while vctrl is below about 0.25 V and vc_high while it is above about vdd − 0.25 V, inside the pump's matched window of 0.20 V to vdd − 0.20 V by the comparators' offset and a margin. vc_high means the ring is slow for its target, so a faster band is wanted; vc_low a slower one.
+
+Band codes are not in frequency order everywhere: band 16 runs 10% below band 15 at ss and 11% above it at ff. A step therefore counts ring periods at 0.5 × vdd with the loop open, as the gain step does, first in the present band and then in the next code in the wanted direction, and goes on to the next code, up to three, until one is beyond the present band in that direction. The present band is counted again at each step because the drift that calls for the step, 8 to 10% in the drift case below, exceeds one band step, so a count kept from calibration would order the codes wrongly (the failure note on the stale mid count). The kept code's count becomes the gain step's mid count, and the gain count, pump code, close and lock detection follow as in calibration. A step keeps lock low for 77 × (2 to 4) + 77 + 9 + 1 cycles with the loop open and vctrl at 0.5 × vdd, then for the relock: 320 to 336 reference cycles in the drift case. While the loop is open clk runs at the counted band's frequency at mid control, off target by up to about one band step; a system that cannot take this during traffic clears TRACK.enable, and lock then holds only for the drifts that the ring drift note finds inside the window.
+
+The logic bench's drift case (tb/logic_tb.sv, case drift) closes indaq_ctrl around the model with the window detector at the parameter file's thresholds (0.25 V, and vdd − 0.25 V moving with the model's vdd). It calibrates at 300 MHz at the cold, low-supply extreme, then moves the model ring's drift factor and the model's vdd linearly to the hot, high-supply extreme and back, and checks every reference cycle from lock to the end: each lock drop comes from a tracking step and lock returns within 3000 cycles, C1 and vctrl lie inside 0.20 V to vdd − 0.20 V whenever the loop is closed (vctrl in the cycles whose sample, 20 ps before the reference edge, falls outside a pump pulse), TRACK counts the steps seen, and STATUS.track_end stays low. Figures from ``signoff sim signoff/indaq.toml logic --corner tt`` (model, tt parameter file, commit 8921487):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 64
+
+   * - Item
+     - Value
+   * - calibration
+     - 300 MHz, fref_code 0, vdd 0.665 V, drift factor 1.00; the ring table × 1.0063, so that the kept band's mid frequency lies 0.35 of a step above the target: band 11, icp 11, vctrl 0.3358 V
+   * - without tracking
+     - band 11 at the hot extreme runs 4.813 GHz at 0.20 V, above the 4.800 GHz target: its lock point would lie below the window
+   * - drift
+     - ring frequency × 1.00 to 1.11 and vdd 0.665 to 0.735 V over 8,000 reference cycles (26.7 µs), back over 8,000, then 2,048 cycles at the cold extreme
+   * - rate
+     - 3.94 °C/µs and 2.62 mV/µs together
+   * - steps
+     - one: band 11 to band 10 at a drift of +9.61%, vdd 0.7262 V; lock regained 336 cycles after it dropped
+   * - loop closed
+     - vctrl outside pump pulses 0.2166 V to vdd − 0.2879 V; C1 0.2168 to 0.3771 V
+   * - inside pump pulses
+     - 77 samples, vctrl 0.1800 to 0.2603 V
+   * - loop open for the counts
+     - 240 cycles, vctrl at the precharge taps, 0.2179 to 0.4685 V
+
+The eleven cases of that run took 36.1 CPU seconds, the drift case 18,824 reference cycles of them.
+
+The rate that the logic follows is set by the readings: a threshold crossed just after a reading is read twice more, 2048 reference cycles (6.83 µs at 300 MHz, the slowest reference) before the loop opens, and the 50 mV from threshold to window edge is 3.65% of ring frequency at the Kvco/f of 0.73 per volt from 0.20 to 0.30 V in band 11 of the model's tt table. That allows 11% of drift in 20.6 µs, 5.1 °C/µs; a lower Kvco/f lowers the limit in proportion (0.62 per volt, the lowest at mid control at ss in the ring drift note, gives 4.3 °C/µs). Runs of the same case at faster ramps (``+drift_cycles=N``, commit 6b6845e, outside CI) held the window with 6,000 cycles each way (5.25 °C/µs, lowest vctrl 0.2246 V) and 4,000 (7.88 °C/µs, 0.2049 V, the crossing falling early in a reading's interval) and left it with 3,000 (10.5 °C/µs: C1 reached 0.20 V at cycle 2931, before the first step, and lock was lost) and 2,000. A drift that outruns tracking loses lock, and the logic stays in lock detection until the loop locks again or CTRL.start recalibrates; tracking acts only while locked. The rate stated for the IP is half the drift case's, 2 °C/µs with 1.33 mV/µs (11% of ring frequency in 52.5 µs); real temperature and supply drift is far slower.
+
+The precharge taps are 0.3, 0.5 and 0.7 × vdd, so at 0.665 V the gain step's taps lie at 0.1995 and 0.4655 V, 0.5 mV outside the window; they are used with the pfd off, and the drift case records the open-loop samples apart. Right after a relock, vctrl on C2 falls below 0.20 V inside the acquisition's dn pulses (down to 0.130 V in a run of the case at a 40 µs ramp on commit 6b6845e, 0.180 V in the run above), since the loop closes at whatever phase fb has (the failure note on the relock's pump pulses); C1 stays inside the window.
+
+The ideal-clock bench (``make rtl``) feeds counts for a seam like ss's, band 21 7% below band 20 and band 22 3% below it, and checks that vctrl high steps from band 20 to band 23, the first faster code, and vctrl low from band 23 to band 22; that with band 21 12% below band 20 no code within three is faster, so band 20 stays with STATUS.track_end set and lock regained, and further readings do not open the loop; that band 0 with vctrl low stays locked with the flag; and that with TRACK.enable clear nothing moves.
 
 Quadrature monitor
 ~~~~~~~~~~~~~~~~~~
@@ -340,12 +398,18 @@ APB-lite on ref_clk: psel, penable, pwrite, paddr[3:0], pwdata[7:0], prdata[7:0]
      - RO
      - 0
      - self-test failed (last self-test)
+   * -
+     -
+     - 6
+     - RO
+     - 0
+     - track_end: the last tracking step wanted was refused, at band 0 or 31 or with no code within three beyond the present band; cleared by a step taken or by CTRL.start
    * - 0x3
      - STATE
      - 3:0
      - RO
      - 0
-     - sequencer state: 0 idle, 1 bias, 2 band search, 3 gain at 0.5 × vdd, 4 gain at 0.3 or 0.7 × vdd, 5 return to 0.5 × vdd, 6 close, 7 lock detect, 8 locked, 9 failed, 10 watchdog restart
+     - sequencer state: 0 idle, 1 bias, 2 band search, 3 gain at 0.5 × vdd, 4 gain at 0.3 or 0.7 × vdd, 5 return to 0.5 × vdd, 6 close, 7 lock detect, 8 locked, 9 failed, 10 watchdog restart, 11 tracking: present band at 0.5 × vdd, 12 tracking: candidate band at 0.5 × vdd
    * - 0x4
      - BAND
      - 4:0
@@ -363,7 +427,7 @@ APB-lite on ref_clk: psel, penable, pwrite, paddr[3:0], pwdata[7:0], prdata[7:0]
      - 7:0
      - RO
      - 0
-     - kept band's count of ring periods over 16 reference cycles, bits 7:0
+     - kept band's count of ring periods over 16 reference cycles, bits 7:0, from calibration (a tracking step does not change it)
    * - 0x7
      - COUNT_HI
      - 3:0
@@ -419,11 +483,23 @@ APB-lite on ref_clk: psel, penable, pwrite, paddr[3:0], pwdata[7:0], prdata[7:0]
      - 0
      - (MON_Q0 − MON_Q1) + 2 (MON_DI − MON_DQ), two's complement, saturated to −128 to 127; 0.352° a unit, positive when clkq is late
    * - 0xF
-     - reserved
-     - 7:0
+     - TRACK
+     - 0
+     - RW
+     - 1
+     - enable: band tracking while locked
+   * -
+     -
+     - 1
      - RO
      - 0
+     - direction of the last step wanted: 1 to a faster band (vctrl high), 0 to a slower one; cleared by CTRL.start
+   * -
      -
+     - 7:2
+     - RO
+     - 0
+     - tracking steps taken since CTRL.start, saturating at 63
 
 A cold start writes FREF, then CTRL = 0x01, and polls STATUS until lock or cal_fail. To recalibrate, for example after a change of reference, write FREF and CTRL = 0x01 again.
 
@@ -544,7 +620,7 @@ Verification
      - bench/loop.py --mode model: block measurements, the charge run at zero phase error (Static phase offset below), parameter file, loop transfer over bands and references, the noise budget (Noise below), and the cold start of the logic with the real-number model at 300 and 400 MHz
    * - logic
      - none
-     - tb/logic.sh: the logic around the real-number model on model/indaq_params_tt.txt, ten self-checking cases (the model reference, Logic bench)
+     - tb/logic.sh: the logic around the real-number model on model/indaq_params_tt.txt, eleven self-checking cases (the model reference, Logic bench)
    * - reset
      - none
      - tb/reset.py: Icarus runs indaq_ctrl through reset with clocks running and counts outputs that are X or Z
@@ -959,4 +1035,4 @@ Each block's shortest bench (ring, model and quad) was run once outside CI at th
 Limitations
 -----------
 
-The flow bench meets setup, hold and routing in CI, but takes 19 to 22 CPU minutes a run against the architecture's 20, most of it in detailed routing (Logic implementation above). The vctrl window detector and band tracking are not built yet, so a band kept at calibration can leave the control window when temperature and supply move together after lock; the measurement and the planned band tracking are in the ring drift note. The split monitor bench takes 6 to 10 CPU minutes a run on a loaded machine, over the architecture's 5, and quad_monitor's filter settles to a quarter LSB in 29 ns at tt and 42 ns with the passives 20% high, against the budget's 25. The free ring's phase noise is still above the architecture's ring budget, although the jitter rows hold (Noise above). The ring's gain at the lock point is 0.70 to 1.28 of the gain step's half-window secant, outside the plan's ±8%, and the bandwidth rows hold with the crossover aimed at 16.3 MHz. The pfd's four output edges cross within 1.9 to 6.9 ps against the 1 ps of the architecture's cell table (Static phase offset above). The step between bands 15 and 16 exceeds the 8% budget for adjacent codes at ss and ff, although the bands still overlap there. The split loop bench takes 15 to 23 CPU minutes a run against 15 (Verification above). ``signoff/pending`` lists every open item with its reason.
+The flow bench meets setup, hold and routing in CI, but takes 19 to 22 CPU minutes a run against the architecture's 20, most of it in detailed routing (Logic implementation above). The logic's band tracking holds the control window in the model's drift case at up to 3.94 °C/µs (Band tracking above), but the window detector's thresholds in the model are design values until the detector's bench measures them, the ring drift study has not been run again with tracking, and right after a relock vctrl falls below 0.20 V inside the acquisition's pump pulses. The split monitor bench takes 6 to 10 CPU minutes a run on a loaded machine, over the architecture's 5, and quad_monitor's filter settles to a quarter LSB in 29 ns at tt and 42 ns with the passives 20% high, against the budget's 25. The free ring's phase noise is still above the architecture's ring budget, although the jitter rows hold (Noise above). The ring's gain at the lock point is 0.70 to 1.28 of the gain step's half-window secant, outside the plan's ±8%, and the bandwidth rows hold with the crossover aimed at 16.3 MHz. The pfd's four output edges cross within 1.9 to 6.9 ps against the 1 ps of the architecture's cell table (Static phase offset above). The step between bands 15 and 16 exceeds the 8% budget for adjacent codes at ss and ff, although the bands still overlap there. The split loop bench takes 15 to 23 CPU minutes a run against 15 (Verification above). ``signoff/pending`` lists every open item with its reason.
