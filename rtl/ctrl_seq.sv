@@ -55,7 +55,7 @@ module ctrl_seq (
   localparam logic [11:0] D_MIN = 12'd134;
   // 64 reference cycles of 16 ring periods
   localparam logic [11:0] MID_TARGET = 12'd1024;
-  // codes counted a step; band 16 at ss runs 10% below band 15, band 18 above it
+  // codes counted a step; band 16 runs 10% below band 15 at ss
   localparam logic [1:0] TRK_REACH = 2'd3;
 
   localparam logic [1:0] TAP_LO  = 2'b00;
