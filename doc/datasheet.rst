@@ -264,7 +264,7 @@ The logic bench's drift case (tb/logic_tb.sv, case drift) closes indaq_ctrl arou
    * - loop open for the counts
      - 240 cycles, vctrl at the precharge taps, 0.2179 to 0.4685 V
 
-The eleven cases of that run took 36.1 CPU seconds, the drift case 18,824 reference cycles of them.
+The eleven cases of that run took 36.1 CPU seconds, the drift case 18,824 reference cycles of them. On a copy of commit 76275fc with the step's direction swapped (vc_low asking for a faster band), run by hand outside CI, the case stepped from band 11 to band 12, vctrl and C1 left the window, lock stayed lost for 1,943 cycles and the case failed. Tracking acts only after lock: the model bench's cold starts at 300 and 400 MHz (``signoff sim signoff/indaq.toml model --corner tt --at wire=1 -j 2``, on the logic and model of commit 8921487, to which later commits change only a comment, schematic, with the temp = 0 own rows at tt) read the same cycles, bands, pump codes and final vctrl as the logic and model of commit a28db12 on the same parameter files; lock_us is 1.45 µs at tt, wire = 1.
 
 The rate that the logic follows is set by the readings: a threshold crossed just after a reading is read twice more, 2048 reference cycles (6.83 µs at 300 MHz, the slowest reference) before the loop opens, and the 50 mV from threshold to window edge is 3.65% of ring frequency at the Kvco/f of 0.73 per volt from 0.20 to 0.30 V in band 11 of the model's tt table. That allows 11% of drift in 20.6 µs, 5.1 °C/µs; a lower Kvco/f lowers the limit in proportion (0.62 per volt, the lowest at mid control at ss in the ring drift note, gives 4.3 °C/µs). Runs of the same case at faster ramps (``+drift_cycles=N``, commit 6b6845e, outside CI) held the window with 6,000 cycles each way (5.25 °C/µs, lowest vctrl 0.2246 V) and 4,000 (7.88 °C/µs, 0.2049 V, the crossing falling early in a reading's interval) and left it with 3,000 (10.5 °C/µs: C1 reached 0.20 V at cycle 2931, before the first step, and lock was lost) and 2,000. A drift that outruns tracking loses lock, and the logic stays in lock detection until the loop locks again or CTRL.start recalibrates; tracking acts only while locked. The rate stated for the IP is half the drift case's, 2 °C/µs with 1.33 mV/µs (11% of ring frequency in 52.5 µs); real temperature and supply drift is far slower.
 
