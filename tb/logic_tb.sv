@@ -580,7 +580,7 @@ module logic_tb;
       if (band_now != band_was && dut.u_ctrl.u_seq.state == 4) begin
         steps++;
         dir = band_now > band_was ? "up" : "down";
-        $display("  info step %0d at cycle %0d (drift %+.2f%%, vdd %.4f V): band %0d to %0d",
+        $display("  info step %0d at cycle %0d (drift +%.2f%%, vdd %.4f V): band %0d to %0d",
                  steps, k, 100.0 * (dut.u_ring.drift - 1.0), vdd, band_was, band_now);
         band_was = band_now;
       end
