@@ -3,6 +3,7 @@ import math
 import re
 import resource
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -86,6 +87,8 @@ PUMP_FIT_MAX = 10e6
 FLICKER_FLOOR = 1e-6
 # references of the noise budget
 NOISE_REFERENCES_MHZ = (300, 400)
+# ngspice runs at once: the ring table's two decks, then the charge run beside the noise runs' decks
+WIDTH = 3
 
 
 def band_bits(band):
@@ -169,14 +172,52 @@ def ring_period(edges_rise, edges_fall, t_from, t_to):
     return sum(s for s, _ in spans) / sum(n for _, n in spans)
 
 
+class Ahead:
+    """Decks started before the bench reads them, WIDTH at once, in the order given.
+
+    Each deck is the text that the bench would run at that point, and is read there with the same checks, so
+    the figures and notes come out as from one run after another.
+    """
+
+    def __init__(self, bench, width=WIDTH):
+        self.b = bench
+        self.pool = ThreadPoolExecutor(width)
+        self.started = {}
+
+    def submit(self, name, deck, tstop):
+        if name in self.started:
+            raise BenchError(f"{name}: started ahead twice")
+        self.started[name] = (deck, tstop, self.pool.submit(self.b.ngspice, name, deck, tstop))
+
+    def ngspice(self, name, deck, tstop):
+        if name not in self.started:
+            return self.b.ngspice(name, deck, tstop)
+        ahead, stop, future = self.started.pop(name)
+        if (ahead, stop) != (deck, tstop):
+            raise BenchError(f"{name}: the deck started ahead is not the one read")
+        return future.result()
+
+    def close(self):
+        # a failed bench leaves no ngspice behind: queued decks are dropped, running ones end
+        self.pool.shutdown(wait=True, cancel_futures=True)
+        self.started.clear()
+
+
 class ModelBench:
+    # an Ahead for the decks started before they are read; without one each deck runs where it is read
+    ahead = None
+
     def __init__(self, bench):
         self.b = bench
         self.vdd = bench.vdd
         self.slews = {}
         self.pfd_reset = None
 
-    def ring_deck(self, name, instances, tstop, tmax):
+    def ngspice(self, name, deck, tstop):
+        return (self.ahead or self.b).ngspice(name, deck, tstop)
+
+    def ring_text(self, name, instances, tstop, tmax):
+        """The deck of a ring table part, and its stop time."""
         lines = [f"* model ring table {name}", *self.b.includes(), "Vdd vdd 0 {vdd}",
                  "Ven en 0 PWL(0 0 50p 0 70p {vdd})", *wire_caps(["en"], "en")]
         saves = []
@@ -197,7 +238,11 @@ class ModelBench:
             saves.append(f"v(ro{k})")
         stop = tstop + 1e-12
         lines += control(saves, f"tran 1p {stop_text(stop)} 0 {tmax:g} uic", f"{name}.raw")
-        data, _ = self.b.ngspice(name, "\n".join(lines) + "\n", stop)
+        return "\n".join(lines) + "\n", stop
+
+    def ring_deck(self, name, instances, tstop, tmax):
+        deck, stop = self.ring_text(name, instances, tstop, tmax)
+        data, _ = self.ngspice(name, deck, stop)
         out = []
         for k, steps in enumerate(instances):
             rise = crossings(data["time"], data[f"v(ro{k})"], self.vdd / 2, "rise")
@@ -222,11 +267,15 @@ class ModelBench:
             periods.append(PERIOD_MARGIN * (slow[lo] + (slow[hi] - slow[lo]) * (b - lo) / (hi - lo)))
         instances, tstop = plan_rings(grid, periods)
         half = len(instances) // 2
-        found = []
+        parts = []
         for name, part in (("ring_table_a", instances[:half]), ("ring_table_b", instances[half:])):
             # the fastest ring of a deck runs about a third above its lowest grid point
             fastest = min(periods[b] for steps in part for b, _, _, _ in steps) / PERIOD_MARGIN * 0.7
-            tmax = min(TMAX, fastest / STEPS_PER_PERIOD)
+            parts.append((name, part, min(TMAX, fastest / STEPS_PER_PERIOD)))
+            if self.ahead:
+                self.ahead.submit(name, *self.ring_text(name, part, tstop, parts[-1][2]))
+        found = []
+        for name, part, tmax in parts:
             note(f"ring table {name}: {len(part)} instances for {tstop * 1e9:.2f} ns at {tmax * 1e12:.2f} ps")
             found += self.ring_deck(name, part, tstop, tmax)
         table = np.zeros((32, len(grid)))
@@ -371,8 +420,8 @@ class ModelBench:
             raise BenchError(f"pfd: {delay.size} input-to-output delays, 4 due")
         return float(resets.mean()), float(delay.mean())
 
-    def charge(self, icp, vctrl):
-        """Net charge a reference cycle into vctrl, held at vctrl, from bias, pfd and pump at zero phase error."""
+    def charge_deck(self, icp, vctrl):
+        """The charge run's deck, from the operating point of bias and pump and the pfd cleared, and its stop time."""
         t_ref = self.b.t_ref
         edges = CHARGE_START + t_ref * np.arange(CHARGE_CYCLES)
         pwl = " ".join(f"{t:.6g} 0 {t + CHARGE_RISE:.6g} {{vdd}} {t + t_ref / 2:.6g} {{vdd}} "
@@ -412,7 +461,13 @@ class ModelBench:
         lines += [OPTIONS, ".control", f"pre_osdi {self.b.guard()}", "set filetype=binary", f"save {' '.join(saves)}",
                   f"tran 0.1p {stop_text(stop)} 0 {CHARGE_STEP:g}", "rusage all", f"write charge.raw {' '.join(saves)}",
                   ".endc", ".end"]
-        data, _ = self.b.ngspice("charge", "\n".join(lines) + "\n", stop)
+        return "\n".join(lines) + "\n", stop
+
+    def charge(self, icp, vctrl, deck=None):
+        """Net charge a reference cycle into vctrl, held at vctrl, from bias, pfd and pump at zero phase error."""
+        deck, stop = deck or self.charge_deck(icp, vctrl)
+        t_ref = self.b.t_ref
+        data, _ = self.ngspice("charge", deck, stop)
         t, mid = data["time"], self.vdd / 2
         ref = crossings(t, data["v(ref)"], mid, "rise")
         fb = crossings(t, data["v(fb)"], mid, "rise")
@@ -496,12 +551,8 @@ class ModelBench:
         fixed |= dict(zip(ports[4:9], band_bits(band).split()))
         return fixed
 
-    def kick_run(self, band, vctrl, f_ring, tag):
-        """The ring at its lock point with KICKS charge kicks on the stage node, then NB_CURRENT into nb alone.
-
-        Returns the impulse sensitivity, the stage's outside nets at NOISE_POINTS phases of a cycle before
-        the first kick, and the ring's frequency, nb and pb before and after the step into nb.
-        """
+    def kick_deck(self, band, vctrl, f_ring, tag):
+        """The deck of the kick run and its stop time, with what its reading needs."""
         period = 1 / f_ring
         _, inner, outside = self.stage_walk()
         fixed = self.fixed_nets(band)
@@ -530,7 +581,19 @@ class ModelBench:
                  *wire_caps(["en", "vc", "ro", "qi", "qq"], "k")]
         saves = [f"v({net[n]})" for n in probes] + ["v(ro)"]
         lines += control(saves, f"tran 1p {stop_text(stop)} 0 {tmax:.4g} uic", f"kicks_{tag}.raw")
-        data, _ = self.b.ngspice(f"kicks_{tag}", "\n".join(lines) + "\n", stop)
+        return "\n".join(lines) + "\n", stop, dict(period=period, fixed=fixed, held=held, stack=stack, net=net,
+                                                   starts=starts, step_at=step_at)
+
+    def kick_run(self, band, vctrl, f_ring, tag):
+        """The ring at its lock point with KICKS charge kicks on the stage node, then NB_CURRENT into nb alone.
+
+        Returns the impulse sensitivity, the stage's outside nets at NOISE_POINTS phases of a cycle before
+        the first kick, and the ring's frequency, nb and pb before and after the step into nb.
+        """
+        deck, stop, k = self.kick_deck(band, vctrl, f_ring, tag)
+        period, fixed, held, stack, net = k["period"], k["fixed"], k["held"], k["stack"], k["net"]
+        starts, step_at = k["starts"], k["step_at"]
+        data, _ = self.ngspice(f"kicks_{tag}", deck, stop)
         t, mid = data["time"], self.vdd / 2
         edges = {}
         for n in EDGE_NODES:
@@ -626,7 +689,7 @@ class ModelBench:
     def pump_noise(self, icp, vctrl, tag):
         name = f"pump_noise_{tag}"
         try:
-            self.b.ngspice(name, self.pump_noise_deck(icp, vctrl, tag), None)
+            self.ngspice(name, self.pump_noise_deck(icp, vctrl, tag), None)
         except BenchError:
             # at tt, wire 2, band 18 at 400 MHz source stepping found no operating point and gmin stepping did
             note(f"pump noise {tag}: no operating point with source stepping; the deck runs once more with gmin "
@@ -666,6 +729,14 @@ class ModelBench:
              f"{gain_nb:.4f}, so {share:.3f} of the ring's gain passes through nb")
         return share
 
+    def noise_ahead(self, point):
+        """Start a lock point's decks that need no other run's result, in the order noise_inputs reads them."""
+        band, vctrl, tag = point.band, point.vctrl, point_tag(point)
+        self.ahead.submit(f"pump_noise_{tag}", self.pump_noise_deck(point.icp, vctrl, tag), None)
+        deck, stop, _ = self.kick_deck(band, vctrl, cal.RATIO * point.fref, tag)
+        self.ahead.submit(f"kicks_{tag}", deck, stop)
+        self.ahead.submit(f"bias_noise_{tag}", self.bias_noise_deck(band, vctrl, tag), None)
+
     def noise_inputs(self, point):
         """Every simulated input of the noise budget at one lock point."""
         band, vctrl, f_ring = point.band, point.vctrl, cal.RATIO * point.fref
@@ -673,9 +744,9 @@ class ModelBench:
         self.pump_noise(point.icp, vctrl, tag)
         phase, g, samples, fixed, nb_step = self.kick_run(band, vctrl, f_ring, tag)
         deck, devices, stack = self.stage_noise_deck(band, samples, fixed, tag)
-        _, stats = self.b.ngspice(f"stage_noise_{tag}", deck, None)
+        _, stats = self.ngspice(f"stage_noise_{tag}", deck, None)
         stage_ops(stats["log"], stack, self.vdd, tag)
-        self.b.ngspice(f"bias_noise_{tag}", self.bias_noise_deck(band, vctrl, tag), None)
+        self.ngspice(f"bias_noise_{tag}", self.bias_noise_deck(band, vctrl, tag), None)
         white, flicker, lumped = [], [], []
         for j in range(NOISE_POINTS):
             f, (s, *each) = self.spectrum(f"stage_{tag}_{j}.txt", 1 + len(devices), zero=True)
@@ -884,6 +955,14 @@ def cpu_seconds():
 def run(args):
     bench = Bench(args)
     mb = ModelBench(bench)
+    mb.ahead = Ahead(bench)
+    try:
+        return run_bench(bench, mb)
+    finally:
+        mb.ahead.close()
+
+
+def run_bench(bench, mb):
     note(f"model: corner {bench.corner} vdd {bench.vdd:g} V temp {bench.temp:g} C wire {bench.wire:g}, "
          f"cells {bench.cells}")
     vgrid, ring = mb.ring_table()
@@ -911,7 +990,14 @@ def run(args):
              f"{pt.kvco / 1e9:.2f} GHz/V, D {pt.d} ({'lower' if pt.low else 'upper'} half), icp {pt.icp:2d} "
              f"({pt.icp_a * 1e6:.1f} uA), crossover "
              f"{pt.fc / 1e6:.1f} MHz, bandwidth {pt.bw / 1e6:.1f} MHz, margin {pt.pm:.1f} deg")
-    p.pump_charge = pump_charge(mb, points, band, vctrl)
+    # the charge run and the noise runs need only the lock points, so they start together
+    at = charge_point(points, band)
+    charge_deck = mb.charge_deck(at.icp, vctrl)
+    mb.ahead.submit("charge", *charge_deck)
+    chosen = noise_points(points, bench.vdd)
+    for _, point in chosen:
+        mb.noise_ahead(point)
+    p.pump_charge, _ = mb.charge(at.icp, vctrl, charge_deck)
     write(path, p, bench.corner, bench.wire)
     low_d = sorted({(pt.band, int(pt.fref / 1e6)) for pt in every if pt.d < cal.D_MIN})
     if low_d:
@@ -921,7 +1007,7 @@ def run(args):
     figure("pm_min_deg", min(pt.pm for pt in every))
     figure("charge_fc", p.pump_charge * 1e15)
     mb.pfd_reset = times["pfd_reset"]
-    phase_noise(mb, bench, points)
+    phase_noise(mb, bench, chosen)
     cold = cold_start(bench.dir, bench.vdd, path)
     locked = all(c["locked"] and not c["cal_fail"] for c in cold.values())
     figure("cold_locked", int(locked))
@@ -936,18 +1022,17 @@ def run(args):
     return 0
 
 
-def pump_charge(mb, points, band, vctrl):
-    """The charge run at the 400 MHz lock point of the timing band, with its pump code."""
+def charge_point(points, band):
+    """The charge run's lock point: 400 MHz in the timing band, with its pump code."""
     at = [pt for pt in points if pt.band == band and pt.fref == 400e6]
     if len(at) != 1:
         raise BenchError(f"band {band} has no 400 MHz operating point for the charge run")
-    charge, _ = mb.charge(at[0].icp, vctrl)
-    return charge
+    return at[0]
 
 
-def phase_noise(mb, bench, points):
-    """The noise runs at each of noise_points, the budgets, their tables, and the worst as jitter_ps."""
-    chosen = noise_points(points, bench.vdd)
+def phase_noise(mb, bench, chosen):
+    """The noise runs at the lock points chosen by noise_points, the budgets, their tables, and the worst as
+    jitter_ps."""
     results = []
     for roles, point in chosen:
         tag = point_tag(point)
