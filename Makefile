@@ -32,8 +32,11 @@ clean:
 test:
 	$(PYTHON) -m pytest -q tests --ignore=tests/long
 
+# signoff gives each fault's reruns -j over the number of faults: at 8 the pump fault's six model bench runs
+# went two at a time in three rounds, at 9 they go three at a time in two (doc/ci.rst)
+SIGNOFF_JOBS ?= 9
 signoff: netlists
-	signoff run signoff/indaq.toml
+	signoff run signoff/indaq.toml -j $(SIGNOFF_JOBS)
 
 # the unit tests run beside the sign-off run and print when they end, so the verdict stays its last line
 check: netlists rtl
