@@ -50,7 +50,7 @@ make check
 
 `make loop CORNER=tt` builds the netlists and runs the loop bench's split at the typical corner outside the sign-off tool and says what it does at each step: it measures the ring and presets the band and vctrl, settles the pump's bias, closes the loop on the transistor bias, PFD, pump and filter with a behavioural ring and dividers fitted to the ring just measured, runs the whole transistor deck twice for ten reference cycles from the settled state, and prints its figures. It takes 14 to 22 CPU minutes; its two transistor runs go side by side.
 
-`make check` builds the netlists, lints and synthesises the logic (`make rtl`), prints `signoff/pending`, and runs the unit tests beside `signoff run signoff/indaq.toml` over every corner and wire load; the unit tests print when they end. It is the project's test command and what `.ci/run` calls.
+`make check` builds the netlists, lints and synthesises the logic (`make rtl`), prints `signoff/pending`, and runs the unit tests beside `signoff run signoff/indaq.toml -j 9` over every corner and wire load; the unit tests print when they end. It is the project's test command and what `.ci/run` calls. doc/ci.rst gives CI's sequence, its critical path and its time against the budget.
 
 | Target | What it does |
 |---|---|
@@ -81,7 +81,7 @@ make check
 | indaq/ | measurement code used by the benches and the seeded mismatch generator |
 | scripts/ | netlist post-processing, synthesis and plots |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, model reference, design review, design failure notes and plots |
+| doc/ | datasheet, model reference, design review, CI's schedule, design failure notes and plots |
 | tests/ | unit tests, cases and fault patches |
 
 `make` netlists every cell into build/cells/ and adds 0.15 fF × wire from every signal net to ground, in each leaf and in the top.
