@@ -187,6 +187,7 @@ class Ahead:
     def submit(self, name, deck, tstop):
         if name in self.started:
             raise BenchError(f"{name}: started ahead twice")
+        # Bench.cpu can miss a run that ends beside another; cpu_min comes from getrusage, which misses none
         self.started[name] = (deck, tstop, self.pool.submit(self.b.ngspice, name, deck, tstop))
 
     def ngspice(self, name, deck, tstop):
@@ -198,7 +199,7 @@ class Ahead:
         return future.result()
 
     def close(self):
-        # a failed bench leaves no ngspice behind: queued decks are dropped, running ones end
+        # a failed bench leaves no ngspice behind: queued decks are dropped and running ones waited for
         self.pool.shutdown(wait=True, cancel_futures=True)
         self.started.clear()
 
