@@ -108,7 +108,7 @@ Changes
      - What it checks as before
    * - 39a22df
      - The model bench (``bench/model.py``) starts decks before it reads them, three ngspice runs at once: the ring table's two decks side by side, then the charge run beside the noise runs' pump, kick and V-to-I decks of every lock point. Each deck is read where the bench read it before, so its checks, notes and figures come in the same order; a deck read that differs from the one started ahead fails the bench, and a failed bench ends its runs.
-     - ``signoff sim signoff/indaq.toml model --corner tt --at wire=1 -j 1`` under ``taskset`` to one core, at commit 39a22df: the 25 figures equal the a28db12 run's at tt, wire = 1 to their printed digits, and the parameter file and the phase noise table are the same bytes; 3.30 CPU minutes against 3.27. tests/test_model_ahead.py holds the order, the width and the failures.
+     - ``signoff sim signoff/indaq.toml model --corner C --at wire=1 -j 1`` under ``taskset`` to one core, at tt (commit 39a22df) and at ss (commit 3325452, whose model bench differs only in two comments), which at ss runs the two cold crossings too: at tt, wire = 1, ss, wire = 1, and both crossings, the 25 figures equal the a28db12 run's to their printed digits, every note is the same but for the run folder's path, and the parameter file and the phase noise table are the same bytes. CPU minutes a run, before and after: 3.27 and 3.30 at tt; 3.32 and 3.11 at ss; 3.05 and 3.43, 3.02 and 3.11 at the crossings. tests/test_model_ahead.py holds the order, the width and the failures.
    * - e07bf33
      - ``make check`` runs ``signoff run -j 9`` (``SIGNOFF_JOBS``), so that each of the three faults reruns its row three runs at a time, in two rounds.
      - every row, corner, point and fault is run as before
