@@ -118,10 +118,10 @@ From the deck times of the a28db12 run, a model run with three decks at once tak
 Expected after, by arithmetic from the measured times of the a28db12 run:
 
 - spec check: still bound by its CPU, about 1190 s. The model runs' extra processes fall in the part of the check that is already full.
-- faults: two rounds of three model runs beside two rounds of three ring runs, about 9 processes on 8 cores: about 110 s a round and 220 s in all, against 589 s.
-- whole ``.ci/run``: about 9 + 1190 + 220 = 1420 s, 23.7 minutes, with the same 177 CPU minutes.
+- faults: two rounds of three model runs beside two rounds of three ring runs, 6 to 12 processes on 8 cores. Their 29 CPU minutes (six model runs of 3.07 to 3.55, six ring runs of at most their 81 to 111 s of wall) fill eight cores for 220 s, and two model runs one after the other take at least 180 s: about 220 to 260 s in all, against 589 s.
+- whole ``.ci/run``: about 9 + 1190 + 240 = 1440 s, 24 minutes, with the same 177 CPU minutes.
 
-A bench added to the spec check adds its CPU over eight cores: one of 2 CPU minutes a run at six points, as the vctrl window detector's is planned, adds about 12 CPU minutes and 90 s of wall, and 8 CPU minutes more in the monitor bench would add 60 s. With those, CI would come to about 26 minutes and 200 CPU minutes.
+A bench added to the spec check adds its CPU over eight cores: one of 2 CPU minutes a run at six points, as the vctrl window detector's is planned, adds about 12 CPU minutes and 90 s of wall, and 8 CPU minutes more in the monitor bench would add 60 s. With those, CI would come to about 26.5 minutes and 200 CPU minutes.
 
 Budget
 ------
