@@ -10,7 +10,7 @@ How signoff schedules
 
 - The spec check starts one run for each bench and point that a row needs, in the order of the rows: the locked limits' rows first (ring, quad, model, loop, monitor, logic, reset, flow), then the configuration's own rows (the crossings and the charge rows). The order of the ``[[bench]]`` entries plays no part: they stand as ring, loop, reset, logic, flow, model, quad, monitor, and the runs started as ring, quad, model, loop, monitor, logic, reset, flow in all three runs.
 - ``-j`` counts runs, not processes. It defaults to the machine's cores, and a command bench that starts two or three ngspice runs still takes one slot.
-- The faults start when the spec check has ended. Each fault is planted in a copy and reruns its row at every corner and point as ``signoff run --only =spec --items=ROW -j N``, with N the run's ``-j`` divided by the number of faults: ``-j 2`` for each of the three faults at the default of 8 (each fault's ``run.log.cmd``).
+- The faults start when the spec check has ended. Each fault is planted in a copy and reruns its row at every corner and point as ``signoff run --only =spec --items=ROW -j N``, with N the run's ``-j`` divided by the number of faults and rounded down: ``-j 2`` for each of the three faults at the default of 8 (each fault's ``run.log.cmd``).
 
 The run of commit a28db12
 -------------------------
@@ -105,7 +105,7 @@ Changes
 
    * - Commit
      - Change
-     - What it checks as before
+     - What shows that nothing else changed
    * - 39a22df
      - The model bench (``bench/model.py``) starts decks before it reads them, three ngspice runs at once: the ring table's two decks side by side, then the charge run beside the noise runs' pump, kick and V-to-I decks of every lock point. Each deck is read where the bench read it before, so its checks, notes and figures come in the same order; a deck read that differs from the one started ahead fails the bench, and a failed bench ends its runs.
      - ``signoff sim signoff/indaq.toml model --corner C --at wire=1 -j 1`` under ``taskset`` to one core, at tt (commit 39a22df) and at ss (commit 3325452, whose model bench differs only in two comments), which at ss runs the two cold crossings too: at tt, wire = 1, ss, wire = 1, and both crossings, the 25 figures equal the a28db12 run's to their printed digits, every note is the same but for the run folder's path, and the parameter file and the phase noise table are the same bytes. CPU minutes a run, before and after: 3.27 and 3.30 at tt; 3.32 and 3.11 at ss; 3.05 and 3.43, 3.02 and 3.11 at the crossings. tests/test_model_ahead.py holds the order, the width and the failures.
@@ -113,7 +113,7 @@ Changes
      - ``make check`` runs ``signoff run -j 9`` (``SIGNOFF_JOBS``), so that each of the three faults reruns its row three runs at a time, in two rounds.
      - every row, corner, point and fault is run as before
 
-From the deck times of the a28db12 run, a model run with three decks at once takes 85 to 105 s on free cores: 35 to 49 s to the charge run (probe, ring table, pump, dividers, pfd, the charge run's operating point), then 48 to 58 s for the charge run beside the noise decks, then the cold start. The runs' wall was 184 to 271 s; the longest, tt at wire = 2, ran one pump noise deck twice (source stepping stalled, gmin stepping found the operating point), and that deck now runs beside the others too.
+From the deck times of the a28db12 run, a model run with three decks at once takes 85 to 105 s on free cores: 35 to 49 s to the charge run (probe, ring table, pump, dividers, pfd, the charge run's operating point), then 48 to 58 s for the charge run beside the noise decks, then the cold start. The runs' wall was 184 to 271 s; the longest, tt at wire = 2, ran one pump noise deck twice (source stepping found no operating point, gmin stepping did), and that deck now runs beside the others too.
 
 Expected after, by arithmetic from the measured times of the a28db12 run:
 
