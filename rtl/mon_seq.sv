@@ -47,10 +47,11 @@ module mon_seq (
   localparam logic [5:0] ST_DUTY_CODE = 6'd32;
   localparam logic [5:0] ST_DUTY_TOL  = 6'd6;
 
-  // a 64 LSB step settles to a quarter LSB in 29 ns at tt and 42 ns with the passives 20% high:
-  // 17 cycles at 400 MHz; the duty readings get the same, as the third filter section holds their ripple
-  localparam logic [4:0] SETTLE_GATE = 5'd17;
-  localparam logic [4:0] SETTLE_DUTY = 5'd17;
+  // 60 ns at 400 MHz against the filter's 43 ns for a 64 LSB step (quadrature readings) and 48 ns
+  // for the self-test's 128 LSB step onto clk alone, both with the passives 20% high; the first
+  // decision comes 2 cycles later
+  localparam logic [4:0] SETTLE_GATE = 5'd24;
+  localparam logic [4:0] SETTLE_DUTY = 5'd24;
   // ladder settles 2 cycles, strobe 1, comparator output through a synchroniser 2: the
   // decision is on the fifth cycle, the first at which the synchronised output is new
   localparam logic [4:0] STEP_CYCLES = 5'd5;
