@@ -384,3 +384,66 @@ def ripple_charge(terms, period, t0):
         x = np.asarray(t, float) - t0
         return sum((a * np.sin(k * w * x) - b * np.cos(k * w * x)) / (k * w) for k, (a, b) in enumerate(terms, 1))
     return charge
+
+
+# the ladder's code unit, a share of vdd
+LSB_VDD = 1 / 256
+
+
+def step_settle(t, v, t_step, step_lsb, vdd, hold):
+    """Seconds from t_step until the filter settles to a quarter LSB after a step of step_lsb codes.
+
+    v is the filter's output after a step of its input at t_step, of any size; the filter is linear, so a
+    step of step_lsb codes settles when the measured step's error falls to a quarter LSB scaled by
+    (measured step / step_lsb). The final value is v's mean over the last hold seconds, which must stay
+    within a tenth of that band, and the settling must end before that window.
+    """
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.ndim != 1 or v.ndim != 1 or t.size != v.size or t.size < 3:
+        raise ValueError(f"step_settle: time and voltage must be 1-D of one length, got {t.shape} and {v.shape}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("step_settle: the waveform holds NaN or infinite values")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("step_settle: time is not monotonic")
+    if not step_lsb > 0 or not vdd > 0 or not hold > 0:
+        raise ValueError(f"step_settle: step {step_lsb} LSB, vdd {vdd} V and hold {hold} s must be positive")
+    if not t[0] < t_step < t[-1] - hold:
+        raise ValueError(f"step_settle: step at {t_step:g} s is not before the final {hold:g} s of the "
+                         f"waveform ({t[0]:g} to {t[-1]:g} s)")
+    lsb = vdd * LSB_VDD
+    tail = t >= t[-1] - hold
+    final = float(np.mean(v[tail]))
+    start = float(np.interp(t_step, t, v))
+    measured = abs(final - start) / lsb
+    if measured < step_lsb / 8:
+        raise ValueError(f"step_settle: the waveform steps by {measured:.3g} LSB, too little to scale to "
+                         f"{step_lsb:g} LSB")
+    band = 0.25 * lsb * measured / step_lsb
+    if np.ptp(v[tail]) > band / 10:
+        raise ValueError(f"step_settle: v still moves {np.ptp(v[tail]) / lsb:.3g} LSB in the final {hold:g} s: "
+                         f"never settled")
+    err = np.abs(v - final)
+    out = np.flatnonzero((err > band) & (t >= t_step))
+    if out.size == 0:
+        raise ValueError("step_settle: v never leaves the band after the step")
+    k = out[-1]
+    if k + 1 >= t.size or t[k + 1] >= t[-1] - hold:
+        raise ValueError("step_settle: settles within the final window: the run is too short")
+    # the band's crossing between the last sample outside and the first inside
+    frac = (err[k] - band) / (err[k] - err[k + 1])
+    return float(t[k] + frac * (t[k + 1] - t[k]) - t_step)
+
+
+def worst_settle(results):
+    """(name, seconds) of the longest settle time over {name: seconds}."""
+    if not results:
+        raise ValueError("no settle times")
+    worst = None
+    for name, seconds in results.items():
+        seconds = float(seconds)
+        if not np.isfinite(seconds) or seconds < 0:
+            raise ValueError(f"{name}: settle time {seconds} is not a finite time")
+        if worst is None or seconds > worst[1]:
+            worst = (name, seconds)
+    return worst
