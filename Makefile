@@ -162,3 +162,14 @@ monitor monitor-full: netlists
 	$(PYTHON) bench/monitor.py --mode $(if $(filter monitor-full,$@),full,split) --corner $(CORNER) --wire $(WIRE) \
 	  --cells build/monitor/cells.spice --dir build/monitor/$(RUN) > build/monitor/$(RUN).txt 2> build/monitor/$(RUN).log; \
 	  status=$$?; cat build/monitor/$(RUN).txt; exit $$status
+
+# quad_monitor's filter: time to a quarter LSB after a step of its input through the gate's buffer, at tt, ss
+# and ff and both wire loads, against mon_seq's settle (seconds of CPU)
+.PHONY: monitor-settle monitor-agreement
+monitor-settle: netlists
+	$(PYTHON) bench/monitor_settle.py --cells build/cells/quad_monitor.spice --dir build/monitor_settle
+
+# doc/monitor_agreement.rst from the last make monitor-full and make monitor at one corner; RUN_NOTE names the runs
+monitor-agreement:
+	$(PYTHON) scripts/monitor_agreement.py --full build/monitor/full_$(CORNER)_w$(WIRE) \
+	  --split build/monitor/$(CORNER)_w$(WIRE) --run "$(RUN_NOTE)" --out doc/monitor_agreement.rst
