@@ -152,8 +152,8 @@ plot-phase-noise:
 crossings: netlists
 	$(PYTHON) scripts/crossings.py --out build/crossings
 
-# the monitor bench at one corner, outside sign-off: the split bench that sign-off runs, about 6 CPU minutes;
-# monitor-full runs each case's whole transistor deck, over 100 CPU minutes at the 2 ps step
+# the monitor bench at one corner, outside sign-off: the split bench that sign-off runs, about 4 CPU minutes;
+# monitor-full runs each case's whole transistor deck, 75 CPU minutes at tt, wire 1 and the 2 ps step
 .PHONY: monitor monitor-full
 monitor monitor-full: RUN = $(if $(filter monitor-full,$@),full_)$(CORNER)_w$(WIRE)
 monitor monitor-full: netlists

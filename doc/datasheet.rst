@@ -217,7 +217,36 @@ Only one flip-flop of each ring counter runs on the edge it counts: a toggle sta
 Quadrature monitor
 ~~~~~~~~~~~~~~~~~~
 
-Each reading selects a pair at the cell's one gate and finds, by a 6-bit successive approximation over mon_code, the code c at which the filtered XOR mean m crosses (96 + c)/256 × vdd, so c = floor(256 m) − 96. mon_en is high only while readings run. After a select change the filter settles for 17 cycles (42.5 ns at 400 MHz, 57 ns at 300 MHz; a 64-LSB step settles to a quarter LSB in 29 ns at tt and 42 ns with the passives 20% high). Each of the six steps gives the ladder 2 cycles, strobes the comparator for one cycle and takes mon_out through two flip-flops, 5 cycles in all, so a reading takes 47 cycles.
+Each reading selects a pair at the cell's one gate and finds, by a 6-bit successive approximation over mon_code, the code c at which the filtered XOR mean m crosses (96 + c)/256 × vdd, so c = floor(256 m) − 96. mon_en is high only while readings run. After a select change the filter settles for 24 cycles (60 ns at 400 MHz, 80 ns at 300 MHz), and the first decision comes 2 cycles later. Each of the six steps gives the ladder 2 cycles, strobes the comparator for one cycle and takes mon_out through two flip-flops, 5 cycles in all, so a reading takes 54 cycles.
+
+The largest step between quadrature readings is 64 LSB (the ladder's range, from 000 to 011 at ±22°); the self-test's clk-alone reading follows clk with its complement, a step of 128 LSB. ``make monitor-settle`` (bench/monitor_settle.py) steps sel between 110 and 111 with clk high and clkq low, so the gate's buffer drives y from rail to rail into the filter, ladder and comparator of the schematic, and takes the time until fout stays within a quarter LSB, scaled to each step size (the filter is linear). Figures of the schematic at commit 960c360, the slower of the rising and falling step:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - 64 LSB, wire = 1 (ns)
+     - 64 LSB, wire = 2 (ns)
+     - 128 LSB, wire = 1 (ns)
+     - 128 LSB, wire = 2 (ns)
+   * - tt
+     - 28.1
+     - 28.3
+     - 31.4
+     - 31.6
+   * - ss (passives 1.2)
+     - 40.6
+     - 40.8
+     - 45.4
+     - 45.6
+   * - ff (passives 0.8)
+     - 18.0
+     - 18.2
+     - 20.1
+     - 20.3
+
+The worst, 45.6 ns at ss, wire = 2, leaves 14.4 ns of the 60 ns settle at 400 MHz, and 19.2 ns for a quadrature step. These are the filter's settle times alone; the architecture's monitor budget of 25 ns is missed, and stands in ``signoff/pending``.
 
 With clk high for Di and clkq high for Dq of the clk period, and clkq's rising edge d of a period later than a quarter period after clk's, the XOR means are:
 
@@ -253,10 +282,10 @@ The self-test takes three readings and passes when all three hold: 0 from clk wi
      - Reference cycles
      - Readings
    * - quadrature (CTRL.mon_run)
-     - 189
+     - 217
      - 000, 011, 110, 111
    * - self-test (CTRL.self_test)
-     - 142
+     - 163
      - 100, 010, 110
 
 Registers
@@ -635,7 +664,7 @@ The ring's frequency at both ends of the control window in every band, from the 
 
 .. image:: ring_bands.png
 
-The monitor bench splits quad_monitor at its buffer's output y: before y everything switches at 1.6 to 3.2 GHz and nothing depends on the filter but through R1, after it nothing switches faster than the reference. Run A simulates the whole monitor with the kit buffers and both clk_buf at 1.6 GHz for four clock periods at each selection a case reads, the filter preset near its level, and measures the skew and duty at the monitor's inputs; the buffer's output resistance is fitted from the period means of v(y) and i(R1) over all of a case's selections. Run B simulates the filter, ladder, comparator and latch of the same mismatch-drawn copy under mon_seq through d_cosim, with y driven from each reading's mean behind that resistance and the ripple, to the fifth harmonic and in phase with the clocks, added as charge; the bench checks that every reading ends and every select change comes where the RTL's timing puts it. Both runs take a largest step of 2 ps: at 4 ps the gate's mean sat up to 0.26 mV off, enough to move a reading at a code's edge. With the previous cell the split read every reading of the whole-transistor bench (``make monitor-full``) at ss, wire = 1 and tt, wire = 2 (48 each, 4 ps) and the same four codes as the whole bench at 2 ps for seed 2 at +10° at tt, wire = 1 (the failure note on the split's agreement); with the present cell the whole-transistor bench was not run. In the run of the table the monitor bench took 3.6 to 4.2 CPU minutes a run, and the split loop bench 11.1 to 14.1.
+The monitor bench splits quad_monitor at its buffer's output y: before y everything switches at 1.6 to 3.2 GHz and nothing depends on the filter but through R1, after it nothing switches faster than the reference. Run A simulates the whole monitor with the kit buffers and both clk_buf at 1.6 GHz for four clock periods at each selection a case reads, the filter preset near its level, and measures the skew and duty at the monitor's inputs; the buffer's output resistance is fitted from the period means of v(y) and i(R1) over all of a case's selections. Run B simulates the filter, ladder, comparator and latch of the same mismatch-drawn copy under mon_seq through d_cosim, with y driven from each reading's mean behind that resistance and the ripple, to the fifth harmonic and in phase with the clocks, added as charge; the bench checks that every reading ends and every select change comes where the RTL's timing puts it. Both runs take a largest step of 2 ps: at 4 ps the gate's mean sat up to 0.26 mV off, enough to move a reading at a code's edge. With the present cell and a settle of 24 cycles the split read every one of the 40 readings of the whole transistor bench (``make monitor-full``) at tt, wire = 1, both at 2 ps, and the two error_deg figures were 0.8685° (split) and 0.8702° (whole); the monitor agreement reference (doc/monitor_agreement.rst) lists every code of both runs, with the commit. That whole run took 74.8 CPU minutes and the split 3.81, against the architecture's 5 for the monitor bench. The whole bench was run at tt, wire = 1 only; with the previous cell the split read every reading of it at ss, wire = 1 and tt, wire = 2 (48 each, 4 ps) and differed by a code on seed 2 at 4 ps (the failure note on the split's agreement). In the run of the table, at a settle of 17 cycles, the monitor bench took 3.6 to 4.2 CPU minutes a run, and the split loop bench 11.1 to 14.1.
 
 In the clean-clone CI run of commit 036611a (signoff run, schematic) the logic bench ran its 10 cases with no failure, the reset test left no output unknown, and the model bench's cold start, with the gain step on the half window, chose these bands and pump codes (wire = 1 / wire = 2). The codes differ by more than one between wire loads where the kept band's mid count falls on the other side of 256, so the gain is counted on the other half.
 
@@ -959,4 +988,4 @@ Each block's shortest bench (ring, model and quad) was run once outside CI at th
 Limitations
 -----------
 
-The flow bench meets setup, hold and routing in CI, but takes 19 to 22 CPU minutes a run against the architecture's 20, most of it in detailed routing (Logic implementation above). The vctrl window detector and band tracking are not built yet, so a band kept at calibration can leave the control window when temperature and supply move together after lock; the measurement and the planned band tracking are in the ring drift note. The split monitor bench takes 6 to 10 CPU minutes a run on a loaded machine, over the architecture's 5, and quad_monitor's filter settles to a quarter LSB in 29 ns at tt and 42 ns with the passives 20% high, against the budget's 25. The free ring's phase noise is still above the architecture's ring budget, although the jitter rows hold (Noise above). The ring's gain at the lock point is 0.70 to 1.28 of the gain step's half-window secant, outside the plan's ±8%, and the bandwidth rows hold with the crossover aimed at 16.3 MHz. The pfd's four output edges cross within 1.9 to 6.9 ps against the 1 ps of the architecture's cell table (Static phase offset above). The step between bands 15 and 16 exceeds the 8% budget for adjacent codes at ss and ff, although the bands still overlap there. The split loop bench takes 15 to 23 CPU minutes a run against 15 (Verification above). ``signoff/pending`` lists every open item with its reason.
+The flow bench meets setup, hold and routing in CI, but takes 19 to 22 CPU minutes a run against the architecture's 20, most of it in detailed routing (Logic implementation above). The vctrl window detector and band tracking are not built yet, so a band kept at calibration can leave the control window when temperature and supply move together after lock; the measurement and the planned band tracking are in the ring drift note. quad_monitor's filter settles to a quarter LSB in up to 45.6 ns with the passives 20% high, within mon_seq's 60 ns but against the architecture's budget of 25 ns (Quadrature monitor above). The free ring's phase noise is still above the architecture's ring budget, although the jitter rows hold (Noise above). The ring's gain at the lock point is 0.70 to 1.28 of the gain step's half-window secant, outside the plan's ±8%, and the bandwidth rows hold with the crossover aimed at 16.3 MHz. The pfd's four output edges cross within 1.9 to 6.9 ps against the 1 ps of the architecture's cell table (Static phase offset above). The step between bands 15 and 16 exceeds the 8% budget for adjacent codes at ss and ff, although the bands still overlap there. The split loop bench takes 15 to 23 CPU minutes a run against 15 (Verification above). ``signoff/pending`` lists every open item with its reason.

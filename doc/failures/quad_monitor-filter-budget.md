@@ -13,3 +13,5 @@ Fix: a third section, R1 20 kΩ, C1 70 fF, R2 50 kΩ, C2 15 fF, R3 80 kΩ, C3 25
 | ff | 19 ns | 0.11 LSB | 0.24 LSB |
 
 The largest step between quadrature readings is 64 LSB (the ±22° range), so mon_seq now settles 17 reference cycles for every reading, 42.5 ns at 400 MHz, in place of 10 (gate) and 16 (duty). Left open: the budget's 25 ns is met at ff only; with passives that spread ±20% no three-section RC holds 0.1 LSB of ripple at ff and settles in 25 ns at ss.
+
+Second fix: mon_seq settles 24 reference cycles after each select change (60 ns at 400 MHz, 80 ns at 300 MHz) in place of 17, and the cell stays as it is. At 17 cycles a 64 LSB step had 42.5 ns against 42 ns with the passives 20% high, and the self-test's 128 LSB step onto clk alone did not settle. `make monitor-settle` (bench/monitor_settle.py, commit 960c360) steps sel between 110 and 111 on the schematic, so the gate's buffer drives the filter as in every reading, and measures the slowest of 40.8 ns for a 64 LSB step and 45.6 ns for a 128 LSB step, both at ss, wire 2. A reading now takes 54 cycles, and the split monitor bench took 3.81 CPU minutes at tt, wire 1. The budget's 25 ns and 0.1 LSB of ripple at ff stay missed and stand in the pending list as the monitor filter budget.
