@@ -63,7 +63,7 @@ First review
    * - 10
      - The benches as first planned need about 66 minutes of CI against an aim of 30, and a monitor run with 64-cycle settling takes hours.
      - high
-     - The monitor's filter settles in 25 ns; the monitor bench runs five skews, one duty case and three seeds; the loop mode reuses its own block data; the first loop run records its devices, steps and minutes, and the split run of the specification is used past 30 minutes a corner.
+     - The monitor's filter settles in 25 ns (missed: it settles in up to 45.6 ns at ss, mon_seq gives it 24 reference cycles, and the budget stands in ``signoff/pending`` as ``monitor_filter_budget``); the monitor bench runs five skews, one duty case and three seeds; the loop mode reuses its own block data; the first loop run records its devices, steps and minutes, and the split run of the specification is used past 30 minutes a corner.
      - CI wall time and the loop run's ``devices``, ``time_steps`` and ``cpu_min`` figures at each landing
 
 A further fix came from checking the revised plan. Moving the precharge tap from 0.3 to 0.7 of vdd is a 0.28 V step on about 5 pF, which a high-impedance ladder cannot settle in the 8 reference cycles allowed. The tap's source resistance is budgeted at about 500 Ω, and the sequence returns vctrl to 0.5 of vdd before the loop closes.
