@@ -47,9 +47,9 @@ module mon_seq (
   localparam logic [5:0] ST_DUTY_CODE = 6'd32;
   localparam logic [5:0] ST_DUTY_TOL  = 6'd6;
 
-  // 60 ns at 400 MHz against the filter's 43 ns for a 64 LSB step (quadrature readings) and 48 ns
-  // for the self-test's 128 LSB step onto clk alone, both with the passives 20% high; the first
-  // decision comes 2 cycles later
+  // 60 ns at 400 MHz against the filter's 40.8 ns for a 64 LSB step (quadrature readings) and
+  // 45.6 ns for the self-test's 128 LSB step onto clk alone, both at ss with the passives 20% high
+  // (make monitor-settle); the first decision comes 2 cycles later
   localparam logic [4:0] SETTLE_GATE = 5'd24;
   localparam logic [4:0] SETTLE_DUTY = 5'd24;
   // ladder settles 2 cycles, strobe 1, comparator output through a synchroniser 2: the
