@@ -164,7 +164,7 @@ monitor monitor-full: netlists
 	  status=$$?; cat build/monitor/$(RUN).txt; exit $$status
 
 # quad_monitor's filter: time to a quarter LSB after a step of its input through the gate's buffer, at tt, ss
-# and ff and both wire loads, against mon_seq's settle (seconds of CPU)
+# and ff and both wire loads, against mon_seq's settle; two ngspice runs at once
 .PHONY: monitor-settle monitor-agreement
 monitor-settle: netlists
 	$(PYTHON) bench/monitor_settle.py --cells build/cells/quad_monitor.spice --dir build/monitor_settle
