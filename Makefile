@@ -1,5 +1,5 @@
 PDK_ROOT ?= /opt/pdk
-CELLS := bias ring_vco quad_div clk_buf fb_div pfd charge_pump loop_filter quad_monitor
+CELLS := bias ring_vco quad_div clk_buf fb_div pfd charge_pump loop_filter quad_monitor vc_window
 PYTHON ?= python3
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 

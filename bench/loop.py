@@ -129,7 +129,8 @@ PAIR_PLACE_TOL = 3e-12
 MON_CODE = 32
 # a held cell's dropped devices draw microamperes; beyond this the operating point is false
 STATIC_LOAD_MAX = 1e-3
-PAIR_NETS = {"vdd": "vip", "vss": "0", "ref": "ref", "clk": "clk", "clkq": "clkq", "mon_out": "mon_out"}
+PAIR_NETS = {"vdd": "vip", "vss": "0", "ref": "ref", "clk": "clk", "clkq": "clkq", "mon_out": "mon_out",
+             "vc_low": "vc_low", "vc_high": "vc_high"}
 
 
 class BenchError(Exception):
@@ -572,7 +573,8 @@ class Bench:
         controls |= {f"icp[{b}]": icp >> b & 1 for b in range(5)}
         controls |= {f"mon_sel[{b}]": 0 for b in range(3)}
         controls |= {f"mon_code[{b}]": 0 for b in range(6)}
-        net = {"vdd": "vip", "vss": "0", "ref": "ref", "clk": "clk", "clkq": "clkq", "mon_out": "mon_out"}
+        net = {"vdd": "vip", "vss": "0", "ref": "ref", "clk": "clk", "clkq": "clkq", "mon_out": "mon_out",
+               "vc_low": "vc_low", "vc_high": "vc_high"}
         width = T_REF / 2 - 20e-12
         lines = ["* loop closed loop", *self.includes(), f".include {TOP}",
                  "Vip vip 0 {vdd}", "Vbench vbench 0 {vdd}",
@@ -947,7 +949,8 @@ class Bench:
         cp = {p: self.net_of("charge_pump", p) for p in ("vctrl", "up", "upb", "dn", "dnb")}
         vss = self.top_ports[1]
         load = f"Rmon_load {self.net_of('bias', 'i_mon')} {vss} {MON_LOAD}"
-        net = {"vdd": "vip", "vss": "0", "ref": "0", "clk": "0", "clkq": "0", "mon_out": "0"}
+        net = {"vdd": "vip", "vss": "0", "ref": "0", "clk": "0", "clkq": "0", "mon_out": "0", "vc_low": "0",
+               "vc_high": "0"}
         levels = self.control_levels(band, icp, en=1, pfd_en=0)
         lo, hi = 0.15, self.vdd - 0.15
         grid = np.linspace(lo, hi, PUMP_POINTS)
@@ -1085,7 +1088,8 @@ class Bench:
         stop = REF_START + 0.3e-9
         t_en = REF_START + t_ref - 1e-9
         tstop = REF_START + (cycles + 1.5) * t_ref
-        net = {"vdd": "vip", "vss": "0", "ref": "ref", "clk": "0", "clkq": "0", "mon_out": "0"}
+        net = {"vdd": "vip", "vss": "0", "ref": "ref", "clk": "0", "clkq": "0", "mon_out": "0", "vc_low": "0",
+               "vc_high": "0"}
         levels = self.settle_levels(ring)
         lines = ["* loop settling run", *self.includes(), self.osc_text(ring, delay, ring["fb_rise"], t_en, fine),
                  *(self.cell_text(name) for name in swap.values()), wrap,

@@ -6,7 +6,7 @@
 + pre pre_sel[1] pre_sel[0] pfd_en
 + mon_en mon_sel[2] mon_sel[1] mon_sel[0]
 + mon_code[5] mon_code[4] mon_code[3] mon_code[2] mon_code[1] mon_code[0]
-+ mon_strobe mon_out
++ mon_strobe mon_out vc_low vc_high
 
 * reference currents
 xbias vdd vss en i_cp i_mon bias
@@ -22,6 +22,9 @@ xfb vdd vss clk clkq fb fb_div
 xpfd vdd vss ref fb pfd_en up upb dn dnb pfd
 xcp vdd vss i_cp up upb dn dnb icp[4] icp[3] icp[2] icp[1] icp[0] vctrl charge_pump
 xlf vdd vss vctrl pre pre_sel[1] pre_sel[0] loop_filter
+
+* vctrl window for band tracking
+xwin vdd vss en vctrl vc_low vc_high vc_window
 
 * quadrature monitor
 xmon vdd vss mon_en clk clkq i_mon mon_sel[2] mon_sel[1] mon_sel[0]
