@@ -138,6 +138,14 @@ quad: netlists
 	$(PYTHON) bench/quad.py --corner $(CORNER) --wire $(WIRE) --cells build/quad/cells.spice \
 	  --dir build/quad/$(CORNER)_w$(WIRE)
 
+# the window bench at one corner outside sign-off, about 2 CPU minutes
+.PHONY: window
+window: netlists
+	@mkdir -p build/window
+	cat $(CELLS:%=build/cells/%.spice) > build/window/cells.spice
+	$(PYTHON) bench/window.py --corner $(CORNER) --wire $(WIRE) --cells build/window/cells.spice \
+	  --dir build/window/$(CORNER)_w$(WIRE)
+
 # phase noise by source at the worst lock point of one model bench run, from its table (by default tt, wire 2
 # of the last whole signoff run, the worst run at commit 5a24396)
 NOISE_RUN ?= $(RUNS)/model/tt_wire_2

@@ -38,12 +38,13 @@ WIRE_CAP = "{0.15f*wire}"
 OPTIONS = ".options method=trap abstol=1e-12"
 
 # dc sweeps, up from SWEEP_SPAN below the low tap to SWEEP_SPAN above the high tap and back down; each sweep
-# starts from an operating point, which costs more than the points between the thresholds. At the default 100
-# iterations a point that some mismatch seeds put on the high threshold found no solution.
+# starts from an operating point, found by gmin stepping, which costs as much as 200 points. An output flips
+# within one 1 mV step, so a threshold is read within 0.5 mV. At the default 100 iterations a point that some
+# mismatch seeds put on the high threshold found no solution.
 DC_OPTIONS = ".options abstol=1e-12 itl2=500"
 TAPS = {"low": 0.35, "high": 0.65}
 SWEEP_SPAN = 0.04
-SWEEP_STEP = 0.5e-3
+SWEEP_STEP = 1e-3
 
 # kick runs: a pump stand-in ramps vctrl from KICK_SPAN beyond a threshold through it behind loop_filter's R,
 # C1 and C2, beside a second copy of them without the cell; the difference of their vctrl is the cell's
@@ -133,6 +134,7 @@ class Bench:
         if not cells:
             raise BenchError("no cells: give --cells or set SIGNOFF_NETLIST")
         self.seeds = tuple(range(1, args.seeds + 1))
+        self.jobs = args.jobs
         self.cpu = 0.0
         self.steps = 0
         (self.dir / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
@@ -246,11 +248,11 @@ class Bench:
         return name
 
     def run_all(self, jobs):
-        """Run (name, deck) jobs, PARALLEL at a time; every started run ends before a failure is raised."""
+        """Run (name, deck) jobs, self.jobs at a time; every started run ends before a failure is raised."""
         running, failures, done = [], [], []
         queue = list(jobs)
         while queue or running:
-            while queue and len(running) < PARALLEL and not failures:
+            while queue and len(running) < self.jobs and not failures:
                 running.append(self.start(*queue.pop(0)))
             if not running:
                 break
@@ -376,7 +378,10 @@ def main():
     parser.add_argument("--wire", type=float, default=1, help="wire load factor with --corner")
     parser.add_argument("--dir", help="run folder with --corner")
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="seeds 1 to N")
+    parser.add_argument("--jobs", type=int, default=PARALLEL, help="ngspice runs at once")
     args = parser.parse_args()
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
     if not 2 <= args.seeds <= len(SEEDS):
         parser.error(f"--seeds must lie between 2 and {len(SEEDS)}")
     try:

@@ -60,6 +60,7 @@ make check
 | `make model-params` | regenerate model/indaq_params_tt.txt from the model bench at tt |
 | `make loop-full CORNER=tt WIRE=1` | the whole transistor loop at one corner, about two CPU hours |
 | `make quad CORNER=tt WIRE=1` | the quad bench at one corner outside the sign-off tool, about 4 CPU minutes |
+| `make window CORNER=tt WIRE=1` | the window bench at one corner outside the sign-off tool: vc_window's thresholds under 30 mismatch seeds and its kick on vctrl, about 2 CPU minutes |
 | `make monitor CORNER=tt WIRE=1` | the monitor bench at one corner outside the sign-off tool, about 6 CPU minutes; `make monitor-full` runs its whole transistor decks, over 100 CPU minutes |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (doc/crossings.rst) |
 | `make ring-drift` | the ring drift study |
@@ -77,7 +78,7 @@ make check
 | rtl/ | the calibration logic indaq_ctrl, one module a file |
 | model/ | the real-number SystemVerilog model, the Python loop and noise budgets, the parameter file and the model comparison |
 | tb/ | the logic bench, the reset test and the cold start |
-| bench/ | the ring deck, the loop and model bench, the quad bench and the monitor bench |
+| bench/ | the ring deck, the loop and model bench, the quad bench, the monitor bench and the window bench |
 | indaq/ | measurement code used by the benches and the seeded mismatch generator |
 | scripts/ | netlist post-processing, synthesis and plots |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
