@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import os
 import re
 import resource
@@ -50,13 +51,16 @@ SWEEP_STEP = 1e-3
 # C1 and C2, beside a second copy of them without the cell; the difference of their vctrl is the cell's
 # disturbance. A ramp cannot turn within a run: R (C1 + C2) is about 80 ns, so the step of 2 I R at a turn
 # would need over 200 ns more of ramp to keep the second crossing clear of it, so each direction has its own
-# run. With 0.5 uA the threshold is crossed 70 to 90 ns into the run at every corner.
+# run. With 0.5 uA the outputs switch 110 to 130 ns into the run at tt, ss and ff.
 KICK_SPAN = 0.015
 KICK_CURRENT = 0.5e-6
 KICK_SOFT = 10e-9
 KICK_STOP = 250e-9
-# the comparators' output edges stall the step at a largest step of 50 ps at tt (failure note on the kick run)
-KICK_TMAX = 20e-12
+# the step can collapse at the instant an output switches, at one largest step and not at another, with no
+# pattern over corners (failure note on the kick run): a run that stalls runs again at the next step here,
+# its first log kept beside it
+KICK_TMAX = (20e-12, 13e-12, 8e-12)
+STALLED = "Timestep too small"
 KICK_BEFORE = 20e-9
 KICK_AFTER = 100e-9
 KICK_FIT = 40e-9
@@ -174,8 +178,10 @@ class Bench:
     # decks
 
     def sweep_ends(self, direction):
-        ends = (TAPS["low"] * self.vdd - SWEEP_SPAN, TAPS["high"] * self.vdd + SWEEP_SPAN)
-        return ends if direction == "up" else ends[::-1]
+        # whole steps, so that both directions take the same points
+        low = math.floor((TAPS["low"] * self.vdd - SWEEP_SPAN) / SWEEP_STEP) * SWEEP_STEP
+        high = math.ceil((TAPS["high"] * self.vdd + SWEEP_SPAN) / SWEEP_STEP) * SWEEP_STEP
+        return (low, high) if direction == "up" else (high, low)
 
     def dc_deck(self, name, cells, top):
         lines = [f"* window dc {name}", f".include {self.header}", f".include {cells}", *top, DC_OPTIONS,
@@ -203,7 +209,7 @@ class Bench:
         # the mismatched copy carries the top lines too
         return name, self.dc_deck(name, cells, [])
 
-    def kick_deck(self, name, start, sign):
+    def kick_deck(self, name, start, sign, tmax):
         """vctrl from start, ramped down (sign -1) or up (+1) by the pump stand-in."""
         i = -sign * KICK_CURRENT
         pwl = f"PWL(0 0 {KICK_SOFT:g} {i:g})"
@@ -218,7 +224,7 @@ class Bench:
                  f".ic v(vctrl)={start:.6f} v(vref)={start:.6f} v(c1)={start:.6f} v(c1r)={start:.6f}",
                  OPTIONS, ".control", "set filetype=binary",
                  "save v(vctrl) v(vref) v(vc_low) v(vc_high)",
-                 f"tran 0.1n {stop_text(KICK_STOP)} 0 {KICK_TMAX * 1e12:g}p",
+                 f"tran 0.1n {stop_text(KICK_STOP)} 0 {tmax * 1e12:g}p",
                  "rusage all", f"write {name}.raw", ".endc", ".end"]
         return "\n".join(lines) + "\n", KICK_STOP
 
@@ -297,16 +303,35 @@ class Bench:
             current = max(current, float(np.max(-idd)))
         return found, current
 
-    def kick_jobs(self, nominal):
-        """Four runs, each threshold crossed down and up, from the nominal thresholds."""
-        jobs = []
+    def kicks(self, nominal):
+        """Four runs, each threshold crossed down and up from the nominal thresholds: {name: side}."""
+        plan, queue = {}, []
         for side in ("low", "high"):
             for sign in (-1, 1):
-                edge = nominal[side, "down" if sign < 0 else "up"]
                 name = f"kick_{side}_{'down' if sign < 0 else 'up'}"
-                deck, tstop = self.kick_deck(name, edge - sign * KICK_SPAN, sign)
-                jobs.append((name, deck, tstop, side))
-        return jobs
+                plan[name] = (side, nominal[side, "down" if sign < 0 else "up"] - sign * KICK_SPAN, sign)
+                queue.append((name, 0))
+        running = []
+        while queue or running:
+            while queue and len(running) < self.jobs:
+                name, attempt = queue.pop(0)
+                side, start, sign = plan[name]
+                deck, _ = self.kick_deck(name, start, sign, KICK_TMAX[attempt])
+                running.append((self.start(name, deck), attempt))
+            job, attempt = running.pop(0)
+            try:
+                self.finish(job)
+            except BenchError as why:
+                if STALLED not in str(why) or attempt + 1 == len(KICK_TMAX):
+                    for other, _ in running:
+                        other[1].wait()
+                    raise
+                name = job[0]
+                (self.dir / f"{name}.log").rename(self.dir / f"{name}_stalled{attempt + 1}.log")
+                note(f"{name} stalled at a largest step of {KICK_TMAX[attempt] * 1e12:g} ps; again at "
+                     f"{KICK_TMAX[attempt + 1] * 1e12:g} ps")
+                queue.append((name, attempt + 1))
+        return {name: side for name, (side, _, _) in plan.items()}
 
     def kick_of(self, name, tstop, side):
         data = read_raw(self.dir / f"{name}.raw")
@@ -350,11 +375,9 @@ def run(args):
     hyst = max(abs(found[s][side, "up"] - found[s][side, "down"]) for s in bench.seeds for side in ("low", "high"))
     gap = high_min - low_max
 
-    jobs = bench.kick_jobs(nominal)
-    bench.run_all([(name, deck) for name, deck, _, _ in jobs])
     kicks = []
-    for name, _, tstop, side in jobs:
-        kicks.append(bench.kick_of(name, tstop, side))
+    for name, side in bench.kicks(nominal).items():
+        kicks.append(bench.kick_of(name, KICK_STOP, side))
         note(f"{name}: {kicks[-1] * 1e3:.4f} mV")
 
     own = resource.getrusage(resource.RUSAGE_SELF)
