@@ -50,6 +50,9 @@ Ports of indaq_pll
    * - mon_out
      - out
      - monitor comparator output
+   * - vc_low, vc_high
+     - out
+     - vctrl window detector: vc_low is 1 while vctrl is below about 0.35 × vdd, vc_high while it is above about 0.65 × vdd; both 0 while en is low (vctrl window detector below)
 
 Ports of indaq_ctrl
 -------------------
@@ -129,6 +132,9 @@ Blocks
    * - quad_monitor
      - Matched 12-fin complements of clk and clkq, a two-level selector (4-fin first level, 3-fin second level) into one XNOR gate, a two-inverter buffer (3 and 8 fins) that drives a three-section RC filter (20 kΩ/70 fF, 50 kΩ/15 fF, 80 kΩ/25 fF), a 6-bit R-2R reference over 0.375 to 0.621 × vdd and a clocked comparator with an 8-fin latch whose output is 1 when the XOR mean is above (96 + code)/256 × vdd. The buffer keeps the filter's current off the gate, whose edges otherwise moved 4 to 9% faster than the skew (the failure note on the monitor's third attempt).
      - 88 FinFETs, 17 R, 4 C
+   * - vc_window
+     - A 2 MΩ·rscale ladder taps 0.35 and 0.65 × vdd, and two two-stage comparators compare vctrl with the taps, a pmos pair at the low tap and an nmos pair at the high one, each with vctrl on the diode side of its mirror. Always on while en is high, 2.2 µA at tt (vctrl window detector below).
+     - 47 FinFETs, 4 R, 2 C
    * - indaq_ctrl
      - Synthesisable SystemVerilog: start-up sequencer, band search, gain count and pump code, lock detection, watchdog, monitor sequencer and APB-lite registers (Calibration logic below). ``make rtl`` synthesises it against the kit's RVT typical Liberty.
      - 2,899 cells, 409.0 µm² (``make rtl``, Yosys at the typical Liberty, commit addb237); placed area in Logic implementation below
@@ -542,6 +548,9 @@ Verification
    * - model
      - every cell
      - bench/loop.py --mode model: block measurements, the charge run at zero phase error (Static phase offset below), parameter file, loop transfer over bands and references, the noise budget (Noise below), and the cold start of the logic with the real-number model at 300 and 400 MHz
+   * - window
+     - vc_window, loop_filter's R, C1 and C2
+     - bench/window.py: dc sweeps of vctrl up and down through both thresholds, nominal and 30 fixed mismatch seeds, and four runs with vctrl ramped through each threshold behind the filter (vctrl window detector below)
    * - logic
      - none
      - tb/logic.sh: the logic around the real-number model on model/indaq_params_tt.txt, ten self-checking cases (the model reference, Logic bench)
@@ -822,6 +831,109 @@ The pump's up and down currents over the control window, from the model bench's 
      - 59.82 / 61.49 / 62.71
      - 0.27
 
+vctrl window detector
+---------------------
+
+vc_window tells the logic when the locked loop's vctrl has come near an edge of the control window, 0.20 V to vdd − 0.20 V, where the pump's currents are matched, so that band tracking can step the band before vctrl leaves it. It is on whenever en is high. A ladder of 2 MΩ·rscale from vdd sets the two thresholds at 0.35 and 0.65 × vdd, which places them 33 mV inside the window at the lowest supply, 0.665 V, and further inside above it. Resistors are ideal, so the ladder adds no mismatch, and its ratio does not move with temperature.
+
+Each threshold has a two-stage comparator. Near 0.25 V a pmos pair compares vctrl with the low tap, near 0.45 V an nmos pair compares it with the high tap. Each input device is two stacked 64-fin devices, and each mirror two stacked 64-fin rvt devices, which stay saturated at 105 °C. vctrl drives the input device on the diode side of the mirror, so the first stage's output swing reaches vctrl only through the tail node. The second stage is two stacked 32-fin rvt devices at the mirror's current density into a quarter-unit source of four stacked 4-fin devices, so the first stage switches at the diode's own voltage, and two inverters (one on the high side) drive the outputs. A 1.2 MΩ·rscale resistor into a 4-fin rvt diode sets the unit current, 0.31 µA at ss and more at tt and ff, which feeds both tails and both second stages. While en is low the ladder and the bias are cut off and both outputs are held at 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 0.7 V ±5%
+   * - en
+     - in
+     - the enable of indaq_pll; low turns the ladder and bias off and holds vc_low and vc_high at 0
+   * - vctrl
+     - in
+     - the loop filter's control node; gates only
+   * - vc_low
+     - out
+     - 1 while vctrl is below the low threshold, full-swing logic level for indaq_ctrl, which synchronises it on ref_clk
+   * - vc_high
+     - out
+     - 1 while vctrl is above the high threshold, as vc_low
+
+The window bench (bench/window.py) sweeps vctrl by dc from 40 mV below the low tap to 40 mV above the high tap and back, in steps of 1 mV, for the nominal cell and for 30 fixed mismatch seeds, each a copy of the cell with its own draw of delvtrand (18 mV/√(nfin × nf) on every FinFET, indaq/mismatch.py). A threshold is the vctrl at which its output crosses vdd/2, interpolated between the two points about it; an output flips within one step, so a threshold is read within 0.5 mV. The lowest and highest figures under mismatch are the worst seed or the seeds' mean ∓ 3 sample deviations, whichever lies further out. The kick runs ramp vctrl through each threshold in each direction with a 0.5 µA current source behind R, C1 and C2 of loop_filter at the corner's rscale and cscale, beside a second copy of R, C1 and C2 without the cell, and take the largest difference of the two vctrl nodes from its trend over the 20 ns before to 100 ns after the output switches; a kit INVx1 on each output stands for the synchroniser's input. The margin of the rows, 10 mV, takes the 1.4 to 3.5 mV that each reset pulse puts on C2 and the ripple at the reference, with room for the drift between two readings. The band step to clear is 150 mV (BAND_STEP_MV in bench/window.py) until the ring table's measured step replaces it; the architecture's budget gives about 80 mV at ss, and the seam between band 15 and band 16 at ff about 120 to 150 mV.
+
+Every figure below is from ``signoff sim signoff/indaq.toml window --corner C`` at commit 69acb91, schematic. The thresholds are dc figures and are the same at wire = 1 and wire = 2; the kick is given as wire = 1 / wire = 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt, 0.70 V
+     - ss, 0.665 V
+     - ff, 0.735 V
+   * - low threshold, nominal (V)
+     - 0.2445
+     - 0.2325
+     - 0.2565
+   * - low threshold under mismatch, lowest / highest (V)
+     - 0.2376 / 0.2549
+     - 0.2252 / 0.2419
+     - 0.2497 / 0.2669
+   * - low threshold's sigma over the seeds (mV)
+     - 2.88
+     - 2.79
+     - 2.86
+   * - high threshold, nominal (V)
+     - 0.4546
+     - 0.4325
+     - 0.4775
+   * - high threshold under mismatch, lowest / highest (V)
+     - 0.4405 / 0.4679
+     - 0.4179 / 0.4463
+     - 0.4631 / 0.4908
+   * - high threshold's sigma over the seeds (mV)
+     - 4.58
+     - 4.72
+     - 4.62
+   * - inside the window, low / high (mV; rows window_low and window_high, at least 10)
+     - 37.61 / 32.06
+     - 25.19 / 18.73
+     - 49.73 / 44.17
+   * - gap, highest low to lowest high threshold (mV)
+     - 185.6
+     - 176.0
+     - 196.2
+   * - gap beyond the 150 mV band step (mV; row window_gap, at least 0)
+     - 35.61
+     - 25.99
+     - 46.24
+   * - hysteresis, largest over the seeds (mV)
+     - 0.0012
+     - 0.0004
+     - 0.0006
+   * - kick on vctrl (mV; row window_kick, at most 0.2)
+     - 0.0020 / 0.0020
+     - 0.0026 / 0.0026
+     - 0.0029 / 0.0030
+   * - supply current at vctrl = vdd/2, nominal (µA)
+     - 2.11
+     - 1.82
+     - 2.78
+   * - supply current, largest over the sweep, nominal (µA)
+     - 9.71
+     - 5.81
+     - 6.96
+   * - bench CPU minutes, wire = 1 / wire = 2
+     - 2.15 / 2.26
+     - 1.67 / 1.60
+     - 2.14 / 2.22
+
+The largest supply current flows while vctrl sits on a threshold, where the second stage's output is near mid-rail and the inverter behind it conducts; in the window's middle the cell draws about 2 µA. The kick is under 2% of the 0.2 mV allowed. The high threshold lies furthest out at ss, 18.7 mV inside the window's upper edge, where its sigma is 4.7 mV. At ff two kick runs stalled at a largest step of 20 ps and ran to their end at 13 ps (the failure note on the kick run). The bench takes 1.6 to 2.3 CPU minutes a run, mostly in the operating points and the gmin stepping about each output's flip in the dc sweeps, against the aim of 2. The cell's design failures are in the failure notes on the systematic offset and on the second stage's mismatch.
+
+In the split loop bench's transistor runs (``signoff sim signoff/indaq.toml loop --corner tt --at wire=1``, at commit 71f55b2) vc_window is one more cell of indaq_pll, 654 devices against 607, and the loop locks with the same settling run as in the clean-clone CI run of commit 036611a (phase_offset_ps 0.5784, settle_ns 177.5, model_error_pct 2.47). power_mw rose from 0.8678 to 0.8693 mW, the cell's 2.1 µA at 0.70 V, and spur_dbc moved from −61.67 to −62.02 dBc; the transistor runs' vctrl difference was 0.3966 mV against 0.4031, and their phase errors ended 3.113 ps apart against 3.096. The bench took 9.6 CPU minutes. The other corners and wire = 2 of the loop bench were not run with the cell.
+
 Whole transistor loop
 ---------------------
 
@@ -959,4 +1071,4 @@ Each block's shortest bench (ring, model and quad) was run once outside CI at th
 Limitations
 -----------
 
-The flow bench meets setup, hold and routing in CI, but takes 19 to 22 CPU minutes a run against the architecture's 20, most of it in detailed routing (Logic implementation above). The vctrl window detector and band tracking are not built yet, so a band kept at calibration can leave the control window when temperature and supply move together after lock; the measurement and the planned band tracking are in the ring drift note. The split monitor bench takes 6 to 10 CPU minutes a run on a loaded machine, over the architecture's 5, and quad_monitor's filter settles to a quarter LSB in 29 ns at tt and 42 ns with the passives 20% high, against the budget's 25. The free ring's phase noise is still above the architecture's ring budget, although the jitter rows hold (Noise above). The ring's gain at the lock point is 0.70 to 1.28 of the gain step's half-window secant, outside the plan's ±8%, and the bandwidth rows hold with the crossover aimed at 16.3 MHz. The pfd's four output edges cross within 1.9 to 6.9 ps against the 1 ps of the architecture's cell table (Static phase offset above). The step between bands 15 and 16 exceeds the 8% budget for adjacent codes at ss and ff, although the bands still overlap there. The split loop bench takes 15 to 23 CPU minutes a run against 15 (Verification above). ``signoff/pending`` lists every open item with its reason.
+The flow bench meets setup, hold and routing in CI, but takes 19 to 22 CPU minutes a run against the architecture's 20, most of it in detailed routing (Logic implementation above). The vctrl window detector is built, but the logic's band tracking is not, so vc_low and vc_high are not used yet and a band kept at calibration can leave the control window when temperature and supply move together after lock; the measurement and the planned band tracking are in the ring drift note. The window bench takes up to 2.3 CPU minutes a run against an aim of 2. The split monitor bench takes 6 to 10 CPU minutes a run on a loaded machine, over the architecture's 5, and quad_monitor's filter settles to a quarter LSB in 29 ns at tt and 42 ns with the passives 20% high, against the budget's 25. The free ring's phase noise is still above the architecture's ring budget, although the jitter rows hold (Noise above). The ring's gain at the lock point is 0.70 to 1.28 of the gain step's half-window secant, outside the plan's ±8%, and the bandwidth rows hold with the crossover aimed at 16.3 MHz. The pfd's four output edges cross within 1.9 to 6.9 ps against the 1 ps of the architecture's cell table (Static phase offset above). The step between bands 15 and 16 exceeds the 8% budget for adjacent codes at ss and ff, although the bands still overlap there. The split loop bench takes 15 to 23 CPU minutes a run against 15 (Verification above). ``signoff/pending`` lists every open item with its reason.

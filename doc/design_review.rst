@@ -86,7 +86,7 @@ A second reading of the plan raised three more cases. Each was checked with the 
      - The band is chosen once, at calibration. When temperature and supply then move together, the ring drifts by 9 to 11% at ss and the band kept at 0 °C and 0.665 V needs vctrl near 0.13 V at 105 °C and 0.735 V to stay at 6.4 GHz, outside the 0.20 V lower edge of the window. No single move of temperature or supply fails at the three targets run, but the worst placement of the target in a band fails a supply move alone at ss.
      - high
      - Not built. Growing every band to cover the drift needs Kvco/f near 1.0 per volt, against 0.6 now. The smaller fix is band tracking while locked: the monitor's comparator reads vctrl against 0.375 and 0.625 of vdd, and the logic steps one band towards the centre, in frequency order, after two readings in a row beyond a threshold. Finding 18 moves these thresholds.
-     - the ring drift study (``make ring-drift``, results in the ring drift note); pending: ``ring_band_tracking``
+     - the ring drift study (``make ring-drift``, results in the ring drift note); the window detector vc_window is built (finding 18); pending: ``ring_band_tracking`` for the logic's band tracking
    * - 12
      - The gain count over 64 reference cycles measures Kvco/fref, so the same count, and the same icp, is chosen at 300 and 400 MHz although Kvco is a third higher at 400 MHz. A crossover set for 350 MHz falls to 11.6 MHz at 300 MHz, and with the count and step errors the sampled bandwidth reaches about 14 MHz, under the 15 MHz limit.
      - high
@@ -135,8 +135,8 @@ The revision moved the closed loop in CI to the split run of the specification, 
    * - 18
      - Band tracking as the revision planned it, with thresholds at 0.3 and 0.7 of vdd, trips on the window's edges at ss: 0.1995 and 0.4655 V at 0.665 V. A 3σ comparator offset of 38 mV puts the low trip at 0.16 V, below the pump's matched range. Neither the monitor's ladder nor the filter's taps gives a threshold while locked.
      - medium
-     - Not built in this change. An always-on window reference at about 0.25 V and vdd − 0.25 V, inside the window by the 3σ offset and a margin; the largest band step in use, about 80 mV of vctrl at ss, must land between the two thresholds.
-     - pending: ``ring_band_tracking``; once built, the logic bench's band-tracking case, the window detector's bench and a rerun of the ring drift study
+     - vc_window: a ladder at 0.35 and 0.65 × vdd, always on while en is high, and two comparators with vctrl on the diode side of their mirrors. Under 30 mismatch seeds the thresholds lie 18.7 mV or more inside the window beyond their 3σ spread, 176 mV or more apart against a band step of 150 mV, and disturb vctrl by under 3 µV (the datasheet's vctrl window detector). The logic's band tracking is not built in this change.
+     - own rows ``window_low``, ``window_high``, ``window_gap`` and ``window_kick`` (window bench, every corner and wire load); pending: ``ring_band_tracking`` for the logic bench's band-tracking case and a rerun of the ring drift study
 
 Findings from the quadrature, monitor and noise benches
 -------------------------------------------------------

@@ -39,7 +39,7 @@ The figures below are the worst over tt, ss and ff at wire = 1 and wire = 2, fro
 | Logic: setup slack, slow / hold slack, fast (ps); route violations | ≥ 0 / ≥ 0; 0 | 26.5 / 11.8; 0 | flow |
 | Logic bench: failures in 10 cases; reset test: unknown outputs | 0; 0 | 0; 0 | logic, reset |
 
-The split loop locks within 4.2 ps of the reference at every corner and wire load, where it sat 11 to 21 ps early before the pfd and pump were repaired. With the logic's flow estimate of 0.653 mW the IP draws 1.52 mW at tt. The own rows at ss, 0 °C hold the bandwidth at 15.97 to 29.12 MHz with the passives at 0.8. The stretch row lock_time reads 1.503 µs at ff, wire = 1, over its 1.5 µs; stretch rows gate nothing. The items still open are in `signoff/pending` with their reasons: the vctrl window detector and band tracking, the seam between bands 15 and 16, the monitor filter's settling, the pfd's edge spread against 1 ps, the gain at the lock point against the half window's secant, the split loop bench's CPU budget, and one `tool:` row. The planted faults band_overlap, bandwidth_low and logic_bench are each caught. The whole transistor loop (`make loop-full`) on the repaired pfd and pump locks at tt, ss and ff (wire = 1) within 4.2 ps of the reference, and the model follows it within 4.1, 7.7 and 4.6%.
+The split loop locks within 4.2 ps of the reference at every corner and wire load, where it sat 11 to 21 ps early before the pfd and pump were repaired. With the logic's flow estimate of 0.653 mW the IP draws 1.52 mW at tt. The own rows at ss, 0 °C hold the bandwidth at 15.97 to 29.12 MHz with the passives at 0.8. The stretch row lock_time reads 1.503 µs at ff, wire = 1, over its 1.5 µs; stretch rows gate nothing. The items still open are in `signoff/pending` with their reasons: band tracking in the logic, the seam between bands 15 and 16, the monitor filter's settling, the pfd's edge spread against 1 ps, the gain at the lock point against the half window's secant, the split loop bench's CPU budget, and one `tool:` row. The vctrl window detector vc_window is built and meets its own rows at tt, ss and ff (window bench, `signoff sim` at commit 69acb91): its thresholds lie 18.7 mV or more inside the control window under 30 mismatch seeds and it disturbs vctrl by under 3 µV; indaq_ctrl does not use its outputs yet. The planted faults band_overlap, bandwidth_low and logic_bench are each caught. The whole transistor loop (`make loop-full`) on the repaired pfd and pump locks at tt, ss and ff (wire = 1) within 4.2 ps of the reference, and the model follows it within 4.1, 7.7 and 4.6%.
 
 ## Use
 
