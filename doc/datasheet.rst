@@ -133,7 +133,7 @@ Blocks
      - Matched 12-fin complements of clk and clkq, a two-level selector (4-fin first level, 3-fin second level) into one XNOR gate, a two-inverter buffer (3 and 8 fins) that drives a three-section RC filter (20 kΩ/70 fF, 50 kΩ/15 fF, 80 kΩ/25 fF), a 6-bit R-2R reference over 0.375 to 0.621 × vdd and a clocked comparator with an 8-fin latch whose output is 1 when the XOR mean is above (96 + code)/256 × vdd. The buffer keeps the filter's current off the gate, whose edges otherwise moved 4 to 9% faster than the skew (the failure note on the monitor's third attempt).
      - 88 FinFETs, 17 R, 4 C
    * - vc_window
-     - A 2 MΩ·rscale ladder taps 0.35 and 0.65 × vdd, and two two-stage comparators compare vctrl with the taps, a pmos pair at the low tap and an nmos pair at the high one, each with vctrl on the diode side of its mirror. Always on while en is high, 2.2 µA at tt (vctrl window detector below).
+     - A 2 MΩ·rscale ladder taps 0.35 and 0.65 × vdd, and two two-stage comparators compare vctrl with the taps, a pmos pair at the low tap and an nmos pair at the high one, each with vctrl on the diode side of its mirror. Always on while en is high, 2.1 µA at tt in the middle of the window (vctrl window detector below).
      - 47 FinFETs, 4 R, 2 C
    * - indaq_ctrl
      - Synthesisable SystemVerilog: start-up sequencer, band search, gain count and pump code, lock detection, watchdog, monitor sequencer and APB-lite registers (Calibration logic below). ``make rtl`` synthesises it against the kit's RVT typical Liberty.

@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} -80 1170 0 0 {name=l53 sig_type=std_logic lab=lv}
 C {devices/lab_pin.sym} -120 1200 0 0 {name=l54 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} -80 1230 0 0 {name=l55 sig_type=std_logic lab=sl}
 C {devices/lab_pin.sym} -80 1200 0 0 {name=l56 sig_type=std_logic lab=vdd}
-T {64 fins, two stacked: 1.6 mV sigma and twice the output resistance at 105 C} -160 1242 0 0 0.16 0.16 {}
+T {64 fins, two stacked: 1.6 mV sigma, and the output resistance that the gain needs at 105 C} -160 1242 0 0 0.16 0.16 {}
 C {asap7/pfet.sym} 200 1200 0 0 {name=Nlvb model=pmos_lvt nfin=64}
 C {devices/lab_pin.sym} 220 1170 0 0 {name=l57 sig_type=std_logic lab=dl}
 C {devices/lab_pin.sym} 180 1200 0 0 {name=l58 sig_type=std_logic lab=vctrl}
@@ -164,7 +164,7 @@ C {devices/lab_pin.sym} 520 1470 0 0 {name=l93 sig_type=std_logic lab=l2l1}
 C {devices/lab_pin.sym} 480 1500 0 0 {name=l94 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 520 1530 0 0 {name=l95 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 520 1500 0 0 {name=l96 sig_type=std_logic lab=vdd}
-T {4 fins, four stacked: a quarter unit, 4.5 mV sigma} 440 1542 0 0 0.16 0.16 {}
+T {4 fins, four stacked: about a quarter unit, 4.5 mV sigma} 440 1542 0 0 0.16 0.16 {}
 C {asap7/pfet.sym} -400 1650 0 0 {name=Nl2l2 model=pmos_rvt nfin=4}
 C {devices/lab_pin.sym} -380 1620 0 0 {name=l97 sig_type=std_logic lab=l2l2}
 C {devices/lab_pin.sym} -420 1650 0 0 {name=l98 sig_type=std_logic lab=pb}
@@ -225,7 +225,7 @@ C {devices/lab_pin.sym} -80 2070 0 0 {name=l133 sig_type=std_logic lab=hv}
 C {devices/lab_pin.sym} -120 2100 0 0 {name=l134 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} -80 2130 0 0 {name=l135 sig_type=std_logic lab=sh}
 C {devices/lab_pin.sym} -80 2100 0 0 {name=l136 sig_type=std_logic lab=vss}
-T {64 fins, two stacked: 1.6 mV sigma and twice the output resistance at 105 C} -160 2142 0 0 0.16 0.16 {}
+T {64 fins, two stacked: 1.6 mV sigma, and the output resistance that the gain needs at 105 C} -160 2142 0 0 0.16 0.16 {}
 C {asap7/nfet.sym} 200 2100 0 0 {name=Nhvb model=nmos_lvt nfin=64}
 C {devices/lab_pin.sym} 220 2070 0 0 {name=l137 sig_type=std_logic lab=dh}
 C {devices/lab_pin.sym} 180 2100 0 0 {name=l138 sig_type=std_logic lab=vctrl}
@@ -285,7 +285,7 @@ C {devices/lab_pin.sym} 520 2370 0 0 {name=l173 sig_type=std_logic lab=h2l1}
 C {devices/lab_pin.sym} 480 2400 0 0 {name=l174 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 520 2430 0 0 {name=l175 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 2400 0 0 {name=l176 sig_type=std_logic lab=vss}
-T {4 fins, four stacked: a quarter unit, 4.5 mV sigma} 440 2442 0 0 0.16 0.16 {}
+T {4 fins, four stacked: about a quarter unit, 4.5 mV sigma} 440 2442 0 0 0.16 0.16 {}
 C {asap7/nfet.sym} -400 2550 0 0 {name=Nh2l2 model=nmos_rvt nfin=4}
 C {devices/lab_pin.sym} -380 2520 0 0 {name=l177 sig_type=std_logic lab=h2l2}
 C {devices/lab_pin.sym} -420 2550 0 0 {name=l178 sig_type=std_logic lab=nb}

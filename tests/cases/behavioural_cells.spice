@@ -121,3 +121,9 @@ Cclkq clkq vss 1.5f
 Rdiode i_mon vss 75k
 Rout out vss 1k
 .ends quad_monitor
+
+.subckt vc_window vdd vss en vctrl vc_low vc_high
+* vc_low below 0.35 x vdd, vc_high above 0.65 x vdd, both low while en is low
+Blow vc_low vss V=v(vdd,vss)*on(v(en,vss)-v(vdd,vss)/2)*off(v(vctrl,vss)-0.35*v(vdd,vss))
+Bhigh vc_high vss V=v(vdd,vss)*on(v(en,vss)-v(vdd,vss)/2)*on(v(vctrl,vss)-0.65*v(vdd,vss))
+.ends vc_window
