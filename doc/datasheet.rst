@@ -930,9 +930,9 @@ Every figure below is from ``signoff sim signoff/indaq.toml window --corner C`` 
      - 1.67 / 1.60
      - 2.14 / 2.22
 
-The largest supply current flows while vctrl sits on a threshold, where the second stage's output is near mid-rail and the inverter behind it conducts; in the window's middle the cell draws about 2 µA. The kick is under 2% of the 0.2 mV allowed. The high threshold lies furthest out at ss, 18.7 mV inside the window's upper edge, where its sigma is 4.7 mV. At ff two kick runs stalled at a largest step of 20 ps and ran to their end at 13 ps (the failure note on the kick run). The bench takes 1.6 to 2.3 CPU minutes a run, mostly in the operating points and the gmin stepping about each output's flip in the dc sweeps, against the aim of 2. The cell's design failures are in the failure notes on the systematic offset and on the second stage's mismatch.
+The largest supply current flows while vctrl sits on a threshold, where the second stage's output is near mid-rail and the inverter behind it conducts; in the window's middle the cell draws about 2 µA. The kick is under 2% of the 0.2 mV allowed. The high threshold lies furthest out at ss, 18.7 mV inside the window's upper edge, where its sigma is 4.7 mV. At ff two kick runs stalled at a largest step of 20 ps and ran to their end at 13 ps (the failure note on the kick run). The bench takes 1.6 to 2.3 CPU minutes a run, mostly in the operating points and the gmin stepping about each output's flip in the dc sweeps, against the aim of 2. The cell's design failures are in the failure notes on the systematic offset and on the second stage's mismatch. At two crossings of the specification's ranges, run once outside CI at wire = 1 (``signoff sim signoff/indaq.toml window --corner ss --at temp=0`` and ``--corner ff --at temp=105 --at vdd=0.665``, commit 3a51812), the thresholds lie 25.45 / 19.88 mV inside the window at ss, 0 °C and 24.76 / 19.09 mV at ff, 105 °C, 0.665 V (low / high), 175.3 and 176.5 mV apart, with kicks of 0.0019 and 0.0043 mV; the lowest supply sets the margins at every process and temperature run, since the taps follow vdd.
 
-In the split loop bench's transistor runs (``signoff sim signoff/indaq.toml loop --corner tt --at wire=1``, at commit 71f55b2) vc_window is one more cell of indaq_pll, 654 devices against 607, and the loop locks with the same settling run as in the clean-clone CI run of commit 036611a (phase_offset_ps 0.5784, settle_ns 177.5, model_error_pct 2.47). power_mw rose from 0.8678 to 0.8693 mW, the cell's 2.1 µA at 0.70 V, and spur_dbc moved from −61.67 to −62.02 dBc; the transistor runs' vctrl difference was 0.3966 mV against 0.4031, and their phase errors ended 3.113 ps apart against 3.096. The bench took 9.6 CPU minutes. The other corners and wire = 2 of the loop bench were not run with the cell.
+In the split loop bench's transistor runs (``signoff sim signoff/indaq.toml loop --corner tt --at wire=1``, at commit 71f55b2) vc_window is one more cell of indaq_pll, 654 devices against 607, and the loop locks with the same settling run as in the clean-clone CI run of commit 036611a (phase_offset_ps 0.5784, settle_ns 177.5, model_error_pct 2.47). power_mw rose from 0.8678 to 0.8693 mW, the cell's 2.1 µA at 0.70 V, and spur_dbc moved from −61.67 to −62.02 dBc; the transistor runs' vctrl difference was 0.3966 mV against 0.4031, and their phase errors ended 3.113 ps apart against 3.096. The bench took 9.6 CPU minutes. The model bench at tt, wire = 1 (``signoff sim signoff/indaq.toml model --corner tt``, commit 3a51812), which now carries the cell in its netlist, gave the same bandwidth, phase margin, jitter, cold start and charge figures as that CI run, in 3.12 CPU minutes. The other corners and wire = 2 of the loop and model benches were not run with the cell.
 
 Whole transistor loop
 ---------------------
