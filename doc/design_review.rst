@@ -135,8 +135,8 @@ The revision moved the closed loop in CI to the split run of the specification, 
    * - 18
      - Band tracking as the revision planned it, with thresholds at 0.3 and 0.7 of vdd, trips on the window's edges at ss: 0.1995 and 0.4655 V at 0.665 V. A 3σ comparator offset of 38 mV puts the low trip at 0.16 V, below the pump's matched range. Neither the monitor's ladder nor the filter's taps gives a threshold while locked.
      - medium
-     - Not built in this change. An always-on window reference at about 0.25 V and vdd − 0.25 V, inside the window by the 3σ offset and a margin; the largest band step in use, about 80 mV of vctrl at ss, must land between the two thresholds.
-     - the logic bench's drift case, with the model's detector at 0.25 V and vdd − 0.25 V; pending: ``ring_band_tracking``, the window detector's bench and a rerun of the ring drift study
+     - vc_window: a ladder at 0.35 and 0.65 × vdd, always on while en is high, and two comparators with vctrl on the diode side of their mirrors. Under 30 mismatch seeds the thresholds lie 18.7 mV or more inside the window beyond their 3σ spread, 176 mV or more apart against a band step of 150 mV, and disturb vctrl by under 3 µV (the datasheet's vctrl window detector). The logic's band tracking is not built in this change.
+     - own rows ``window_low``, ``window_high``, ``window_gap`` and ``window_kick`` (window bench, every corner and wire load); the logic bench's drift case with the model's detector; pending: ``ring_band_tracking``
 
 Findings from the quadrature, monitor and noise benches
 -------------------------------------------------------
