@@ -78,7 +78,7 @@ Ports of indaq_ctrl
      - monitor comparator output
    * - vc_low, vc_high
      - in
-     - vctrl window detector outputs for band tracking: vc_low high while vctrl is below about 0.25 V, vc_high while it is above about vdd − 0.25 V; asynchronous, each taken through two flip-flops on ref_clk
+     - vctrl window detector outputs for band tracking: vc_low high while vctrl is below 0.35 × vdd, vc_high while it is above 0.65 × vdd (vc_window); asynchronous, each taken through two flip-flops on ref_clk
    * - psel, penable, pwrite, paddr[3:0], pwdata[7:0]
      - in
      - APB-lite register port on ref_clk
@@ -241,11 +241,11 @@ Only one flip-flop of each ring counter runs on the edge it counts: a toggle sta
 Band tracking
 ~~~~~~~~~~~~~
 
-The band kept at calibration holds its target only while the drift of temperature and supply after lock stays inside the control window: from 0 °C, 0.665 V to 105 °C, 0.735 V the ring runs 7.4 to 11% faster at fixed vctrl, which a band's 17 to 30% over the window cannot take from every calibration point (the ring drift note). The window detector vc_window sets vc_low while vctrl is below about 0.25 V and vc_high while it is above about vdd − 0.25 V, inside the pump's matched window of 0.20 V to vdd − 0.20 V by the comparators' offset and a margin. vc_high means the ring is slow for its target, so a faster band is wanted; vc_low a slower one.
+The band kept at calibration holds its target only while the drift of temperature and supply after lock stays inside the control window: from 0 °C, 0.665 V to 105 °C, 0.735 V the ring runs 7.4 to 11% faster at fixed vctrl, which a band's 17 to 30% over the window cannot take from every calibration point (the ring drift note). The window detector vc_window sets vc_low while vctrl is below 0.35 × vdd and vc_high while it is above 0.65 × vdd (0.233 and 0.432 V at 0.665 V), inside the pump's matched window of 0.20 V to vdd − 0.20 V by the comparators' offset and a margin. vc_high means the ring is slow for its target, so a faster band is wanted; vc_low a slower one.
 
 Band codes are not in frequency order everywhere: band 16 runs 10% below band 15 at ss and 11% above it at ff. A step therefore counts ring periods at 0.5 × vdd with the loop open, as the gain step does, first in the present band and then in the next code in the wanted direction, and goes on to the next code, up to three, until one is beyond the present band in that direction. The present band is counted again at each step because the drift that calls for the step, 8 to 10% in the drift case below, exceeds one band step, so a count kept from calibration would order the codes wrongly (the failure note on the stale mid count). The kept code's count becomes the gain step's mid count, and the gain count, pump code, close and lock detection follow as in calibration. A step keeps lock low for 77 × (2 to 4) + 77 + 9 + 1 cycles with the loop open and vctrl at 0.5 × vdd (at 0.3 or 0.7 × vdd for the gain count), then for the relock: 320 to 336 reference cycles in the drift case. While the loop is open clk runs at the counted band's frequency at mid control, off target by up to about one band step; a system that cannot take this during traffic clears TRACK.enable, and lock then holds only for the drifts that the ring drift note finds inside the window.
 
-The logic bench's drift case (tb/logic_tb.sv, case drift) closes indaq_ctrl around the model with the window detector at the parameter file's thresholds (0.25 V, and vdd − 0.25 V moving with the model's vdd). It calibrates at 300 MHz at the cold, low-supply extreme, then moves the model ring's drift factor and the model's vdd linearly to the hot, high-supply extreme and back, and checks every reference cycle from lock to the end: each lock drop comes from a tracking step and lock returns within 3000 cycles, C1 and vctrl lie inside 0.20 V to vdd − 0.20 V whenever the loop is closed (vctrl in the cycles whose sample, 20 ps before the reference edge, falls outside a pump pulse), TRACK counts the steps seen, and STATUS.track_end stays low. Figures from ``signoff sim signoff/indaq.toml logic --corner tt`` (model, tt parameter file, commit 8921487):
+The logic bench's drift case (tb/logic_tb.sv, case drift) closes indaq_ctrl around the model with the window detector at the parameter file's thresholds, vc_window's ladder taps at 0.35 and 0.65 × vdd, scaled with the model's vdd. It calibrates at 300 MHz at the cold, low-supply extreme, then moves the model ring's drift factor and the model's vdd linearly to the hot, high-supply extreme and back, and checks every reference cycle from lock to the end: each lock drop comes from a tracking step and lock returns within 3000 cycles, C1 and vctrl lie inside 0.20 V to vdd − 0.20 V whenever the loop is closed (vctrl in the cycles whose sample, 20 ps before the reference edge, falls outside a pump pulse), TRACK counts the steps seen, and STATUS.track_end stays low. Figures from ``signoff sim signoff/indaq.toml logic --corner tt`` (model, tt parameter file; commit 8921487 with thresholds at 0.25 V and vdd − 0.25 V, and again with the ladder's thresholds on the merge of the window detector, with the same figures):
 
 .. list-table::
    :header-rows: 1

@@ -14,8 +14,9 @@ from pathlib import Path
 
 import numpy as np
 
+from model.params import WINDOW_HIGH_SHARE, WINDOW_LOW_SHARE
+
 MODEL = Path(__file__).resolve().parent
-WINDOW_MARGIN = 0.25
 SOURCES = ["agreement_top.sv", "ring_vco_rnm.sv", "quad_div_rnm.sv", "fb_div_rnm.sv", "pfd_rnm.sv",
            "charge_pump_rnm.sv", "loop_filter_rnm.sv"]
 SCALARS = ["vdd", "rscale", "cscale", "fref_hz", "ratio", "band", "icp", "vctrl0", "pfd_reset_s", "quad_delay_s",
@@ -122,7 +123,7 @@ def write_params(rec, path):
               f"pfd_reset {rec['pfd_reset_s']:.10g}", f"quad_delay {rec['quad_delay_s']:.10g}",
               f"fb_delay {rec['fb_delay_s']:.10g}", f"pump_charge {rec['pump_charge_c']:.10g}"]
     # agreement_top has no window detector; the reader takes the design thresholds of model/params.py
-    lines += [f"window_low {WINDOW_MARGIN:.10g}", f"window_high {rec['vdd'] - WINDOW_MARGIN:.10g}"]
+    lines += [f"window_low {WINDOW_LOW_SHARE * rec['vdd']:.10g}", f"window_high {WINDOW_HIGH_SHARE * rec['vdd']:.10g}"]
     Path(path).write_text("\n".join(lines) + "\n")
 
 

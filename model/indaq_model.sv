@@ -44,10 +44,10 @@ module indaq_model #(
 
   assign en_a = en & vdd_ok;
 
-  // vc_window: the lower threshold stands from vss, the upper one from vdd
+  // vc_window: both thresholds are ladder taps, so they scale with vdd
   always @(vctrl or vdd) begin
-    vc_low = par_loaded && vctrl < par_window_low;
-    vc_high = par_loaded && vctrl > par_window_high + (vdd - par_vdd);
+    vc_low = par_loaded && vctrl < par_window_low * vdd / par_vdd;
+    vc_high = par_loaded && vctrl > par_window_high * vdd / par_vdd;
   end
 
   indaq_ctrl u_ctrl (

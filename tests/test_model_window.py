@@ -38,17 +38,17 @@ def test_thresholds_at_the_file_vdd(icarus):
     assert [rows[v] for v in (0.21, 0.24, 0.26, 0.35, 0.44, 0.46)] == [(1, 0), (1, 0), (0, 0), (0, 0), (0, 0), (0, 1)]
 
 
-def test_upper_threshold_moves_with_vdd(icarus):
-    # at 0.735 V the upper threshold is 0.485 V, the lower one stays at 0.25 V
+def test_thresholds_move_with_vdd(icarus):
+    # at 0.735 V the thresholds are 0.257 and 0.478 V, at 0.665 V 0.233 and 0.432 V
     rows, _ = readings(icarus, 735)
-    assert [rows[v] for v in (0.24, 0.26, 0.46, 0.48, 0.50)] == [(1, 0), (0, 0), (0, 0), (0, 0), (0, 1)]
+    assert [rows[v] for v in (0.24, 0.26, 0.46, 0.48, 0.50)] == [(1, 0), (0, 0), (0, 0), (0, 1), (0, 1)]
     rows, _ = readings(icarus, 665)
-    assert [rows[v] for v in (0.24, 0.26, 0.44)] == [(1, 0), (0, 0), (0, 1)]
+    assert [rows[v] for v in (0.21, 0.24, 0.26, 0.44)] == [(1, 0), (0, 0), (0, 0), (0, 1)]
 
 
 def test_thresholds_come_from_the_file(icarus, tmp_path):
     path = tmp_path / "p.txt"
-    text = PARAMS.read_text().replace("window_low 0.25", "window_low 0.225").replace("window_high 0.45", "window_high 0.47")
+    text = PARAMS.read_text().replace("window_low 0.245", "window_low 0.225").replace("window_high 0.455", "window_high 0.47")
     path.write_text(text)
     rows, _ = readings(icarus, 700, path)
     assert [rows[v] for v in (0.21, 0.24, 0.46, 0.48)] == [(1, 0), (0, 0), (0, 0), (0, 1)]
@@ -60,11 +60,11 @@ def test_drift_scales_the_ring(icarus):
 
 
 @pytest.mark.parametrize("old, new, why", [
-    ("window_low 0.25\n", "", "missing key window_low"),
-    ("window_high 0.45\n", "", "missing key window_high"),
-    ("window_high 0.45", "window_high 0.2", "do not lie in order"),
-    ("window_high 0.45", "window_high 0.75", "do not lie in order"),
-    ("window_low 0.25", "window_low -0.25", "must be positive"),
+    ("window_low 0.245\n", "", "missing key window_low"),
+    ("window_high 0.455\n", "", "missing key window_high"),
+    ("window_high 0.455", "window_high 0.2", "do not lie in order"),
+    ("window_high 0.455", "window_high 0.75", "do not lie in order"),
+    ("window_low 0.245", "window_low -0.25", "must be positive"),
 ])
 def test_bad_window_keys_fail(icarus, tmp_path, old, new, why):
     path = tmp_path / "bad.txt"
