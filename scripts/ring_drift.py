@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Band drift after calibration: does a band kept at one temperature and supply
-extreme still reach the target inside the vctrl window at the others?"""
+extreme still reach the target inside the vctrl window at the others, without band
+tracking and with it?"""
 import argparse
 import math
 import re
@@ -24,6 +25,11 @@ TARGETS_GHZ = (4.8, 5.6, 6.4)
 EDGE = 0.20
 CODES = 32
 COUNT_ERROR = 4 / 256
+# band tracking: window detector thresholds, codes counted a step, steps at one frequency
+THRESHOLD = 0.25
+REACH = 3
+STEPS = 4
+ROUNDS = 5
 
 START = 0.7e-9
 SETTLE = 0.35e-9
@@ -150,13 +156,15 @@ def check(pass1, pass2, targets=TARGETS_GHZ, extremes=EXTREMES):
     return rows
 
 
-def envelope(pass1, pass2, count=COUNT_ERROR, extremes=EXTREMES, span=(min(TARGETS_GHZ), max(TARGETS_GHZ))):
-    """Each measured band kept at one extreme for the worst target in span it can be kept
-    for: half the gap to the nearest band above or below at 0.5 x vdd, plus the count error."""
+def envelope(pass1, pass2, count=COUNT_ERROR, extremes=EXTREMES, span=(min(TARGETS_GHZ), max(TARGETS_GHZ)),
+             codes=None):
+    """Each measured band kept at one extreme (of codes, when given) for the worst target in
+    span it can be kept for: half the gap to the nearest band above or below at 0.5 x vdd,
+    plus the count error."""
     rows = []
     for cal in extremes:
         mids = pass1[cal]
-        for code in sorted(set(mids) & set(pass2.get(cal, {}))):
+        for code in sorted(set(mids) & set(pass2.get(cal, {})) & (set(mids) if codes is None else set(codes))):
             f = mids[code]
             above = [g for g in mids.values() if g > f]
             below = [g for g in mids.values() if g < f]
@@ -178,6 +186,95 @@ def envelope(pass1, pass2, count=COUNT_ERROR, extremes=EXTREMES, span=(min(TARGE
                         "reach": reach(pass2[other][code], other[1], target),
                     })
     return rows
+
+
+class Unmeasured(KeyError):
+    """A band the tracking reaches has no tuning curve at that extreme."""
+
+
+def landing(mids, code, up, present=None, reach=REACH):
+    """The tracking rule: the first of the next reach codes in the wanted direction whose
+    frequency at 0.5 x vdd is beyond the present band's (present, as counted, by default
+    mids[code]); None when there is none."""
+    side = 1 if up else -1
+    ref = mids[code] if present is None else _finite_positive("present", present)
+    for k in range(1, reach + 1):
+        c = code + side * k
+        if not 0 <= c < CODES:
+            return None
+        if c not in mids:
+            raise ValueError(f"band {c} has no frequency at 0.5 x vdd")
+        if side * (_finite_positive(f"band {c} frequency", mids[c]) - ref) > 0:
+            return c
+    return None
+
+
+def track(mids, curves, code, target, vdd, present=None, threshold=THRESHOLD, steps=STEPS):
+    """Band tracking at one extreme: while the lock vctrl for target lies beyond a threshold,
+    step by the rule. The first step compares with present, the present band's frequency as
+    last counted (mids[code] when counted now); each later one with the new band's count.
+    Returns the final code and vctrl, the steps as (code, vctrl) and a status: ok, hunts
+    (a step lands beyond the other threshold), no band (none in reach) or steps (still
+    beyond after the last step)."""
+    vdd = _finite_positive("vdd", vdd)
+    if not 0 < threshold < vdd / 2:
+        raise ValueError(f"threshold {threshold} V leaves no window at {vdd} V")
+    if code not in curves:
+        raise Unmeasured(code)
+    v = vctrl_for(curves[code], target)[0]
+    path = []
+    while True:
+        up = v > vdd - threshold
+        if not up and v >= threshold:
+            return code, v, path, "ok"
+        if len(path) == steps:
+            return code, v, path, "steps"
+        new = landing(mids, code, up, present if not path else None)
+        if new is None:
+            return code, v, path, "no band"
+        if new not in curves:
+            raise Unmeasured(new)
+        code, v = new, vctrl_for(curves[new], target)[0]
+        path.append((code, v))
+        if (v < threshold) if up else (v > vdd - threshold):
+            return code, v, path, "hunts"
+
+
+def tracked(row, pass1, pass2, stored):
+    """row with the tracking's outcome at its other extreme; stored takes the present band's
+    count from calibration, else it is counted again at the other extreme."""
+    other = row["at"]
+    present = pass1[row["cal"]][row["code"]] if stored else None
+    code, v, path, status = track(pass1[other], pass2[other], row["code"], row["target"], other[1], present)
+    key = "stored" if stored else "track"
+    return {f"{key}_code": code, f"{key}_vctrl": v, f"{key}_steps": path, f"{key}_status": status,
+            f"{key}_margin": margin(v, other[1])}
+
+
+def with_tracking(rows, pass1, pass2):
+    """Rows with both tracking variants added; raises Unmeasured for a band without a curve."""
+    out = []
+    for r in rows:
+        r = dict(r)
+        r.update(tracked(r, pass1, pass2, stored=False))
+        r.update(tracked(r, pass1, pass2, stored=True))
+        out.append(r)
+    return out
+
+
+def missing(rows, pass1, pass2):
+    """(extreme, code) of every band the tracking of rows reaches without a curve."""
+    need = set()
+    for r in rows:
+        for stored in (False, True):
+            while True:
+                try:
+                    tracked(r, pass1, pass2, stored)
+                    break
+                except Unmeasured as gap:
+                    need.add((r["at"], gap.args[0]))
+                    break
+    return need
 
 
 def deck(process, temp, vdd, code, levels, dwell, tmax, wire, raw):
@@ -272,13 +369,25 @@ def run_process(process, wire, work, jobs, targets):
         todo = [(process, t, v, c, [v / 2], 2.0, wire, work) for t, v in EXTREMES for c in range(CODES)]
         for (_, t, v, c, *_), f in pool.map(simulate, todo):
             pass1[(t, v)][c] = f[0][1]
-        kept = sorted({pick_band(pass1[e], g) for e in EXTREMES for g in targets})
+        kept = kept_codes(pass1, targets)
+        need = {(e, c) for e in EXTREMES for c in kept}
         pass2 = {e: {} for e in EXTREMES}
-        todo = [(process, t, v, c, levels(v), 0.7 * pass1[(t, v)][c], wire, work)
-                for t, v in EXTREMES for c in kept]
-        for (_, t, v, c, *_), f in pool.map(simulate, todo):
-            pass2[(t, v)][c] = f
+        for _ in range(ROUNDS):
+            todo = [(process, t, v, c, levels(v), 0.7 * pass1[(t, v)][c], wire, work) for (t, v), c in sorted(need)]
+            for (_, t, v, c, *_), f in pool.map(simulate, todo):
+                pass2[(t, v)][c] = f
+            # the bands that band tracking steps to, a step a round
+            rows = check(pass1, pass2, targets) + envelope(pass1, pass2, codes=kept)
+            need = missing(rows, pass1, pass2)
+            if not need:
+                break
+        else:
+            raise RuntimeError(f"{process}: band tracking still reaches unmeasured bands after {ROUNDS} rounds")
     return pass1, pass2
+
+
+def kept_codes(pass1, targets=TARGETS_GHZ, extremes=EXTREMES):
+    return sorted({pick_band(pass1[e], g) for e in extremes for g in targets})
 
 
 def table(process, rows, pass2):
@@ -292,6 +401,29 @@ def table(process, rows, pass2):
             f"{lo:6.3f} {hi:6.3f} {r['vctrl']:6.3f}{' ' if r['measured'] else '*'} "
             f"{1000 * r['margin']:+6.0f} {100 * r['reach']:5.1f}"
         )
+    return out
+
+
+def moves(rows):
+    """Rows by the kind of move from the calibration extreme: temperature, supply or both."""
+    out = {"temperature": [], "supply": [], "both": []}
+    for r in rows:
+        (t0, v0), (t1, v1) = r["cal"], r["at"]
+        kind = "both" if t0 != t1 and v0 != v1 else "temperature" if t0 != t1 else "supply"
+        out[kind].append(r)
+    return {k: v for k, v in out.items() if v}
+
+
+def track_table(process, rows):
+    out = []
+    for r in rows:
+        text = (f"{process:4} {r['target']:5.3f} {extreme_name(*r['cal']):>12} {r['code']:4d} "
+                f"{100 * r['cal_error']:+5.1f} {extreme_name(*r['at']):>12} {r['vctrl']:6.3f}")
+        for key in ("track", "stored"):
+            steps = ">".join(str(c) for c, _ in r[f"{key}_steps"]) or "-"
+            text += (f" | {steps:>8} {r[f'{key}_vctrl']:6.3f} {1000 * r[f'{key}_margin']:+5.0f} "
+                     f"{r[f'{key}_status']:7}")
+        out.append(text)
     return out
 
 
@@ -378,20 +510,45 @@ def main(argv=None):
         else:
             pass1, pass2 = run_process(process, args.wire, args.work, args.jobs, TARGETS_GHZ)
             print("\n".join(dump(process, pass1, pass2)), flush=True)
+        kept = kept_codes(pass1)
         rows = check(pass1, pass2)
         print("proc  GHz   calibrated band  err%      then at  f_0.20 f_top  vctrl  margin  grow%")
         print("\n".join(table(process, rows, pass2)))
         w = worst(rows)
         print(f"{process}_worst_margin_mv = {1000 * w['margin']:.0f}")
-        bound = envelope(pass1, pass2)
+        bound = envelope(pass1, pass2, codes=kept)
         w = worst(bound)
         print(f"{process}_envelope_margin_mv = {1000 * w['margin']:.0f}")
         print("\n".join(table(process, [w], pass2)))
-        every += [dict(r, process=process) for r in rows]
-    w = worst(every)
+        rows = with_tracking(rows, pass1, pass2)
+        bound = with_tracking(bound, pass1, pass2)
+        print(f"# {process} by move: kind, worst margin in mV without tracking / with / with the stored count")
+        for name, group in (("targets", rows), ("envelope", bound)):
+            for kind, part in moves(group).items():
+                print(f"{process} {name:8} {kind:11} "
+                      + " / ".join(f"{1000 * worst(part, k)[k]:+.0f}"
+                                   for k in ("margin", "track_margin", "stored_margin")))
+        print("proc  GHz   calibrated band  err%      then at  vctrl | tracking: steps, vctrl, margin, status"
+              " | stored count: steps, vctrl, margin, status")
+        print("\n".join(track_table(process, [r for r in rows + bound if r["track_steps"] or r["stored_steps"]
+                                               or r["track_status"] != "ok" or r["stored_status"] != "ok"])))
+        for key in ("track", "stored"):
+            w = worst(rows, f"{key}_margin")
+            print(f"{process}_{key}_margin_mv = {1000 * w[f'{key}_margin']:.0f}")
+            w = worst(bound, f"{key}_margin")
+            print(f"{process}_{key}_envelope_margin_mv = {1000 * w[f'{key}_margin']:.0f}")
+            print(f"{process}_{key}_not_ok = {sum(r[f'{key}_status'] != 'ok' for r in rows + bound)}")
+            print(f"{process}_{key}_steps_max = {max(len(r[f'{key}_steps']) for r in rows + bound)}")
+        every += [dict(r, process=process) for r in rows + bound]
+    w = worst([r for r in every if r["target"] in TARGETS_GHZ])
     print(f"worst_margin_mv = {1000 * w['margin']:.0f}")
     print(f"worst_case = {w['process']} {w['target']} GHz band {w['code']} "
           f"calibrated {extreme_name(*w['cal'])} at {extreme_name(*w['at'])}")
+    for key in ("track", "stored"):
+        w = worst(every, f"{key}_margin")
+        print(f"{key}_worst_margin_mv = {1000 * w[f'{key}_margin']:.0f}")
+        print(f"{key}_worst_case = {w['process']} {w['target']:.3f} GHz band {w['code']} "
+              f"calibrated {extreme_name(*w['cal'])} at {extreme_name(*w['at'])}, {w[f'{key}_status']}")
     return 0
 
 

@@ -242,3 +242,84 @@ def test_envelope_skips_targets_outside_the_range():
     assert rd.envelope(pass1, pass2, count=0.0, extremes=(COLD, HOT), span=(6.0, 6.4)) == []
     rows = rd.envelope(pass1, pass2, count=0.0, extremes=(COLD, HOT), span=(5.3, 6.4))
     assert {r["cal"] for r in rows} == {HOT}
+
+
+def ladder(f0=5.0, step=1.045, codes=range(8, 14)):
+    """Bands step apart at 0.5 x vdd, each a line of 2 GHz/V through it at 0.35 V."""
+    mids = {c: f0 * step ** (c - 10) for c in codes}
+    curves = {c: line(mids[c] - 2.0 * 0.15, 2.0) for c in codes}
+    return mids, curves
+
+
+def test_landing_takes_the_first_faster_code():
+    mids = {15: 6.0, 16: 5.4, 17: 5.7, 18: 6.1, 19: 6.4}
+    assert rd.landing(mids, 15, up=True) == 18
+    assert rd.landing(mids, 18, up=False) == 17
+    # counted at calibration, band 15 ran at 5.5: band 17 is beyond that count
+    assert rd.landing(mids, 15, up=True, present=5.5) == 17
+    assert rd.landing({15: 6.0, 16: 5.4, 17: 5.7, 18: 5.9}, 15, up=True) is None
+    assert rd.landing({31: 9.0}, 31, up=True) is None
+    with pytest.raises(ValueError):
+        rd.landing({15: 6.0}, 15, up=True)
+
+
+def test_track_steps_down_from_a_low_lock_point():
+    mids, curves = ladder()
+    # band 11 runs 4.925 GHz at 0.2 V; 4.9 GHz needs 0.1875 V, below 0.25 V: one band down
+    code, v, path, status = rd.track(mids, curves, 11, 4.9, 0.7)
+    assert (code, status) == (10, "ok") and len(path) == 1
+    assert v == pytest.approx(0.35 + (4.9 - 5.0) / 2.0)
+    # inside the thresholds nothing steps
+    code, v, path, status = rd.track(mids, curves, 10, 5.0, 0.7)
+    assert (code, path, status) == (10, [], "ok") and v == pytest.approx(0.35)
+
+
+def test_track_steps_up_twice_and_stops_between_the_thresholds():
+    mids, curves = ladder()
+    # 5.51 GHz needs 0.605 V in band 10 and 0.4925 V in band 11, both above 0.45 V, and 0.375 V in band 12
+    target = 5.0 * 1.045 ** 2.2
+    code, v, path, status = rd.track(mids, curves, 10, target, 0.7)
+    assert [c for c, _ in path] == [11, 12] and code == 12 and status == "ok"
+    assert 0.25 <= v <= 0.45
+
+
+def test_track_stored_count_skips_a_band():
+    mids, curves = ladder()
+    # the ring has sped up 6% since band 11 was counted: band 10 now reads above that count
+    code, v, path, status = rd.track(mids, curves, 11, 4.9, 0.7, present=mids[11] / 1.06)
+    assert [c for c, _ in path] == [9] and status == "ok"
+
+
+def test_track_reports_hunting_and_missing_bands():
+    mids, curves = ladder(step=1.15)
+    # 15% steps on a 0.4 V wide ladder line: a step down from 0.24 V lands above 0.45 V
+    target = curves[11][0][1] + 2.0 * (0.24 - 0.2)
+    code, v, path, status = rd.track(mids, curves, 11, target, 0.7)
+    assert status == "hunts" and code == 10 and v > 0.45
+    mids, curves = ladder()
+    mids.update({9: 5.2, 8: 5.3, 7: 5.4})
+    assert rd.track(mids, curves, 10, 4.5, 0.7)[3] == "no band"
+    mids, curves = ladder()
+    del curves[10]
+    with pytest.raises(rd.Unmeasured):
+        rd.track(mids, curves, 11, 4.9, 0.7)
+
+
+def test_missing_lists_the_bands_tracking_reaches():
+    mids, curves = ladder()
+    pass1 = {COLD: dict(mids), HOT: dict(mids)}
+    pass2 = {COLD: {11: curves[11]}, HOT: {11: curves[11]}}
+    rows = [{"target": 4.9, "cal": COLD, "code": 11, "at": HOT, "vctrl": 0.1875}]
+    assert rd.missing(rows, pass1, pass2) == {(HOT, 10)}
+    pass2[HOT][10] = curves[10]
+    assert rd.missing(rows, pass1, pass2) == set()
+    got = rd.with_tracking(rows, pass1, pass2)[0]
+    assert got["track_code"] == 10 and got["track_status"] == "ok" and got["track_margin"] > 0
+
+
+def test_moves_by_kind():
+    rows = [{"cal": (0, 0.665), "at": (105, 0.665)}, {"cal": (0, 0.665), "at": (0, 0.735)},
+            {"cal": (0, 0.665), "at": (105, 0.735)}]
+    got = rd.moves(rows)
+    assert [len(got[k]) for k in ("temperature", "supply", "both")] == [1, 1, 1]
+    assert got["both"][0]["at"] == (105, 0.735)

@@ -1,0 +1,340 @@
+#!/usr/bin/env python3
+"""Band search and band tracking over 4.8 to 6.4 GHz from the ring tables, across the
+seam between the two current ranges: the search runs in the RTL (rtl/band_search.sv in
+Icarus), the tracking rule here."""
+import argparse
+import itertools
+import math
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import params as pfile  # noqa: E402
+from model.calibration import lock_point  # noqa: E402
+
+BANDS = 32
+SEAM = (15, 16)
+TARGET = 256
+# cal_fail above 15 counts, rtl/band_search.sv
+TOL = 15
+COUNT_ERROR = 4
+ERRORS = (-COUNT_ERROR, 0, COUNT_ERROR)
+SPAN = (4.8e9, 6.4e9)
+GRID = 5e6
+EDGE = 0.20
+THRESHOLD = 0.25
+REACH = 3
+# tracking compares the gain step's mid counts, 64 reference cycles of 16 ring periods
+TRACK_COUNTS = 1024
+
+
+def frequency(p, band, vctrl):
+    """Band frequency at vctrl on the quadratic through the three nearest table points."""
+    grid, f = p.ring_vctrl, p.ring_hz[band]
+    i = int(np.clip(np.searchsorted(grid, vctrl) - 1, 0, max(grid.size - 3, 0)))
+    x = grid[i:i + 3]
+    return float(np.polyfit(x - vctrl, f[i:i + 3], min(2, x.size - 1))[-1])
+
+
+def mids(p):
+    return np.array([frequency(p, b, 0.5 * p.vdd) for b in range(BANDS)])
+
+
+def window_ok(p):
+    """The table's grid must run from the window's floor to its top, where lock_point looks."""
+    lo, hi = p.ring_vctrl[0], p.ring_vctrl[-1]
+    if abs(lo - EDGE) > 1e-3 or abs(hi - (p.vdd - EDGE)) > 1e-3:
+        raise ValueError(f"ring table spans {lo:.3f} to {hi:.3f} V, not the window {EDGE} to vdd - {EDGE} V")
+
+
+def targets(span=SPAN, step=GRID):
+    n = int(round((span[1] - span[0]) / step))
+    return span[0] + step * np.arange(n + 1)
+
+
+def counts(mid, target):
+    """The search's counts at mid control over 16 reference cycles, reference target / 16."""
+    return np.floor(TARGET * np.asarray(mid) / target).astype(int)
+
+
+def case_lines(mid, goals, errors=ERRORS):
+    """One line a search: id, 32 counts, six count errors; and the (target, errors) of each id."""
+    lines, index = [], []
+    for target in goals:
+        c = " ".join(map(str, counts(mid, target)))
+        for err in itertools.product(errors, repeat=6):
+            lines.append(f"{len(index)} {c} {' '.join(map(str, err))}")
+            index.append((float(target), err))
+    return lines, index
+
+
+def run_rtl(lines, work):
+    """band_search in Icarus on the case lines: {id: (band, kept_count, fail, bands counted)}."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise RuntimeError(f"{tool} is missing")
+    work = Path(work)
+    cases = work / "band_cases.txt"
+    cases.write_text("\n".join(lines) + "\n")
+    sim = work / "band_cover.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(sim), str(ROOT / "rtl" / "band_search.sv"),
+                    str(ROOT / "tb" / "band_cover_tb.sv")], check=True, capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-n", str(sim), f"+cases={cases}"], capture_output=True, text=True,
+                          timeout=1800)
+    out = done.stdout.splitlines()
+    errors = [x for x in out if x.startswith("error")]
+    if done.returncode or errors or "end" not in out:
+        raise RuntimeError(f"band_cover_tb failed: {(errors or out[-3:] or [done.stderr])[0]}")
+    got = {}
+    for x in out:
+        if x.startswith("case "):
+            try:
+                w = list(map(int, x.split()[1:]))
+            except ValueError:
+                w = []
+            if len(w) != 10:
+                raise RuntimeError(f"band_cover_tb: garbled line {x!r}")
+            got[w[0]] = (w[1], w[2], bool(w[3]), tuple(w[4:]))
+    if len(got) != len(lines):
+        raise RuntimeError(f"band_cover_tb: {len(got)} results for {len(lines)} cases")
+    return got
+
+
+def coverage(p, index, results):
+    """Every search: no cal_fail, and the kept band's lock point for the target inside the window."""
+    misses, worst_count, worst_margin, kept = [], 0, math.inf, set()
+    for i, (target, err) in enumerate(index):
+        band, count, fail, seen = results[i]
+        kept.add(band)
+        v = lock_point(p, band, target)
+        off = abs(count - TARGET)
+        worst_count = max(worst_count, off)
+        margin = -math.inf if v is None else min(v - EDGE, p.vdd - EDGE - v)
+        worst_margin = min(worst_margin, margin)
+        if fail or v is None:
+            misses.append({"target": target, "errors": err, "band": band, "count": count, "fail": fail,
+                           "vctrl": v, "seen": seen})
+    return {"searches": len(index), "misses": misses, "worst_count": worst_count,
+            "worst_margin": worst_margin, "kept": sorted(kept)}
+
+
+def landing(mid, band, up, reach=REACH, error=COUNT_ERROR, present=None):
+    """Bands the tracking rule may land on from band, counting at mid control: the first of the
+    next reach codes in the wanted direction whose count is beyond the present band's (present,
+    its mid frequency when counted, by default now). Where a count lies within twice the count
+    error of the present band's, either outcome is taken."""
+    side = 1 if up else -1
+    ref = mid[band] if present is None else present
+    out, maybe = [], True
+    for k in range(1, reach + 1):
+        c = band + side * k
+        if not 0 <= c < BANDS:
+            break
+        gap = TRACK_COUNTS * (mid[c] / ref - 1) * side
+        if gap > 2 * error:
+            out.append(c)
+            maybe = False
+            break
+        if gap > -2 * error:
+            out.append(c)
+    if maybe:
+        out.append(None)
+    return out
+
+
+def nearest(mid, band, up):
+    side = 1 if up else -1
+    beyond = [c for c in range(BANDS) if c != band and side * (mid[c] - mid[band]) > 0]
+    if not beyond:
+        return None
+    return min(beyond, key=lambda c: abs(mid[c] - mid[band]))
+
+
+def trip_point(p, up, threshold=THRESHOLD):
+    return p.vdd - threshold if up else threshold
+
+
+def beyond(p, v, up, threshold=THRESHOLD):
+    return v > p.vdd - threshold if up else v < threshold
+
+
+def chains(p, mid, band, up, threshold=THRESHOLD, error=COUNT_ERROR, depth=REACH):
+    """From a trip at the threshold in band, every sequence of steps the rule may take at the
+    trip's frequency: a landing beyond the same threshold but inside the window steps again.
+    Each chain is a list of (band, lock vctrl or None outside the window); None for no band."""
+    f = frequency(p, band, trip_point(p, up, threshold))
+    done = []
+
+    def walk(b, path):
+        for new in landing(mid, b, up, error=error):
+            if new is None:
+                done.append(path + [(None, None)])
+                continue
+            v = lock_point(p, new, f)
+            step = path + [(new, v)]
+            if v is not None and beyond(p, v, up, threshold) and len(step) <= depth:
+                walk(new, step)
+            else:
+                done.append(step)
+
+    walk(band, [(band, trip_point(p, up, threshold))])
+    return done
+
+
+def outcome(p, chain, up, threshold=THRESHOLD):
+    band, v = chain[-1]
+    if band is None:
+        return "end band" if len(chain) == 2 and chain[0][0] in (0, BANDS - 1) else "no band"
+    if v is None:
+        return "outside"
+    if beyond(p, v, not up, threshold):
+        return "hunts"
+    if beyond(p, v, up, threshold):
+        return "beyond"
+    return "ok"
+
+
+def in_use(p, span=SPAN):
+    """Bands whose window reaches into the target span."""
+    return [b for b in range(BANDS) if p.ring_hz[b, 0] <= span[1] and p.ring_hz[b, -1] >= span[0]]
+
+
+def tracking(p, threshold=THRESHOLD, error=COUNT_ERROR):
+    """Each band in use and direction: the chain with exact counts and every chain the count
+    error allows, with the band nearest in frequency and each chain's outcome."""
+    mid = mids(p)
+    rows = []
+    for band in in_use(p):
+        for up in (True, False):
+            exact = chains(p, mid, band, up, threshold, error=0)
+            if len(exact) != 1:
+                raise RuntimeError(f"band {band}: exact counts gave {len(exact)} chains")
+            for chain in [exact[0]] + [c for c in chains(p, mid, band, up, threshold, error) if c != exact[0]]:
+                first, v1 = chain[1]
+                rows.append({"band": band, "up": up, "chain": chain, "exact": chain is exact[0],
+                             "nearest": nearest(mid, band, up), "first": first,
+                             "step": None if v1 is None else v1 - chain[0][1],
+                             "outcome": outcome(p, chain, up, threshold)})
+    return rows
+
+
+def largest(rows):
+    """Row with the largest first step in vctrl; the first of equal rows."""
+    rows = [r for r in rows if r["step"] is not None]
+    if not rows:
+        raise ValueError("no band step to compare")
+    return max(rows, key=lambda r: abs(r["step"]))
+
+
+def ring_log(path):
+    """f at 0.20 V and vdd - 0.20 V of every band from a ring bench log, in Hz."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        m = re.fullmatch(r"band (\d+) vlow (\S+) vhigh (\S+) GHz", line.strip())
+        if m:
+            found[int(m[1])] = (float(m[2]) * 1e9, float(m[3]) * 1e9)
+    missing = [b for b in range(BANDS) if b not in found]
+    if missing:
+        raise ValueError(f"{path}: no ring bench figures for band {', '.join(map(str, missing))}")
+    if not all(math.isfinite(x) and x > 0 for pair in found.values() for x in pair):
+        raise ValueError(f"{path}: a band frequency is not a positive number")
+    return np.array([found[b] for b in range(BANDS)])
+
+
+def seam(p):
+    lo, hi = SEAM
+    return [p.ring_hz[hi, 0] / p.ring_hz[lo, 0] - 1,
+            frequency(p, hi, 0.5 * p.vdd) / frequency(p, lo, 0.5 * p.vdd) - 1,
+            p.ring_hz[hi, -1] / p.ring_hz[lo, -1] - 1]
+
+
+def label(p):
+    return f"{p.corner or '?'} wire {p.wire or '?'}"
+
+
+def report(p, cover, rows, bench=None):
+    name = label(p)
+    tag = f"{p.corner}_w{p.wire}"
+    out = [f"{name}: vdd {p.vdd:g} V, thresholds {THRESHOLD:.2f} and {p.vdd - THRESHOLD:.3f} V"]
+    s = seam(p)
+    out.append(f"  seam 15 to 16: {100 * s[0]:+.1f}% at {EDGE:.2f} V, {100 * s[1]:+.1f}% at mid, "
+               f"{100 * s[2]:+.1f}% at vdd - {EDGE:.2f} V (model bench table)")
+    if bench is not None:
+        dev = np.abs(bench / p.ring_hz[:, [0, -1]] - 1).max()
+        b = bench
+        out.append(f"  ring bench: seam {100 * (b[16, 0] / b[15, 0] - 1):+.1f}% at {EDGE:.2f} V, "
+                   f"{100 * (b[16, 1] / b[15, 1] - 1):+.1f}% at the top; table ends within {100 * dev:.2f}% of it")
+    m = cover["misses"]
+    out.append(f"  search: {cover['searches']} searches ({cover['searches'] // 3 ** 6} targets x 3^6 count errors), "
+               f"{sum(x['fail'] for x in m)} cal_fail, {sum(x['vctrl'] is None for x in m)} lock points outside, "
+               f"largest kept count error {cover['worst_count']}, smallest lock margin "
+               f"{1000 * cover['worst_margin']:.0f} mV, bands kept {cover['kept']}")
+    for x in m[:5]:
+        out.append(f"    miss: {x['target'] / 1e9:.3f} GHz errors {x['errors']} bands {x['seen']} kept {x['band']} "
+                   f"count {x['count']} fail {int(x['fail'])}")
+    out.append("  band dir  exact nearest  trip V  steps (band: lock V)          first mV  outcome")
+    for r in rows:
+        trip = r["chain"][0][1]
+        steps = " ".join(f"{b}:{'out' if v is None else f'{v:.3f}'}" if b is not None else "none"
+                         for b, v in r["chain"][1:])
+        st = "     -" if r["step"] is None else f"{1000 * r['step']:+6.0f}"
+        near = "-" if r["nearest"] is None else str(r["nearest"])
+        out.append(f"  {r['band']:4d} {'up' if r['up'] else 'dn':>3} {'yes' if r['exact'] else 'no':>6} {near:>7} "
+                   f"{trip:6.3f}  {steps:<30} {st:>8}  {r['outcome']}")
+    exact = [r for r in rows if r["exact"]]
+    w = largest(exact)
+    out.append(f"largest_band_step_mv_{tag} = {1000 * abs(w['step']):.0f}")
+    out.append(f"  (exact counts: band {w['band']} {'up' if w['up'] else 'down'} to {w['first']})")
+    w = largest(rows)
+    out.append(f"largest_band_step_count_error_mv_{tag} = {1000 * abs(w['step']):.0f}")
+    out.append(f"  (count error of {COUNT_ERROR} in {TRACK_COUNTS}: band {w['band']} "
+               f"{'up' if w['up'] else 'down'} to {w['first']})")
+    bad = [r for r in rows if r["outcome"] not in ("ok", "end band")]
+    far = [r for r in exact if r["first"] is not None and r["first"] != r["nearest"]]
+    out.append(f"search_misses_{tag} = {len(m)}")
+    out.append(f"tracking_misses_{tag} = {len(bad)}")
+    out.append(f"tracking_not_nearest_{tag} = {len(far)}")
+    return out, not m and not bad
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("tables", nargs="+", type=Path, help="parameter files of the model bench")
+    ap.add_argument("--ring", nargs="*", type=Path, default=[],
+                    help="ring bench logs, in the order of the tables")
+    ap.add_argument("--step", type=float, default=GRID / 1e6, help="target grid in MHz")
+    ap.add_argument("--work", type=Path, help="folder for the Icarus run")
+    args = ap.parse_args(argv)
+    if args.ring and len(args.ring) != len(args.tables):
+        ap.error("give one ring bench log a table, or none")
+    covered = True
+    for k, path in enumerate(args.tables):
+        p = pfile.read(path)
+        window_ok(p)
+        mid = mids(p)
+        lines, index = case_lines(mid, targets(step=args.step * 1e6))
+        if args.work:
+            args.work.mkdir(parents=True, exist_ok=True)
+            results = run_rtl(lines, args.work)
+        else:
+            with tempfile.TemporaryDirectory() as work:
+                results = run_rtl(lines, work)
+        cover = coverage(p, index, results)
+        bench = ring_log(args.ring[k]) if args.ring else None
+        out, ok = report(p, cover, tracking(p), bench)
+        print("\n".join(out), flush=True)
+        covered &= ok
+    print(f"seam_covered = {int(covered)}")
+    return 0 if covered else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
