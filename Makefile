@@ -5,7 +5,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 NETLISTS := $(CELLS:%=build/cells/%.spice) build/indaq_pll.spice
 
-.PHONY: all netlists check test unit-tests signoff clean ring-drift plots loop-full plot-loop-full model-params loop-polarity loop loop-full-agreement results-table
+.PHONY: all netlists check test unit-tests signoff clean ring-drift plot-ring-drift band-cover plots loop-full plot-loop-full model-params loop-polarity loop loop-full-agreement results-table
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -52,11 +52,21 @@ ring-drift: build/cells/ring_vco.spice build/cells/quad_div.spice
 	$(PYTHON) scripts/ring_drift.py --wire 1 --work build/drift > build/drift/drift_w1.txt
 	$(PYTHON) scripts/ring_drift.py --wire 2 --work build/drift > build/drift/drift_w2.txt
 
+# the drift plot of doc/ring_drift.rst, from the last make ring-drift
+plot-ring-drift:
+	$(PYTHON) scripts/plot_ring_drift.py build/drift/drift_w1.txt doc/ring_drift.png --process ss \
+	  --title "ring drift at ss, wire = 1, schematic (make ring-drift): kept band's lock vctrl"
+
 # doc plots from the last whole signoff run
 RUNS := build/signoff/indaq/spec
 plots:
 	$(PYTHON) scripts/plot_ring.py doc/ring_bands.png tt=$(RUNS)/ring/tt_wire_1/run.log ss=$(RUNS)/ring/ss_wire_1/run.log ff=$(RUNS)/ring/ff_wire_1/run.log --title "ring_vco bands, schematic, wire = 1 (signoff run, ring bench)"
 	$(PYTHON) scripts/plot_lock.py $(RUNS)/loop/tt_wire_1/loop_lock.npz doc/lock_tt.png --run "loop bench settling run, tt, wire = 1, schematic"
+
+# band search (the RTL in Icarus) and band tracking across the seam, from the last whole signoff run's
+# model bench tables, with the ring bench's log of each point where it is there
+band-cover:
+	$(PYTHON) scripts/band_cover.py $(sort $(wildcard $(RUNS)/model/*_wire_*/indaq_params.txt))
 
 # the whole transistor loop's lock plot, after make loop-full at tt
 plot-loop-full:

@@ -34,6 +34,8 @@ THRESHOLD = 0.25
 REACH = 3
 # tracking compares the gain step's mid counts, 64 reference cycles of 16 ring periods
 TRACK_COUNTS = 1024
+# a drift of 11% after lock is two to three band steps
+STEPS = 3
 
 
 def frequency(p, band, vctrl):
@@ -126,7 +128,7 @@ def coverage(p, index, results):
             "worst_margin": worst_margin, "kept": sorted(kept)}
 
 
-def landing(mid, band, up, reach=REACH, error=COUNT_ERROR, present=None):
+def landing(mid, band, up, reach=None, error=COUNT_ERROR, present=None):
     """Bands the tracking rule may land on from band, counting at mid control: the first of the
     next reach codes in the wanted direction whose count is beyond the present band's (present,
     its mid frequency when counted, by default now). Where a count lies within twice the count
@@ -134,7 +136,7 @@ def landing(mid, band, up, reach=REACH, error=COUNT_ERROR, present=None):
     side = 1 if up else -1
     ref = mid[band] if present is None else present
     out, maybe = [], True
-    for k in range(1, reach + 1):
+    for k in range(1, (REACH if reach is None else reach) + 1):
         c = band + side * k
         if not 0 <= c < BANDS:
             break
@@ -202,17 +204,27 @@ def outcome(p, chain, up, threshold=THRESHOLD):
     return "ok"
 
 
-def in_use(p, span=SPAN):
-    """Bands whose window reaches into the target span."""
-    return [b for b in range(BANDS) if p.ring_hz[b, 0] <= span[1] and p.ring_hz[b, -1] >= span[0]]
+def in_use(p, kept, threshold=THRESHOLD, error=COUNT_ERROR, depth=STEPS):
+    """The bands the search keeps and every band the rule reaches from them in up to depth
+    steps either way, on any chain the count error allows."""
+    mid = mids(p)
+    found, edge = set(kept), set(kept)
+    for _ in range(depth):
+        nxt = set()
+        for band in edge:
+            for up in (True, False):
+                nxt |= {b for b in landing(mid, band, up, error=error) if b is not None}
+        edge = nxt - found
+        found |= nxt
+    return sorted(found)
 
 
-def tracking(p, threshold=THRESHOLD, error=COUNT_ERROR):
+def tracking(p, kept, threshold=THRESHOLD, error=COUNT_ERROR):
     """Each band in use and direction: the chain with exact counts and every chain the count
     error allows, with the band nearest in frequency and each chain's outcome."""
     mid = mids(p)
     rows = []
-    for band in in_use(p):
+    for band in in_use(p, kept, threshold, error):
         for up in (True, False):
             exact = chains(p, mid, band, up, threshold, error=0)
             if len(exact) != 1:
@@ -256,14 +268,19 @@ def seam(p):
             p.ring_hz[hi, -1] / p.ring_hz[lo, -1] - 1]
 
 
-def label(p):
-    return f"{p.corner or '?'} wire {p.wire or '?'}"
+def label(p, path=None):
+    """The run point's folder name where it names the corner (signoff sim's ss_temp_0_wire_1.0),
+    else the corner and wire of the file's first line."""
+    point = Path(path).parent.name if path else ""
+    if p.corner and point.startswith(p.corner + "_"):
+        return point.replace(".0", "")
+    return f"{p.corner or 'corner'}_wire_{p.wire or '1'}"
 
 
-def report(p, cover, rows, bench=None):
-    name = label(p)
-    tag = f"{p.corner}_w{p.wire}"
-    out = [f"{name}: vdd {p.vdd:g} V, thresholds {THRESHOLD:.2f} and {p.vdd - THRESHOLD:.3f} V"]
+def report(p, cover, rows, bench=None, path=None):
+    name = tag = label(p, path)
+    out = [f"{name}: vdd {p.vdd:g} V, thresholds {THRESHOLD:.2f} and {p.vdd - THRESHOLD:.3f} V, "
+           f"tracking counts up to {REACH} codes a step"]
     s = seam(p)
     out.append(f"  seam 15 to 16: {100 * s[0]:+.1f}% at {EDGE:.2f} V, {100 * s[1]:+.1f}% at mid, "
                f"{100 * s[2]:+.1f}% at vdd - {EDGE:.2f} V (model bench table)")
@@ -305,14 +322,44 @@ def report(p, cover, rows, bench=None):
     return out, not m and not bad
 
 
+def drift_search(path, work, step=GRID):
+    """The search at each temperature and supply extreme of a ring drift run, from its bands'
+    frequencies at 0.5 x vdd: cal_fail and the kept count's error over the target grid."""
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import ring_drift as rd
+    out, ok = [], True
+    for process, (pass1, _) in rd.parse_tables(Path(path).read_text().splitlines()).items():
+        for e in rd.EXTREMES:
+            mid = np.array([pass1[e][b] * 1e9 for b in range(BANDS)])
+            lines, index = case_lines(mid, targets(step=step))
+            got = run_rtl(lines, work)
+            fails = [index[i][0] for i, r in got.items() if r[2]]
+            # a miss of the search: cal_fail where some band's count lies within the limit less the error
+            near = {t: np.abs(counts(mid, t) - TARGET).min() <= TOL - COUNT_ERROR for t in set(fails)}
+            missed = [t for t in fails if near[t]]
+            worst = max(abs(r[1] - TARGET) for r in got.values())
+            out.append(f"  {process} {rd.extreme_name(*e):>12}: seam 15 to 16 {100 * (mid[16] / mid[15] - 1):+5.1f}% "
+                       f"at mid, {len(got)} searches, {len(fails)} cal_fail, {len(missed)} with a band in reach, "
+                       f"largest kept count error {worst}"
+                       + (f", cal_fail from {min(fails) / 1e9:.3f} to {max(fails) / 1e9:.3f} GHz" if fails else ""))
+            ok &= not missed
+    return out, ok
+
+
 def main(argv=None):
+    global REACH
     ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("tables", nargs="+", type=Path, help="parameter files of the model bench")
+    ap.add_argument("tables", nargs="*", type=Path, help="parameter files of the model bench")
+    ap.add_argument("--drift", nargs="*", type=Path, default=[],
+                    help="outputs of scripts/ring_drift.py: the search at each extreme")
     ap.add_argument("--ring", nargs="*", type=Path, default=[],
                     help="ring bench logs, in the order of the tables")
     ap.add_argument("--step", type=float, default=GRID / 1e6, help="target grid in MHz")
     ap.add_argument("--work", type=Path, help="folder for the Icarus run")
+    ap.add_argument("--reach", type=int, help=f"codes the tracking rule counts a step, {REACH} unless given")
     args = ap.parse_args(argv)
+    if args.reach is not None:
+        REACH = args.reach
     if args.ring and len(args.ring) != len(args.tables):
         ap.error("give one ring bench log a table, or none")
     covered = True
@@ -328,10 +375,20 @@ def main(argv=None):
             with tempfile.TemporaryDirectory() as work:
                 results = run_rtl(lines, work)
         cover = coverage(p, index, results)
-        bench = ring_log(args.ring[k]) if args.ring else None
-        out, ok = report(p, cover, tracking(p), bench)
+        # a whole signoff run holds the ring bench's log of the same point beside the model bench's
+        beside = path.parents[2] / "ring" / path.parent.name / "run.log" if len(path.parents) > 2 else None
+        bench = ring_log(args.ring[k]) if args.ring else ring_log(beside) if beside and beside.is_file() else None
+        out, ok = report(p, cover, tracking(p, cover["kept"]), bench, path)
         print("\n".join(out), flush=True)
         covered &= ok
+    for path in args.drift:
+        with tempfile.TemporaryDirectory() as work:
+            out, ok = drift_search(path, work, args.step * 1e6)
+        print(f"{path}: the search at the drift extremes")
+        print("\n".join(out), flush=True)
+        covered &= ok
+    if not args.tables and not args.drift:
+        ap.error("give parameter files, drift outputs or both")
     print(f"seam_covered = {int(covered)}")
     return 0 if covered else 1
 

@@ -136,7 +136,7 @@ def test_step_lands_by_the_band_ratio():
     # 4.5% steps on a gain of 0.8 /V about mid: a trip at vdd - 0.25 in band 10 locks band 11 at
     # mid + (1.2 / 1.045 - 1) / 0.8
     p = table(4.0e9 * 1.045 ** np.arange(32))
-    rows = [r for r in bc.tracking(p) if r["band"] == 10]
+    rows = [r for r in bc.tracking(p, [10]) if r["band"] == 10]
     up = next(r for r in rows if r["up"] and r["exact"])
     down = next(r for r in rows if not r["up"] and r["exact"])
     assert up["first"] == 11 and down["first"] == 9
@@ -151,7 +151,7 @@ def test_step_lands_by_the_band_ratio():
 def test_step_outside_the_window_is_a_miss():
     # 12% steps on a gain of 0.4 /V: the window holds 10%, so a step lands outside
     p = table(4.0e9 * 1.12 ** np.arange(32) / 1.12 ** 10, gain=0.4)
-    rows = [r for r in bc.tracking(p) if r["exact"]]
+    rows = [r for r in bc.tracking(p, [10]) if r["exact"]]
     assert rows and all(r["outcome"] in ("outside", "end band") for r in rows)
 
 
@@ -201,3 +201,12 @@ def test_seam_steps_at_three_points():
     mid = ranges(5.6e9, 1.08)
     p = table(mid)
     assert bc.seam(p) == pytest.approx([0.08, 0.08, 0.08])
+
+
+def test_bands_in_use_are_those_tracking_reaches():
+    p = table(ranges(5.6e9, 0.88))
+    # kept in the upper range, three steps reach down to band 18, never band 15
+    assert bc.in_use(p, [21]) == list(range(18, 25))
+    assert 15 not in bc.in_use(p, [21, 22])
+    # from band 14 up, three codes reach band 17 only, which is slower: band 15 and then nothing
+    assert bc.in_use(p, [14]) == [11, 12, 13, 14, 15]
