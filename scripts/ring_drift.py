@@ -29,7 +29,7 @@ COUNT_ERROR = 4 / 256
 THRESHOLD = 0.25
 REACH = 3
 STEPS = 4
-ROUNDS = 5
+ROUNDS = STEPS + 2
 
 START = 0.7e-9
 SETTLE = 0.35e-9
@@ -381,8 +381,7 @@ def run_process(process, wire, work, jobs, targets):
             need = missing(rows, pass1, pass2)
             if not need:
                 break
-        else:
-            raise RuntimeError(f"{process}: band tracking still reaches unmeasured bands after {ROUNDS} rounds")
+    # a band still unmeasured stops the check in main, after the tables are printed
     return pass1, pass2
 
 
@@ -402,6 +401,26 @@ def table(process, rows, pass2):
             f"{1000 * r['margin']:+6.0f} {100 * r['reach']:5.1f}"
         )
     return out
+
+
+def drift_summary(pass2, codes, at=0.30):
+    """Over codes: the ring's change at fixed vctrl for temperature, supply and both, Kvco/f at
+    0.5 x vdd and the span over the window, each as (smallest, largest)."""
+    def f(e, c, v):
+        return float(np.interp(v, *zip(*sorted(pass2[e][c]))))
+    temp, supply, both, gain, span = [], [], [], [], []
+    for c in codes:
+        for vdd in (0.665, 0.735):
+            temp.append(f((105, vdd), c, at) / f((0, vdd), c, at) - 1)
+        for t in (0, 105):
+            supply.append(f((t, 0.735), c, at) / f((t, 0.665), c, at) - 1)
+        both.append(f((105, 0.735), c, at) / f((0, 0.665), c, at) - 1)
+        for e in EXTREMES:
+            v = e[1] / 2
+            gain.append((f(e, c, v + 0.025) - f(e, c, v - 0.025)) / 0.05 / f(e, c, v))
+            span.append(f(e, c, e[1] - EDGE) / f(e, c, EDGE) - 1)
+    return {k: (min(x), max(x)) for k, x in
+            (("temperature", temp), ("supply", supply), ("both", both), ("gain", gain), ("span", span))}
 
 
 def moves(rows):
@@ -520,6 +539,12 @@ def main(argv=None):
         w = worst(bound)
         print(f"{process}_envelope_margin_mv = {1000 * w['margin']:.0f}")
         print("\n".join(table(process, [w], pass2)))
+        d = drift_summary(pass2, kept)
+        print(f"# {process} kept bands at 0.30 V: temperature " + ", ".join(
+            f"{k} {100 * lo:+.1f} to {100 * hi:+.1f}%" if k != "gain" else f"Kvco/f at 0.5 vdd {lo:.2f} to {hi:.2f} /V"
+            for k, (lo, hi) in d.items()).removeprefix("temperature "))
+        steps = [pass1[e][b] / pass1[e][a] - 1 for e in EXTREMES for a in kept for b in kept if b == a + 1 and a != 15]
+        print(f"# {process} largest step to the next code among kept bands, seam aside: {100 * max(steps):.1f}%")
         rows = with_tracking(rows, pass1, pass2)
         bound = with_tracking(bound, pass1, pass2)
         print(f"# {process} by move: kind, worst margin in mV without tracking / with / with the stored count")

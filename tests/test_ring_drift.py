@@ -323,3 +323,15 @@ def test_moves_by_kind():
     got = rd.moves(rows)
     assert [len(got[k]) for k in ("temperature", "supply", "both")] == [1, 1, 1]
     assert got["both"][0]["at"] == (105, 0.735)
+
+
+def test_drift_summary_known_ratios():
+    speed = {(0, 0.665): 1.0, (0, 0.735): 1.02, (105, 0.665): 1.05, (105, 0.735): 1.08}
+    pass2 = {e: {7: [(v, 5.0 * k * (1 + 0.8 * (v - 0.3))) for v in (0.15, 0.2, 0.3, 0.4, 0.5, 0.6)]}
+             for e, k in speed.items()}
+    d = rd.drift_summary(pass2, [7])
+    assert d["both"] == pytest.approx((0.08, 0.08))
+    assert d["temperature"] == pytest.approx((0.05, 1.08 / 1.02 - 1))
+    assert d["supply"] == pytest.approx((0.02, 1.08 / 1.05 - 1))
+    lo, hi = d["gain"]
+    assert 0.7 < lo < hi < 0.8
