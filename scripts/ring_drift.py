@@ -516,6 +516,8 @@ def main(argv=None):
     args = ap.parse_args(argv)
     if not 1 <= args.jobs <= 2:
         ap.error("--jobs is 1 or 2")
+    # ngspice runs in the work folder, so the deck's raw file needs a path that holds there
+    args.work = args.work.resolve()
     init = args.work / ".spiceinit"
     if args.tables is None and (not init.is_file() or "num_threads=1" not in init.read_text()):
         ap.error(f"{init} must set num_threads=1 and load the bsimcmg osdi")
