@@ -19,7 +19,7 @@ First review
      - A binary search at mid control voltage can keep a band whose centre lies a whole step below the target. At ss the loop would then need vctrl near 0.49 V, outside the window and the pump's matched range. The end bands are never counted.
      - high
      - After the 5-bit search the logic counts the neighbouring band and keeps the count nearer 256; cal_fail is raised when the kept count is more than 6% off.
-     - logic bench, lowest and highest band cases (``logic_bench``); model row ``cold_start`` at 300 and 400 MHz
+     - logic bench, lowest and highest band cases (``logic_bench``); model row ``cold_start`` at 300 and 400 MHz; ``make band-cover``, the RTL search on the ring tables over 4.8 to 6.4 GHz with the count error, across the seam between band 15 and band 16 (datasheet, Band seam)
    * - 2
      - A ring span set from the capacitor spread alone misses the kit's own corner spread of 0.7 to 1.5 times. Band 0 at ff would start near 5.4 GHz and band 15 at ss would stop near 5.4 to 6.3 GHz.
      - high

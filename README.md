@@ -62,7 +62,8 @@ make check
 | `make quad CORNER=tt WIRE=1` | the quad bench at one corner outside the sign-off tool, about 4 CPU minutes |
 | `make monitor CORNER=tt WIRE=1` | the monitor bench at one corner outside the sign-off tool, about 6 CPU minutes; `make monitor-full` runs its whole transistor decks, over 100 CPU minutes |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (doc/crossings.rst) |
-| `make ring-drift` | the ring drift study |
+| `make ring-drift` | the ring drift study, without band tracking and with it, about 20 minutes a wire load on two cores; `make plot-ring-drift` draws doc/ring_drift.png from it |
+| `make band-cover` | the band search (the RTL in Icarus) and the band tracking rule over 4.8 to 6.4 GHz on the ring tables of the last whole `signoff run`, across the seam between band 15 and band 16 |
 | `make plots`, `make plot-phase-noise` | redraw the plots in doc/ from the last whole `signoff run` |
 | `make results-table RUN="..."` | write the datasheet's results table (doc/results.rst) from the last whole `signoff run` |
 
