@@ -337,12 +337,15 @@ def drift_search(path, work, step=GRID):
             # a miss of the search: cal_fail where some band's count lies within the limit less the error
             near = {t: np.abs(counts(mid, t) - TARGET).min() <= TOL - COUNT_ERROR for t in set(fails)}
             missed = [t for t in fails if near[t]]
+            # cal_fail between band 15 and band 16 at mid: the seam's own gap
+            gap = [t for t in fails if min(mid[15], mid[16]) < t < max(mid[15], mid[16])]
             worst = max(abs(r[1] - TARGET) for r in got.values())
             out.append(f"  {process} {rd.extreme_name(*e):>12}: seam 15 to 16 {100 * (mid[16] / mid[15] - 1):+5.1f}% "
                        f"at mid, {len(got)} searches, {len(fails)} cal_fail, {len(missed)} with a band in reach, "
+                       f"{len(gap)} in the seam's gap, "
                        f"largest kept count error {worst}"
                        + (f", cal_fail from {min(fails) / 1e9:.3f} to {max(fails) / 1e9:.3f} GHz" if fails else ""))
-            ok &= not missed
+            ok &= not missed and not gap
     return out, ok
 
 

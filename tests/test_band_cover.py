@@ -210,3 +210,43 @@ def test_bands_in_use_are_those_tracking_reaches():
     assert 15 not in bc.in_use(p, [21, 22])
     # from band 14 up, three codes reach band 17 only, which is slower: band 15 and then nothing
     assert bc.in_use(p, [14]) == [11, 12, 13, 14, 15]
+
+
+def drift_tables(tmp_path, seam):
+    import ring_drift as rd
+    pass1 = {e: {c: f / 1e9 for c, f in enumerate(ranges(5.6e9, seam))} for e in rd.EXTREMES}
+    pass2 = {e: {} for e in rd.EXTREMES}
+    path = tmp_path / "drift.txt"
+    path.write_text("\n".join(rd.dump("ff", pass1, pass2)) + "\n")
+    return path
+
+
+def test_drift_search_at_each_extreme(tmp_path):
+    out, ok = bc.drift_search(drift_tables(tmp_path, 1.08), tmp_path, step=100e6)
+    assert ok and len(out) == 4 and all("+8.0% at mid" in x and " 0 cal_fail" in x for x in out)
+    # an 11% gap: 5.9 GHz reads 243 in band 15 and 269 in band 16, so a count error of 4 sets cal_fail
+    out, ok = bc.drift_search(drift_tables(tmp_path, 1.11), tmp_path, step=100e6)
+    assert not ok and all(" 0 cal_fail" not in x and " 0 in the seam's gap" not in x and "from 5.900 to 5.900 GHz" in x
+                          for x in out)
+
+
+def test_drift_search_flags_a_gap_the_search_cannot_close(tmp_path):
+    # bands 15 and 16 25% apart: targets in the gap fail with no band within reach, in the seam's gap
+    out, ok = bc.drift_search(drift_tables(tmp_path, 1.25), tmp_path, step=100e6)
+    assert not ok and all(" 0 with a band in reach" in x and " 0 in the seam's gap" not in x for x in out)
+    # the same gap between band 17 and band 18 fails with no band in reach, outside the seam
+    import ring_drift as rd
+    mid = np.concatenate([ranges(5.6e9, 1.0)[:18], ranges(5.6e9, 1.0)[18:] * 1.25]) / 1e9
+    path = tmp_path / "drift2.txt"
+    path.write_text("\n".join(rd.dump("ff", {e: dict(enumerate(mid)) for e in rd.EXTREMES},
+                                        {e: {} for e in rd.EXTREMES})) + "\n")
+    out, ok = bc.drift_search(path, tmp_path, step=100e6)
+    assert ok and all(" 0 cal_fail" not in x and " 0 in the seam's gap" in x for x in out)
+
+
+def test_label_names_the_run_point(tmp_path):
+    p = table(4.0e9 * 1.045 ** np.arange(32))
+    assert bc.label(p, tmp_path / "ss_temp_0_wire_1.0" / "indaq_params.txt") == "tt_wire_1"
+    p.corner = "ss"
+    assert bc.label(p, tmp_path / "ss_temp_0_wire_1.0" / "indaq_params.txt") == "ss_temp_0_wire_1"
+    assert bc.label(p, tmp_path / "model" / "indaq_params_tt.txt") == "ss_wire_1"
