@@ -30,6 +30,8 @@ THRESHOLD = 0.25
 REACH = 3
 STEPS = 4
 ROUNDS = STEPS + 2
+# '# ss kept bands ...' and the like: summaries that main prints among the tables
+SUMMARIES = ("kept", "largest", "by")
 
 START = 0.7e-9
 SETTLE = 0.35e-9
@@ -489,6 +491,8 @@ def parse_tables(lines):
         words = head.split()
         if not sep or len(words) < 3 or words[0] not in PROCESSES:
             raise ValueError(f"garbled table line: {line.strip()!r}")
+        if words[1] in SUMMARIES:
+            continue
         pass1, pass2 = got.setdefault(words[0], ({}, {}))
         e = _extreme(words[1])
         if words[2:] == ["f(0.5", "vdd)", "GHz"]:

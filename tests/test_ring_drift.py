@@ -335,3 +335,13 @@ def test_drift_summary_known_ratios():
     assert d["supply"] == pytest.approx((0.02, 1.08 / 1.05 - 1))
     lo, hi = d["gain"]
     assert 0.7 < lo < hi < 0.8
+
+
+def test_summary_lines_among_the_tables_are_read_past():
+    pass1, pass2 = tables()
+    lines = [*rd.dump("ss", pass1, pass2), "# ss kept bands at 0.30 V: temperature +3.3 to +6.0%",
+             "# ss largest step to the next code among kept bands, seam aside: 5.2%",
+             "# ss by move: kind, worst margin in mV without tracking / with / with the stored count"]
+    assert set(rd.parse_tables(lines)) == {"ss"}
+    with pytest.raises(ValueError):
+        rd.parse_tables([*lines, "# ss warm bands: 3"])
