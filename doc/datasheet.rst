@@ -252,7 +252,7 @@ band[4] switches ring_vco between its two current ranges, so the step from band 
      - 112 / 111
      - 56 / 65
 
-The band search and the tracking rule cover the seam at every corner and wire load. At tt the seam lies inside 4.8 to 6.4 GHz, and band 16 runs between bands 14 and 15 at wire = 1, so codes 14 to 17 are not in frequency order there; each range still rises with its code, the neighbour check after the fifth step compares band 15 with band 16, and the steps across the seam are at most 3%. At ss band 16 runs 9 to 13% below band 15 and stays below 4.8 GHz over the whole window, so the search's first count, at band 16, is below 256 for every target and the search stays in the upper range, which covers the span alone. At ff band 16 runs 5 to 11% above band 15, and band 15 already runs above 6.4 GHz at 0.20 V, so the first count is above 256 for every target and the search stays in the lower range. In each case the other side of the seam is never kept, and the tracking rule reaches it from the bands kept only at tt.
+The band search and the tracking rule cover the seam at every corner and wire load. At tt the seam lies inside 4.8 to 6.4 GHz, and band 16 runs between bands 14 and 15 at wire = 1, so codes 14 to 17 are not in frequency order there; each range still rises with its code, the neighbour check after the fifth step compares band 15 with band 16, and the steps across the seam are at most 3%. At ss band 16 runs 9 to 13% below band 15 and stays below 4.8 GHz over the whole window, so the search's first count, at band 16, is below 256 for every target and the search stays in the upper range, which covers the span alone. At ff band 16 runs 5 to 11% above band 15, and band 15 already runs above 6.4 GHz at 0.20 V, so the first count is above 256 for every target and the search stays in the lower range. At ss and ff the other side of the seam is never kept, and the tracking rule does not reach it from the bands kept.
 
 The check, ``make band-cover`` (scripts/band_cover.py), runs rtl/band_search.sv in Icarus (tb/band_cover_tb.sv) on counts from the ring table at 0.5 × vdd, for 321 targets from 4.8 to 6.4 GHz in 5 MHz steps and each of the 729 combinations of −4, 0 and +4 counts on the six counts. No search set cal_fail, the kept count was at most 11 counts from 256 against the 15 that set it, and the kept band's lock point for the target lay inside 0.20 V to vdd − 0.20 V in every search, at least the smallest lock margin above from the nearer edge. For the tracking rule the check takes the bands kept and every band the rule reaches from them in three steps either way. From each, and in each direction, it applies the rule to the mid-control frequencies: up to three codes are counted, and the first beyond the present band becomes the band. It places a trip at 0.25 V or vdd − 0.25 V and finds the new band's lock point at the trip's frequency. A landing beyond the same threshold but inside the window steps again. With exact counts, and with an error of 4 in the gain step's 1024 on each count, every step lands between the two thresholds. The largest band step in use, in the table, is the largest first step with exact counts; the count error does not raise it. At tt, wire = 1 the rule lands on the nearer code rather than the band nearest in frequency in four cases (band 14 up to 15 over band 16, for example), and they land between the thresholds as well.
 

@@ -3,7 +3,7 @@ Ring band drift after calibration
 
 The logic keeps the band whose count at vctrl = 0.5 × vdd is nearest the target, and the loop locks in it. This study keeps that band, moves temperature and supply to another extreme, and finds the vctrl at which the ring reaches the target again. The loop needs that vctrl inside the window of 0.20 V to vdd − 0.20 V, where the pump currents are matched. Where it lies beyond a band-tracking threshold, the study then steps the band by the tracking rule and goes on with the new band.
 
-The result, from the schematic at wire = 1 and wire = 2: without tracking, the kept band loses the window when temperature and supply move together, by up to 69 mV for the three targets and 159 mV for the worst placement of a target in its band, both at ss. With band tracking, every case at every process and wire load ends between the two thresholds, at least 50 mV inside the window, after at most three steps, and no step lands beyond the other threshold. This holds when the rule counts the present band again before it steps. If the rule compares with the present band's count kept from calibration, it fails in 55 cases at wire = 1 and 56 at wire = 2, finding no band or landing beyond the other threshold, and leaves vctrl up to 159 mV outside the window.
+The result, from the schematic at wire = 1 and wire = 2: without tracking, the kept band loses the window when temperature and supply move together, by up to 69 mV for the three targets and 159 mV for the worst placement of a target in its band, both at ss. With band tracking, every case at every process and wire load ends between the two thresholds, at least 50 mV inside the window, after at most four steps, and no step lands beyond the other threshold. This holds when the rule counts the present band again before it steps. If the rule compares with the present band's count kept from calibration, it fails in 55 cases at wire = 1 and 56 at wire = 2, finding no band or landing beyond the other threshold, and leaves vctrl up to 159 mV outside the window.
 
 Method
 ------
