@@ -258,7 +258,7 @@ The check, ``make band-cover`` (scripts/band_cover.py), runs rtl/band_search.sv 
 
 The ring tables are from ``signoff sim signoff/indaq.toml ring --corner C -j 2`` and from the model bench. The model bench ran as ``signoff sim signoff/indaq.toml model --corner C --at wire=W`` at tt, wire = 1 and at ss, both wires. At tt, wire = 2 and at ff it ran outside signoff as ``bench/loop.py --mode model --corner C --wire W``, as ``make model-params`` runs it. All of these ran on the cells of commit a28db12, and the check ran at commit e99200e. The ring bench took 2.6 to 2.9 CPU minutes a corner for both wire loads, the model bench 2.8 to 3.8 a point, and the check about 75 CPU seconds a table.
 
-The same check on the model bench's tables at ss, 0 °C (the crossing kept as own rows) covers the seam as well. At ss, 0 °C with the passives at 0.8 the search stays in the lower range (bands 3 to 13) and covers it. There the tracking rule reaches band 15 from band 13, but going up from band 15 it finds no faster code within three: bands 16 to 19 all run slower than band 15, and the first faster code is band 20 at wire = 1 and band 19 at wire = 2. Counting up to five codes covers that crossing too (``scripts/band_cover.py --reach 5``).
+The signoff sim runs of the model bench at ss also ran the points of the project's own crossing rows, ss at 0 °C with and without the passives at 0.8; with ``--at wire=2`` they ran at wire = 2 as well. The same check on their tables covers the seam at ss, 0 °C. At ss, 0 °C with the passives at 0.8 the search stays in the lower range (bands 3 to 13) and covers it. There the tracking rule reaches band 15 from band 13, but going up from band 15 it finds no faster code within three: bands 16 to 19 all run slower than band 15, and the first faster code is band 20 at wire = 1 and band 19 at wire = 2. Counting up to five codes covers that crossing too (``scripts/band_cover.py --reach 5``).
 
 The ring drift note runs the same search at each temperature and supply extreme of the three processes. No target between band 15 and band 16 sets cal_fail there. It also gives the drift study with band tracking.
 

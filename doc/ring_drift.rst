@@ -197,7 +197,7 @@ Without tracking, the three targets fall at different places in their bands at e
 The seam at the extremes
 ------------------------
 
-The step from band 15 to band 16 at 0.5 × vdd moves with temperature and supply as well as with the process: −4.8 to −1.3% at tt, −11.4 to −8.0% at ss and +2.6 to +6.9% at ff at wire = 1, and −2.7 to +1.1%, −9.2 to −5.7% and +5.1 to +9.5% at wire = 2. ``scripts/band_cover.py --drift`` runs rtl/band_search.sv in Icarus on each extreme's pass-1 frequencies, for targets from 4.8 to 6.4 GHz in 10 MHz steps, with each of the 729 combinations of −4, 0 and +4 counts on the six counts. At no extreme did a target between band 15 and band 16 set cal_fail, and no search set cal_fail where a band lay within 11 counts of 256. Apart from the case below, the kept count was at most 11 counts from 256.
+The step from band 15 to band 16 at 0.5 × vdd moves with temperature and supply as well as with the process: −4.8 to −1.3% at tt, −11.4 to −8.0% at ss and +2.6 to +6.9% at ff at wire = 1, and −2.7 to +1.1%, −9.2 to −5.7% and +5.1 to +9.5% at wire = 2. ``scripts/band_cover.py --drift`` (commit a046dde, on the tables of the run above) runs rtl/band_search.sv in Icarus on each extreme's pass-1 frequencies, for targets from 4.8 to 6.4 GHz in 10 MHz steps, with each of the 729 combinations of −4, 0 and +4 counts on the six counts. At no extreme did a target between band 15 and band 16 set cal_fail, and no search set cal_fail where a band lay within 11 counts of 256. Apart from the case below, the kept count was at most 11 counts from 256.
 
 The one exception is not the seam. At ff, 105 °C and 0.735 V, band 0 runs at 5.07 GHz at 0.5 × vdd (wire = 1; 5.05 GHz at wire = 2), 5.6% above 4.8 GHz. Targets from 4.80 to 4.84 GHz (4.82 at wire = 2) then set cal_fail when the count error is +2 or more (+3 at wire = 2). Band 0 would lock 4.8 GHz at 0.29 V, inside the window. The check took 4.2 CPU minutes a wire load.
 
