@@ -136,7 +136,7 @@ The revision moved the closed loop in CI to the split run of the specification, 
      - Band tracking as the revision planned it, with thresholds at 0.3 and 0.7 of vdd, trips on the window's edges at ss: 0.1995 and 0.4655 V at 0.665 V. A 3σ comparator offset of 38 mV puts the low trip at 0.16 V, below the pump's matched range. Neither the monitor's ladder nor the filter's taps gives a threshold while locked.
      - medium
      - Not built in this change. An always-on window reference at about 0.25 V and vdd − 0.25 V, inside the window by the 3σ offset and a margin; the largest band step in use, about 80 mV of vctrl at ss, must land between the two thresholds.
-     - pending: ``ring_band_tracking``; once built, the logic bench's band-tracking case, the window detector's bench and a rerun of the ring drift study
+     - pending: ``ring_band_tracking``; once built, the logic bench's band-tracking case and the window detector's bench; the ring drift study, rerun with the tracking rule, and ``make band-cover`` give the largest band step in use at each corner (ring drift note; datasheet, Band seam)
 
 Findings from the quadrature, monitor and noise benches
 -------------------------------------------------------
