@@ -19,7 +19,7 @@ First review
      - A binary search at mid control voltage can keep a band whose centre lies a whole step below the target. At ss the loop would then need vctrl near 0.49 V, outside the window and the pump's matched range. The end bands are never counted.
      - high
      - After the 5-bit search the logic counts the neighbouring band and keeps the count nearer 256; cal_fail is raised when the kept count is more than 6% off.
-     - logic bench, lowest and highest band cases (``logic_bench``); model row ``cold_start`` at 300 and 400 MHz
+     - logic bench, lowest and highest band cases (``logic_bench``); model row ``cold_start`` at 300 and 400 MHz; ``make band-cover``, the RTL search on the ring tables over 4.8 to 6.4 GHz with the count error, across the seam between band 15 and band 16 (datasheet, Band seam)
    * - 2
      - A ring span set from the capacitor spread alone misses the kit's own corner spread of 0.7 to 1.5 times. Band 0 at ff would start near 5.4 GHz and band 15 at ss would stop near 5.4 to 6.3 GHz.
      - high
@@ -136,7 +136,7 @@ The revision moved the closed loop in CI to the split run of the specification, 
      - Band tracking as the revision planned it, with thresholds at 0.3 and 0.7 of vdd, trips on the window's edges at ss: 0.1995 and 0.4655 V at 0.665 V. A 3σ comparator offset of 38 mV puts the low trip at 0.16 V, below the pump's matched range. Neither the monitor's ladder nor the filter's taps gives a threshold while locked.
      - medium
      - vc_window: a ladder at 0.35 and 0.65 × vdd, always on while en is high, and two comparators with vctrl on the diode side of their mirrors. Under 30 mismatch seeds the thresholds lie 18.7 mV or more inside the window beyond their 3σ spread, 176 mV or more apart against a band step of 150 mV, and disturb vctrl by under 3 µV (the datasheet's vctrl window detector). The logic's band tracking is not built in this change.
-     - own rows ``window_low``, ``window_high``, ``window_gap`` and ``window_kick`` (window bench, every corner and wire load); the logic bench's drift case with the model's detector; pending: ``ring_band_tracking``
+     - own rows ``window_low``, ``window_high``, ``window_gap`` and ``window_kick`` (window bench, every corner and wire load); the logic bench's drift case with the model's detector; the ring drift study, rerun with the tracking rule, and ``make band-cover`` give the largest band step in use at each corner (ring drift note; datasheet, Band seam)
 
 Findings from the quadrature, monitor and noise benches
 -------------------------------------------------------

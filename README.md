@@ -64,7 +64,8 @@ make check
 | `make monitor CORNER=tt WIRE=1` | the monitor bench at one corner outside the sign-off tool, about 4 CPU minutes; `make monitor-full` runs its whole transistor decks, about 75 CPU minutes at tt, and `make monitor-agreement` writes the two side by side into doc/monitor_agreement.rst |
 | `make monitor-settle` | quad_monitor's filter settling after a select step at tt, ss and ff and both wire loads, against mon_seq's settle |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (doc/crossings.rst) |
-| `make ring-drift` | the ring drift study |
+| `make ring-drift` | the ring drift study, without band tracking and with it, about 20 minutes a wire load on two cores; `make plot-ring-drift` draws doc/ring_drift.png from it |
+| `make band-cover` | the band search (the RTL in Icarus) and the band tracking rule over 4.8 to 6.4 GHz on the ring tables of the last whole `signoff run`, across the seam between band 15 and band 16 |
 | `make plots`, `make plot-phase-noise` | redraw the plots in doc/ from the last whole `signoff run` |
 | `make results-table RUN="..."` | write the datasheet's results table (doc/results.rst) from the last whole `signoff run` |
 
