@@ -55,8 +55,9 @@ module ctrl_seq (
   localparam logic [11:0] D_MIN = 12'd134;
   // 64 reference cycles of 16 ring periods
   localparam logic [11:0] MID_TARGET = 12'd1024;
-  // codes counted a step; band 16 runs 10% below band 15 at ss
-  localparam logic [1:0] TRK_REACH = 2'd3;
+  // codes counted a step: from band 15 at ss, 0 C with the passives at 0.8 the first
+  // faster code is band 19 or 20
+  localparam logic [2:0] TRK_REACH = 3'd5;
 
   localparam logic [1:0] TAP_LO  = 2'b00;
   localparam logic [1:0] TAP_MID = 2'b01;
@@ -89,7 +90,7 @@ module ctrl_seq (
   logic        want, want_up;
   logic        trk_own;
   logic [4:0]  trk_band, trk_home;
-  logic [1:0]  trk_tries;
+  logic [2:0]  trk_tries;
   logic        cand_beyond, cand_end, at_end;
 
   assign band = trk_own ? trk_band : bs_band;
@@ -244,7 +245,7 @@ module ctrl_seq (
       if (state == TRK_PRES && state_next == TRK_CAND) begin
         count_mid <= fc_count;
         trk_band  <= trk_dir ? trk_band + 5'd1 : trk_band - 5'd1;
-        trk_tries <= 2'd1;
+        trk_tries <= 3'd1;
       end
       // the first code beyond the present band in the wanted direction becomes the band
       if (state == TRK_CAND && state_next == GAIN_TAP) begin
@@ -259,7 +260,7 @@ module ctrl_seq (
       end
       if (state == TRK_CAND && state_next == TRK_CAND && fc_done) begin
         trk_band  <= trk_dir ? trk_band + 5'd1 : trk_band - 5'd1;
-        trk_tries <= trk_tries + 2'd1;
+        trk_tries <= trk_tries + 3'd1;
         fc_start  <= 1'b1;
       end
 

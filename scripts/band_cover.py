@@ -31,7 +31,7 @@ SPAN = (4.8e9, 6.4e9)
 GRID = 5e6
 EDGE = 0.20
 THRESHOLD = 0.25
-REACH = 3
+REACH = 5
 # tracking compares the gain step's mid counts, 64 reference cycles of 16 ring periods
 TRACK_COUNTS = 1024
 # a drift of 11% after lock is two to three band steps

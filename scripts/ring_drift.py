@@ -27,7 +27,7 @@ CODES = 32
 COUNT_ERROR = 4 / 256
 # band tracking: window detector thresholds, codes counted a step, steps at one frequency
 THRESHOLD = 0.25
-REACH = 3
+REACH = 5
 STEPS = 4
 ROUNDS = STEPS + 2
 # '# ss kept bands ...' and the like: summaries that main prints among the tables

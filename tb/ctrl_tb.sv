@@ -400,12 +400,28 @@ module ctrl_tb;
     vc_low = 1'b0;
 
     cases++;
-    // no faster code within three: the band stays and STATUS flags it
-    seam = 0.88 / band_step;
+    // a seam that only the fifth code clears, opened after lock so that the search keeps band 20
+    seam = 1.0;
+    cold_start(20);
+    wait_lock(2000, got);
+    apb_read(4'h4, r);
+    check($sformatf("wide seam: locks in band %0d, 20 due", r), got && r == 8'd20);
+    seam = 0.85 / band_step;
+    vc_high = 1'b1;
+    track_step(got, t0);
+    apb_read(4'h4, r);
+    check($sformatf("wide seam, vctrl high: steps to band %0d, the fifth code 25 due, relocks after %0d cycles", r, t0),
+          got && r == 8'd25);
+    vc_high = 1'b0;
+
+    cases++;
+    // no faster code within five: the band stays and STATUS flags it
+    seam = 1.0;
     cold_start(20);
     wait_lock(2000, got);
     apb_read(4'h4, r);
     check($sformatf("deep seam: locks in band %0d, 20 due", r), got && r == 8'd20);
+    seam = 0.78 / band_step;
     vc_high = 1'b1;
     track_step(got, t0);
     apb_read(4'h4, r);
