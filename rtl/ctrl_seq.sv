@@ -84,6 +84,7 @@ module ctrl_seq (
   logic [11:0] count_mid;
   logic [11:0] d_half;
   logic [11:0] d_now;
+  logic        bs_edge, edge_miss, edge_chk;
   logic [9:0]  trk_timer;
   logic        seen_low, seen_high;
   logic        rd_low, rd_high;
@@ -105,6 +106,10 @@ module ctrl_seq (
   assign cand_beyond = trk_dir ? fc_count > count_mid : fc_count < count_mid;
   assign cand_end    = trk_tries == TRK_REACH || (trk_dir ? trk_band == 5'd31 : trk_band == 5'd0);
 
+  // an end band off target on the side of its half window: the gain tap's count decides
+  assign bs_edge   = (bs_band == 5'd0 && bs_count > BAND_TARGET) || (bs_band == 5'd31 && bs_count < BAND_TARGET);
+  assign edge_miss = gain_low ? fc_count > MID_TARGET : fc_count < MID_TARGET;
+
   assign d_half = gain_low ? (count_mid > fc_count ? count_mid - fc_count : '0)
                            : (fc_count > count_mid ? fc_count - count_mid : '0);
   assign d_now  = d_half[11] ? 12'hfff : {d_half[10:0], 1'b0};
@@ -121,10 +126,10 @@ module ctrl_seq (
       case (state)
         IDLE:     ;
         BIAS:     if (timer == '0) state_next = BAND;
-        BAND:     if (bs_done && bs_fail) state_next = FAIL;
+        BAND:     if (bs_done && bs_fail && !bs_edge) state_next = FAIL;
                   else if (bs_done) state_next = GAIN_MID;
         GAIN_MID: if (fc_done) state_next = GAIN_TAP;
-        GAIN_TAP: if (fc_done && d_now < D_MIN) state_next = FAIL;
+        GAIN_TAP: if (fc_done && (d_now < D_MIN || (edge_chk && edge_miss))) state_next = FAIL;
                   else if (fc_done) state_next = GAIN_RET;
         GAIN_RET: if (timer == '0 && icp_done) state_next = CLOSE;
         CLOSE:    state_next = ACQUIRE;
@@ -148,6 +153,7 @@ module ctrl_seq (
       count_mid   <= '0;
       gain_d      <= '0;
       gain_low    <= 1'b0;
+      edge_chk    <= 1'b0;
       en          <= 1'b0;
       pre         <= 1'b1;
       pre_sel     <= TAP_MID;
@@ -219,6 +225,8 @@ module ctrl_seq (
       end
       // lock point below mid: the kept band's mid count is above target
       if (state == BAND && state_next == GAIN_MID) gain_low <= bs_count > BAND_TARGET;
+      if (state == BAND && state_next == GAIN_MID) edge_chk <= bs_fail;
+      if (state == CLOSE) edge_chk <= 1'b0;
       if (state == GAIN_MID && fc_done) count_mid <= fc_count;
       if (state == GAIN_TAP && fc_done) gain_d <= d_now;
 

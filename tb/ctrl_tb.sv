@@ -354,6 +354,19 @@ module ctrl_tb;
     ring_f0 = 3.0e9;
 
     cases++;
+    // band 0 8% fast at mid but reaching 4.8 GHz above the lower tap: no cal_fail, and lock
+    ring_f0 = 4.8e9 * 1.08;
+    cold_start(0);
+    wait_lock(2000, got);
+    apb_read(4'h4, r);
+    check($sformatf("band 0 8%% fast: locks in band %0d, 0 due, cal_fail %0b", r, cal_fail), got && r == 8'd0 && !cal_fail);
+    ring_f0 = 4.8e9 * 1.12;
+    cold_start(0);
+    wait_ref(800);
+    check("band 0 12% fast, beyond the lower tap: cal_fail, no lock", cal_fail && !lock);
+    ring_f0 = 3.0e9;
+
+    cases++;
     kv_rel = 0.2;
     cold_start(20);
     wait_ref(600);
