@@ -908,9 +908,13 @@ def run(args):
     every = cal.operating_points(p, delay, both=True)
     for pt in every:
         note(f"fref {pt.fref / 1e6:.0f} MHz band {pt.band:2d}: vctrl {pt.vctrl:.3f} V, kvco "
-             f"{pt.kvco / 1e9:.2f} GHz/V, D {pt.d} ({'lower' if pt.low else 'upper'} half), icp {pt.icp:2d} "
+             f"{pt.kvco / 1e9:.2f} GHz/V, D {pt.d} ({'lower' if pt.low else 'upper'} half, corrected {pt.d_eff}), "
+             f"gain against the count's {cal.secant_ratio(p, pt):.3f}, icp {pt.icp:2d} "
              f"({pt.icp_a * 1e6:.1f} uA), crossover "
              f"{pt.fc / 1e6:.1f} MHz, bandwidth {pt.bw / 1e6:.1f} MHz, margin {pt.pm:.1f} deg")
+    ratios = [cal.secant_ratio(p, pt) for pt in every]
+    note(f"gain at the lock point against the gain that the corrected count stands for: {min(ratios):.3f} to "
+         f"{max(ratios):.3f}")
     p.pump_charge = pump_charge(mb, points, band, vctrl)
     write(path, p, bench.corner, bench.wire)
     low_d = sorted({(pt.band, int(pt.fref / 1e6)) for pt in every if pt.d < cal.D_MIN})

@@ -11,6 +11,8 @@ ICP_BASE = 16
 GAIN_CYCLES = 64
 BAND_CYCLES = 16
 BAND_TARGET = 256
+# the gain step's count at mid control over its 64-cycle window, on target
+MID_TARGET = 1024
 TAP_LOW, TAP_MID, TAP_HIGH = 0.3, 0.5, 0.7
 # K / (D * fref_mhz) = 16 + icp puts R icp kvco at 2 pi N 16.3 MHz (indaq_ctrl's icp_calc)
 K_ICP = 1957700
@@ -76,6 +78,26 @@ def gain_count(params, band, fref, low=None):
     return min(D_FULL, 2 * max(0, half))
 
 
+def corrected_gain(d, mid, low):
+    """gain_corr: on the lower half, d + d/4 - (mid - 1024), d/4 rounding down, clamped to 0..4095.
+
+    With x = (mid - 1024) / (d / 2), the predicted lock point's distance below mid in half windows, the ring's gain
+    there is taken as (1.25 - 0.5 x) times the lower half's secant, one shape for every corner. The upper half passes.
+    """
+    if not low:
+        return d
+    e = mid - MID_TARGET
+    return min(D_FULL, max(0, d + (d >> 2) - e))
+
+
+def secant_ratio(params, point):
+    """The ring's gain at the lock point against the gain that the corrected count stands for."""
+    if point.d_eff <= 0:
+        raise ValueError(f"band {point.band}: corrected gain count {point.d_eff} stands for no gain")
+    span = (TAP_MID - TAP_LOW) * params.vdd
+    return point.kvco / (point.d_eff / 2 * point.fref / GAIN_CYCLES / span)
+
+
 def _local(params, band, vctrl):
     """Frequency and slope at vctrl from the quadratic through the three nearest grid points."""
     grid = params.ring_vctrl
@@ -111,6 +133,7 @@ class Point:
     vctrl: float
     kvco: float
     d: int
+    d_eff: int
     low: bool
     icp: int
     icp_a: float
@@ -135,13 +158,15 @@ def operating_points(params, delay, references=REFERENCES_MHZ, both=False):
             if v is None or not v_low <= v <= v_high:
                 continue
             _, kvco = _local(params, band, v)
+            mid = ring_count(params, band, TAP_MID * params.vdd, fref)
             for low in halves(params, band, fref) if both else (lower_half(params, band, fref),):
                 d = gain_count(params, band, fref, low)
-                icp = icp_code(d, code)
+                d_eff = corrected_gain(d, mid, low)
+                icp = icp_code(d_eff, code)
                 up, dn = params.pump(icp, v)
                 loop = Loop(r=params.filter_r, c1=params.filter_c1, c2=params.filter_c2, icp=(up + dn) / 2,
                             kvco=kvco, n=RATIO, fref=fref, delay=delay)
-                out.append(Point(band=band, fref=fref, vctrl=v, kvco=kvco, d=d, low=low, icp=icp,
+                out.append(Point(band=band, fref=fref, vctrl=v, kvco=kvco, d=d, d_eff=d_eff, low=low, icp=icp,
                                  icp_a=(up + dn) / 2, loop=loop, bw=bandwidth(loop), fc=crossover(loop),
                                  pm=phase_margin(loop)))
     return out

@@ -42,6 +42,7 @@ module ctrl_seq (
   output logic        icp_start,
   output logic        lock_enable,
   output logic [11:0] gain_d,
+  output logic [11:0] gain_eff,
   output logic        gain_low
 );
 
@@ -83,6 +84,7 @@ module ctrl_seq (
   logic [11:0] count_mid;
   logic [11:0] d_half;
   logic [11:0] d_now;
+  logic [11:0] d_eff;
   logic [9:0]  trk_timer;
   logic        seen_low, seen_high;
   logic        rd_low, rd_high;
@@ -107,6 +109,8 @@ module ctrl_seq (
   assign d_half = gain_low ? (count_mid > fc_count ? count_mid - fc_count : '0)
                            : (fc_count > count_mid ? fc_count - count_mid : '0);
   assign d_now  = d_half[11] ? 12'hfff : {d_half[10:0], 1'b0};
+
+  gain_corr u_corr (.d(d_now), .mid(count_mid), .low(gain_low), .d_eff);
 
   always_comb begin
     state_next = state;
@@ -146,6 +150,7 @@ module ctrl_seq (
       timer       <= '0;
       count_mid   <= '0;
       gain_d      <= '0;
+      gain_eff    <= '0;
       gain_low    <= 1'b0;
       en          <= 1'b0;
       pre         <= 1'b1;
@@ -219,7 +224,10 @@ module ctrl_seq (
       // lock point below mid: the kept band's mid count is above target
       if (state == BAND && state_next == GAIN_MID) gain_low <= bs_count > BAND_TARGET;
       if (state == GAIN_MID && fc_done) count_mid <= fc_count;
-      if (state == GAIN_TAP && fc_done) gain_d <= d_now;
+      if (state == GAIN_TAP && fc_done) begin
+        gain_d   <= d_now;
+        gain_eff <= d_eff;
+      end
 
       trk_timer <= state == LOCKED ? trk_timer + 10'd1 : '0;
       if (state != LOCKED || (trk_timer == '1 && !rd_low && !rd_high)) begin

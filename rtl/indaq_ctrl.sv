@@ -43,7 +43,7 @@ module indaq_ctrl (
   logic        bs_init, bs_advance, bs_last, bs_done, bs_fail;
   logic [11:0] band_count;
   logic        icp_start, icp_done;
-  logic [11:0] gain_d;
+  logic [11:0] gain_d, gain_eff;
   logic        gain_low;
   logic        lock_enable;
   logic        mon_busy, st_pass, st_fail;
@@ -79,7 +79,7 @@ module indaq_ctrl (
     .bs_band, .trk_en, .vc_low(vc_low_s), .vc_high(vc_high_s), .band, .trk_steps, .trk_dir, .trk_stuck,
     .state_code, .busy(cal_busy), .en, .pre(pre_q), .pre_sel, .pfd_en(pfd_en_q), .cal_fail, .wd_ack,
     .fc_start, .fc_abort, .fc_long, .fc_settle, .bs_init, .bs_advance, .icp_start,
-    .lock_enable, .gain_d, .gain_low
+    .lock_enable, .gain_d, .gain_eff, .gain_low
   );
 
   freq_count u_count (
@@ -96,7 +96,7 @@ module indaq_ctrl (
 
   icp_calc u_icp (
     .clk(ref_clk), .rst_n(rst_ref_n),
-    .start(icp_start), .d(gain_d), .fref_code, .done(icp_done), .icp
+    .start(icp_start), .d(gain_eff), .fref_code, .done(icp_done), .icp
   );
 
   clk_watch u_watch (

@@ -194,6 +194,14 @@ module ctrl_tb;
     return best;
   endfunction
 
+  // gain_corr: the lower half's count corrected by the predicted lock point
+  function automatic int corrected(input int d, input int mid, input bit low);
+    int e, v;
+    e = mid - 1024;
+    v = d + (d >>> 2) - e;
+    return !low ? d : v < 0 ? 0 : v > 4095 ? 4095 : v;
+  endfunction
+
   function automatic int icp_rule(input int d, input int code);
     longint p, q;
     p = longint'(d) * (300 + 5 * code);
@@ -204,7 +212,7 @@ module ctrl_tb;
   // read back the calibration and check it against the ring model
   task automatic check_calibration(input string name, input int code);
     logic [7:0] lo, hi, st;
-    int d, count, b;
+    int d, d_eff, count, b;
     bit low;
     real d_model;
     b = best_band();
@@ -225,8 +233,11 @@ module ctrl_tb;
     // twice the difference over the half window that holds the lock point
     d_model = 128.0 * (low ? ring_hz(b, 0.5) - ring_hz(b, 0.3) : ring_hz(b, 0.7) - ring_hz(b, 0.5)) / fref;
     check($sformatf("%s: gain count %0d, model %0.1f", name, d, d_model), (d - d_model) ** 2 <= 64.0);
+    // the mid count is not a register; the bench reads it inside the logic
+    d_eff = corrected(d, dut.u_seq.count_mid, low);
     apb_read(4'h5, lo);
-    check($sformatf("%s: icp %0d, rule %0d", name, lo, icp_rule(d, code)), lo == icp_rule(d, code) && icp == lo);
+    check($sformatf("%s: icp %0d, rule %0d (D %0d corrected to %0d)", name, lo, icp_rule(d_eff, code), d, d_eff),
+          lo == icp_rule(d_eff, code) && icp == lo);
     apb_read(4'h2, st);
     check($sformatf("%s: status 0x%02h locked, no cal_fail", name, st), st[1:0] == 2'b01 && lock && !cal_fail);
   endtask

@@ -114,10 +114,16 @@ def test_operating_points_hold_the_crossover():
         assert 0.2 <= pt.vctrl <= 0.5
         assert p.ring(pt.band, pt.vctrl) == pytest.approx(16 * pt.fref, rel=1e-3)
         assert pt.icp_a == pytest.approx((16 + pt.icp) * 1e-6, rel=1e-9)
-        # the rule aims R icp kvco at 2 pi N 16.3 MHz, within the icp step and count
+        # the rule aims R icp kvco at 2 pi N 16.3 MHz, within the icp step and count; on the lower half the
+        # correction expects the V-to-I's curve, which this straight band lacks, and aims by its own shape
         target = 2 * math.pi * 16 * cal.CROSSOVER / (15e3 * pt.kvco)
-        assert pt.icp_a / target == pytest.approx(1, abs=0.08) or pt.icp in (0, 31)
+        aim = 1.0
+        if pt.low:
+            x = (cal.ring_count(p, pt.band, 0.35, pt.fref) - cal.MID_TARGET) / (pt.d / 2)
+            aim = 1 / (1.25 - 0.5 * x)
+        assert pt.icp_a / target == pytest.approx(aim, abs=0.08) or pt.icp in (0, 31)
         assert pt.bw == pytest.approx(tr.bandwidth(pt.loop))
+    assert {pt.low for pt in points} == {True, False}
     bands_400 = sorted(pt.band for pt in points if pt.fref == 400e6)
     assert bands_400 == list(range(bands_400[0], bands_400[-1] + 1)) and len(bands_400) >= 3
 
@@ -154,3 +160,47 @@ def test_operating_points_with_both_halves_add_points_only_at_the_threshold():
     for pt in both:
         if (pt.band, pt.fref) not in {(q.band, q.fref) for q in one if q.low == pt.low}:
             assert cal.band_count(p, pt.band, pt.fref) in (256, 257)
+
+
+@pytest.mark.parametrize("d, mid, low, want", [
+    (200, 1024, True, 250), (200, 1124, True, 150), (200, 974, True, 300), (201, 1024, True, 251),
+    (200, 1124, False, 200), (176, 1100, True, 144), (100, 2000, True, 0), (4095, 0, True, 4095), (0, 1024, False, 0)])
+def test_corrected_gain(d, mid, low, want):
+    assert cal.corrected_gain(d, mid, low) == want
+
+
+def test_corrected_gain_follows_the_lock_point():
+    # a lock point further below mid (larger mid count) is on the flatter part: a smaller count, more pump current
+    counts = [cal.corrected_gain(200, mid, True) for mid in (1000, 1050, 1100, 1050, 1000)]
+    assert counts == [274, 224, 174, 224, 274]
+    assert cal.icp_code(counts[2], 20) > cal.icp_code(counts[0], 20)
+
+
+def test_secant_ratio_of_a_linear_band():
+    p = table()
+    fref = 400e6
+    points = [pt for pt in cal.operating_points(p, 150e-12, references=(400,)) if not pt.low]
+    assert points
+    for pt in points:
+        # on the upper half the count passes, and a straight band's gain equals its secant within the count's step
+        assert pt.d_eff == pt.d
+        assert cal.secant_ratio(p, pt) == pytest.approx(1.0, abs=0.02)
+    half = points[0]
+    # twice the count stands for twice the gain: the ratio halves
+    doubled = cal.Point(**{**half.__dict__, "d_eff": 2 * half.d_eff})
+    assert cal.secant_ratio(p, doubled) == pytest.approx(cal.secant_ratio(p, half) / 2)
+    with pytest.raises(ValueError):
+        cal.secant_ratio(p, cal.Point(**{**half.__dict__, "d_eff": 0}))
+
+
+def test_correction_meets_the_curve_it_expects():
+    # the gain falls by 0.4 of its mid value from mid to 0.3 vdd, near the curve that the correction's shape assumes;
+    # the count's offset reads the lock point's distance 1.25 x - 0.25 x^2, so the shape is met within 4%
+    p = table(kvco=3.0e9, curve=3.0e9 * 0.2 / 0.14)
+    points = [pt for pt in cal.operating_points(p, 150e-12, both=True) if pt.low]
+    assert len(points) >= 5 and max(pt.vctrl for pt in points) - min(pt.vctrl for pt in points) > 0.08
+    for pt in points:
+        assert cal.secant_ratio(p, pt) == pytest.approx(1.0, abs=0.05)
+        # against the bare half's secant the gain runs from 1.25 near mid to 0.75 at 0.3 vdd
+        raw = pt.kvco / (pt.d / 2 * pt.fref / cal.GAIN_CYCLES / (0.2 * p.vdd))
+        assert raw == pytest.approx(1.25 - 0.5 * (0.35 - pt.vctrl) / 0.14, abs=0.03)

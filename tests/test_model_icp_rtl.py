@@ -56,15 +56,18 @@ def test_gain_step_matches_the_rtl(tmp_path, mhz, offset, low):
     fref = mhz * 1e6
     p = curved_table(16 * fref, offset)
     done = run_gain_step(tmp_path, p, code)
-    found = re.search(r"(?m)^gain (\d+) (\d+) ([01]) (\d+) (\d+)$", done.stdout)
+    found = re.search(r"(?m)^gain (\d+) (\d+) ([01]) (\d+) (\d+) (\d+)$", done.stdout)
     assert done.returncode == 0 and found, done.stdout + done.stderr
-    band, count, rtl_low, d, icp = map(int, found.groups())
+    band, count, rtl_low, d, icp, mid = map(int, found.groups())
     assert band == 12
     assert abs(count - cal.band_count(p, band, fref)) <= 1
+    assert abs(mid - cal.ring_count(p, band, cal.TAP_MID * p.vdd, fref)) <= 1
     assert bool(rtl_low) == low == cal.lower_half(p, band, fref)
     # the halves differ by 40%, so a swapped half or a missing factor of 2 is far outside the count's step
     assert abs(d - cal.gain_count(p, band, fref)) <= 4
-    assert icp == cal.icp_code(d, code)
+    assert icp == cal.icp_code(cal.corrected_gain(d, mid, bool(rtl_low)), code)
+    # the lower half's correction moves icp here: a pump set from the bare count fails the line above
+    assert (icp != cal.icp_code(d, code)) == low
 
 
 def test_gain_step_bench_refuses_a_short_table(tmp_path):
@@ -73,3 +76,18 @@ def test_gain_step_bench_refuses_a_short_table(tmp_path):
     done = run_gain_step(tmp_path, p, 20)
     assert "table line 21 unread" in done.stdout + done.stderr
     assert not re.search(r"(?m)^gain ", done.stdout)
+
+
+def test_gain_correction_matches_the_rtl(tmp_path):
+    sim = tmp_path / "corr.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(sim), str(ROOT / "rtl" / "gain_corr.sv"),
+                    str(ROOT / "tests" / "cases" / "gain_corr_tb.sv")], check=True, capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-n", str(sim)], check=True, capture_output=True, text=True, timeout=60)
+    assert re.search(r"(?m)^end$", done.stdout), done.stdout
+    cases = [tuple(map(int, m)) for m in re.findall(r"(?m)^corr (\d+) (\d+) ([01]) (\d+)$", done.stdout)]
+    assert len(cases) == 9 * 10 * 2
+    wrong = [c for c in cases if c[3] != cal.corrected_gain(c[0], c[1], bool(c[2]))]
+    assert not wrong, wrong
+    # both clamps and the pass-through of the upper half are among the cases
+    assert any(c[2] and c[3] == 0 for c in cases) and any(c[2] and c[3] == 4095 for c in cases)
+    assert all(c[3] == c[0] for c in cases if not c[2])

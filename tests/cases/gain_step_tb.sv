@@ -88,7 +88,8 @@ module gain_step_tb;
         apb(1'b0, 4'h8, 8'h00, g_lo);
         apb(1'b0, 4'h9, 8'h00, g_hi);
         apb(1'b0, 4'h5, 8'h00, i);
-        $display("gain %0d %0d %0d %0d %0d", b, {c_hi[3:0], c_lo}, g_hi[7], {g_hi[3:0], g_lo}, i);
+        // the mid count is no register; read inside the logic
+        $display("gain %0d %0d %0d %0d %0d %0d", b, {c_hi[3:0], c_lo}, g_hi[7], {g_hi[3:0], g_lo}, i, dut.u_seq.count_mid);
         $finish;
       end
     end
