@@ -213,8 +213,10 @@ Calibration rules
      - the lower half (0.3 to 0.5 × vdd) when the kept band's count over 16 cycles at mid control is above 256, otherwise the upper half (0.5 to 0.7 × vdd)
    * - gain failure
      - cal_fail when D < 134, where D is twice the count difference over the half window, a gain below 0.49 per volt of Kvco/f on that half; a count of the wrong sign gives D = 0
+   * - gain correction
+     - on the lower half, D_eff = D + floor(D/4) − (M − 1024), M the count over 64 cycles at mid control, clamped to 0 to 4095, which scales D by 1.25 − 0.5 x where x = (M − 1024)/(D/2) is the predicted lock point's distance below mid in half windows; on the upper half D_eff = D; registered with D at the end of the tap count
    * - icp
-     - with P = D × (300 + 5 × fref_code), 16 + icp = floor((2 × 1957700 + P) / (2 × P)), that is K / P rounded half up with K = 1.9577e6, which aims the crossover at 16.3 MHz, then icp clamped to 0 to 31; exact integer arithmetic, a restoring divider of 7 quotient bits
+     - with P = D_eff × (300 + 5 × fref_code), 16 + icp = floor((2 × 1957700 + P) / (2 × P)), that is K / P rounded half up with K = 1.9577e6, which aims the crossover at 16.3 MHz, then icp clamped to 0 to 31; exact integer arithmetic, a restoring divider of 7 quotient bits
    * - lock
      - set after four 16-cycle windows in a row of exactly 64 clk periods; then the difference between clk periods and four per reference cycle is accumulated, never cleared while locked, and lock drops when it reaches +2 or −2; the windows start again
    * - watchdog
@@ -545,8 +547,10 @@ For each reference from 300 to 400 MHz in 25 MHz steps and each band whose lock 
      - f_b(v_L) = 16 × fref; Kvco is the slope there, from the quadratic through the three nearest table points
    * - gain count
      - D = 2 (c(0.5) − c(0.3)) when floor(16 f_b(0.5 vdd) / fref) > 256, otherwise D = 2 (c(0.7) − c(0.5)), with c(x) = floor(64 f_b(x vdd) / fref); f_b is linear between table points
+   * - corrected count
+     - D_eff = D + floor(D/4) − (c(0.5) − 1024) on the lower half, clamped to 0 to 4095; D_eff = D on the upper half
    * - pump code
-     - 16 + icp = floor((2K + P) / (2P)), P = D × fref_MHz, K = 1,957,700, clamped to icp 0 to 31 (the logic's rule, held to the RTL by a test)
+     - 16 + icp = floor((2K + P) / (2P)), P = D_eff × fref_MHz, K = 1,957,700, clamped to icp 0 to 31 (the logic's rule, held to the RTL by a test)
    * - pump current
      - Icp = (I_up + I_dn)/2 at (icp, v_L), linear in code between the measured codes
    * - filter
@@ -560,7 +564,7 @@ For each reference from 300 to 400 MHz in 25 MHz steps and each band whose lock 
    * - bandwidth, phase margin
      - the magnitude of T_cl falls to 1/√2; 180° + arg L where the magnitude of L is 1
 
-K aims R × Icp × Kvco at 2π × 16 × 16.3 MHz. The ring's gain is not uniform over the control window: at tt it is 3.0 GHz/V from 0.20 to 0.25 V and 4.4 GHz/V from 0.30 to 0.40 V. The gain count measures the secant over the half window that holds the lock point, so the gain at the lock point is 0.76 to 1.17 of that secant over the corners and wire loads and 0.70 to 1.28 at ss, 0 °C with the passives at 0.8: low at lock points near 0.20 V, and high at lock points just below mid control, where the lower half's secant takes in the flat part near the floor. The aim sits where both ends stay inside 15 to 30 MHz (the failure note on the secant gain).
+K aims R × Icp × Kvco at 2π × 16 × 16.3 MHz. The ring's gain is not uniform over the control window: at tt it is 3.0 GHz/V from 0.20 to 0.25 V and 4.4 GHz/V from 0.30 to 0.40 V. The gain count measures the secant over the half window that holds the lock point; on its own it puts the gain at the lock point at 0.70 to 1.29 of that secant over the corners, wire loads and cold crossings: low at lock points near 0.20 V, and high at lock points just below mid control, where the lower half's secant takes in the flat part near the floor. The logic's gain_corr therefore corrects the lower half's count by the predicted lock point: (c(0.5) − 1024)/(D/2) is the lock point's distance below mid in half windows, x, and D_eff is D × (1.25 − 0.5 x), one shape for every corner. The gain at the lock point is then 0.90 to 1.12 of the gain that D_eff stands for (model/calibration.py on the model bench's parameter files, schematic, at tt, ss and ff, wires 1 and 2, ss at 0 °C, and ss at 0 °C with the passives at 0.8, from the clean-clone CI run of commit 036611a, and for the last at wire 2 from ``signoff sim`` at commit e84e6d9), still outside the architecture's ±8%, which no correction from these two counts reaches (the failure note on the secant gain). The gain register holds the bare D.
 
 Noise
 ~~~~~
@@ -1030,9 +1034,9 @@ The logic's estimate takes every clock at its constrained period, clk and clkq a
 Crossings
 ---------
 
-Each block's shortest bench (ring, model and quad) was run once outside CI at the crossings of the specification's ranges: slow process at 0 °C, fast process at 105 °C and 0.665 V, the passives at 0.8 with slow transistors and at 1.2 with fast ones, and two crossings that combine them (``make crossings``, wire = 1). The crossings reference (doc/crossings.rst) gives every figure with its run. Two benches stopped at ss and 0 °C and were mended there (the model bench's pump table and the quad bench's stop time); that crossing is kept as rows of the project's own configuration, at ss with temp = 0, for the bandwidth, phase margin, cold start, quadrature and duty. At ss, 0 °C with the passives at 0.8 the lowest bandwidth was 13.47 MHz against at least 15 (design review, finding 20); with the gain step on the half window it is 15.45 MHz at wire = 1 and 15.33 MHz at wire = 2 (finding 26), and that crossing is kept as own rows for the bandwidth and phase margin. At the fast, hot, low-supply crossings the jitter estimate was 4.14 and 4.19 ps, over the stretch row's 4 ps; those figures are of the budget at the 400 MHz mid-window lock point alone and of the V-to-I before its mirrors became 1:2, and the crossings have not been run again since. The monitor bench was not run at the crossings.
+Each block's shortest bench (ring, model and quad) was run once outside CI at the crossings of the specification's ranges: slow process at 0 °C, fast process at 105 °C and 0.665 V, the passives at 0.8 with slow transistors and at 1.2 with fast ones, and two crossings that combine them (``make crossings``, wire = 1). The crossings reference (doc/crossings.rst) gives every figure with its run. Two benches stopped at ss and 0 °C and were mended there (the model bench's pump table and the quad bench's stop time); that crossing is kept as rows of the project's own configuration, at ss with temp = 0, for the bandwidth, phase margin, cold start, quadrature and duty. At ss, 0 °C with the passives at 0.8 the lowest bandwidth was 13.47 MHz against at least 15 (design review, finding 20); with the gain step on the half window it is 15.45 MHz at wire = 1 and 15.33 MHz at wire = 2 (finding 26), and with the lower half's count corrected by the predicted lock point 19.75 and 19.88 MHz, the highest 24.78 and 25.64 MHz (``signoff sim`` at commit a0a0904, schematic); that crossing is kept as own rows for the bandwidth and phase margin. At the fast, hot, low-supply crossings the jitter estimate was 4.14 and 4.19 ps, over the stretch row's 4 ps; those figures are of the budget at the 400 MHz mid-window lock point alone and of the V-to-I before its mirrors became 1:2, and the crossings have not been run again since. The monitor bench was not run at the crossings.
 
 Limitations
 -----------
 
-The flow bench meets setup, hold and routing in CI, but takes 19 to 22 CPU minutes a run against the architecture's 20, most of it in detailed routing (Logic implementation above). The logic's band tracking holds the control window in the model's drift case at up to 3.94 °C/µs (Band tracking above), but the window detector's thresholds in the model are design values until the detector's bench measures them, the ring drift study has not been run again with tracking, and right after a relock vctrl falls below 0.20 V inside the acquisition's pump pulses. The split monitor bench takes 6 to 10 CPU minutes a run on a loaded machine, over the architecture's 5, and quad_monitor's filter settles to a quarter LSB in 29 ns at tt and 42 ns with the passives 20% high, against the budget's 25. The free ring's phase noise is still above the architecture's ring budget, although the jitter rows hold (Noise above). The ring's gain at the lock point is 0.70 to 1.28 of the gain step's half-window secant, outside the plan's ±8%, and the bandwidth rows hold with the crossover aimed at 16.3 MHz. The pfd's four output edges cross within 1.9 to 6.9 ps against the 1 ps of the architecture's cell table (Static phase offset above). The step between bands 15 and 16 exceeds the 8% budget for adjacent codes at ss and ff, although the bands still overlap there. The split loop bench takes 15 to 23 CPU minutes a run against 15 (Verification above). ``signoff/pending`` lists every open item with its reason.
+The flow bench meets setup, hold and routing in CI, but takes 19 to 22 CPU minutes a run against the architecture's 20, most of it in detailed routing (Logic implementation above). The logic's band tracking holds the control window in the model's drift case at up to 3.94 °C/µs (Band tracking above), but the window detector's thresholds in the model are design values until the detector's bench measures them, the ring drift study has not been run again with tracking, and right after a relock vctrl falls below 0.20 V inside the acquisition's pump pulses. The split monitor bench takes 6 to 10 CPU minutes a run on a loaded machine, over the architecture's 5, and quad_monitor's filter settles to a quarter LSB in 29 ns at tt and 42 ns with the passives 20% high, against the budget's 25. The free ring's phase noise is still above the architecture's ring budget, although the jitter rows hold (Noise above). The ring's gain at the lock point is 0.90 to 1.12 of the gain that the corrected gain count stands for, outside the plan's ±8%, which no correction from the gain step's two counts reaches (Loop model above); the bandwidth rows hold. The pfd's four output edges cross within 1.9 to 6.9 ps against the 1 ps of the architecture's cell table (Static phase offset above). The step between bands 15 and 16 exceeds the 8% budget for adjacent codes at ss and ff, although the bands still overlap there. The split loop bench takes 15 to 23 CPU minutes a run against 15 (Verification above). ``signoff/pending`` lists every open item with its reason.

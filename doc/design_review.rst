@@ -205,8 +205,8 @@ A later review read the netlists, benches, logic and noise budget against the sp
    * - 26
      - The pump current was set from the ring's secant gain over the whole control window, 0.3 to 0.7 × vdd, which is far from the gain where the loop locks. At ss, 0 °C with the passives at 0.8, band 14 at 400 MHz locks at 0.212 V, where the gain is 0.59 of the secant, and the bandwidth falls to 13.47 MHz against at least 15 (finding 20). At the three corners the bandwidth's margins were 5.6% at the low end and 2.5% at the high end.
      - high
-     - The gain step counts at 0.5 × vdd and at 0.3 or 0.7 × vdd, on the half that holds the lock point, chosen from the band search's own count at mid control, and sets icp from twice the difference; calibration keeps its length (the failure note on the secant gain). In the clean-clone CI run of commit 036611a the model bench gives a lowest bandwidth of 15.97 MHz at that crossing and 16.78 to 27.76 MHz at tt, ss and ff, wires 1 and 2, against 15.84 to 29.25 MHz before. The gain at the lock point is still 0.70 to 1.28 of the half window's secant there, outside the plan's ±8%, so the crossover aim moved to 16.3 MHz and the budget stays pending (``calibration_gain_budget``).
-     - model rows ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` at every corner and wire load; own rows ``crossing_cold_small_passives_bandwidth_low``, ``_bandwidth_high`` and ``_phase_margin`` at ss, 0 °C with the passives at 0.8; logic bench ``bandwidth`` case on both halves at 300 and 400 MHz; ``tests/test_model_icp_rtl.py`` holds the gain step to model/calibration.py
+     - The gain step counts at 0.5 × vdd and at 0.3 or 0.7 × vdd, on the half that holds the lock point, chosen from the band search's own count at mid control, and sets icp from twice the difference; calibration keeps its length (the failure note on the secant gain). In the clean-clone CI run of commit 036611a the model bench gives a lowest bandwidth of 15.97 MHz at that crossing and 16.78 to 27.76 MHz at tt, ss and ff, wires 1 and 2, against 15.84 to 29.25 MHz before. The gain at the lock point was still 0.70 to 1.28 of the half window's secant there, outside the plan's ±8%, so the crossover aim moved to 16.3 MHz. The logic now corrects the lower half's count by the predicted lock point, d + d/4 − (mid count − 1024): the gain at the lock point is 0.90 to 1.12 of the gain behind icp, and the model bench gives 19.75 to 25.76 MHz at tt, ss and ff, wires 1 and 2, and at both cold crossings (``signoff sim`` at commit a0a0904). No correction from the two counts reaches ±8%, so the budget stays pending (``calibration_gain_budget``, the failure note on the secant gain).
+     - model rows ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` at every corner and wire load; own rows ``crossing_cold_small_passives_bandwidth_low``, ``_bandwidth_high`` and ``_phase_margin`` at ss, 0 °C with the passives at 0.8; logic bench ``bandwidth`` case on both halves at 300 and 400 MHz; ``tests/test_model_icp_rtl.py`` holds the gain step and gain_corr to model/calibration.py
    * - 27
      - Each ring-clock counter was a 10-bit binary counter behind the kit's only flip-flop with an asynchronous reset, about 100 ps from clock to output, which leaves about 170 ps of the 0.33 ns counter clock for its increment and saturation compare; they took more, and setup missed by 0.35 ns at the slow Liberty. A segmented counter met timing but settled four clk edges later, so the drain grew from three to six reference cycles and calibration by 24, past the lock time (1.53 µs at tt).
      - high

@@ -4,7 +4,7 @@
 // On the lower half the lock point lies (mid - 1024) / (d / 2) of the half window
 // below mid, and the V-to-I's gain falls towards 0.20 V, so
 //   d_eff = d + d/4 - (mid - 1024),  d/4 rounding down, clamped to 0..4095;
-// the upper half's secant is within 6% of the gain at its lock points and passes.
+// the upper half's secant is within 7% of the gain at its lock points and passes.
 module gain_corr (
   input  logic [11:0] d,
   input  logic [11:0] mid,
