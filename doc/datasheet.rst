@@ -118,7 +118,7 @@ Blocks
      - An input inverter on clk, an identical dummy on clkq, and a two-flop TSPC Johnson counter.
      - 24 FinFETs
    * - pfd
-     - Two kit DFFASRHQNx1 flip-flops behind matched input buffers, with a delayed reset through kit cells, and complementary outputs aligned by weak latches. Each of up, upb, dn and dnb has a driver sized to its load in the pump (12, 10, 8 and 15 fins into 39, 32, 24 and 52), and gate loads even each splitter's two nodes.
+     - Two kit DFFASRHQNx1 flip-flops behind matched input buffers, with a delayed reset through kit cells, and complementary outputs aligned by weak latches. Each of up, upb, dn and dnb has a driver sized to its load in the pump (12, 10, 9 and 15 fins into 39, 32, 24 and 52; dn's nmos has 4 fins so that its pulse ends with up's), and dummy gates load all four splitter nodes with 17 fins.
      - 36 FinFETs, 11 kit cells
    * - charge_pump
      - Up and down legs of (16 + icp) units from i_cp, with source-side switches gated by nand(up, icp[k]) and nor(dnb, icpb[k]) and dummy switches on the complements. A pmos gate of 1.25 fins a unit on each dn source node matches its switching charge with the up side's. A replica branch and a symmetric OTA, whose one high-impedance node is vbp on 1 pF, hold the up current equal to the down current at the replica's vctrl.
@@ -842,7 +842,7 @@ The first pfd and pump put +0.344 fC a cycle into vctrl (charge run at tt, wire 
      - 47.8
      - 19.4
 
-At ff, wire = 2 the settling run's step collapsed under trap and its retry with gear and a 2.5 ps guard step locked (the bench's existing retry). In the model bench at tt, wire = 1 (``make model-params``, cells of commit 58b3041) charge_fc is −0.003 fC. Over icp 0 to 20 and 0.25 to 0.45 V the charge run read −0.046 to +0.075 fC at tt, ss and ff, wire = 1 and 2 (runs outside sign-off on the same cells). The pfd's four output edges cross within 1.9 to 2.7 ps where a pulse starts and 3.6 to 6.9 ps where it ends (tt, wire = 1; ss and ff, wire = 2), against the 1 ps of the architecture's cell table: the dn side's splitter nodes carry 15 fins against the up side's 12 and lag by about 1.5 ps at tt. That lag delays the dn pulse as a whole: it moves the lock point by about as much and adds no charge.
+At ff, wire = 2 the settling run's step collapsed under trap and its retry with gear and a 2.5 ps guard step locked (the bench's existing retry). In the model bench at tt, wire = 1 (``make model-params``, cells of commit 58b3041) charge_fc is −0.003 fC. Over icp 0 to 20 and 0.25 to 0.45 V the charge run read −0.046 to +0.075 fC at tt, ss and ff, wire = 1 and 2 (runs outside sign-off on the same cells). The pfd's four output edges cross within 0.69 to 1.48 ps where a pulse starts and 1.33 to 3.16 ps where it ends, against the 1 ps of the architecture's cell table (charge run of the model bench, tt, wire = 1, and ss and ff, wire = 2, ``signoff sim`` on the pfd with all four splitter nodes at 17 fins and dn's nmos at 4 fins, logic of commit a0a0904, schematic); charge_fc there is −0.029, +0.049 and −0.063 fC. Where a pulse ends each pass-gate output still lags its inverter output, and a faster up edge, which turns the up switch off, costs the charge rows (the failure note on the pfd's edge spread).
 
 In the clean-clone CI run of commit 036611a, on the present cells, the model bench's charge run read −0.003 / +0.001 fC at tt, +0.048 / +0.062 fC at ss and −0.034 / −0.042 fC at ff (wire = 1 / wire = 2), within the ±0.1 fC of the rows charge_low and charge_high, and the split loop's static offset and model_error_pct are in Results.
 
@@ -1039,4 +1039,4 @@ Each block's shortest bench (ring, model and quad) was run once outside CI at th
 Limitations
 -----------
 
-The flow bench meets setup, hold and routing in CI, but takes 19 to 22 CPU minutes a run against the architecture's 20, most of it in detailed routing (Logic implementation above). The logic's band tracking holds the control window in the model's drift case at up to 3.94 °C/µs (Band tracking above), but the window detector's thresholds in the model are design values until the detector's bench measures them, the ring drift study has not been run again with tracking, and right after a relock vctrl falls below 0.20 V inside the acquisition's pump pulses. The split monitor bench takes 6 to 10 CPU minutes a run on a loaded machine, over the architecture's 5, and quad_monitor's filter settles to a quarter LSB in 29 ns at tt and 42 ns with the passives 20% high, against the budget's 25. The free ring's phase noise is still above the architecture's ring budget, although the jitter rows hold (Noise above). The ring's gain at the lock point is 0.90 to 1.12 of the gain that the corrected gain count stands for, outside the plan's ±8%, which no correction from the gain step's two counts reaches (Loop model above); the bandwidth rows hold. The pfd's four output edges cross within 1.9 to 6.9 ps against the 1 ps of the architecture's cell table (Static phase offset above). The step between bands 15 and 16 exceeds the 8% budget for adjacent codes at ss and ff, although the bands still overlap there. The split loop bench takes 15 to 23 CPU minutes a run against 15 (Verification above). ``signoff/pending`` lists every open item with its reason.
+The flow bench meets setup, hold and routing in CI, but takes 19 to 22 CPU minutes a run against the architecture's 20, most of it in detailed routing (Logic implementation above). The logic's band tracking holds the control window in the model's drift case at up to 3.94 °C/µs (Band tracking above), but the window detector's thresholds in the model are design values until the detector's bench measures them, the ring drift study has not been run again with tracking, and right after a relock vctrl falls below 0.20 V inside the acquisition's pump pulses. The split monitor bench takes 6 to 10 CPU minutes a run on a loaded machine, over the architecture's 5, and quad_monitor's filter settles to a quarter LSB in 29 ns at tt and 42 ns with the passives 20% high, against the budget's 25. The free ring's phase noise is still above the architecture's ring budget, although the jitter rows hold (Noise above). The ring's gain at the lock point is 0.90 to 1.12 of the gain that the corrected gain count stands for, outside the plan's ±8%, which no correction from the gain step's two counts reaches (Loop model above); the bandwidth rows hold. The pfd's four output edges cross within 0.69 to 3.16 ps against the 1 ps of the architecture's cell table (Static phase offset above); the pfd changed after the last whole transistor loop (``make loop-full``), which has not been run on it. The step between bands 15 and 16 exceeds the 8% budget for adjacent codes at ss and ff, although the bands still overlap there. The split loop bench takes 15 to 23 CPU minutes a run against 15 (Verification above). ``signoff/pending`` lists every open item with its reason.

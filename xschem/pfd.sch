@@ -265,13 +265,13 @@ C {devices/lab_pin.sym} 1120 310 0 0 {name=l167 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 1080 340 0 0 {name=l168 sig_type=std_logic lab=bd}
 C {devices/lab_pin.sym} 1120 370 0 0 {name=l169 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1120 340 0 0 {name=l170 sig_type=std_logic lab=vdd}
-T {8 fins: 24 in the pump} 1130 374 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1100 440 0 0 {name=Nodnn model=nmos_rvt nfin=3}
+T {9 fins: 24 in the pump} 1130 374 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1100 440 0 0 {name=Nodnn model=nmos_rvt nfin=4}
 C {devices/lab_pin.sym} 1120 410 0 0 {name=l171 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 1080 440 0 0 {name=l172 sig_type=std_logic lab=bd}
 C {devices/lab_pin.sym} 1120 470 0 0 {name=l173 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 440 0 0 {name=l174 sig_type=std_logic lab=vss}
-T {8 fins: 24 in the pump} 1130 474 0 0 0.2 0.2 {}
+T {4 n fins: dn's pulse ends with up's} 1130 474 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 1300 340 0 0 {name=Nodnbp model=pmos_rvt nfin=9}
 C {devices/lab_pin.sym} 1320 310 0 0 {name=l175 sig_type=std_logic lab=dnb}
 C {devices/lab_pin.sym} 1280 340 0 0 {name=l176 sig_type=std_logic lab=ad}
@@ -284,27 +284,39 @@ C {devices/lab_pin.sym} 1280 440 0 0 {name=l180 sig_type=std_logic lab=ad}
 C {devices/lab_pin.sym} 1320 470 0 0 {name=l181 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 440 0 0 {name=l182 sig_type=std_logic lab=vss}
 T {15 fins: 52 in the pump} 1330 474 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1100 700 0 0 {name=Nlaup model=pmos_rvt nfin=1}
+C {asap7/pfet.sym} 1100 700 0 0 {name=Nlaup model=pmos_rvt nfin=3}
 C {devices/lab_pin.sym} 1120 670 0 0 {name=l183 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1080 700 0 0 {name=l184 sig_type=std_logic lab=au}
 C {devices/lab_pin.sym} 1120 730 0 0 {name=l185 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1120 700 0 0 {name=l186 sig_type=std_logic lab=vdd}
-T {load: au as bu, 12 fins} 1040 742 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1400 700 0 0 {name=Nlaun model=nmos_rvt nfin=1}
+T {load: au as ad, 17 fins} 1040 742 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1400 700 0 0 {name=Nlaun model=nmos_rvt nfin=2}
 C {devices/lab_pin.sym} 1420 670 0 0 {name=l187 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 700 0 0 {name=l188 sig_type=std_logic lab=au}
 C {devices/lab_pin.sym} 1420 730 0 0 {name=l189 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 700 0 0 {name=l190 sig_type=std_logic lab=vss}
-T {load: au as bu, 12 fins} 1340 742 0 0 0.2 0.2 {}
+T {load: au as ad, 17 fins} 1340 742 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 1700 700 0 0 {name=Nlbdp model=pmos_rvt nfin=4}
 C {devices/lab_pin.sym} 1720 670 0 0 {name=l191 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1680 700 0 0 {name=l192 sig_type=std_logic lab=bd}
 C {devices/lab_pin.sym} 1720 730 0 0 {name=l193 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1720 700 0 0 {name=l194 sig_type=std_logic lab=vdd}
-T {load: bd as ad, 15 fins} 1640 742 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 2000 700 0 0 {name=Nlbdn model=nmos_rvt nfin=3}
+T {load: bd as ad, 17 fins} 1640 742 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 2000 700 0 0 {name=Nlbdn model=nmos_rvt nfin=2}
 C {devices/lab_pin.sym} 2020 670 0 0 {name=l195 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1980 700 0 0 {name=l196 sig_type=std_logic lab=bd}
 C {devices/lab_pin.sym} 2020 730 0 0 {name=l197 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 700 0 0 {name=l198 sig_type=std_logic lab=vss}
-T {load: bd as ad, 15 fins} 1940 742 0 0 0.2 0.2 {}
+T {load: bd as ad, 17 fins} 1940 742 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 2300 700 0 0 {name=Nlbup model=pmos_rvt nfin=2}
+C {devices/lab_pin.sym} 2320 670 0 0 {name=l291 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2280 700 0 0 {name=l292 sig_type=std_logic lab=bu}
+C {devices/lab_pin.sym} 2320 730 0 0 {name=l293 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2320 700 0 0 {name=l294 sig_type=std_logic lab=vdd}
+T {load: bu as bd, 17 fins} 2240 742 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 2600 700 0 0 {name=Nlbun model=nmos_rvt nfin=1}
+C {devices/lab_pin.sym} 2620 670 0 0 {name=l295 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2580 700 0 0 {name=l296 sig_type=std_logic lab=bu}
+C {devices/lab_pin.sym} 2620 730 0 0 {name=l297 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2620 700 0 0 {name=l298 sig_type=std_logic lab=vss}
+T {load: bu as bd, 17 fins} 2540 742 0 0 0.2 0.2 {}
