@@ -2,7 +2,7 @@
 
 INDAQ is a quadrature clock PLL for the PHY of a wide stacked-memory interface. From a 300 to 400 MHz reference it delivers clk and clkq at 1.2 to 1.6 GHz, a quarter of the 4.8 to 6.4 Gb/s lane rate, with clkq 90° behind clk. It is an integer-N charge-pump loop with a feedback ratio of 16, designed as schematics on the ASAP7 predictive FinFET kit at 0.7 V ±5% from 0 to 105 °C, with its calibration logic in SystemVerilog.
 
-A three-stage current-starved ring with 32 switched-capacitor bands runs at 4.8 to 6.4 GHz. A reset-free Johnson counter of two true single-phase clocked (TSPC) flip-flops divides it by 4. Both flip-flops take the same ring edge, so clk and clkq change one ring period apart whatever the ring's duty cycle. A second TSPC Johnson counter divides clk by 4 into the feedback clock. A PFD of two kit flip-flops, each of its four outputs driven by an inverter sized to its load, drives a charge pump with source-side switches and matched switching charge into a passive second-order filter, so the locked loop sits within a few picoseconds of the reference. Before the loop closes, the logic indaq_ctrl picks the band by counting ring periods against the reference, measures the ring's gain on the half of the control window that holds the lock point and sets the pump current from it and the reference setting, so that the bandwidth stays inside 15 to 30 MHz. The ring's V-to-I reaches its stages through 1:2 mirrors, which keeps its noise low at the bottom of the control window, where the loop's jitter is worst.
+A three-stage current-starved ring with 32 switched-capacitor bands runs at 4.8 to 6.4 GHz. A reset-free Johnson counter of two true single-phase clocked (TSPC) flip-flops divides it by 4. Both flip-flops take the same ring edge, so clk and clkq change one ring period apart whatever the ring's duty cycle. A second TSPC Johnson counter divides clk by 4 into the feedback clock. A PFD of two kit flip-flops, each of its four outputs driven by an inverter sized to its load, drives a charge pump with source-side switches and matched switching charge into a passive second-order filter, so the locked loop sits within a few picoseconds of the reference. Before the loop closes, the logic indaq_ctrl picks the band by counting ring periods against the reference, measures the ring's gain on the half of the control window that holds the lock point, corrects it by where on that half the loop will lock, and sets the pump current from it and the reference setting, so that the bandwidth stays inside 15 to 30 MHz. The ring's V-to-I reaches its stages through 1:2 mirrors, which keeps its noise low at the bottom of the control window, where the loop's jitter is worst.
 
 ```
             +-----+ up/dn  +----+ vctrl +------------+  ro  +----------+ qi +-------+ clk
@@ -39,7 +39,7 @@ The figures below are the worst over tt, ss and ff at wire = 1 and wire = 2, fro
 | Logic: setup slack, slow / hold slack, fast (ps); route violations | ≥ 0 / ≥ 0; 0 | 26.5 / 11.8; 0 | flow |
 | Logic bench: failures in 10 cases; reset test: unknown outputs | 0; 0 | 0; 0 | logic, reset |
 
-The split loop locks within 4.2 ps of the reference at every corner and wire load, where it sat 11 to 21 ps early before the pfd and pump were repaired. With the logic's flow estimate of 0.653 mW the IP draws 1.52 mW at tt. The own rows at ss, 0 °C hold the bandwidth at 15.97 to 29.12 MHz with the passives at 0.8. The stretch row lock_time reads 1.503 µs at ff, wire = 1, over its 1.5 µs; stretch rows gate nothing. The items still open are in `signoff/pending` with their reasons: the vctrl window detector and band tracking, the seam between bands 15 and 16, the monitor filter's settling, the pfd's edge spread against 1 ps, the gain at the lock point against the half window's secant, the split loop bench's CPU budget, and one `tool:` row. The planted faults band_overlap, bandwidth_low and logic_bench are each caught. The whole transistor loop (`make loop-full`) on the repaired pfd and pump locks at tt, ss and ff (wire = 1) within 4.2 ps of the reference, and the model follows it within 4.1, 7.7 and 4.6%.
+The split loop locks within 4.2 ps of the reference at every corner and wire load, where it sat 11 to 21 ps early before the pfd and pump were repaired. With the logic's flow estimate of 0.653 mW the IP draws 1.52 mW at tt. The own rows at ss, 0 °C hold the bandwidth at 15.97 to 29.12 MHz with the passives at 0.8. The stretch row lock_time reads 1.503 µs at ff, wire = 1, over its 1.5 µs; stretch rows gate nothing. The items still open are in `signoff/pending` with their reasons: the vctrl window detector and band tracking, the seam between bands 15 and 16, the monitor filter's settling, the pfd's edge spread against 1 ps, the gain at the lock point against the corrected gain count, the split loop bench's CPU budget, and one `tool:` row. The planted faults band_overlap, bandwidth_low and logic_bench are each caught. The whole transistor loop (`make loop-full`) on the repaired pfd and pump, before the pfd's splitter loads were evened, locks at tt, ss and ff (wire = 1) within 4.2 ps of the reference, and the model follows it within 4.1, 7.7 and 4.6%.
 
 ## Use
 
