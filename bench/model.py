@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from bench.loop import RATIO, GUARD_AFTER, GUARD_BEFORE, GUARD_FALL_AFTER, REF_BUFFER, WIRE_CAP, Bench, BenchError, device_nets, figure, note
-from indaq.measure import crossings, cycle_charges
+from indaq.measure import crossings, cycle_charges, edge_spread
 from indaq.stoptime import stop_text
 from model import calibration as cal
 from model import noise
@@ -421,6 +421,13 @@ class ModelBench:
         resets = overlaps(*(crossings(t, data[f"v({n})"], mid, e) for n in ("up", "dn") for e in ("rise", "fall")))
         if resets.size < CHARGE_CYCLES:
             raise BenchError(f"charge: {resets.size} pfd reset pulses for {CHARGE_CYCLES} reference edges")
+        # the architecture's cell table: the four outputs cross together where a pulse starts and where it ends
+        way = {"start": (("up", "rise"), ("upb", "fall"), ("dn", "rise"), ("dnb", "fall")),
+               "end": (("up", "fall"), ("upb", "rise"), ("dn", "fall"), ("dnb", "rise"))}
+        spread = {k: edge_spread([crossings(t, data[f"v({n})"], mid, e)[CHARGE_SKIP:] for n, e in v])
+                  for k, v in way.items()}
+        note(f"pfd output edges over the last {CHARGE_CYCLES - CHARGE_SKIP} pulses: spread "
+             f"{spread['start'].max() * 1e12:.2f} ps where a pulse starts, {spread['end'].max() * 1e12:.2f} ps where it ends")
         # ngspice's source current flows into its positive node, so current into vctrl reads positive
         q = cycle_charges(t, data["i(vvc)"], ref[CHARGE_SKIP - 1:] + t_ref / 2)
         note(f"charge at zero phase error: icp {icp}, vctrl {vctrl:.4f} V, cycles "

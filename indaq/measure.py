@@ -292,6 +292,21 @@ def edge_delays(cause, effect):
     return effect[keep] - cause[k[keep]]
 
 
+def edge_spread(edges):
+    """Latest minus earliest of several outputs' edges, pulse by pulse.
+
+    edges holds one array of edge times for each output, the same pulses in the same order; the spread of pulse k
+    is taken over the k-th edge of every output.
+    """
+    if len(edges) < 2:
+        raise ValueError(f"edge_spread: needs the edges of at least two outputs, got {len(edges)}")
+    rows = [_edges(f"edges[{i}]", e, 1) for i, e in enumerate(edges)]
+    if len({r.size for r in rows}) != 1:
+        raise ValueError(f"edge_spread: the outputs have {[r.size for r in rows]} edges, not one each a pulse")
+    stack = np.vstack(rows)
+    return stack.max(axis=0) - stack.min(axis=0)
+
+
 def rise_times(t, v, lo, hi):
     """Time from the last rising crossing of lo to each rising crossing of hi."""
     lo = _scalar("lo", lo)

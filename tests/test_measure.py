@@ -413,3 +413,32 @@ def test_cycle_charges_garbled_current_fails():
         m.cycle_charges(t, i, [0.1e-9, 2e-9])
     with pytest.raises(ValueError):
         m.cycle_charges(t, i[:-1], [0.1e-9, 2e-9])
+
+
+def test_edge_spread_known_offsets():
+    base = 5e-9 + 2.5e-9 * np.arange(4)
+    late = np.array([0.0, 1.5e-12, -0.5e-12, 0.2e-12])
+    outputs = [base + d for d in late]
+    assert m.edge_spread(outputs) == pytest.approx(np.full(4, 2.0e-12), abs=1e-18)
+    # the outputs in the other order give the same spread
+    assert m.edge_spread(outputs[::-1]) == pytest.approx(np.full(4, 2.0e-12), abs=1e-18)
+
+
+def test_edge_spread_pulse_by_pulse():
+    base = 5e-9 + 2.5e-9 * np.arange(3)
+    a = base
+    b = base + np.array([1e-12, -3e-12, 0.5e-12])
+    assert m.edge_spread([a, b]) == pytest.approx([1e-12, 3e-12, 0.5e-12], abs=1e-18)
+    assert m.edge_spread([b, a]) == pytest.approx([1e-12, 3e-12, 0.5e-12], abs=1e-18)
+
+
+def test_edge_spread_refuses_bad_input():
+    base = 5e-9 + 2.5e-9 * np.arange(4)
+    with pytest.raises(ValueError, match="at least two"):
+        m.edge_spread([base])
+    with pytest.raises(ValueError, match="not one each a pulse"):
+        m.edge_spread([base, base[:3]])
+    with pytest.raises(ValueError):
+        m.edge_spread([base, np.array([])])
+    with pytest.raises(ValueError):
+        m.edge_spread([base, base[::-1]])

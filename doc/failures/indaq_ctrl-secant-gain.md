@@ -44,7 +44,7 @@ The ring_vco cells changed after commit 5a4af3d, so the attempts are compared on
 
 1. The half window that holds the lock point (above, built in commit d0c6b04).
 2. The lower half only when the band's mid count is above 264 rather than 256, so that lock points just below mid use the upper half. It removes most of the high end but none of the low end, which comes from lock points near 0.20 V. Not built: it misses ±8%, and the architecture fixes the threshold at 256.
-3. The lower half's count corrected by the predicted lock point (gain_corr in the logic, `corrected_gain` in the model, built). The logic knows e = mid count − 1024 over the 64-cycle window and the half's difference d/2, so x = e/(d/2) is the lock point's distance below mid in half windows. Over every run the ratio on the lower half falls from about 1.25 at x = 0 to 0.75 at x = 1, so the count behind icp is d_eff = d + d/4 − e, which is d × (1.25 − 0.5 x) and needs no divider; the upper half's ratio stays within 0.93 to 1.07 and passes uncorrected. The shape is the best of a search over d × a − c × e with a and c in sixteenths, scored by the worst ratio over all nine runs. It is registered beside the gain register at the end of the tap count, so icp_calc's divider path and calibration's length are unchanged; the gain register keeps the bare count.
+3. The lower half's count corrected by the predicted lock point (gain_corr in the logic, `corrected_gain` in the model, built). The logic knows e = mid count − 1024 over the 64-cycle window and the half's difference d/2, so x = e/(d/2) is the lock point's distance below mid in half windows. Over every run the ratio on the lower half falls from about 1.25 at x = 0 to 0.75 at x = 1, so the count behind icp is d_eff = d + d/4 − e, which is d × (1.25 − 0.5 x) and needs no divider; the upper half's ratio stays within 0.93 to 1.07 and passes uncorrected. The shape is the best of a grid of a × d − c × e (a from 1.19 to 1.31, c from 0.81 to 1.13, steps the logic takes as shifts), scored by the worst ratio over all nine runs. It is registered beside the gain register at the end of the tap count, so icp_calc's divider path and calibration's length are unchanged; the gain register keeps the bare count.
 
 | Run | 1: half window | 2: threshold 264 | 3: corrected |
 |---|---|---|---|

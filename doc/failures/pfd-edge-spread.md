@@ -4,7 +4,7 @@ The architecture's cell table asks the pfd's four outputs up, upb, dn and dnb to
 
 Cause: the splitter nodes that drive the outputs were loaded unequally, 17 fins on the dn side (ad: the dnb driver's 15 and the latch's 2; bd: the dn driver's 8, the latch's 2 and a 7-fin dummy) against 14 on the up side, through the same splitter devices, so dn and dnb lagged up and upb by about 1.5 ps. Where a pulse ends, each pass-gate path (bu to up, bd to dn) also lags its inverter path (au to upb, ad to dnb), by 1.4 ps on the up side and 2.6 ps on the dn side at tt, wire 1.
 
-The spread is read from the charge run of the model bench, whose decks keep the pfd's four outputs: at each reference edge after the first two, the latest minus the earliest of the four crossings of vdd/2 where a pulse starts (up and dn rising, upb and dnb falling) and where it ends. The attempts were measured on the charge run's own deck from the model bench runs at commit a0a0904 (tt, wire 1; ss and ff, wire 2, each corner with its own temperature and passives), with the pfd netlist replaced and the run started from the same cleared state, outside sign-off; each took 35 to 60 CPU seconds. charge_fc is the net charge a reference cycle at zero phase error, against ±0.1 fC (own rows charge_low and charge_high).
+The model bench's charge run now prints the spread as a note (edge_spread in indaq/measure.py): over its last four pulses, the latest minus the earliest of the four outputs' crossings of vdd/2 where a pulse starts (up and dn rising, upb and dnb falling) and where it ends. The figures below were read the same way from the charge runs' waveforms before the note was added. The attempts were measured on the charge run's own deck from the model bench runs at commit a0a0904 (tt, wire 1; ss and ff, wire 2, each corner with its own temperature and passives), with the pfd netlist replaced and the run started from the same cleared state, outside sign-off; each took 35 to 60 CPU seconds. charge_fc is the net charge a reference cycle at zero phase error, against ±0.1 fC (own rows charge_low and charge_high).
 
 | Attempt | tt, wire 1: start / end (ps), charge (fC) | ss, wire 2 | ff, wire 2 |
 |---|---|---|---|
