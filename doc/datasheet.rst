@@ -842,7 +842,7 @@ The first pfd and pump put +0.344 fC a cycle into vctrl (charge run at tt, wire 
      - 47.8
      - 19.4
 
-At ff, wire = 2 the settling run's step collapsed under trap and its retry with gear and a 2.5 ps guard step locked (the bench's existing retry). In the model bench at tt, wire = 1 (``make model-params``, cells of commit 58b3041) charge_fc is −0.003 fC. Over icp 0 to 20 and 0.25 to 0.45 V the charge run read −0.046 to +0.075 fC at tt, ss and ff, wire = 1 and 2 (runs outside sign-off on the same cells). The pfd's four output edges cross within 0.69 to 1.48 ps where a pulse starts and 1.33 to 3.16 ps where it ends, against the 1 ps of the architecture's cell table (charge run of the model bench, tt, wire = 1, and ss and ff, wire = 2, ``signoff sim`` on the pfd with all four splitter nodes at 17 fins and dn's nmos at 4 fins, logic of commit a0a0904, schematic); charge_fc there is −0.029, +0.049 and −0.063 fC. Where a pulse ends each pass-gate output still lags its inverter output, and a faster up edge, which turns the up switch off, costs the charge rows (the failure note on the pfd's edge spread).
+At ff, wire = 2 the settling run's step collapsed under trap and its retry with gear and a 2.5 ps guard step locked (the bench's existing retry). In the model bench at tt, wire = 1 (``make model-params``, cells of commit 58b3041) charge_fc is −0.003 fC. Over icp 0 to 20 and 0.25 to 0.45 V the charge run read −0.046 to +0.075 fC at tt, ss and ff, wire = 1 and 2 (runs outside sign-off on the same cells). The pfd's four output edges cross within 0.69 to 1.48 ps where a pulse starts and 1.33 to 3.16 ps where it ends, against the 1 ps of the architecture's cell table (charge run of the model bench, tt, wire = 1, and ss and ff, wire = 2, ``signoff sim`` on the pfd with all four splitter nodes at 17 fins and dn's nmos at 4 fins, logic of commit a0a0904, schematic); charge_fc there is −0.029, +0.049 and −0.063 fC, and −0.070 to +0.049 fC over tt, ss and ff at both wire loads. Where a pulse ends each pass-gate output still lags its inverter output, and a faster up edge, which turns the up switch off, costs the charge rows (the failure note on the pfd's edge spread).
 
 In the clean-clone CI run of commit 036611a, on the present cells, the model bench's charge run read −0.003 / +0.001 fC at tt, +0.048 / +0.062 fC at ss and −0.034 / −0.042 fC at ff (wire = 1 / wire = 2), within the ±0.1 fC of the rows charge_low and charge_high, and the split loop's static offset and model_error_pct are in Results.
 
