@@ -1039,4 +1039,4 @@ Each block's shortest bench (ring, model and quad) was run once outside CI at th
 Limitations
 -----------
 
-The flow bench meets setup, hold and routing in CI, but takes 19 to 22 CPU minutes a run against the architecture's 20, most of it in detailed routing (Logic implementation above). The logic's band tracking holds the control window in the model's drift case at up to 3.94 °C/µs (Band tracking above), but the window detector's thresholds in the model are design values until the detector's bench measures them, the ring drift study has not been run again with tracking, and right after a relock vctrl falls below 0.20 V inside the acquisition's pump pulses. The split monitor bench takes 6 to 10 CPU minutes a run on a loaded machine, over the architecture's 5, and quad_monitor's filter settles to a quarter LSB in 29 ns at tt and 42 ns with the passives 20% high, against the budget's 25. The free ring's phase noise is still above the architecture's ring budget, although the jitter rows hold (Noise above). The ring's gain at the lock point is 0.90 to 1.12 of the gain that the corrected gain count stands for, outside the plan's ±8%, which no correction from the gain step's two counts reaches (Loop model above); the bandwidth rows hold. The pfd's four output edges cross within 0.69 to 3.16 ps against the 1 ps of the architecture's cell table (Static phase offset above); the pfd changed after the last whole transistor loop (``make loop-full``), which has not been run on it. The step between bands 15 and 16 exceeds the 8% budget for adjacent codes at ss and ff, although the bands still overlap there. The split loop bench takes 15 to 23 CPU minutes a run against 15 (Verification above). ``signoff/pending`` lists every open item with its reason.
+The flow bench meets setup, hold and routing in CI, but takes 19 to 22 CPU minutes a run against the architecture's 20, most of it in detailed routing (Logic implementation above). The logic's band tracking holds the control window in the model's drift case at up to 3.94 °C/µs (Band tracking above), but the window detector's thresholds in the model are design values until the detector's bench measures them, the ring drift study has not been run again with tracking, and right after a relock vctrl falls below 0.20 V inside the acquisition's pump pulses. The split monitor bench takes 6 to 10 CPU minutes a run on a loaded machine, over the architecture's 5, and quad_monitor's filter settles to a quarter LSB in 29 ns at tt and 42 ns with the passives 20% high, against the budget's 25. The free ring's phase noise is still above the architecture's ring budget, although the jitter rows hold (Noise above). The ring's gain at the lock point is 0.90 to 1.12 of the gain that the corrected gain count stands for, outside the plan's ±8%, which no correction from the gain step's two counts reaches (Loop model above); the bandwidth rows hold. The pfd's four output edges cross up to 1.48 ps apart where a pulse starts and 3.16 ps where it ends, against the 1 ps of the architecture's cell table (Static phase offset above); the pfd changed after the last whole transistor loop (``make loop-full``), which has not been run on it. The step between bands 15 and 16 exceeds the 8% budget for adjacent codes at ss and ff, although the bands still overlap there. The split loop bench takes 15 to 23 CPU minutes a run against 15 (Verification above). ``signoff/pending`` lists every open item with its reason.

@@ -195,7 +195,7 @@ A later review read the netlists, benches, logic and noise budget against the sp
    * - 24
      - The split loop locks with fb 11 to 21 ps early at tt, ss and ff. With ref and fb in phase the pfd and pump put about +0.34 fC a reference cycle into vctrl at tt: the pfd's four outputs come from equal inverters into loads of 24 to 52 fins, so the dn switch is on about 6 ps less than the up switch, and with aligned drive the switched source nodes still leave most of the charge. Leakage onto vctrl is far too small to explain it. The model has no such term, so model_error_pct reaches 24.5% at ss, wire = 2, against 20, and the ±20 ps transistor runs start about ref rather than about the lock point.
      - high
-     - Each pfd output has a driver sized to its load in the pump and the splitter nodes are evenly loaded; a pmos gate on each dn source node matches its switching charge with the up side's (the failure note on the static phase offset). The charge run reads the net charge a cycle at zero phase error at every corner and wire load; the model's pump carries it as a measured term, and the transistor runs start ±20 ps about the settling run's lock point. All four splitter nodes now carry 17 fins and dn's driver ends its pulse with up's; the four edges cross within 0.69 to 3.16 ps, against the 1 ps asked (``pfd_edge_spread``, the failure note on the pfd's edge spread).
+     - Each pfd output has a driver sized to its load in the pump and the splitter nodes are evenly loaded; a pmos gate on each dn source node matches its switching charge with the up side's (the failure note on the static phase offset). The charge run reads the net charge a cycle at zero phase error at every corner and wire load; the model's pump carries it as a measured term, and the transistor runs start ±20 ps about the settling run's lock point. All four splitter nodes now carry 17 fins and dn's driver ends its pulse with up's; the four edges cross up to 1.48 ps apart where a pulse starts and 3.16 ps where it ends, against the 1 ps asked (``pfd_edge_spread``, the failure note on the pfd's edge spread).
      - own rows ``charge_low`` and ``charge_high`` (model bench, ±0.1 fC); model row ``model_agreement``; loop row ``lock``
    * - 25
      - The noise budget ran at one operating point only, the 400 MHz lock point of the band nearest mid-window, and at 300 MHz it stopped on its own check, since the band's top of 150 MHz equals fref/2. The V-to-I sets about 80% of the jitter and its noise referred to vctrl grows towards the window's floor, where the bandwidth is also lowest, so mid-window is the mildest case; the fast, hot, low-supply crossings already read 4.14 and 4.19 ps.

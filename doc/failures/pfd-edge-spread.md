@@ -26,4 +26,4 @@ After (attempt 3), the model bench (`signoff sim signoff/indaq.toml model`, sche
 | ss, wire 1 | 0.55 / 2.56 | 0.0253 | 21.27 | 25.55 | 67.26 | 2.526 | 1 | 1.45 | 249.9 | 85.23 | 3.09 |
 | ff, wire 1 | 0.60 / 1.07 | -0.0699 | 21.65 | 25.56 | 67.55 | 2.513 | 1 | 1.503 | 145.4 | 44.32 | 2.68 |
 
-The runs are `--corner tt --at temp=25 --at rscale=1 --at cscale=1 --at wire=1,2`, `--corner ss --at temp=105 --at rscale=1.2 --at cscale=1.2 --at wire=2` and `--corner ff --at temp=0 --at rscale=0.8 --at cscale=0.8 --at wire=2`, and ss and ff at wire = 1 the same way, one at a time with `-j 1`, on the pfd of this fix and the logic of commit a0a0904; cpu_min is the bench's own, on a machine shared with other runs. Against the same logic with the pfd before (commit a0a0904), bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_ps and lock_us at tt are unchanged at both wire loads; the loop delay grows by 0.9 ps, and charge_fc moves from −0.0035 to −0.0295 fC at wire = 1 and from +0.0009 to −0.0174 fC at wire = 2. The spread is under 1 ps only where a pulse starts at tt, wire = 1; it is 1.00 ps there at ff, wire = 2. The best figures are 0.69 to 1.48 ps where a pulse starts and 1.33 to 3.16 ps where it ends. charge_fc stays within −0.070 to +0.049 fC over tt, ss and ff at both wire loads, inside the charge rows' ±0.1 fC but past their aim of ±0.05 fC at ff (−0.063 and −0.070). The model bench at the crossings, the split loop bench and the whole transistor loop (`make loop-full`) were not run on this pfd here.
+The runs are `--corner tt --at temp=25 --at rscale=1 --at cscale=1 --at wire=1,2`, `--corner ss --at temp=105 --at rscale=1.2 --at cscale=1.2 --at wire=2` and `--corner ff --at temp=0 --at rscale=0.8 --at cscale=0.8 --at wire=2`, and ss and ff at wire = 1 the same way, one at a time with `-j 1`, on the pfd of this fix and the logic of commit a0a0904; cpu_min is the bench's own, on a machine shared with other runs. Against the same logic with the pfd before (commit a0a0904), bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_ps and lock_us at tt are unchanged at both wire loads; the loop delay grows by 0.9 ps, and charge_fc moves from −0.0035 to −0.0295 fC at wire = 1 and from +0.0009 to −0.0174 fC at wire = 2. Where a pulse starts the spread is under 1 ps at tt, ss and ff, wire = 1, 1.00 ps at ff, wire = 2, and over it at tt and ss, wire = 2; where a pulse ends it is over 1 ps at every run. Over the six runs it is 0.55 to 1.48 ps where a pulse starts and 1.07 to 3.16 ps where it ends. charge_fc stays within −0.070 to +0.049 fC over tt, ss and ff at both wire loads, inside the charge rows' ±0.1 fC but past their aim of ±0.05 fC at ff (−0.063 and −0.070). The model bench at the crossings, the split loop bench and the whole transistor loop (`make loop-full`) were not run on this pfd here.
