@@ -121,7 +121,7 @@ Blocks
      - An input inverter on clk, an identical dummy on clkq, and a two-flop TSPC Johnson counter.
      - 24 FinFETs
    * - pfd
-     - Two kit DFFASRHQNx1 flip-flops behind matched input buffers, with a delayed reset through kit cells, and complementary outputs aligned by weak latches. Each of up, upb, dn and dnb has a driver sized to its load in the pump (12, 10, 8 and 15 fins into 39, 32, 24 and 52), and gate loads even each splitter's two nodes.
+     - Two kit DFFASRHQNx1 flip-flops behind matched input buffers, with a delayed reset through kit cells, and complementary outputs aligned by weak latches. Each of up, upb, dn and dnb has a driver sized to its load in the pump (12, 10, 9 and 15 fins into 39, 32, 24 and 52; dn's nmos has 4 fins so that its pulse ends with up's), and dummy gates load all four splitter nodes with 17 fins.
      - 36 FinFETs, 11 kit cells
    * - charge_pump
      - Up and down legs of (16 + icp) units from i_cp, with source-side switches gated by nand(up, icp[k]) and nor(dnb, icpb[k]) and dummy switches on the complements. A pmos gate of 1.25 fins a unit on each dn source node matches its switching charge with the up side's. A replica branch and a symmetric OTA, whose one high-impedance node is vbp on 1 pF, hold the up current equal to the down current at the replica's vctrl.
@@ -219,8 +219,10 @@ Calibration rules
      - the lower half (0.3 to 0.5 × vdd) when the kept band's count over 16 cycles at mid control is above 256, otherwise the upper half (0.5 to 0.7 × vdd)
    * - gain failure
      - cal_fail when D < 134, where D is twice the count difference over the half window, a gain below 0.49 per volt of Kvco/f on that half; a count of the wrong sign gives D = 0
+   * - gain correction
+     - on the lower half, D_eff = D + floor(D/4) − (M − 1024), M the count over 64 cycles at mid control, clamped to 0 to 4095, which scales D by 1.25 − 0.5 x where x = (M − 1024)/(D/2) is the predicted lock point's distance below mid in half windows; on the upper half D_eff = D; registered with D at the end of the tap count
    * - icp
-     - with P = D × (300 + 5 × fref_code), 16 + icp = floor((2 × 1957700 + P) / (2 × P)), that is K / P rounded half up with K = 1.9577e6, which aims the crossover at 16.3 MHz, then icp clamped to 0 to 31; exact integer arithmetic, a restoring divider of 7 quotient bits
+     - with P = D_eff × (300 + 5 × fref_code), 16 + icp = floor((2 × 1957700 + P) / (2 × P)), that is K / P rounded half up with K = 1.9577e6, which aims the crossover at 16.3 MHz, then icp clamped to 0 to 31; exact integer arithmetic, a restoring divider of 7 quotient bits
    * - lock
      - set after four 16-cycle windows in a row of exactly 64 clk periods; then the difference between clk periods and four per reference cycle is accumulated, never cleared while locked, and lock drops when it reaches +2 or −2; the windows start again
    * - watchdog
@@ -628,8 +630,10 @@ For each reference from 300 to 400 MHz in 25 MHz steps and each band whose lock 
      - f_b(v_L) = 16 × fref; Kvco is the slope there, from the quadratic through the three nearest table points
    * - gain count
      - D = 2 (c(0.5) − c(0.3)) when floor(16 f_b(0.5 vdd) / fref) > 256, otherwise D = 2 (c(0.7) − c(0.5)), with c(x) = floor(64 f_b(x vdd) / fref); f_b is linear between table points
+   * - corrected count
+     - D_eff = D + floor(D/4) − (c(0.5) − 1024) on the lower half, clamped to 0 to 4095; D_eff = D on the upper half
    * - pump code
-     - 16 + icp = floor((2K + P) / (2P)), P = D × fref_MHz, K = 1,957,700, clamped to icp 0 to 31 (the logic's rule, held to the RTL by a test)
+     - 16 + icp = floor((2K + P) / (2P)), P = D_eff × fref_MHz, K = 1,957,700, clamped to icp 0 to 31 (the logic's rule, held to the RTL by a test)
    * - pump current
      - Icp = (I_up + I_dn)/2 at (icp, v_L), linear in code between the measured codes
    * - filter
@@ -643,7 +647,7 @@ For each reference from 300 to 400 MHz in 25 MHz steps and each band whose lock 
    * - bandwidth, phase margin
      - the magnitude of T_cl falls to 1/√2; 180° + arg L where the magnitude of L is 1
 
-K aims R × Icp × Kvco at 2π × 16 × 16.3 MHz. The ring's gain is not uniform over the control window: at tt it is 3.0 GHz/V from 0.20 to 0.25 V and 4.4 GHz/V from 0.30 to 0.40 V. The gain count measures the secant over the half window that holds the lock point, so the gain at the lock point is 0.76 to 1.17 of that secant over the corners and wire loads and 0.70 to 1.28 at ss, 0 °C with the passives at 0.8: low at lock points near 0.20 V, and high at lock points just below mid control, where the lower half's secant takes in the flat part near the floor. The aim sits where both ends stay inside 15 to 30 MHz (the failure note on the secant gain).
+K aims R × Icp × Kvco at 2π × 16 × 16.3 MHz. The ring's gain is not uniform over the control window: at tt it is 3.0 GHz/V from 0.20 to 0.25 V and 4.4 GHz/V from 0.30 to 0.40 V. The gain count measures the secant over the half window that holds the lock point; on its own it puts the gain at the lock point at 0.70 to 1.29 of that secant over the corners, wire loads and cold crossings: low at lock points near 0.20 V, and high at lock points just below mid control, where the lower half's secant takes in the flat part near the floor. The logic's gain_corr therefore corrects the lower half's count by the predicted lock point: (c(0.5) − 1024)/(D/2) is the lock point's distance below mid in half windows, x, and D_eff is D × (1.25 − 0.5 x), one shape for every corner. The gain at the lock point is then 0.90 to 1.12 of the gain that D_eff stands for (model/calibration.py on the model bench's parameter files, schematic, at tt, ss and ff, wires 1 and 2, ss at 0 °C, and ss at 0 °C with the passives at 0.8, from the clean-clone CI run of commit 036611a, and for the last at wire 2 from ``signoff sim`` at commit e84e6d9), still outside the architecture's ±8%, which no correction from these two counts reaches (the failure note on the secant gain). The gain register holds the bare D.
 
 Noise
 ~~~~~
@@ -966,7 +970,7 @@ The first pfd and pump put +0.344 fC a cycle into vctrl (charge run at tt, wire 
      - 47.8
      - 19.4
 
-At ff, wire = 2 the settling run's step collapsed under trap and its retry with gear and a 2.5 ps guard step locked (the bench's existing retry). In the model bench at tt, wire = 1 (``make model-params``, cells of commit 58b3041) charge_fc is −0.003 fC. Over icp 0 to 20 and 0.25 to 0.45 V the charge run read −0.046 to +0.075 fC at tt, ss and ff, wire = 1 and 2 (runs outside sign-off on the same cells). The pfd's four output edges cross within 1.9 to 2.7 ps where a pulse starts and 3.6 to 6.9 ps where it ends (tt, wire = 1; ss and ff, wire = 2), against the 1 ps of the architecture's cell table: the dn side's splitter nodes carry 15 fins against the up side's 12 and lag by about 1.5 ps at tt. That lag delays the dn pulse as a whole: it moves the lock point by about as much and adds no charge.
+At ff, wire = 2 the settling run's step collapsed under trap and its retry with gear and a 2.5 ps guard step locked (the bench's existing retry). In the model bench at tt, wire = 1 (``make model-params``, cells of commit 58b3041) charge_fc is −0.003 fC. Over icp 0 to 20 and 0.25 to 0.45 V the charge run read −0.046 to +0.075 fC at tt, ss and ff, wire = 1 and 2 (runs outside sign-off on the same cells). The pfd's four output edges cross within 0.69 to 1.48 ps where a pulse starts and 1.33 to 3.16 ps where it ends, against the 1 ps of the architecture's cell table (charge run of the model bench, tt, wire = 1, and ss and ff, wire = 2, ``signoff sim`` on the pfd with all four splitter nodes at 17 fins and dn's nmos at 4 fins, logic of commit a0a0904, schematic); charge_fc there is −0.029, +0.049 and −0.063 fC, and −0.070 to +0.049 fC over tt, ss and ff at both wire loads. Where a pulse ends each pass-gate output still lags its inverter output, and a faster up edge, which turns the up switch off, costs the charge rows (the failure note on the pfd's edge spread).
 
 In the clean-clone CI run of commit 036611a, on the present cells, the model bench's charge run read −0.003 / +0.001 fC at tt, +0.048 / +0.062 fC at ss and −0.034 / −0.042 fC at ff (wire = 1 / wire = 2), within the ±0.1 fC of the rows charge_low and charge_high, and the split loop's static offset and model_error_pct are in Results.
 
@@ -1261,9 +1265,9 @@ The logic's estimate takes every clock at its constrained period, clk and clkq a
 Crossings
 ---------
 
-Each block's shortest bench (ring, model and quad) was run once outside CI at the crossings of the specification's ranges: slow process at 0 °C, fast process at 105 °C and 0.665 V, the passives at 0.8 with slow transistors and at 1.2 with fast ones, and two crossings that combine them (``make crossings``, wire = 1). The crossings reference (doc/crossings.rst) gives every figure with its run. Two benches stopped at ss and 0 °C and were mended there (the model bench's pump table and the quad bench's stop time); that crossing is kept as rows of the project's own configuration, at ss with temp = 0, for the bandwidth, phase margin, cold start, quadrature and duty. At ss, 0 °C with the passives at 0.8 the lowest bandwidth was 13.47 MHz against at least 15 (design review, finding 20); with the gain step on the half window it is 15.45 MHz at wire = 1 and 15.33 MHz at wire = 2 (finding 26), and that crossing is kept as own rows for the bandwidth and phase margin. At the fast, hot, low-supply crossings the jitter estimate was 4.14 and 4.19 ps, over the stretch row's 4 ps; those figures are of the budget at the 400 MHz mid-window lock point alone and of the V-to-I before its mirrors became 1:2, and the crossings have not been run again since. The monitor bench was not run at the crossings.
+Each block's shortest bench (ring, model and quad) was run once outside CI at the crossings of the specification's ranges: slow process at 0 °C, fast process at 105 °C and 0.665 V, the passives at 0.8 with slow transistors and at 1.2 with fast ones, and two crossings that combine them (``make crossings``, wire = 1). The crossings reference (doc/crossings.rst) gives every figure with its run. Two benches stopped at ss and 0 °C and were mended there (the model bench's pump table and the quad bench's stop time); that crossing is kept as rows of the project's own configuration, at ss with temp = 0, for the bandwidth, phase margin, cold start, quadrature and duty. At ss, 0 °C with the passives at 0.8 the lowest bandwidth was 13.47 MHz against at least 15 (design review, finding 20); with the gain step on the half window it is 15.45 MHz at wire = 1 and 15.33 MHz at wire = 2 (finding 26), and with the lower half's count corrected by the predicted lock point 19.75 and 19.88 MHz, the highest 24.78 and 25.64 MHz (``signoff sim`` at commit a0a0904, schematic); that crossing is kept as own rows for the bandwidth and phase margin. At the fast, hot, low-supply crossings the jitter estimate was 4.14 and 4.19 ps, over the stretch row's 4 ps; those figures are of the budget at the 400 MHz mid-window lock point alone and of the V-to-I before its mirrors became 1:2, and the crossings have not been run again since. The monitor bench was not run at the crossings.
 
 Limitations
 -----------
 
-The flow bench meets setup, hold and routing in CI, but takes 19 to 22 CPU minutes a run against the architecture's 20, most of it in detailed routing (Logic implementation above). The logic's band tracking holds the control window in the model's drift case at up to 3.94 °C/µs (Band tracking above), but the window detector's thresholds in the model are design values until the detector's bench measures them, the ring drift study has not been run again with tracking, and right after a relock vctrl falls below 0.20 V inside the acquisition's pump pulses. The window bench takes up to 2.3 CPU minutes a run against an aim of 2. The split monitor bench takes 6 to 10 CPU minutes a run on a loaded machine, over the architecture's 5, and quad_monitor's filter settles to a quarter LSB in 29 ns at tt and 42 ns with the passives 20% high, against the budget's 25. quad_monitor's filter settles to a quarter LSB in up to 45.6 ns with the passives 20% high, within mon_seq's 60 ns but against the architecture's budget of 25 ns (Quadrature monitor above). The free ring's phase noise is still above the architecture's ring budget, although the jitter rows hold (Noise above). The ring's gain at the lock point is 0.70 to 1.28 of the gain step's half-window secant, outside the plan's ±8%, and the bandwidth rows hold with the crossover aimed at 16.3 MHz. The pfd's four output edges cross within 1.9 to 6.9 ps against the 1 ps of the architecture's cell table (Static phase offset above). The step between bands 15 and 16 exceeds the 8% budget for adjacent codes at ss and ff, although the bands still overlap there. The split loop bench takes 15 to 23 CPU minutes a run against 15 (Verification above). ``signoff/pending`` lists every open item with its reason.
+The flow bench meets setup, hold and routing in CI, but takes 19 to 22 CPU minutes a run against the architecture's 20, most of it in detailed routing (Logic implementation above). The logic's band tracking holds the control window in the model's drift case at up to 3.94 °C/µs (Band tracking above), but the window detector's thresholds in the model are design values until the detector's bench measures them, the ring drift study has not been run again with tracking, and right after a relock vctrl falls below 0.20 V inside the acquisition's pump pulses. The split monitor bench takes 6 to 10 CPU minutes a run on a loaded machine, over the architecture's 5, and quad_monitor's filter settles to a quarter LSB in 29 ns at tt and 42 ns with the passives 20% high, against the budget's 25. The free ring's phase noise is still above the architecture's ring budget, although the jitter rows hold (Noise above). The ring's gain at the lock point is 0.90 to 1.12 of the gain that the corrected gain count stands for, outside the plan's ±8%, which no correction from the gain step's two counts reaches (Loop model above); the bandwidth rows hold. The pfd's four output edges cross up to 1.48 ps apart where a pulse starts and 3.16 ps where it ends, against the 1 ps of the architecture's cell table (Static phase offset above); the pfd changed after the last whole transistor loop (``make loop-full``), which has not been run on it. The step between bands 15 and 16 exceeds the 8% budget for adjacent codes at ss and ff, although the bands still overlap there. The split loop bench takes 15 to 23 CPU minutes a run against 15 (Verification above). ``signoff/pending`` lists every open item with its reason.
