@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import params as pfile  # noqa: E402
 from model.calibration import lock_point  # noqa: E402
+from model.params import WINDOW_HIGH_SHARE, WINDOW_LOW_SHARE  # noqa: E402
 
 BANDS = 32
 SEAM = (15, 16)
@@ -30,7 +31,9 @@ ERRORS = (-COUNT_ERROR, 0, COUNT_ERROR)
 SPAN = (4.8e9, 6.4e9)
 GRID = 5e6
 EDGE = 0.20
-THRESHOLD = 0.25
+# vc_window's worst thresholds over its mismatch seeds lie within 15 mV of the ladder's taps
+MISMATCH = 0.015
+# codes counted a step, TRK_REACH in rtl/ctrl_seq.sv
 REACH = 5
 # tracking compares the gain step's mid counts, 64 reference cycles of 16 ring periods
 TRACK_COUNTS = 1024
@@ -160,19 +163,28 @@ def nearest(mid, band, up):
     return min(beyond, key=lambda c: abs(mid[c] - mid[band]))
 
 
-def trip_point(p, up, threshold=THRESHOLD):
-    return p.vdd - threshold if up else threshold
+def thresholds(p, offset=0.0):
+    """vc_window's low and high thresholds at the table's vdd, each moved offset towards mid control."""
+    low, high = WINDOW_LOW_SHARE * p.vdd + offset, WINDOW_HIGH_SHARE * p.vdd - offset
+    if not EDGE < low < high < p.vdd - EDGE:
+        raise ValueError(f"thresholds {low:.3f} and {high:.3f} V do not lie in order inside the window")
+    return low, high
 
 
-def beyond(p, v, up, threshold=THRESHOLD):
-    return v > p.vdd - threshold if up else v < threshold
+def trip_point(up, th):
+    return th[1] if up else th[0]
 
 
-def chains(p, mid, band, up, threshold=THRESHOLD, error=COUNT_ERROR, depth=REACH):
+def beyond(v, up, th):
+    return v > th[1] if up else v < th[0]
+
+
+def chains(p, mid, band, up, th=None, error=COUNT_ERROR, depth=REACH):
     """From a trip at the threshold in band, every sequence of steps the rule may take at the
     trip's frequency: a landing beyond the same threshold but inside the window steps again.
     Each chain is a list of (band, lock vctrl or None outside the window); None for no band."""
-    f = frequency(p, band, trip_point(p, up, threshold))
+    th = thresholds(p) if th is None else th
+    f = frequency(p, band, trip_point(up, th))
     done = []
 
     def walk(b, path):
@@ -182,29 +194,29 @@ def chains(p, mid, band, up, threshold=THRESHOLD, error=COUNT_ERROR, depth=REACH
                 continue
             v = lock_point(p, new, f)
             step = path + [(new, v)]
-            if v is not None and beyond(p, v, up, threshold) and len(step) <= depth:
+            if v is not None and beyond(v, up, th) and len(step) <= depth:
                 walk(new, step)
             else:
                 done.append(step)
 
-    walk(band, [(band, trip_point(p, up, threshold))])
+    walk(band, [(band, trip_point(up, th))])
     return done
 
 
-def outcome(p, chain, up, threshold=THRESHOLD):
+def outcome(chain, up, th):
     band, v = chain[-1]
     if band is None:
         return "end band" if len(chain) == 2 and chain[0][0] in (0, BANDS - 1) else "no band"
     if v is None:
         return "outside"
-    if beyond(p, v, not up, threshold):
+    if beyond(v, not up, th):
         return "hunts"
-    if beyond(p, v, up, threshold):
+    if beyond(v, up, th):
         return "beyond"
     return "ok"
 
 
-def in_use(p, kept, threshold=THRESHOLD, error=COUNT_ERROR, depth=STEPS):
+def in_use(p, kept, error=COUNT_ERROR, depth=STEPS):
     """The bands the search keeps and every band the rule reaches from them in up to depth
     steps either way, on any chain the count error allows."""
     mid = mids(p)
@@ -219,22 +231,24 @@ def in_use(p, kept, threshold=THRESHOLD, error=COUNT_ERROR, depth=STEPS):
     return sorted(found)
 
 
-def tracking(p, kept, threshold=THRESHOLD, error=COUNT_ERROR):
+def tracking(p, kept, offset=0.0, error=COUNT_ERROR):
     """Each band in use and direction: the chain with exact counts and every chain the count
-    error allows, with the band nearest in frequency and each chain's outcome."""
+    error allows, with the band nearest in frequency and each chain's outcome, at the
+    thresholds moved offset towards mid control."""
     mid = mids(p)
+    th = thresholds(p, offset)
     rows = []
-    for band in in_use(p, kept, threshold, error):
+    for band in in_use(p, kept, error):
         for up in (True, False):
-            exact = chains(p, mid, band, up, threshold, error=0)
+            exact = chains(p, mid, band, up, th, error=0)
             if len(exact) != 1:
                 raise RuntimeError(f"band {band}: exact counts gave {len(exact)} chains")
-            for chain in [exact[0]] + [c for c in chains(p, mid, band, up, threshold, error) if c != exact[0]]:
+            for chain in [exact[0]] + [c for c in chains(p, mid, band, up, th, error) if c != exact[0]]:
                 first, v1 = chain[1]
                 rows.append({"band": band, "up": up, "chain": chain, "exact": chain is exact[0],
                              "nearest": nearest(mid, band, up), "first": first,
                              "step": None if v1 is None else v1 - chain[0][1],
-                             "outcome": outcome(p, chain, up, threshold)})
+                             "outcome": outcome(chain, up, th)})
     return rows
 
 
@@ -277,10 +291,29 @@ def label(p, path=None):
     return f"{p.corner or 'corner'}_wire_{p.wire or '1'}"
 
 
-def report(p, cover, rows, bench=None, path=None):
+def row_line(r):
+    trip = r["chain"][0][1]
+    steps = " ".join(f"{b}:{'out' if v is None else f'{v:.3f}'}" if b is not None else "none"
+                     for b, v in r["chain"][1:])
+    st = "     -" if r["step"] is None else f"{1000 * r['step']:+6.0f}"
+    near = "-" if r["nearest"] is None else str(r["nearest"])
+    return (f"  {r['band']:4d} {'up' if r['up'] else 'dn':>3} {'yes' if r['exact'] else 'no':>6} {near:>7} "
+            f"{trip:6.3f}  {steps:<30} {st:>8}  {r['outcome']}")
+
+
+def direction(r):
+    return f"band {r['band']} {'up' if r['up'] else 'down'} to {r['first']}"
+
+
+def report(p, cover, spread, bench=None, path=None):
+    """The check's lines for one table; spread holds the tracking rows at each threshold
+    offset, 0 for the ladder's taps."""
     name = tag = label(p, path)
-    out = [f"{name}: vdd {p.vdd:g} V, thresholds {THRESHOLD:.2f} and {p.vdd - THRESHOLD:.3f} V, "
-           f"tracking counts up to {REACH} codes a step"]
+    rows = spread[0.0]
+    low, high = thresholds(p)
+    out = [f"{name}: vdd {p.vdd:g} V, thresholds {low:.3f} and {high:.3f} V "
+           f"({WINDOW_LOW_SHARE:g} and {WINDOW_HIGH_SHARE:g} x vdd), {1000 * MISMATCH:.0f} mV either way under "
+           f"mismatch, tracking counts up to {REACH} codes a step"]
     s = seam(p)
     out.append(f"  seam 15 to 16: {100 * s[0]:+.1f}% at {EDGE:.2f} V, {100 * s[1]:+.1f}% at mid, "
                f"{100 * s[2]:+.1f}% at vdd - {EDGE:.2f} V (model bench table)")
@@ -298,23 +331,29 @@ def report(p, cover, rows, bench=None, path=None):
         out.append(f"    miss: {x['target'] / 1e9:.3f} GHz errors {x['errors']} bands {x['seen']} kept {x['band']} "
                    f"count {x['count']} fail {int(x['fail'])}")
     out.append("  band dir  exact nearest  trip V  steps (band: lock V)          first mV  outcome")
-    for r in rows:
-        trip = r["chain"][0][1]
-        steps = " ".join(f"{b}:{'out' if v is None else f'{v:.3f}'}" if b is not None else "none"
-                         for b, v in r["chain"][1:])
-        st = "     -" if r["step"] is None else f"{1000 * r['step']:+6.0f}"
-        near = "-" if r["nearest"] is None else str(r["nearest"])
-        out.append(f"  {r['band']:4d} {'up' if r['up'] else 'dn':>3} {'yes' if r['exact'] else 'no':>6} {near:>7} "
-                   f"{trip:6.3f}  {steps:<30} {st:>8}  {r['outcome']}")
+    out += [row_line(r) for r in rows]
+    bad = []
+    for offset, group in spread.items():
+        miss = [r for r in group if r["outcome"] not in ("ok", "end band")]
+        bad += miss
+        if offset == 0:
+            continue
+        lo, hi = thresholds(p, offset)
+        w = largest(group)
+        out.append(f"  thresholds {lo:.3f} and {hi:.3f} V: {len(group)} chains, {len(miss)} not between the "
+                   f"thresholds, largest first step {1000 * abs(w['step']):.0f} mV ({direction(w)})")
+        out += [row_line(r) for r in miss]
     exact = [r for r in rows if r["exact"]]
     w = largest(exact)
     out.append(f"largest_band_step_mv_{tag} = {1000 * abs(w['step']):.0f}")
-    out.append(f"  (exact counts: band {w['band']} {'up' if w['up'] else 'down'} to {w['first']})")
+    out.append(f"  (exact counts: {direction(w)})")
     w = largest(rows)
     out.append(f"largest_band_step_count_error_mv_{tag} = {1000 * abs(w['step']):.0f}")
-    out.append(f"  (count error of {COUNT_ERROR} in {TRACK_COUNTS}: band {w['band']} "
-               f"{'up' if w['up'] else 'down'} to {w['first']})")
-    bad = [r for r in rows if r["outcome"] not in ("ok", "end band")]
+    out.append(f"  (count error of {COUNT_ERROR} in {TRACK_COUNTS}: {direction(w)})")
+    w = largest([r for group in spread.values() for r in group])
+    out.append(f"largest_band_step_mismatch_mv_{tag} = {1000 * abs(w['step']):.0f}")
+    out.append(f"  (count error and thresholds {1000 * MISMATCH:.0f} mV either way: {direction(w)}, "
+               f"trip at {w['chain'][0][1]:.3f} V)")
     far = [r for r in exact if r["first"] is not None and r["first"] != r["nearest"]]
     out.append(f"search_misses_{tag} = {len(m)}")
     out.append(f"tracking_misses_{tag} = {len(bad)}")
@@ -381,7 +420,8 @@ def main(argv=None):
         # a whole signoff run holds the ring bench's log of the same point beside the model bench's
         beside = path.parents[2] / "ring" / path.parent.name / "run.log" if len(path.parents) > 2 else None
         bench = ring_log(args.ring[k]) if args.ring else ring_log(beside) if beside and beside.is_file() else None
-        out, ok = report(p, cover, tracking(p, cover["kept"]), bench, path)
+        spread = {offset: tracking(p, cover["kept"], offset) for offset in (0.0, MISMATCH, -MISMATCH)}
+        out, ok = report(p, cover, spread, bench, path)
         print("\n".join(out), flush=True)
         covered &= ok
     for path in args.drift:

@@ -36,8 +36,7 @@ def plot(pass1, pass2, out, title):
     for axis, which, name in ((axes[0], 0, "band kept from calibration"), (axes[1], 1, "with band tracking")):
         for x, (_, vdd) in zip(xs, rd.EXTREMES):
             axis.fill_between([x - 0.3, x + 0.3], rd.EDGE, vdd - rd.EDGE, color="0.9", zorder=0)
-            axis.hlines([rd.THRESHOLD, vdd - rd.THRESHOLD], x - 0.3, x + 0.3, colors="0.5", linestyles=":",
-                        linewidth=1)
+            axis.hlines(rd.thresholds(vdd), x - 0.3, x + 0.3, colors="0.5", linestyles=":", linewidth=1)
         for (target, cal, _), pair in sorted(data.items()):
             ys = [pair[which][e] for e in rd.EXTREMES]
             axis.plot(xs, ys, "-", color=colours.get(target, "k"), linewidth=1, alpha=0.8)

@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 from indaq import measure  # noqa: E402
 from indaq.kit import MODELS  # noqa: E402
 from indaq.raw import read_raw  # noqa: E402
+from model.params import WINDOW_HIGH_SHARE, WINDOW_LOW_SHARE  # noqa: E402
 
 PROCESSES = {"tt": ("TT", 1.0), "ss": ("SS", 1.2), "ff": ("FF", 0.8)}
 EXTREMES = ((0, 0.665), (0, 0.735), (105, 0.665), (105, 0.735))
@@ -25,13 +26,16 @@ TARGETS_GHZ = (4.8, 5.6, 6.4)
 EDGE = 0.20
 CODES = 32
 COUNT_ERROR = 4 / 256
-# band tracking: window detector thresholds, codes counted a step, steps at one frequency
-THRESHOLD = 0.25
+# band tracking: codes counted a step (TRK_REACH in rtl/ctrl_seq.sv), steps at one frequency
 REACH = 5
 STEPS = 4
+# vc_window's worst thresholds over its mismatch seeds lie within 15 mV of the ladder's taps
+MISMATCH = 0.015
+# tracking variants: the present band's count kept from calibration, thresholds moved towards mid control
+VARIANTS = {"track": (False, 0.0), "stored": (True, 0.0), "narrow": (False, MISMATCH), "wide": (False, -MISMATCH)}
 ROUNDS = STEPS + 2
 # '# ss kept bands ...' and the like: summaries that main prints among the tables
-SUMMARIES = ("kept", "largest", "by")
+SUMMARIES = ("kept", "largest", "by", "filled")
 
 START = 0.7e-9
 SETTLE = 0.35e-9
@@ -211,7 +215,16 @@ def landing(mids, code, up, present=None, reach=REACH):
     return None
 
 
-def track(mids, curves, code, target, vdd, present=None, threshold=THRESHOLD, steps=STEPS):
+def thresholds(vdd, offset=0.0):
+    """vc_window's low and high thresholds at vdd, each moved offset towards mid control."""
+    vdd = _finite_positive("vdd", vdd)
+    low, high = WINDOW_LOW_SHARE * vdd + offset, WINDOW_HIGH_SHARE * vdd - offset
+    if not 0 < low < high < vdd:
+        raise ValueError(f"thresholds {low:.3f} and {high:.3f} V leave no window at {vdd} V")
+    return low, high
+
+
+def track(mids, curves, code, target, vdd, present=None, offset=0.0, steps=STEPS):
     """Band tracking at one extreme: while the lock vctrl for target lies beyond a threshold,
     step by the rule. The first step compares with present, the present band's frequency as
     last counted (mids[code] when counted now); each later one with the new band's count.
@@ -219,15 +232,14 @@ def track(mids, curves, code, target, vdd, present=None, threshold=THRESHOLD, st
     (a step lands beyond the other threshold), no band (none in reach) or steps (still
     beyond after the last step)."""
     vdd = _finite_positive("vdd", vdd)
-    if not 0 < threshold < vdd / 2:
-        raise ValueError(f"threshold {threshold} V leaves no window at {vdd} V")
+    low, high = thresholds(vdd, offset)
     if code not in curves:
         raise Unmeasured(code)
     v = vctrl_for(curves[code], target)[0]
     path = []
     while True:
-        up = v > vdd - threshold
-        if not up and v >= threshold:
+        up = v > high
+        if not up and v >= low:
             return code, v, path, "ok"
         if len(path) == steps:
             return code, v, path, "steps"
@@ -238,28 +250,30 @@ def track(mids, curves, code, target, vdd, present=None, threshold=THRESHOLD, st
             raise Unmeasured(new)
         code, v = new, vctrl_for(curves[new], target)[0]
         path.append((code, v))
-        if (v < threshold) if up else (v > vdd - threshold):
+        if (v < low) if up else (v > high):
             return code, v, path, "hunts"
 
 
-def tracked(row, pass1, pass2, stored):
-    """row with the tracking's outcome at its other extreme; stored takes the present band's
-    count from calibration, else it is counted again at the other extreme."""
+def tracked(row, pass1, pass2, key):
+    """row with the outcome of one tracking variant at its other extreme: the stored variant
+    takes the present band's count from calibration, the others count it again at the other
+    extreme."""
+    stored, offset = VARIANTS[key]
     other = row["at"]
     present = pass1[row["cal"]][row["code"]] if stored else None
-    code, v, path, status = track(pass1[other], pass2[other], row["code"], row["target"], other[1], present)
-    key = "stored" if stored else "track"
+    code, v, path, status = track(pass1[other], pass2[other], row["code"], row["target"], other[1], present,
+                                  offset)
     return {f"{key}_code": code, f"{key}_vctrl": v, f"{key}_steps": path, f"{key}_status": status,
             f"{key}_margin": margin(v, other[1])}
 
 
 def with_tracking(rows, pass1, pass2):
-    """Rows with both tracking variants added; raises Unmeasured for a band without a curve."""
+    """Rows with every tracking variant added; raises Unmeasured for a band without a curve."""
     out = []
     for r in rows:
         r = dict(r)
-        r.update(tracked(r, pass1, pass2, stored=False))
-        r.update(tracked(r, pass1, pass2, stored=True))
+        for key in VARIANTS:
+            r.update(tracked(r, pass1, pass2, key))
         out.append(r)
     return out
 
@@ -268,14 +282,11 @@ def missing(rows, pass1, pass2):
     """(extreme, code) of every band the tracking of rows reaches without a curve."""
     need = set()
     for r in rows:
-        for stored in (False, True):
-            while True:
-                try:
-                    tracked(r, pass1, pass2, stored)
-                    break
-                except Unmeasured as gap:
-                    need.add((r["at"], gap.args[0]))
-                    break
+        for key in VARIANTS:
+            try:
+                tracked(r, pass1, pass2, key)
+            except Unmeasured as gap:
+                need.add((r["at"], gap.args[0]))
     return need
 
 
@@ -372,19 +383,28 @@ def run_process(process, wire, work, jobs, targets):
         for (_, t, v, c, *_), f in pool.map(simulate, todo):
             pass1[(t, v)][c] = f[0][1]
         kept = kept_codes(pass1, targets)
-        need = {(e, c) for e in EXTREMES for c in kept}
         pass2 = {e: {} for e in EXTREMES}
-        for _ in range(ROUNDS):
-            todo = [(process, t, v, c, levels(v), 0.7 * pass1[(t, v)][c], wire, work) for (t, v), c in sorted(need)]
-            for (_, t, v, c, *_), f in pool.map(simulate, todo):
-                pass2[(t, v)][c] = f
-            # the bands that band tracking steps to, a step a round
-            rows = check(pass1, pass2, targets) + envelope(pass1, pass2, codes=kept)
-            need = missing(rows, pass1, pass2)
-            if not need:
-                break
-    # a band still unmeasured stops the check in main, after the tables are printed
+        fill(process, pass1, pass2, wire, work, pool, targets, {(e, c) for e in EXTREMES for c in kept})
     return pass1, pass2
+
+
+def fill(process, pass1, pass2, wire, work, pool, targets=TARGETS_GHZ, need=None):
+    """Tuning curves for need, then, a step a round, for the bands that band tracking reaches
+    without one; the (extreme, code) pairs measured."""
+    kept = kept_codes(pass1, targets)
+    done = set()
+    for _ in range(ROUNDS):
+        if need is None:
+            need = missing(check(pass1, pass2, targets) + envelope(pass1, pass2, codes=kept), pass1, pass2)
+        if not need:
+            break
+        todo = [(process, t, v, c, levels(v), 0.7 * pass1[(t, v)][c], wire, work) for (t, v), c in sorted(need)]
+        for (_, t, v, c, *_), f in pool.map(simulate, todo):
+            pass2.setdefault((t, v), {})[c] = f
+        done |= need
+        need = None
+    # a band still unmeasured stops the check in main, after the tables are printed
+    return done
 
 
 def kept_codes(pass1, targets=TARGETS_GHZ, extremes=EXTREMES):
@@ -440,11 +460,29 @@ def track_table(process, rows):
     for r in rows:
         text = (f"{process:4} {r['target']:5.3f} {extreme_name(*r['cal']):>12} {r['code']:4d} "
                 f"{100 * r['cal_error']:+5.1f} {extreme_name(*r['at']):>12} {r['vctrl']:6.3f}")
-        for key in ("track", "stored"):
+        for key in VARIANTS:
             steps = ">".join(str(c) for c, _ in r[f"{key}_steps"]) or "-"
             text += (f" | {steps:>8} {r[f'{key}_vctrl']:6.3f} {1000 * r[f'{key}_margin']:+5.0f} "
                      f"{r[f'{key}_status']:7}")
         out.append(text)
+    return out
+
+
+def by_target(process, rows, bound):
+    """Each target, and the envelope, under each tracking variant: over every calibration and
+    other extreme, how many end between the thresholds and inside the window."""
+    out = []
+    groups = [(f"{t:.1f} GHz", [r for r in rows if r["target"] == t]) for t in TARGETS_GHZ] + [("envelope", bound)]
+    for name, group in groups:
+        if not group:
+            continue
+        for key in VARIANTS:
+            w = worst(group, f"{key}_margin")
+            out.append(f"{process} {name:8} {key:6} {len(group):3d} cases, "
+                       f"{sum(r[f'{key}_status'] == 'ok' for r in group):3d} between the thresholds, "
+                       f"{sum(r[f'{key}_margin'] >= 0 for r in group):3d} inside the window, "
+                       f"smallest margin {1000 * w[f'{key}_margin']:+4.0f} mV, "
+                       f"most steps {max(len(r[f'{key}_steps']) for r in group)}")
     return out
 
 
@@ -517,13 +555,18 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--work", type=Path, default=Path.cwd())
     ap.add_argument("--tables", type=Path, help="check the tables printed by an earlier run, without simulating")
+    ap.add_argument("--fill", action="store_true",
+                    help="with --tables, measure the bands that tracking reaches without a curve and print the "
+                         "tables again; --wire must be the earlier run's")
     args = ap.parse_args(argv)
     if not 1 <= args.jobs <= 2:
         ap.error("--jobs is 1 or 2")
     # ngspice runs in the work folder, so the deck's raw file needs a path that holds there
     args.work = args.work.resolve()
     init = args.work / ".spiceinit"
-    if args.tables is None and (not init.is_file() or "num_threads=1" not in init.read_text()):
+    if args.fill and args.tables is None:
+        ap.error("--fill needs --tables")
+    if (args.tables is None or args.fill) and (not init.is_file() or "num_threads=1" not in init.read_text()):
         ap.error(f"{init} must set num_threads=1 and load the bsimcmg osdi")
     measured = parse_tables(args.tables.read_text().splitlines()) if args.tables else {}
     every = []
@@ -532,6 +575,11 @@ def main(argv=None):
             if process not in measured:
                 continue
             pass1, pass2 = measured[process]
+            if args.fill:
+                with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+                    added = fill(process, pass1, pass2, args.wire, args.work, pool)
+                print(f"# {process} filled bands: " + " ".join(f"{extreme_name(*e)}:{c}" for e, c in sorted(added)))
+                print("\n".join(dump(process, pass1, pass2)), flush=True)
         else:
             pass1, pass2 = run_process(process, args.wire, args.work, args.jobs, TARGETS_GHZ)
             print("\n".join(dump(process, pass1, pass2)), flush=True)
@@ -553,17 +601,21 @@ def main(argv=None):
         print(f"# {process} largest step to the next code among kept bands, seam aside: {100 * max(steps):.1f}%")
         rows = with_tracking(rows, pass1, pass2)
         bound = with_tracking(bound, pass1, pass2)
-        print(f"# {process} by move: kind, worst margin in mV without tracking / with / with the stored count")
+        print(f"# {process} by move: kind, worst margin in mV without tracking / with / with the stored count"
+              f" / with thresholds {1000 * MISMATCH:.0f} mV nearer mid / {1000 * MISMATCH:.0f} mV further out")
         for name, group in (("targets", rows), ("envelope", bound)):
             for kind, part in moves(group).items():
                 print(f"{process} {name:8} {kind:11} "
                       + " / ".join(f"{1000 * worst(part, k)[k]:+.0f}"
-                                   for k in ("margin", "track_margin", "stored_margin")))
-        print("proc  GHz   calibrated band  err%      then at  vctrl | tracking: steps, vctrl, margin, status"
-              " | stored count: steps, vctrl, margin, status")
-        print("\n".join(track_table(process, [r for r in rows + bound if r["track_steps"] or r["stored_steps"]
-                                               or r["track_status"] != "ok" or r["stored_status"] != "ok"])))
-        for key in ("track", "stored"):
+                                   for k in ("margin", *(f"{v}_margin" for v in VARIANTS))))
+        print("proc  GHz   calibrated band  err%      then at  vctrl | "
+              + " | ".join(f"{key}: steps, vctrl, margin, status" for key in VARIANTS))
+        print("\n".join(track_table(process, [r for r in rows + bound if any(
+            r[f"{key}_steps"] or r[f"{key}_status"] != "ok" for key in VARIANTS)])))
+        print(f"# {process} by target: variant, cases, ending between the thresholds, inside the window, "
+              f"smallest margin in mV, most steps")
+        print("\n".join(by_target(process, rows, bound)))
+        for key in VARIANTS:
             w = worst(rows, f"{key}_margin")
             print(f"{process}_{key}_margin_mv = {1000 * w[f'{key}_margin']:.0f}")
             w = worst(bound, f"{key}_margin")
@@ -575,7 +627,7 @@ def main(argv=None):
     print(f"worst_margin_mv = {1000 * w['margin']:.0f}")
     print(f"worst_case = {w['process']} {w['target']} GHz band {w['code']} "
           f"calibrated {extreme_name(*w['cal'])} at {extreme_name(*w['at'])}")
-    for key in ("track", "stored"):
+    for key in VARIANTS:
         w = worst(every, f"{key}_margin")
         print(f"{key}_worst_margin_mv = {1000 * w[f'{key}_margin']:.0f}")
         print(f"{key}_worst_case = {w['process']} {w['target']:.3f} GHz band {w['code']} "

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -8,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import band_cover as bc  # noqa: E402
+import ring_drift as rd  # noqa: E402
 from model import params as pfile  # noqa: E402
 
 VDD = 0.7
@@ -95,8 +97,13 @@ def test_counts_scale_with_the_target():
 
 def test_landing_skips_slower_codes_across_a_backward_seam():
     mid = ranges(5.6e9, 0.90)
-    # band 16 is 10% below band 15, 17 at 94%, 18 at 98%, 19 at 102.7%: three codes are not enough
+    # band 16 is 10% below band 15, 17 at 94%, 18 at 98%, 19 at 102.7%: the fourth code
+    assert bc.landing(mid, 15, up=True, error=0) == [19]
+    assert bc.landing(mid, 15, up=True, reach=3, error=0) == [None]
+    mid = ranges(5.6e9, 0.82)
+    # band 16 at 82%, 20 at 97.8%, 21 at 102.2%: the sixth code, past five
     assert bc.landing(mid, 15, up=True, error=0) == [None]
+    assert bc.landing(mid, 15, up=True, reach=6, error=0) == [21]
     mid = ranges(5.6e9, 0.93)
     # band 18 at 101.6% of band 15
     assert bc.landing(mid, 15, up=True, error=0) == [18]
@@ -133,19 +140,46 @@ def test_nearest_in_both_directions():
 
 
 def test_step_lands_by_the_band_ratio():
-    # 4.5% steps on a gain of 0.8 /V about mid: a trip at vdd - 0.25 in band 10 locks band 11 at
-    # mid + (1.2 / 1.045 - 1) / 0.8
+    # 4.5% steps on a gain of 0.8 /V about mid: a trip at 0.65 x vdd, mid + 0.105 V, in band 10
+    # locks band 11 at mid + ((1 + 0.8 x 0.105) / 1.045 - 1) / 0.8
     p = table(4.0e9 * 1.045 ** np.arange(32))
     rows = [r for r in bc.tracking(p, [10]) if r["band"] == 10]
     up = next(r for r in rows if r["up"] and r["exact"])
     down = next(r for r in rows if not r["up"] and r["exact"])
     assert up["first"] == 11 and down["first"] == 9
-    v_up = VDD / 2 + ((1 + 0.8 * 0.1) / 1.045 - 1) / 0.8
-    v_dn = VDD / 2 + ((1 - 0.8 * 0.1) * 1.045 - 1) / 0.8
+    v_up = VDD / 2 + ((1 + 0.8 * 0.105) / 1.045 - 1) / 0.8
+    v_dn = VDD / 2 + ((1 - 0.8 * 0.105) * 1.045 - 1) / 0.8
     assert up["chain"][1][1] == pytest.approx(v_up, abs=1e-3)
     assert down["chain"][1][1] == pytest.approx(v_dn, abs=1e-3)
     assert up["step"] < 0 < down["step"]
     assert up["outcome"] == down["outcome"] == "ok"
+
+
+def test_step_between_nominal_thresholds_hunts_under_mismatch():
+    # 12% steps on a gain of 0.55 /V: up from a trip at 0.455 V band 11 locks at 0.249 V, above the
+    # low tap at 0.245 V; from a trip at 0.44 V it locks at 0.235 V, below the low tap moved to 0.26 V
+    p = table(4.0e9 * 1.12 ** np.arange(32) / 1.12 ** 10, gain=0.55)
+    rows = [r for r in bc.tracking(p, [10]) if r["band"] == 10 and r["exact"]]
+    assert rows and all(r["outcome"] == "ok" for r in rows)
+    narrow = [r for r in bc.tracking(p, [10], bc.MISMATCH) if r["band"] == 10 and r["exact"]]
+    assert narrow and all(r["outcome"] == "hunts" for r in narrow)
+    wide = [r for r in bc.tracking(p, [10], -bc.MISMATCH) if r["band"] == 10 and r["exact"]]
+    assert all(r["outcome"] == "ok" for r in wide)
+    assert wide[0]["chain"][0][1] == pytest.approx(0.47)
+
+
+def test_report_counts_misses_at_every_threshold_offset():
+    p = table(4.0e9 * 1.12 ** np.arange(32) / 1.12 ** 10, gain=0.55)
+    cover = {"searches": 3 ** 6, "misses": [], "worst_count": 4, "worst_margin": 0.1, "kept": [10]}
+    spread = {o: bc.tracking(p, [10], o) for o in (0.0, bc.MISMATCH, -bc.MISMATCH)}
+    out, ok = bc.report(p, cover, spread)
+    assert not ok
+    misses = int(next(x for x in out if x.startswith("tracking_misses_")).split("=")[1])
+    assert misses == sum(r["outcome"] not in ("ok", "end band") for r in spread[bc.MISMATCH])
+    assert misses > 0
+    assert any(x.startswith("  thresholds 0.260 and 0.440 V:") for x in out)
+    out, ok = bc.report(p, cover, {0.0: spread[0.0]})
+    assert ok
 
 
 def test_step_outside_the_window_is_a_miss():
@@ -208,8 +242,31 @@ def test_bands_in_use_are_those_tracking_reaches():
     # kept in the upper range, three steps reach down to band 18, never band 15
     assert bc.in_use(p, [21]) == list(range(18, 25))
     assert 15 not in bc.in_use(p, [21, 22])
-    # from band 14 up, three codes reach band 17 only, which is slower: band 15 and then nothing
+    # band 16 at 88%, 19 at 100.4% of band 15: from band 14 up to 15, then 19 as the fourth code, then 18 and 20
+    assert bc.in_use(p, [14], error=0) == [11, 12, 13, 14, 15, 18, 19, 20]
+    assert bc.in_use(p, [14], error=0, depth=2) == [12, 13, 14, 15, 19]
+    p = table(ranges(5.6e9, 0.80))
+    # band 21 at 99.7%, 22 at 104.2%: the seventh code, so band 15 leads nowhere up
     assert bc.in_use(p, [14]) == [11, 12, 13, 14, 15]
+
+
+def test_reach_is_the_logic_s():
+    text = (ROOT / "rtl" / "ctrl_seq.sv").read_text()
+    found = re.findall(r"localparam\s+logic\s*\[\d+:0\]\s*TRK_REACH\s*=\s*\d+'d(\d+)\s*;", text)
+    assert len(found) == 1, "TRK_REACH not found once in rtl/ctrl_seq.sv"
+    assert bc.REACH == rd.REACH == int(found[0])
+
+
+def test_thresholds_are_the_ladder_shares():
+    p = table(4.0e9 * 1.045 ** np.arange(32))
+    assert bc.thresholds(p) == pytest.approx((0.245, 0.455))
+    assert bc.thresholds(p, bc.MISMATCH) == pytest.approx((0.26, 0.44))
+    assert bc.thresholds(p, -bc.MISMATCH) == pytest.approx((0.23, 0.47))
+    p = table(4.0e9 * 1.045 ** np.arange(32), vdd=0.665)
+    assert bc.thresholds(p) == pytest.approx((0.23275, 0.43225))
+    # further out than 0.20 V from the rails is past the window and the table
+    with pytest.raises(ValueError):
+        bc.thresholds(p, -0.04)
 
 
 def drift_tables(tmp_path, seam):

@@ -257,7 +257,12 @@ def test_landing_takes_the_first_faster_code():
     assert rd.landing(mids, 18, up=False) == 17
     # counted at calibration, band 15 ran at 5.5: band 17 is beyond that count
     assert rd.landing(mids, 15, up=True, present=5.5) == 17
-    assert rd.landing({15: 6.0, 16: 5.4, 17: 5.7, 18: 5.9}, 15, up=True) is None
+    # five codes counted: band 20 is the fifth, band 21 the sixth
+    slow = {15: 6.0, 16: 5.4, 17: 5.7, 18: 5.9, 19: 5.8, 20: 6.1, 21: 6.3}
+    assert rd.landing(slow, 15, up=True) == 20
+    assert rd.landing(slow, 15, up=True, reach=3) is None
+    slow[20] = 5.95
+    assert rd.landing(slow, 15, up=True) is None
     assert rd.landing({31: 9.0}, 31, up=True) is None
     with pytest.raises(ValueError):
         rd.landing({15: 6.0}, 15, up=True)
@@ -265,7 +270,7 @@ def test_landing_takes_the_first_faster_code():
 
 def test_track_steps_down_from_a_low_lock_point():
     mids, curves = ladder()
-    # band 11 runs 4.925 GHz at 0.2 V; 4.9 GHz needs 0.1875 V, below 0.25 V: one band down
+    # band 11 runs 4.925 GHz at 0.2 V; 4.9 GHz needs 0.1875 V, below 0.245 V: one band down
     code, v, path, status = rd.track(mids, curves, 11, 4.9, 0.7)
     assert (code, status) == (10, "ok") and len(path) == 1
     assert v == pytest.approx(0.35 + (4.9 - 5.0) / 2.0)
@@ -276,11 +281,48 @@ def test_track_steps_down_from_a_low_lock_point():
 
 def test_track_steps_up_twice_and_stops_between_the_thresholds():
     mids, curves = ladder()
-    # 5.51 GHz needs 0.605 V in band 10 and 0.4925 V in band 11, both above 0.45 V, and 0.375 V in band 12
+    # 5.51 GHz needs 0.605 V in band 10 and 0.4925 V in band 11, both above 0.455 V, and 0.375 V in band 12
     target = 5.0 * 1.045 ** 2.2
     code, v, path, status = rd.track(mids, curves, 10, target, 0.7)
     assert [c for c, _ in path] == [11, 12] and code == 12 and status == "ok"
-    assert 0.25 <= v <= 0.45
+    assert 0.245 <= v <= 0.455
+
+
+def test_thresholds_are_the_ladder_shares():
+    assert rd.thresholds(0.7) == pytest.approx((0.245, 0.455))
+    assert rd.thresholds(0.665) == pytest.approx((0.23275, 0.43225))
+    assert rd.thresholds(0.735, 0.015) == pytest.approx((0.27225, 0.46275))
+    assert rd.thresholds(0.735, -0.015) == pytest.approx((0.24225, 0.49275))
+    with pytest.raises(ValueError):
+        rd.thresholds(0.7, 0.11)
+    with pytest.raises(ValueError):
+        rd.thresholds(0.0)
+
+
+def test_track_thresholds_under_mismatch():
+    mids, curves = ladder()
+    # 5.0 GHz - 0.2 GHz needs 0.25 V in band 10: inside 0.245 V, beyond 0.26 V, inside 0.23 V
+    assert rd.track(mids, curves, 10, 4.8, 0.7)[2:] == ([], "ok")
+    code, v, path, status = rd.track(mids, curves, 10, 4.8, 0.7, offset=0.015)
+    assert (code, status) == (9, "ok") and v == pytest.approx(0.35 + (4.8 - 5.0 / 1.045) / 2.0)
+    assert rd.track(mids, curves, 10, 4.8, 0.7, offset=-0.015)[2:] == ([], "ok")
+    # at the top: 5.0 + 0.21 GHz needs 0.455 V, beyond 0.44 V only
+    assert rd.track(mids, curves, 10, 5.21, 0.7)[2] == []
+    assert [c for c, _ in rd.track(mids, curves, 10, 5.21, 0.7, offset=0.015)[2]] == [11]
+
+
+def test_by_target_counts_each_variant():
+    rows = []
+    for target, margin, steps, status in ((4.8, 0.03, 1, "ok"), (4.8, -0.01, 0, "no band"), (5.6, 0.05, 2, "ok")):
+        r = {"target": target}
+        for key in rd.VARIANTS:
+            r.update({f"{key}_margin": margin, f"{key}_steps": [(0, 0.3)] * steps, f"{key}_status": status})
+        rows.append(r)
+    got = rd.by_target("tt", rows, rows[2:])
+    assert len(got) == 3 * len(rd.VARIANTS)
+    first = next(x for x in got if x.startswith("tt 4.8 GHz  track"))
+    assert "  2 cases,   1 between the thresholds,   1 inside the window, smallest margin  -10 mV, most steps 1" in first
+    assert any(x.startswith("tt envelope wide") and "+50 mV, most steps 2" in x for x in got)
 
 
 def test_track_stored_count_skips_a_band():
@@ -292,12 +334,12 @@ def test_track_stored_count_skips_a_band():
 
 def test_track_reports_hunting_and_missing_bands():
     mids, curves = ladder(step=1.15)
-    # 15% steps on a 0.4 V wide ladder line: a step down from 0.24 V lands above 0.45 V
+    # 15% steps on a 0.4 V wide ladder line: a step down from 0.24 V lands above 0.455 V
     target = curves[11][0][1] + 2.0 * (0.24 - 0.2)
     code, v, path, status = rd.track(mids, curves, 11, target, 0.7)
-    assert status == "hunts" and code == 10 and v > 0.45
+    assert status == "hunts" and code == 10 and v > 0.455
     mids, curves = ladder()
-    mids.update({9: 5.2, 8: 5.3, 7: 5.4})
+    mids.update({9: 5.2, 8: 5.3, 7: 5.4, 6: 5.1, 5: 5.05})
     assert rd.track(mids, curves, 10, 4.5, 0.7)[3] == "no band"
     mids, curves = ladder()
     del curves[10]
@@ -341,7 +383,9 @@ def test_summary_lines_among_the_tables_are_read_past():
     pass1, pass2 = tables()
     lines = [*rd.dump("ss", pass1, pass2), "# ss kept bands at 0.30 V: temperature +3.3 to +6.0%",
              "# ss largest step to the next code among kept bands, seam aside: 5.2%",
-             "# ss by move: kind, worst margin in mV without tracking / with / with the stored count"]
+             "# ss by move: kind, worst margin in mV without tracking / with / with the stored count",
+             "# ss by target: variant, cases, ending between the thresholds, inside the window",
+             "# ss filled bands: 0C/0.735V:3 105C/0.735V:19"]
     assert set(rd.parse_tables(lines)) == {"ss"}
     with pytest.raises(ValueError):
         rd.parse_tables([*lines, "# ss warm bands: 3"])
