@@ -3,7 +3,7 @@ Ring band drift after calibration
 
 The logic keeps the band whose count at vctrl = 0.5 × vdd is nearest the target, and the loop locks in it. This study keeps that band, moves temperature and supply to another extreme, and finds the vctrl at which the ring reaches the target again. The loop needs that vctrl inside the window of 0.20 V to vdd − 0.20 V, where the pump currents are matched. Where it lies beyond a band-tracking threshold, the study then steps the band by the tracking rule and goes on with the new band.
 
-The result, from the schematic at wire = 1 and wire = 2: without tracking, the kept band loses the window when temperature and supply move together, by up to 69 mV for the three targets and 159 mV for the worst placement of a target in its band, both at ss. With band tracking, every case at every process and wire load ends between the two thresholds, at least 50 mV inside the window, after at most four steps, and no step lands beyond the other threshold. This holds when the rule counts the present band again before it steps. If the rule compares with the present band's count kept from calibration, it fails in 55 cases at wire = 1 and 56 at wire = 2, finding no band or landing beyond the other threshold, and leaves vctrl up to 159 mV outside the window.
+The result, from the schematic at wire = 1 and wire = 2: without tracking, the kept band loses the window when temperature and supply move together, by up to 69 mV for the three targets and 159 mV for the worst placement of a target in its band, both at ss. With band tracking at vc_window's thresholds, 0.35 and 0.65 × vdd, and a reach of five codes, every case at every process and wire load ends between the two thresholds, at least 33 mV inside the window, after at most four steps, and no step lands beyond the other threshold. With both thresholds 15 mV nearer mid control, or 15 mV further out, which covers the window bench's worst thresholds under mismatch, the same holds, at least 48 and 18 mV inside the window. This holds when the rule counts the present band again before it steps. If the rule compares with the present band's count kept from calibration, it fails in 15 cases at wire = 1 and 11 at wire = 2, finding no band or landing beyond the other threshold, and leaves vctrl up to 117 mV outside the window.
 
 Method
 ------
@@ -25,7 +25,7 @@ Method
    * - pass 2
      - every band kept in pass 1, at every extreme, at vctrl = 0.15, 0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50 V, 0.5 × vdd, vdd − 0.20 V and vdd − 0.15 V, as one staircase; at each level every period counted over five periods at 0.7 times the band's pass-1 frequency, after 0.35 ns
    * - pass 3
-     - the bands that tracking steps to at each extreme, measured as in pass 2, in rounds until no step reaches an unmeasured band
+     - the bands that tracking steps to at each extreme, measured as in pass 2, in rounds until no step reaches an unmeasured band; a check of printed tables measures in the same way the bands it reaches without a curve (``--fill``)
    * - targets
      - 4.8, 5.6 and 6.4 GHz
    * - check
@@ -33,7 +33,9 @@ Method
    * - envelope
      - the same check for the worst target in 4.8 to 6.4 GHz that each band kept in pass 1 can be kept for: half the gap to the nearest band above or below at 0.5 × vdd, plus the count error of 4 in 256
    * - tracking
-     - thresholds 0.25 V and vdd − 0.25 V. Where the check's vctrl lies beyond one, the rule counts up to three codes at 0.5 × vdd in the wanted direction, faster above the high threshold and slower below the low one, and the first whose frequency is beyond the present band's becomes the band. The check goes on with the new band's vctrl for the target. A landing beyond the same threshold steps again, up to four steps. A landing beyond the other threshold is marked as hunting, and a rule that finds no code as no band.
+     - thresholds at vc_window's ladder taps, 0.35 and 0.65 × vdd: 0.233 and 0.432 V at 0.665 V, 0.257 and 0.478 V at 0.735 V. Where the check's vctrl lies beyond one, the rule counts up to five codes at 0.5 × vdd in the wanted direction, as the logic does (TRK_REACH), faster above the high threshold and slower below the low one, and the first whose frequency is beyond the present band's becomes the band. The check goes on with the new band's vctrl for the target. A landing beyond the same threshold steps again, up to four steps. A landing beyond the other threshold is marked as hunting, and a rule that finds no code as no band.
+   * - thresholds under mismatch
+     - tracking again with both thresholds 15 mV nearer mid control (narrow) and with both 15 mV further out (wide); the window bench's lowest and highest thresholds over its mismatch seeds lie within 15 mV of the taps at tt, ss and ff
    * - present count
      - tracking: the present band counted again at the other extreme before each step; stored: the first step compares with the present band's frequency at the calibration extreme, as a count kept from calibration would
    * - growth
@@ -43,7 +45,7 @@ Method
 
 The run fails when ngspice stops early, when a level has fewer than four edges, when its periods differ by more than 2%, or when tracking still reaches an unmeasured band after six rounds. Below 0.15 V and above vdd − 0.15 V the curve is extended along its end segment; these vctrl values are marked with an asterisk, and their margins are optimistic, since the curve flattens towards the current floor. Tracking is applied at the other extreme with exact frequencies. In the loop the trip comes on the way, when vctrl crosses the threshold, and its counts carry an error of 4; the seam check in the datasheet (Band seam) covers that error at the corners.
 
-Command, from the repository root: ``make ring-drift``, which writes build/drift/drift_w1.txt and build/drift/drift_w2.txt, then ``make plot-ring-drift`` for the plot below. ``python3 scripts/ring_drift.py --tables build/drift/drift_w1.txt`` checks the printed tables again without simulating. The figures below are from ``make ring-drift`` at commit 062c902, on the cells of commit a28db12. Wire = 1 took 13.9 minutes and wire = 2 15.7 minutes with two ngspice processes of one thread each, 60.0 CPU minutes in all, on a machine shared with other runs.
+Command, from the repository root: ``make ring-drift``, which writes build/drift/drift_w1.txt and build/drift/drift_w2.txt, then ``make plot-ring-drift`` for the plot below. ``python3 scripts/ring_drift.py --tables build/drift/drift_w1.txt`` checks the printed tables again without simulating. The figures below are from ``make ring-drift`` at commit 062c902, on the cells of commit a28db12. Wire = 1 took 13.9 minutes and wire = 2 15.7 minutes with two ngspice processes of one thread each, 60.0 CPU minutes in all, on a machine shared with other runs. The tracking figures are from a check of those tables at commit 38b8ec1, with the thresholds and reach above: ``python3 scripts/ring_drift.py --tables drift_wW.txt --fill --wire W --jobs 1``. It measured the eight tuning curves that tracking now reaches without one (at ff, 0 °C and 0.735 V, bands 1, 3 and 8 at wire = 1 and band 3 at wire = 2; at tt, wire = 2, band 24 at 0 °C and 0.665 V and bands 10 and 13 at 0 °C and 0.735 V; at ss, wire = 2, band 19 at 105 °C and 0.735 V), in 1.2 CPU minutes, on the same cells; no other simulation was run. The figures without tracking are those of the first run.
 
 Drift of the ring
 -----------------
@@ -84,7 +86,7 @@ Between adjacent codes that are both kept, the seam aside, the largest step is 4
 Results
 -------
 
-Worst margin to the window by the kind of move, from the schematic, in mV. Each entry is the smallest margin over every band, calibration extreme and other extreme of that kind: for the three targets (targets) and for the worst placement of a target in its band (envelope), without tracking, with tracking, and with the present band's count kept from calibration (stored).
+Worst margin to the window by the kind of move, from the schematic, in mV. Each entry is the smallest margin over every band, calibration extreme and other extreme of that kind: for the three targets (targets) and for the worst placement of a target in its band (envelope), without tracking, with tracking at the taps and with both thresholds 15 mV nearer mid control or further out (smallest over targets and envelope), and with the present band's count kept from calibration (stored) at the taps.
 
 .. list-table::
    :header-rows: 1
@@ -99,10 +101,12 @@ Worst margin to the window by the kind of move, from the schematic, in mV. Each 
      - Envelope, both
      - Tracking, targets
      - Tracking, envelope
+     - Tracking, thresholds 15 mV nearer mid
+     - Tracking, thresholds 15 mV further out
      - Stored, targets
      - Stored, envelope
      - Stored, cases with no band or hunting
-     - Most steps
+     - Most steps: tracking / nearer / further out
    * - tt
      - 1
      - +29
@@ -111,12 +115,14 @@ Worst margin to the window by the kind of move, from the schematic, in mV. Each 
      - −5
      - −10
      - −115
-     - +55
+     - +34
+     - +35
      - +50
-     - −56
+     - +18
+     - −15
      - −115
-     - 21
-     - 3
+     - 10
+     - 3 / 4 / 3
    * - tt
      - 2
      - +41
@@ -125,12 +131,14 @@ Worst margin to the window by the kind of move, from the schematic, in mV. Each 
      - −8
      - −18
      - −117
-     - +52
-     - +52
+     - +40
+     - +34
+     - +48
+     - +18
      - −54
      - −117
-     - 28
-     - 4
+     - 7
+     - 4 / 4 / 3
    * - ss
      - 1
      - +46
@@ -139,12 +147,14 @@ Worst margin to the window by the kind of move, from the schematic, in mV. Each 
      - −25
      - −60
      - −159
+     - +36
+     - +33
      - +50
-     - +51
-     - −62
-     - −159
-     - 20
+     - +18
+     - +36
+     - +24
      - 3
+     - 3 / 3 / 3
    * - ss
      - 2
      - +63
@@ -153,12 +163,14 @@ Worst margin to the window by the kind of move, from the schematic, in mV. Each 
      - −18
      - −68
      - −153
-     - +53
-     - +50
-     - −21
-     - −135
-     - 16
-     - 3
+     - +36
+     - +33
+     - +51
+     - +19
+     - +36
+     - +26
+     - 1
+     - 3 / 3 / 3
    * - ff
      - 1
      - +44
@@ -167,12 +179,14 @@ Worst margin to the window by the kind of move, from the schematic, in mV. Each 
      - −5
      - +44
      - −38
-     - +51
+     - +42
+     - +34
      - +50
+     - +20
      - +22
-     - −38
-     - 14
-     - 3
+     - +44
+     - 2
+     - 2 / 3 / 2
    * - ff
      - 2
      - +28
@@ -181,14 +195,16 @@ Worst margin to the window by the kind of move, from the schematic, in mV. Each 
      - −13
      - +40
      - −41
-     - +53
-     - +51
-     - +15
+     - +39
+     - +34
+     - +48
+     - +18
+     - +33
      - −39
-     - 12
      - 3
+     - 3 / 3 / 2
 
-With tracking the smallest margin is set by the thresholds: a case whose vctrl lies just inside a threshold, 50 mV inside the window edge, does not step. Every case that stepped ended between the thresholds. Four steps were needed once, at tt, wire = 2, from band 17 to 16, 15, 14 and 13 at 105 °C and 0.735 V, where band 15 runs 0.5% below band 16 and that step gains little. The drift at fixed vctrl moves by at most 0.3% between the wire loads, and the largest step between adjacent kept codes, the seam aside, is 5.2% at tt, 5.8% at ss and 5.1% at ff at wire = 2.
+With tracking the smallest margin is set by the low threshold at 0.665 V: a case whose vctrl lies just above it, 33 mV inside the window edge (18 mV with the thresholds 15 mV further out), does not step. Every case that stepped ended between the thresholds. Four steps were needed only at tt, each down across the seam at 105 °C and 0.735 V from a band kept at 0 °C and 0.665 V, where band 15 runs close to band 16 and that step gains little: twice at wire = 2 at the taps (band 17 to 16, 15, 14 and 13, and band 19 to 18, 17, 16 and 15), and with the thresholds 15 mV nearer mid control once at wire = 1 and four times at wire = 2. The drift at fixed vctrl moves by at most 0.3% between the wire loads, and the largest step between adjacent kept codes, the seam aside, is 5.2% at tt, 5.8% at ss and 5.1% at ff at wire = 2.
 
 .. image:: ring_drift.png
 
@@ -204,9 +220,9 @@ The one exception is not the seam. At ff, 105 °C and 0.735 V, band 0 runs at 5.
 Band tracking and the seam
 --------------------------
 
-Tracking crossed the seam between band 15 and band 16 in the study at tt: at wire = 1 from band 17 down to 16 and on to 14, and from band 14 up to 15, 18 and 19; at wire = 2 from band 16 down to 15 or 14, and from band 15 up to 18. Each ended between the thresholds. At ss and ff the kept bands and their steps stay on one side of the seam. The datasheet's Band seam section checks the rule at the corners, with the count error, from every band in use: every step lands between the thresholds, and the largest band step in use is 67 to 77 mV at tt, 80 to 91 mV at ss and 56 to 65 mV at ff.
+Tracking crossed the seam between band 15 and band 16 in the study at tt only: at wire = 1 from band 17 down to 16 and on to 14, and from band 14 up to 15, and on to 18 and 19 with the thresholds nearer mid control; at wire = 2 from band 16 down to 15, 14 and 13, and from band 15 up to 18 and 19. Each ended between the thresholds. At ss and ff the kept bands and their steps stay on one side of the seam. The datasheet's Band seam section checks the rule at the corners, with the count error and the thresholds 15 mV either way, from every band in use.
 
-The present band's count must be fresh. By the time vctrl reaches a threshold the ring has drifted by about as much as carried vctrl there, more than one band step. Compared with a count kept from calibration, the next code in the wanted direction then often reads as not beyond it. With the stored count the rule found no band, or landed beyond the other threshold, in 55 cases at wire = 1 and 56 at wire = 2, and jumped two or three bands in others (the failure note on the stored count). From band 15 at ss a faster code is five codes away, past the rule's reach of three; no kept band at ss leads there (the failure note on the seam reach).
+The present band's count must be fresh. By the time vctrl reaches a threshold the ring has drifted by about as much as carried vctrl there, more than one band step. Compared with a count kept from calibration, the next code in the wanted direction then often reads as not beyond it. With the stored count the rule found no band, or landed beyond the other threshold, in 15 cases at wire = 1 and 11 at wire = 2, and jumped two to five codes in others (the failure note on the stored count). From band 15 at ss the first faster code is four or five codes away, within the rule's reach of five (the failure note on the seam reach).
 
 Analysis
 --------
@@ -215,7 +231,7 @@ A band kept at one extreme holds its target at every other extreme, with no trac
 
    span over the window ≥ 2·D + s + 2·c
 
-with D the drift at fixed vctrl between the extremes, s the step to the next band and c the count error. At ss, D = 11.3%, s = 5.2% and c = 1.6% ask for 31.0% over the window, against 17.3 to 26.4%. At 0.665 V the window is 0.265 V, so Kvco/f would have to reach about 1.0 per volt at 105 °C against 0.61 to 0.81, and the bottom of each band is set by the current floor, where the curve is flat. Band tracking needs no change to the ring: a step moves the lock point by about ln(1 + s)/(Kvco/f), and the thresholds 0.25 V and vdd − 0.25 V leave 165 mV between them at 0.665 V, room for the largest step in use.
+with D the drift at fixed vctrl between the extremes, s the step to the next band and c the count error. At ss, D = 11.3%, s = 5.2% and c = 1.6% ask for 31.0% over the window, against 17.3 to 26.4%. At 0.665 V the window is 0.265 V, so Kvco/f would have to reach about 1.0 per volt at 105 °C against 0.61 to 0.81, and the bottom of each band is set by the current floor, where the curve is flat. Band tracking needs no change to the ring: a step moves the lock point by about ln(1 + s)/(Kvco/f), and the thresholds at 0.35 and 0.65 × vdd leave 200 mV between them at 0.665 V, 170 mV with both 15 mV nearer mid control, room for the largest step in use.
 
 The output clock moves by up to one band step at each tracking step and returns to the target as the loop relocks. A user that cannot take this during traffic must disable tracking, and lock then holds only for the drifts whose margins without tracking are positive.
 
