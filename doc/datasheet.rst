@@ -281,11 +281,11 @@ The ideal-clock bench (``make rtl``) feeds counts for a seam like ss's, band 21 
 Band seam
 ~~~~~~~~~
 
-band[4] switches ring_vco between its two current ranges, so the step from band 15 to band 16 is not set by the capacitor code, and it moves with the corner. The step at 0.5 × vdd comes from the model bench's ring table, the steps at 0.20 V and vdd − 0.20 V from the ring bench (schematic; wire = 1 / wire = 2):
+band[4] switches ring_vco between its two current ranges, so the step from band 15 to band 16 is not set by the capacitor code, and it moves with the corner. The step at 0.5 × vdd comes from the model bench's ring table, the steps at 0.20 V and vdd − 0.20 V from the ring bench (schematic; wire = 1 / wire = 2). The largest band step in use is the largest first step of the tracking rule with exact counts at vc_window's taps; the last column takes as well a count error of 4 and both thresholds 15 mV nearer mid control or further out:
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 15 15 15 12 15 18
+   :widths: 10 14 12 14 10 12 14 14
 
    * - Corner
      - Band 15 to 16 at 0.5 × vdd (%)
@@ -294,35 +294,39 @@ band[4] switches ring_vco between its two current ranges, so the step from band 
      - Bands kept
      - Smallest lock margin (mV)
      - Largest band step in use (mV)
+     - with count error and thresholds ±15 mV (mV)
    * - tt
      - −3.0 / −0.6
      - −2.2 / +0.3
      - −4.4 / −2.0
      - 10–21 / 11–22
      - 86 / 90
-     - 67 / 77
+     - 68 / 78
+     - 70 / 81
    * - ss
      - −11.5 / −9.3
      - −10.6 / −8.4
      - −12.9 / −10.7
      - 21–29 / 21–30
      - 62 / 58
-     - 80 / 91
+     - 83 / 94
+     - 86 / 97
    * - ff
      - +7.0 / +9.6
      - +8.0 / +10.6
      - +5.3 / +7.8
      - 0–11 / 0–11
      - 112 / 111
-     - 56 / 65
+     - 55 / 64
+     - 57 / 66
 
 The band search and the tracking rule cover the seam at every corner and wire load. At tt the seam lies inside 4.8 to 6.4 GHz, and band 16 runs between bands 14 and 15 at wire = 1, so codes 14 to 17 are not in frequency order there; each range still rises with its code, the neighbour check after the fifth step compares band 15 with band 16, and the step across the seam is at most 3.0% at mid control. At ss band 16 runs 8 to 13% below band 15 and stays below 4.8 GHz over the whole window, so the search's first count, at band 16, is below 256 for every target and the search stays in the upper range, which covers the span alone. At ff band 16 runs 5 to 11% above band 15, and band 15 already runs above 6.4 GHz at 0.20 V, so the first count is above 256 for every target and the search stays in the lower range. At ss and ff the other side of the seam is never kept, and the tracking rule does not reach it from the bands kept.
 
-The check, ``make band-cover`` (scripts/band_cover.py), runs rtl/band_search.sv in Icarus (tb/band_cover_tb.sv) on counts from the ring table at 0.5 × vdd, for 321 targets from 4.8 to 6.4 GHz in 5 MHz steps and each of the 729 combinations of −4, 0 and +4 counts on the six counts. No search set cal_fail, the kept count was at most 11 counts from 256 against the 15 that set it, and the kept band's lock point for the target lay inside 0.20 V to vdd − 0.20 V in every search, at least the smallest lock margin above from the nearer edge. For the tracking rule the check takes the bands kept and every band the rule reaches from them in three steps either way. From each, and in each direction, it applies the rule to the mid-control frequencies: up to three codes are counted, and the first beyond the present band becomes the band. It places a trip at 0.25 V or vdd − 0.25 V and finds the new band's lock point at the trip's frequency. A landing beyond the same threshold but inside the window steps again. With exact counts, and with an error of 4 in the gain step's 1024 on each count, every step lands between the two thresholds. The largest band step in use, in the table, is the largest first step with exact counts; the count error does not raise it. At tt, wire = 1 the rule lands on the nearer code rather than the band nearest in frequency in four cases (band 14 up to 15 over band 16, for example), and they land between the thresholds as well.
+The check, ``make band-cover`` (scripts/band_cover.py), runs rtl/band_search.sv in Icarus (tb/band_cover_tb.sv) on counts from the ring table at 0.5 × vdd, for 321 targets from 4.8 to 6.4 GHz in 5 MHz steps and each of the 729 combinations of −4, 0 and +4 counts on the six counts. No search set cal_fail, the kept count was at most 11 counts from 256 against the 15 that set it, and the kept band's lock point for the target lay inside 0.20 V to vdd − 0.20 V in every search, at least the smallest lock margin above from the nearer edge. For the tracking rule the check takes the bands kept and every band the rule reaches from them in three steps either way. From each, and in each direction, it applies the rule to the mid-control frequencies: up to five codes are counted, as the logic counts them (TRK_REACH in rtl/ctrl_seq.sv), and the first beyond the present band becomes the band. It places a trip at a threshold of vc_window, 0.35 or 0.65 × vdd of the table, and finds the new band's lock point at the trip's frequency. A landing beyond the same threshold but inside the window steps again. The check runs the rule at the ladder's taps, again with both thresholds 15 mV nearer mid control and again with both 15 mV further out; the window bench's lowest and highest thresholds under mismatch lie within 15 mV of the taps at tt, ss and ff (vctrl window detector below). In all three, with exact counts and with an error of 4 in the gain step's 1024 on each count, every step lands between the two thresholds. The count error does not raise the largest step; the moved thresholds raise it by up to 3 mV. The largest step in use, 97 mV at ss, wire = 2, stays below the 150 mV band step that the window bench's gap row clears, so BAND_STEP_MV in bench/window.py is left at 150 mV. At tt, wire = 1 the rule lands on the nearer code rather than the band nearest in frequency in four cases (band 14 up to 15 over band 16, for example), and they land between the thresholds as well.
 
-The ring tables are from ``signoff sim signoff/indaq.toml ring --corner C -j 2`` and from the model bench. The model bench ran as ``signoff sim signoff/indaq.toml model --corner C --at wire=W`` at tt, wire = 1 and at ss, both wires. At tt, wire = 2 and at ff it ran outside signoff as ``bench/loop.py --mode model --corner C --wire W``, as ``make model-params`` runs it. All of these ran on the cells of commit a28db12, and the check ran at commit e99200e. The ring bench took 2.6 to 2.9 CPU minutes a corner for both wire loads, the model bench 2.8 to 3.8 a point, and the check about 75 CPU seconds a table.
+The ring tables are from ``signoff sim signoff/indaq.toml ring --corner C -j 2`` and from the model bench. The model bench ran as ``signoff sim signoff/indaq.toml model --corner C --at wire=W`` at tt, wire = 1 and at ss, both wires. At tt, wire = 2 and at ff it ran outside signoff as ``bench/loop.py --mode model --corner C --wire W``, as ``make model-params`` runs it. All of these ran on the cells of commit a28db12. The check ran at commit e99200e with thresholds at 0.25 V and vdd − 0.25 V and three codes a step; the figures here are from its rerun at commit 38b8ec1 on the same tables, with the thresholds and reach above, as ``make band-cover RUNS=DIR`` on copies of the ring bench logs and model bench tables laid out as a signoff run; no simulation was run again. The tables predate the parameter file's window records, so the copies carry window_low and window_high at 0.35 and 0.65 × vdd, as bench/loop.py now writes them; the check does not read them. The ring bench took 2.6 to 2.9 CPU minutes a corner for both wire loads and the model bench 2.8 to 3.8 a point; the rerun of the check took 15.4 CPU minutes for twelve tables, about 77 CPU seconds a table.
 
-The signoff sim runs of the model bench at ss also ran the points of the project's own crossing rows, ss at 0 °C with and without the passives at 0.8; with ``--at wire=2`` they ran at wire = 2 as well. The same check on their tables covers the seam at ss, 0 °C. At ss, 0 °C with the passives at 0.8 the search stays in the lower range (bands 3 to 13) and covers it. There the tracking rule reaches band 15 from band 13, but going up from band 15 it finds no faster code within three: bands 16 to 18 run slower than band 15, and band 19 as well at wire = 1, so the first faster code is band 20 at wire = 1 and band 19 at wire = 2. Counting up to five codes covers that crossing too (``scripts/band_cover.py --reach 5``).
+The signoff sim runs of the model bench at ss also ran the points of the project's own crossing rows, ss at 0 °C with and without the passives at 0.8; with ``--at wire=2`` they ran at wire = 2 as well. The same check on their tables covers the seam at ss, 0 °C, and on the model bench's tables of the tt crossing runs at tt, 0 °C, at wire = 1. At ss, 0 °C with the passives at 0.8 the search stays in the lower range (bands 3 to 13 at wire = 1, 4 to 13 at wire = 2) and covers it. There the tracking rule reaches band 15 from band 13, and going up from band 15 the first faster code is band 20 at wire = 1 and band 19 at wire = 2, past three codes and within the five that the rule counts; the step lands between the thresholds. The largest band step in use at the crossings is 75 / 83 mV at ss, 0 °C, 74 / 86 mV there with the passives at 0.8 (wire = 1 / wire = 2), 66 mV at tt, 0 °C and 63 mV there with the passives at 0.8 (wire = 1); with the count error and the moved thresholds, 79 / 87, 80 / 91, 70 and 67 mV.
 
 The ring drift note runs the same search at each temperature and supply extreme of the three processes. No target between band 15 and band 16 sets cal_fail there. It also gives the drift study with band tracking.
 
