@@ -389,3 +389,38 @@ def test_summary_lines_among_the_tables_are_read_past():
     assert set(rd.parse_tables(lines)) == {"ss"}
     with pytest.raises(ValueError):
         rd.parse_tables([*lines, "# ss warm bands: 3"])
+
+
+def test_fill_measures_the_bands_tracking_reaches(monkeypatch, tmp_path):
+    mids, curves = ladder()
+    pass1 = {COLD: dict(mids), HOT: dict(mids)}
+    pass2 = {COLD: {11: curves[11]}, HOT: {11: curves[11]}}
+    # one kept band, at one target, drifted to 4.9 GHz at HOT: tracking steps down to band 10
+    monkeypatch.setattr(rd, "EXTREMES", (COLD, HOT))
+    monkeypatch.setattr(rd, "kept_codes", lambda p1, targets=None: [11])
+    monkeypatch.setattr(rd, "envelope", lambda *a, **k: [])
+    monkeypatch.setattr(rd, "check", lambda p1, p2, targets=None: [
+        {"target": 4.9, "cal": COLD, "code": 11, "at": HOT, "vctrl": 0.1875}])
+    ran = []
+
+    def simulate(job):
+        process, t, v, c, lv, f_low, wire, work = job
+        ran.append((process, (t, v), c, wire, len(lv)))
+        return job, curves[c]
+
+    monkeypatch.setattr(rd, "simulate", simulate)
+    added = rd.fill("tt", pass1, pass2, 2, tmp_path, map_pool())
+    assert added == {(HOT, 10)} and pass2[HOT][10] == curves[10]
+    assert ran == [("tt", HOT, 10, 2, len(rd.levels(HOT[1])))]
+    assert rd.fill("tt", pass1, pass2, 2, tmp_path, map_pool()) == set()
+
+
+def map_pool():
+    class Pool:
+        map = staticmethod(lambda f, jobs: [f(j) for j in jobs])
+    return Pool()
+
+
+def test_fill_needs_tables(tmp_path):
+    with pytest.raises(SystemExit):
+        rd.main(["--fill", "--work", str(tmp_path)])
