@@ -321,7 +321,8 @@ def test_by_target_counts_each_variant():
     got = rd.by_target("tt", rows, rows[2:])
     assert len(got) == 3 * len(rd.VARIANTS)
     first = next(x for x in got if x.startswith("tt 4.8 GHz  track"))
-    assert "  2 cases,   1 between the thresholds,   1 inside the window, smallest margin  -10 mV, most steps 1" in first
+    assert ("  2 cases,   1 between the thresholds,   1 inside the window, smallest margin  -10 mV, "
+            "most steps 1") in first
     assert any(x.startswith("tt envelope wide") and "+50 mV, most steps 2" in x for x in got)
 
 
