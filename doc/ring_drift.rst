@@ -45,7 +45,7 @@ Method
 
 The run fails when ngspice stops early, when a level has fewer than four edges, when its periods differ by more than 2%, or when tracking still reaches an unmeasured band after six rounds. Below 0.15 V and above vdd − 0.15 V the curve is extended along its end segment; these vctrl values are marked with an asterisk, and their margins are optimistic, since the curve flattens towards the current floor. Tracking is applied at the other extreme with exact frequencies. In the loop the trip comes on the way, when vctrl crosses the threshold, and its counts carry an error of 4; the seam check in the datasheet (Band seam) covers that error at the corners.
 
-Command, from the repository root: ``make ring-drift``, which writes build/drift/drift_w1.txt and build/drift/drift_w2.txt, then ``make plot-ring-drift`` for the plot below. ``python3 scripts/ring_drift.py --tables build/drift/drift_w1.txt`` checks the printed tables again without simulating. The figures below are from ``make ring-drift`` at commit 062c902, on the cells of commit a28db12. Wire = 1 took 13.9 minutes and wire = 2 15.7 minutes with two ngspice processes of one thread each, 60.0 CPU minutes in all, on a machine shared with other runs. The tracking figures are from a check of those tables at commit 38b8ec1, with the thresholds and reach above: ``python3 scripts/ring_drift.py --tables drift_wW.txt --fill --wire W --jobs 1``. It measured the eight tuning curves that tracking now reaches without one (at ff, 0 °C and 0.735 V, bands 1, 3 and 8 at wire = 1 and band 3 at wire = 2; at tt, wire = 2, band 24 at 0 °C and 0.665 V and bands 10 and 13 at 0 °C and 0.735 V; at ss, wire = 2, band 19 at 105 °C and 0.735 V), in 1.2 CPU minutes, on the same cells; no other simulation was run. The figures without tracking are those of the first run.
+Command, from the repository root: ``make ring-drift``, which writes build/drift/drift_w1.txt and build/drift/drift_w2.txt, then ``make plot-ring-drift`` for the plot below. ``python3 scripts/ring_drift.py --tables build/drift/drift_w1.txt`` checks the printed tables again without simulating; it stops where tracking reaches a band without a tuning curve, and ``--fill --wire W`` measures those bands first and prints the completed tables. The figures below are from ``make ring-drift`` at commit 062c902, on the cells of commit a28db12. Wire = 1 took 13.9 minutes and wire = 2 15.7 minutes with two ngspice processes of one thread each, 60.0 CPU minutes in all, on a machine shared with other runs. The tracking figures are from a check of those tables at commit 38b8ec1, with the thresholds and reach above: ``python3 scripts/ring_drift.py --tables drift_wW.txt --fill --wire W --jobs 1``. It measured the eight tuning curves that tracking now reaches without one (at ff, 0 °C and 0.735 V, bands 1, 3 and 8 at wire = 1 and band 3 at wire = 2; at tt, wire = 2, band 24 at 0 °C and 0.665 V and bands 10 and 13 at 0 °C and 0.735 V; at ss, wire = 2, band 19 at 105 °C and 0.735 V), in 1.2 CPU minutes, on the same cells; no other simulation was run. The figures without tracking are those of the first run.
 
 Drift of the ring
 -----------------
