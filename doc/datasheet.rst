@@ -191,7 +191,7 @@ Cycle counts are reference cycles, measured on the ideal-clock bench (``make rtl
      - lock dropped, pre high at pre_sel 01 (0.5 × vdd), the present band counted over 64 cycles
    * - tracking, candidates
      - 77 each, up to 3
-     - the next code in the wanted direction counted at 0.5 × vdd; if its count is not beyond the present band's in that direction, the next code, up to three codes
+     - the next code in the wanted direction counted at 0.5 × vdd; if its count is not beyond the present band's in that direction, the next code, up to five codes
    * - gain, return, close, lock detect
      - 77 + 9 + 1 + 65 at least
      - as in calibration, from the kept candidate's count at mid control; with no candidate beyond, the old band and pump code are kept and the loop closes at once
@@ -245,7 +245,7 @@ Band tracking
 
 The band kept at calibration holds its target only while the drift of temperature and supply after lock stays inside the control window: from 0 °C, 0.665 V to 105 °C, 0.735 V the ring runs 7.4 to 11% faster at fixed vctrl, which a band's 17 to 30% over the window cannot take from every calibration point (the ring drift note). The window detector vc_window sets vc_low while vctrl is below 0.35 × vdd and vc_high while it is above 0.65 × vdd (0.233 and 0.432 V at 0.665 V), inside the pump's matched window of 0.20 V to vdd − 0.20 V by the comparators' offset and a margin. vc_high means the ring is slow for its target, so a faster band is wanted; vc_low a slower one.
 
-Band codes are not in frequency order everywhere: band 16 runs 10% below band 15 at ss and 11% above it at ff. A step therefore counts ring periods at 0.5 × vdd with the loop open, as the gain step does, first in the present band and then in the next code in the wanted direction, and goes on to the next code, up to three, until one is beyond the present band in that direction. The present band is counted again at each step because the drift that calls for the step, 8 to 10% in the drift case below, exceeds one band step, so a count kept from calibration would order the codes wrongly (the failure note on the stale mid count). The kept code's count becomes the gain step's mid count, and the gain count, pump code, close and lock detection follow as in calibration. A step keeps lock low for 77 × (2 to 4) + 77 + 9 + 1 cycles with the loop open and vctrl at 0.5 × vdd (at 0.3 or 0.7 × vdd for the gain count), then for the relock: 320 to 336 reference cycles in the drift case. While the loop is open clk runs at the counted band's frequency at mid control, off target by up to about one band step; a system that cannot take this during traffic clears TRACK.enable, and lock then holds only for the drifts that the ring drift note finds inside the window.
+Band codes are not in frequency order everywhere: band 16 runs 10% below band 15 at ss and 11% above it at ff. A step therefore counts ring periods at 0.5 × vdd with the loop open, as the gain step does, first in the present band and then in the next code in the wanted direction, and goes on to the next code, up to five, until one is beyond the present band in that direction. The present band is counted again at each step because the drift that calls for the step, 8 to 10% in the drift case below, exceeds one band step, so a count kept from calibration would order the codes wrongly (the failure note on the stale mid count). The kept code's count becomes the gain step's mid count, and the gain count, pump code, close and lock detection follow as in calibration. A step keeps lock low for 77 × (2 to 6) + 77 + 9 + 1 cycles with the loop open and vctrl at 0.5 × vdd (at 0.3 or 0.7 × vdd for the gain count), then for the relock: 320 to 336 reference cycles in the drift case. While the loop is open clk runs at the counted band's frequency at mid control, off target by up to about one band step; a system that cannot take this during traffic clears TRACK.enable, and lock then holds only for the drifts that the ring drift note finds inside the window.
 
 The logic bench's drift case (tb/logic_tb.sv, case drift) closes indaq_ctrl around the model with the window detector at the parameter file's thresholds, vc_window's ladder taps at 0.35 and 0.65 × vdd, scaled with the model's vdd. It calibrates at 300 MHz at the cold, low-supply extreme, then moves the model ring's drift factor and the model's vdd linearly to the hot, high-supply extreme and back, and checks every reference cycle from lock to the end: each lock drop comes from a tracking step and lock returns within 3000 cycles, C1 and vctrl lie inside 0.20 V to vdd − 0.20 V whenever the loop is closed (vctrl in the cycles whose sample, 20 ps before the reference edge, falls outside a pump pulse), TRACK counts the steps seen, and STATUS.track_end stays low. Figures from ``signoff sim signoff/indaq.toml logic --corner tt`` (model, tt parameter file; commit 8921487 with thresholds at 0.25 V and vdd − 0.25 V, and again with the ladder's thresholds on the merge of the window detector, with the same figures):
 
@@ -274,7 +274,7 @@ The logic bench's drift case (tb/logic_tb.sv, case drift) closes indaq_ctrl arou
 
 The eleven cases of that run took 36.1 CPU seconds, the drift case 18,824 reference cycles of them. On a copy of commit 76275fc with the step's direction swapped (vc_low asking for a faster band), run by hand outside CI, the case stepped from band 11 to band 12, vctrl and C1 left the window, lock stayed lost for 1,943 cycles and the case failed. Tracking acts only after lock: the model bench's cold starts at 300 and 400 MHz (``signoff sim signoff/indaq.toml model --corner tt --at wire=1 -j 2``, on the logic and model of commit 8921487, to which later commits change only a comment, schematic, with the temp = 0 own rows at tt) read the same cycles, bands, pump codes and final vctrl as the logic and model of commit a28db12 on the same parameter files; lock_us is 1.45 µs at tt, wire = 1.
 
-The rate that the logic follows is set by the readings: a threshold crossed just after a reading is read twice more, 2048 reference cycles (6.83 µs at 300 MHz, the slowest reference) before the loop opens, and the 50 mV from threshold to window edge is 3.65% of ring frequency at the Kvco/f of 0.73 per volt from 0.20 to 0.30 V in band 11 of the model's tt table. That allows 11% of drift in 20.6 µs, 5.1 °C/µs; a lower Kvco/f lowers the limit in proportion (0.62 per volt, the lowest at mid control at ss in the ring drift note, gives 4.3 °C/µs). Runs of the same case at faster ramps (``+drift_cycles=N``, commit 6b6845e, outside CI) held the window with 6,000 cycles each way (5.25 °C/µs, lowest vctrl 0.2246 V) and 4,000 (7.88 °C/µs, 0.2049 V, the crossing falling early in a reading's interval) and left it with 3,000 (10.5 °C/µs: C1 reached 0.20 V at cycle 2931, before the first step, and lock was lost) and 2,000. A drift that outruns tracking loses lock, and the logic stays in lock detection until the loop locks again or CTRL.start recalibrates; tracking acts only while locked. The rate stated for the IP is half the drift case's, 2 °C/µs with 1.33 mV/µs (11% of ring frequency in 52.5 µs); real temperature and supply drift is far slower.
+The rate that the logic follows is set by the readings: a threshold crossed just after a reading is read twice more, 2048 reference cycles (6.83 µs at 300 MHz, the slowest reference) before the loop opens, and the 32.75 mV from vc_window's lower threshold to the window's edge at 0.665 V (0.35 × vdd) is 2.39% of ring frequency at the Kvco/f of 0.73 per volt from 0.20 to 0.30 V in band 11 of the model's tt table. That allows 11% of drift in 31.4 µs, 3.3 °C/µs; a lower Kvco/f lowers the limit in proportion (0.62 per volt, the lowest at mid control at ss in the ring drift note, gives 2.8 °C/µs). Runs of the same case at faster ramps (``+drift_cycles=N``, commit 6b6845e, outside CI) held the window with 6,000 cycles each way (5.25 °C/µs, lowest vctrl 0.2246 V) and 4,000 (7.88 °C/µs, 0.2049 V, the crossing falling early in a reading's interval) and left it with 3,000 (10.5 °C/µs: C1 reached 0.20 V at cycle 2931, before the first step, and lock was lost) and 2,000. A drift that outruns tracking loses lock, and the logic stays in lock detection until the loop locks again or CTRL.start recalibrates; tracking acts only while locked. The rate stated for the IP is half the drift case's, 2 °C/µs with 1.33 mV/µs (11% of ring frequency in 52.5 µs); real temperature and supply drift is far slower.
 
 The precharge taps are 0.3, 0.5 and 0.7 × vdd, so at 0.665 V the gain step's taps lie at 0.1995 and 0.4655 V, 0.5 mV outside the window; they are used with the pfd off, and the drift case records the open-loop samples apart. Right after a relock, vctrl on C2 falls below 0.20 V inside the acquisition's dn pulses (down to 0.130 V in a run of the case at a 40 µs ramp on commit 6b6845e, 0.180 V in the run above), since the loop closes at whatever phase fb has (the failure note on the relock's pump pulses); C1 stays inside the window.
 
