@@ -54,12 +54,12 @@ First review
      - The XOR average is 0.5 + 2δ + (Dq − Di), so clk at 50.5% and clkq at 49.5% duty reads as 1.8° of quadrature error.
      - medium
      - The monitor reports the rising-edge error corrected by the clk and clkq duty codes. Its bench references rising edges and has a 51% duty case; the self-test adds clk alone at mid-scale.
-     - monitor bench row ``monitor`` (pending: ``indaq:spec:monitor``)
+     - monitor bench row ``monitor``, every corner and wire load
    * - 9
      - Reading quadrature through an XOR and an XNOR adds their different delays, −1.0° at tt and about −1.25° at ss, 1.6° with quantisation.
      - high
      - Every reading passes through one XOR gate, with clkq or its matched complement selected at the input.
-     - monitor row at ss (pending: ``indaq:spec:monitor``)
+     - monitor row at ss, both wire loads
    * - 10
      - The benches as first planned need about 66 minutes of CI against an aim of 30, and a monitor run with 64-cycle settling takes hours.
      - high
@@ -86,17 +86,17 @@ A second reading of the plan raised three more cases. Each was checked with the 
      - The band is chosen once, at calibration. When temperature and supply then move together, the ring drifts by 9 to 11% at ss and the band kept at 0 °C and 0.665 V needs vctrl near 0.13 V at 105 °C and 0.735 V to stay at 6.4 GHz, outside the 0.20 V lower edge of the window. No single move of temperature or supply fails at the three targets run, but the worst placement of the target in a band fails a supply move alone at ss.
      - high
      - Growing every band to cover the drift needs Kvco/f near 1.0 per volt, against 0.6 now, so the logic tracks the band while locked: it reads a window detector every 1024 reference cycles and, after two readings in a row beyond a threshold, counts the present band and then the next codes in the wanted direction at mid control, keeps the first that is beyond the present band in frequency, and relocks with its gain step (the datasheet's Band tracking). Finding 18 sets the thresholds.
-     - the logic bench's drift case (``logic_bench``) and the ideal-clock bench's seam cases (``make rtl``); the ring drift study (``make ring-drift``, results in the ring drift note); pending: ``ring_band_tracking``
+     - the logic bench's drift case (``logic_bench``) and the ideal-clock bench's seam cases (``make rtl``); the window bench's rows (finding 18); the ring drift study with tracking (``make ring-drift``, results in the ring drift note)
    * - 12
      - The gain count over 64 reference cycles measures Kvco/fref, so the same count, and the same icp, is chosen at 300 and 400 MHz although Kvco is a third higher at 400 MHz. A crossover set for 350 MHz falls to 11.6 MHz at 300 MHz, and with the count and step errors the sampled bandwidth reaches about 14 MHz, under the 15 MHz limit.
      - high
-     - Not built. The logic gets a reference-frequency setting, valid before calibration, and scales icp by 1/fref. The bandwidth rows are computed from the icp codes that the logic chooses at 300 and 400 MHz, never from a Kvco given in GHz/V.
+     - The logic holds a reference-frequency setting, fref_code, written before calibration, and scales icp by 1/fref. The bandwidth rows are computed from the icp codes that the logic chooses at 300 and 400 MHz, never from a Kvco given in GHz/V.
      - model rows ``bandwidth_low`` and ``bandwidth_high`` and the logic's gain step
    * - 13
      - With clk on input A and clkq on input B, the first reading is skew + tB − tA, and the second, with clkq's complement on B, is T/2 − skew + tA − tB. Half their difference keeps the whole input-to-input delay of the gate, so 3 ps between the inputs reads 1.7° at 1.6 GHz, above the 1.5° limit.
      - high
      - Fixed in the first-cut quad_monitor: its second quadrature reading puts clkq on input A and clk's complement on input B (sel = 011), so input A starts and input B ends the pulse in both readings and the gate delays cancel.
-     - monitor bench (pending: ``indaq:spec:monitor``, ``monitor_bench``)
+     - monitor bench row ``monitor``, every corner and wire load
 
 Review of the revision after the first loop
 -------------------------------------------
@@ -126,7 +126,7 @@ The revision moved the closed loop in CI to the split run of the specification, 
      - Closing the loop only after the pump's replica has settled adds 96 reference cycles at ss, 615 ns in all. With bias, pump, filter and pfd as transistors the settling run nears 30 minutes, and the plan's own bench times with the planted faults come to about 47 minutes of CI on 8 cores.
      - high
      - A short pump run presets the pump's bias node and C1, and the settling run closes in the second reference cycle. The CI budget is set from timed runs; the model bench is held to 5 minutes because the pump fault reruns it at all six corner and wire settings.
-     - the split runs' ``cpu_min`` figures and CI's wall time at each landing; the bench takes about 30 CPU minutes a run against 15 (pending: ``loop_cpu_budget``)
+     - the split runs' ``cpu_min`` figures and CI's wall time at each landing; the bench's CPU minutes a run against 15 stand in ``signoff/pending`` as ``loop_cpu_budget``
    * - 17
      - With three reference settings, a 325 MHz reference is 25 MHz from the nearest one, so R·Icp·Kvco ends 8.3% high or 7.1% low. The bandwidth budget of 15.9 to 28 MHz becomes 14.8 to 30.3 MHz, outside the row, and CI, which runs only at the settings, never sees it.
      - medium
@@ -135,7 +135,7 @@ The revision moved the closed loop in CI to the split run of the specification, 
    * - 18
      - Band tracking as the revision planned it, with thresholds at 0.3 and 0.7 of vdd, trips on the window's edges at ss: 0.1995 and 0.4655 V at 0.665 V. A 3σ comparator offset of 38 mV puts the low trip at 0.16 V, below the pump's matched range. Neither the monitor's ladder nor the filter's taps gives a threshold while locked.
      - medium
-     - vc_window: a ladder at 0.35 and 0.65 × vdd, always on while en is high, and two comparators with vctrl on the diode side of their mirrors. Under 30 mismatch seeds the thresholds lie 18.7 mV or more inside the window beyond their 3σ spread, 176 mV or more apart against a band step of 150 mV, and disturb vctrl by under 3 µV (the datasheet's vctrl window detector). The logic's band tracking is not built in this change.
+     - vc_window: a ladder at 0.35 and 0.65 × vdd, always on while en is high, and two comparators with vctrl on the diode side of their mirrors. Under 30 mismatch seeds the thresholds lie 18.7 mV or more inside the window beyond their 3σ spread, 176 mV or more apart against a band step of 150 mV, and disturb vctrl by under 3 µV (the datasheet's vctrl window detector). The logic's band tracking reads both outputs (finding 11).
      - own rows ``window_low``, ``window_high``, ``window_gap`` and ``window_kick`` (window bench, every corner and wire load); the logic bench's drift case with the model's detector; the ring drift study, rerun with the tracking rule, and ``make band-cover`` give the largest band step in use at each corner (ring drift note; datasheet, Band seam)
 
 Findings from the quadrature, monitor and noise benches
@@ -170,8 +170,8 @@ The benches built after the revision found four more faults in the plan. They we
    * - 22
      - The monitor budget of finding 10 counted the filter's settling but not the successive approximation. A reading takes 47 reference cycles, a case four readings and the bench twelve cases, about 4.7 µs at 1.6 GHz on transistors and about 80 CPU minutes a run against 5.
      - high
-     - The monitor bench is split at the buffer's output: four clock periods of the whole monitor at each selection, then filter, ladder and comparator under mon_seq with the buffer as a source. It runs in CI at 6 to 7 CPU minutes a run, still over 5.
-     - monitor row; pending: ``monitor_cpu_budget``
+     - The monitor bench is split at the buffer's output: four clock periods of the whole monitor at each selection, then filter, ladder and comparator under mon_seq with the buffer as a source. It runs in CI within the 5 CPU minutes a run.
+     - monitor row; the monitor bench's ``cpu_min`` in each CI run (doc/ci.rst)
    * - 23
      - Under mismatch the monitor's clk-alone and clkq-alone readings pass through different 1-fin first-level tristates, whose rise and fall delays differ by up to 2 codes at equal duty, which the quadrature formula doubles: 2.69° at ss with seed 2.
      - high
