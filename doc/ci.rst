@@ -139,7 +139,7 @@ The architecture's budgets table sets CPU minutes a run; the figures are the a28
    * - loop (split)
      - 15
      - 9.35 to 12.1
-     - met in CI; 14.9 to 22.9 in ``signoff sim`` runs on a loaded machine, pending as ``loop_cpu_budget``
+     - met in CI (9.51 to 12.8 in the release run of commit 6a37170); 14.9 to 22.9 in ``signoff sim`` runs on a loaded machine
    * - model
      - 5
      - 2.98 to 3.93 (3.07 to 3.55 under the pump fault)
@@ -160,6 +160,11 @@ The architecture's budgets table sets CPU minutes a run; the figures are the a28
      - 30 minutes, 240 CPU minutes
      - 29.8 minutes, 177.3 CPU minutes
      - met, with 0.2 minutes to spare before this change
+
+The run of commit 4084ba1
+-------------------------
+
+After the changes above, with the window bench, the logic bench's drift case, the monitor's longer settle and the corrected gain count added, the clean-clone CI run of commit 4084ba1 took 1500.7 s of wall time (25.0 minutes) and 190.2 CPU minutes (user 11,247 s, system 166 s) on 8 cores with nothing else running: the spec check 1279 s, the faults 208 s, and 772 unit tests in 426 s beside the spec check. SIGNOFF PASS. The release run of commit 6a37170 (the same code, ``signoff run --release -j 9`` in that clone) repeated its figures; its CPU minutes a run were loop 9.51 to 12.8, model 2.76 to 3.62, monitor 3.38 to 3.65, quad 1.26 to 1.49, window 1.72 to 2.36 and flow 13.6.
 
 The unit tests
 --------------

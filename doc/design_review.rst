@@ -126,7 +126,7 @@ The revision moved the closed loop in CI to the split run of the specification, 
      - Closing the loop only after the pump's replica has settled adds 96 reference cycles at ss, 615 ns in all. With bias, pump, filter and pfd as transistors the settling run nears 30 minutes, and the plan's own bench times with the planted faults come to about 47 minutes of CI on 8 cores.
      - high
      - A short pump run presets the pump's bias node and C1, and the settling run closes in the second reference cycle. The CI budget is set from timed runs; the model bench is held to 5 minutes because the pump fault reruns it at all six corner and wire settings.
-     - the split runs' ``cpu_min`` figures and CI's wall time at each landing; the bench's CPU minutes a run against 15 stand in ``signoff/pending`` as ``loop_cpu_budget``
+     - the split runs' ``cpu_min`` figures and CI's wall time at each landing; 9.51 to 12.8 CPU minutes a run against 15 in the release run of commit 6a37170 (doc/ci.rst)
    * - 17
      - With three reference settings, a 325 MHz reference is 25 MHz from the nearest one, so R·Icp·Kvco ends 8.3% high or 7.1% low. The bandwidth budget of 15.9 to 28 MHz becomes 14.8 to 30.3 MHz, outside the row, and CI, which runs only at the settings, never sees it.
      - medium

@@ -151,7 +151,7 @@ Each device's own flicker gives the stages 0.077 to 0.108 ps at the worst lock p
 
 The same run also ran the project's own rows at ss, 0 °C, wire = 1, whose configuration runs the model bench there, once with the passives nominal and once with R and C at 0.8 (rscale = cscale = 0.8). Their jitter_ps read 2.770 ps with the passives nominal (300 MHz, band 25, 0.221 V) and 2.974 ps at 0.8 (400 MHz, band 14, 0.212 V), each at the lowest lock point at its reference. No row holds the jitter at those crossings.
 
-doc/phase_noise.png shows L(f) at the locked ring by source, the total and the free ring at the worst lock point of all six runs, tt, wire = 2, 300 MHz, band 14, 0.202 V, drawn by ``make plot-phase-noise`` from the table phase_noise.txt that the model bench writes into its run folder for its worst lock point (``NOISE_RUN`` names the folder, ``NOISE_LABEL`` the run for the title). Each lock point's own table is phase_noise_fFREF_bBAND.txt in the same folder.
+doc/phase_noise.png shows L(f) at the locked ring by source, the total and the free ring at the worst lock point of the six corner runs of the release run of commit 6a37170, ss, wire = 2, 300 MHz, band 15, 0.448 V (2.992 ps at tt, wire = 2 and 3.038 ps there; the pfd's edge alignment and the corrected gain count came after the run of the tables above, and the datasheet's Noise section gives that run's figures), drawn by ``make plot-phase-noise`` from the table phase_noise.txt that the model bench writes into its run folder for its worst lock point (``NOISE_RUN`` names the folder, ``NOISE_LABEL`` the run for the title). Each lock point's own table is phase_noise_fFREF_bBAND.txt in the same folder.
 
 .. image:: phase_noise.png
 

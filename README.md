@@ -18,7 +18,7 @@ A three-stage current-starved ring with 32 switched-capacitor bands runs at 4.8 
 
 ## Results
 
-The figures below are the worst over tt, ss and ff at wire = 1 and wire = 2, from the clean-clone CI run of commit 036611a (`.ci/run` with an empty HOME, `signoff run` on the schematic netlists). The datasheet (doc/datasheet.rst) gives every row at each corner and wire load, generated from that run.
+The figures below are the worst over tt, ss and ff at wire = 1 and wire = 2, from the release run of commit 6a37170 (`signoff run signoff/indaq.toml --release` on the schematic netlists), whose code and configuration equal those of the clean-clone CI run of commit 4084ba1 (`.ci/run` with an empty HOME, SIGNOFF PASS). The datasheet (doc/datasheet.rst) gives every row at each corner and wire load, generated from that run.
 
 | Row | Limit | Worst | Bench |
 |---|---|---|---|
@@ -26,20 +26,21 @@ The figures below are the worst over tt, ss and ff at wire = 1 and wire = 2, fro
 | Smallest band overlap (%) | ≥ 5 | 11.48 | ring |
 | clk-to-clkq error, 30 mismatch seeds (°) | ≤ 4 | 1.06 | quad |
 | Duty cycle, 30 mismatch seeds (%) | 48 to 52 | 49.55 to 50.46 | quad |
-| Monitor reading against measured skew (°) | ≤ 1.5 | 0.974 | monitor |
-| Closed-loop bandwidth (MHz) | 15 to 30 | 16.78 to 27.76 | model |
-| Phase margin (°) | ≥ 55 | 66.1 | model |
-| Integrated jitter, estimate (ps) | ≤ 5 (stretch ≤ 4) | 3.464 | model |
+| Monitor reading against measured skew (°) | ≤ 1.5 | 0.9401 | monitor |
+| Closed-loop bandwidth (MHz) | 15 to 30 | 20.54 to 25.67 | model |
+| Phase margin (°) | ≥ 55 | 66.86 | model |
+| Integrated jitter, estimate (ps) | ≤ 5 (stretch ≤ 4) | 3.038 | model |
 | Cold start at 300 and 400 MHz | locks (stretch ≤ 1.5 µs) | locks, 1.45 µs (1.503 at ff, wire = 1) | model |
-| Net charge a cycle at zero phase error (fC), own rows | −0.1 to +0.1 | −0.042 to +0.062 | model |
+| Net charge a cycle at zero phase error (fC), own rows | −0.1 to +0.1 | −0.0699 to +0.049 | model |
+| vctrl window detector: thresholds inside the window beyond 3σ (mV), gap beyond a 150 mV band step (mV), disturbance of vctrl (mV), own rows | ≥ 10, ≥ 0, ≤ 0.2 | 18.73, 25.99, 0.00298 | window |
 | Closed loop on transistors | locks | locks | loop |
-| Reference spur (dBc) | ≤ −35 | −55.98 | loop |
-| Power at tt, analog blocks (mW) | ≤ 13 | 0.886 | loop |
-| Model against the settling run (%) | ≤ 20 | 5.521 | loop |
-| Logic: setup slack, slow / hold slack, fast (ps); route violations | ≥ 0 / ≥ 0; 0 | 26.5 / 11.8; 0 | flow |
-| Logic bench: failures in 10 cases; reset test: unknown outputs | 0; 0 | 0; 0 | logic, reset |
+| Reference spur (dBc) | ≤ −35 | −56.28 | loop |
+| Power at tt, analog blocks (mW) | ≤ 13 | 0.8874 | loop |
+| Model against the settling run (%) | ≤ 20 | 5.671 | loop |
+| Logic: setup slack, slow / hold slack, fast (ps); route violations | ≥ 0 / ≥ 0; 0 | 18.5 / 13.8; 0 | flow |
+| Logic bench: failures in 11 cases; reset test: unknown outputs | 0; 0 | 0; 0 | logic, reset |
 
-The split loop locks within 4.2 ps of the reference at every corner and wire load, where it sat 11 to 21 ps early before the pfd and pump were repaired. With the logic's flow estimate of 0.653 mW the IP draws 1.52 mW at tt. The own rows at ss, 0 °C hold the bandwidth at 15.97 to 29.12 MHz with the passives at 0.8. The stretch row lock_time reads 1.503 µs at ff, wire = 1, over its 1.5 µs; stretch rows gate nothing. The items still open are in `signoff/pending` with their reasons: the vctrl window detector and band tracking, the seam between bands 15 and 16, the monitor filter's settling, the pfd's edge spread against 1 ps, the gain at the lock point against the corrected gain count, the split loop bench's CPU budget, and one `tool:` row. The planted faults band_overlap, bandwidth_low and logic_bench are each caught. The whole transistor loop (`make loop-full`) on the repaired pfd and pump, before the pfd's splitter loads were evened, locks at tt, ss and ff (wire = 1) within 4.2 ps of the reference, and the model follows it within 4.1, 7.7 and 4.6%.
+The split loop locks within 3.7 ps of the reference at every corner and wire load. With the logic's flow estimate of 0.696 mW the IP draws 1.57 mW at tt. The own rows at ss, 0 °C hold the bandwidth at 19.75 to 24.78 MHz with the passives at 0.8. While locked, the logic follows temperature and supply drift by stepping the band, and the model's drift case holds lock and the control window from 0 °C, 0.665 V to 105 °C, 0.735 V and back. The stretch row lock_time reads 1.503 µs at ff, wire = 1, over its 1.5 µs; stretch rows gate nothing. The items still open are in `signoff/pending` with their reasons: three of the architecture's own budgets, each after three recorded attempts (the monitor filter's 25 ns, the gain at the lock point against ±8%, the pfd's edges against 1 ps), and one `tool:` row. The split loop bench took 9.5 to 12.8 CPU minutes a run in the release run, within its 15. The planted faults band_overlap, bandwidth_low and logic_bench are each caught.
 
 ## Use
 
