@@ -170,7 +170,7 @@ Cycle counts are reference cycles, measured on the ideal-clock bench (``make rtl
      - pre_sel 01 (0.5 × vdd), count over 64 cycles
    * - gain, half tap
      - 77
-     - pre_sel 00 (0.3 × vdd) when the kept band's count at mid control was above 256, so that the lock point lies below mid, otherwise pre_sel 10 (0.7 × vdd); count over 64 cycles; D = 2 × |count(tap) − count(0.5)|
+     - pre_sel 00 (0.3 × vdd) when the kept band's count at mid control was above 256, so that the lock point lies below mid, otherwise pre_sel 10 (0.7 × vdd); count over 64 cycles; D = 2 × \|count(tap) − count(0.5)\|
    * - gain, return
      - 9
      - pre_sel 01 (0.5 × vdd) for at least 8 cycles while icp is computed (9 cycles)
@@ -739,7 +739,7 @@ The settling run of the loop bench at tt, wire = 1 in the release run of commit 
 
 .. image:: lock_tt.png
 
-Sign-off runs the loop bench at 400 MHz. It was also run outside CI at 317 MHz, whose period of 3154.57 ps is not a whole number of picoseconds, and at 300 MHz (``bench/loop.py --mode loop --fref F``, the split bench as ``make loop`` runs it, wire = 1, on the schematic): at tt with ``--corner tt``, and at ss, 0 °C with the ss corner's models, supply and passives at 0 °C set in the SIGNOFF_ variables that the bench otherwise takes from the sign-off tool. The first three runs are on the cells of commit 97419c4, before the repair of the static phase offset and the V-to-I's 1:2 mirrors; the fourth is on the cells of commit cc925a8, the present ones. Every deck's stop is rounded up to whole picoseconds, and the run is held to that stop (the failure note on the loop bench's stop time).
+Sign-off runs the loop bench at 400 MHz. It was also run outside CI at 317 MHz, whose period of 3154.57 ps is not a whole number of picoseconds, and at 300 MHz (``bench/loop.py --mode loop --fref F``, the split bench as ``make loop`` runs it, wire = 1, on the schematic): at tt with ``--corner tt``, and at ss, 0 °C with the ss corner's models, supply and passives at 0 °C set in the ``SIGNOFF_*`` variables that the bench otherwise takes from the sign-off tool. The first three runs are on the cells of commit 97419c4, before the repair of the static phase offset and the V-to-I's 1:2 mirrors; the fourth is on the cells of commit cc925a8, the present ones. Every deck's stop is rounded up to whole picoseconds, and the run is held to that stop (the failure note on the loop bench's stop time).
 
 .. list-table::
    :header-rows: 1

@@ -27,7 +27,7 @@ The model bench (``bench/loop.py --mode model``) runs the noise budget at the lo
    * - dividers and buffers
      - Each switching stage adds γkT/C of noise on its node, read as edge time through the edge rate measured in the bench's divider and PFD runs (clk, fb and ref at mid-supply), with γ = 2 and C = 1 fF, the smallest internal node, so that the estimate errs high. quad_div and clk_buf count 6 stages at clk; fb_div and the PFD's input 6 at fb.
 
-The loop shapes each source with the closed-loop transfer T of the sampled loop (model/transfer.py, the same as for the bandwidth rows). Noise of the ring, of the V-to-I and at vctrl is suppressed by |1 − T|², the reference and fb_div's edges follow by N²|T|² with N = 16, and the edge noise of quad_div and clk_buf, inside the loop ahead of fb_div, by |1 − T|². The phase noise at the ring is integrated from 100 kHz to 150 MHz at 400 MHz. At 300 MHz, where fref/2 is 150 MHz, it is integrated from 100 kHz to 149.85 MHz, just under fref/2, because the sampled transfer holds below fref/2 only; the printed lines say which. The jitter is read as rms time at the ring, which clk and clkq carry unchanged.
+The loop shapes each source with the closed-loop transfer T of the sampled loop (model/transfer.py, the same as for the bandwidth rows). Noise of the ring, of the V-to-I and at vctrl is suppressed by \|1 − T\|², the reference and fb_div's edges follow by N²|T|² with N = 16, and the edge noise of quad_div and clk_buf, inside the loop ahead of fb_div, by \|1 − T\|². The phase noise at the ring is integrated from 100 kHz to 150 MHz at 400 MHz. At 300 MHz, where fref/2 is 150 MHz, it is integrated from 100 kHz to 149.85 MHz, just under fref/2, because the sampled transfer holds below fref/2 only; the printed lines say which. The jitter is read as rms time at the ring, which clk and clkq carry unchanged.
 
 Results
 -------
