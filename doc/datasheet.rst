@@ -1273,7 +1273,7 @@ The logic's estimate takes every clock at its constrained period, clk and clkq a
 Crossings
 ---------
 
-Each block's shortest bench (ring, model and quad) was run once outside CI at the crossings of the specification's ranges: slow process at 0 °C, fast process at 105 °C and 0.665 V, the passives at 0.8 with slow transistors and at 1.2 with fast ones, and two crossings that combine them (``make crossings``, wire = 1). The crossings reference (doc/crossings.rst) gives every figure with its run. Two benches stopped at ss and 0 °C and were mended there (the model bench's pump table and the quad bench's stop time); that crossing is kept as rows of the project's own configuration, at ss with temp = 0, for the bandwidth, phase margin, cold start, quadrature and duty. At ss, 0 °C with the passives at 0.8 the lowest bandwidth was 13.47 MHz against at least 15 (design review, finding 20); with the gain step on the half window it is 15.45 MHz at wire = 1 and 15.33 MHz at wire = 2 (finding 26), and with the lower half's count corrected by the predicted lock point 19.75 and 19.88 MHz, the highest 24.78 and 25.64 MHz (``signoff sim`` at commit a0a0904, schematic); that crossing is kept as own rows for the bandwidth and phase margin. At the fast, hot, low-supply crossings the jitter estimate was 4.14 and 4.19 ps, over the stretch row's 4 ps; those figures are of the budget at the 400 MHz mid-window lock point alone and of the V-to-I before its mirrors became 1:2, and the crossings have not been run again since. The monitor bench was not run at the crossings.
+Each block's shortest bench (ring, model and quad) was run once outside CI at the crossings of the specification's ranges: slow process at 0 °C, fast process at 105 °C and 0.665 V, the passives at 0.8 with slow transistors and at 1.2 with fast ones, and two crossings that combine them (``make crossings``, wire = 1). The crossings reference (doc/crossings.rst) gives every figure with its run. Two benches stopped at ss and 0 °C and were mended there (the model bench's pump table and the quad bench's stop time); that crossing is kept as rows of the project's own configuration, at ss with temp = 0, for the bandwidth, phase margin, cold start, quadrature and duty. At ss, 0 °C with the passives at 0.8 the lowest bandwidth was 13.47 MHz against at least 15 (design review, finding 20); with the gain step on the half window it is 15.45 MHz at wire = 1 and 15.33 MHz at wire = 2 (finding 26), and with the lower half's count corrected by the predicted lock point 19.75 and 19.88 MHz, the highest 24.78 and 25.64 MHz (``signoff sim`` at commit a0a0904, schematic); that crossing is kept as own rows for the bandwidth and phase margin. At the fast, hot, low-supply crossings the jitter estimate was 4.14 and 4.19 ps in that first run, over the stretch row's 4 ps, at the 400 MHz mid-window lock point alone and before the V-to-I's mirrors became 1:2. The crossings ran again on the design of the clean-clone CI run of commit 4084ba1, with the monitor bench as well: every row is met at every crossing, the jitter estimate is 2.543 to 3.276 ps over the lock points in use, the bandwidth 19.75 to 27.74 MHz, the quadrature error at most 0.9465° and the monitor at most 1.292° (the crossings reference).
 
 Limitations
 -----------
