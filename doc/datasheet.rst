@@ -809,7 +809,7 @@ The ring's frequency at both ends of the control window in every band, from the 
 
 .. image:: ring_bands.png
 
-The monitor bench splits quad_monitor at its buffer's output y: before y everything switches at 1.6 to 3.2 GHz and nothing depends on the filter but through R1, after it nothing switches faster than the reference. Run A simulates the whole monitor with the kit buffers and both clk_buf at 1.6 GHz for four clock periods at each selection a case reads, the filter preset near its level, and measures the skew and duty at the monitor's inputs; the buffer's output resistance is fitted from the period means of v(y) and i(R1) over all of a case's selections. Run B simulates the filter, ladder, comparator and latch of the same mismatch-drawn copy under mon_seq through d_cosim, with y driven from each reading's mean behind that resistance and the ripple, to the fifth harmonic and in phase with the clocks, added as charge; the bench checks that every reading ends and every select change comes where the RTL's timing puts it. Both runs take a largest step of 2 ps: at 4 ps the gate's mean sat up to 0.26 mV off, enough to move a reading at a code's edge. With the present cell and a settle of 24 cycles the split read every one of the 40 readings of the whole transistor bench (``make monitor-full``) at tt, wire = 1, both at 2 ps, and the whole run's error_deg was 0.8702° (the split's is in the table below); the monitor agreement reference (doc/monitor_agreement.rst) lists every code of both runs, with the commit. At ff, wire = 1, on the design of the clean-clone CI run of commit 4084ba1, the split again read all 40 readings alike, error_deg 0.5273 split and 0.5302 whole (70.7 CPU minutes; doc/monitor_agreement_ff.rst). That whole run took 74.8 CPU minutes; the split runs below stay within the architecture's 5 CPU minutes for the monitor bench. The whole bench was run at tt, wire = 1 only; with the previous cell the split read every reading of it at ss, wire = 1 and tt, wire = 2 (48 each, 4 ps) and differed by a code on seed 2 at 4 ps (the failure note on the split's agreement). In the run of the table, at a settle of 24 cycles, the monitor bench took 3.38 to 3.65 CPU minutes a run, and the split loop bench 9.51 to 12.8.
+The monitor bench splits quad_monitor at its buffer's output y: before y everything switches at 1.6 to 3.2 GHz and nothing depends on the filter but through R1, after it nothing switches faster than the reference. Run A simulates the whole monitor with the kit buffers and both clk_buf at 1.6 GHz for four clock periods at each selection a case reads, the filter preset near its level, and measures the skew and duty at the monitor's inputs; the buffer's output resistance is fitted from the period means of v(y) and i(R1) over all of a case's selections. Run B simulates the filter, ladder, comparator and latch of the same mismatch-drawn copy under mon_seq through d_cosim, with y driven from each reading's mean behind that resistance and the ripple, to the fifth harmonic and in phase with the clocks, added as charge; the bench checks that every reading ends and every select change comes where the RTL's timing puts it. Both runs take a largest step of 2 ps: at 4 ps the gate's mean sat up to 0.26 mV off, enough to move a reading at a code's edge. With the present cell and a settle of 24 cycles the split read every one of the 40 readings of the whole transistor bench (``make monitor-full``) at tt, wire = 1, both at 2 ps, and the whole run's error_deg was 0.8702° (the split's is in the table below); the monitor agreement reference (doc/monitor_agreement.rst) lists every code of both runs, with the commit. On the design of the clean-clone CI run of commit 4084ba1 the split again read all 40 readings alike at ss, wire = 1 (error_deg 0.8565 split, 0.8575 whole, 74.5 CPU minutes; doc/monitor_agreement_ss.rst) and at ff, wire = 1 (0.5273 split, 0.5302 whole, 70.7 CPU minutes; doc/monitor_agreement_ff.rst). That whole run took 74.8 CPU minutes; the split runs below stay within the architecture's 5 CPU minutes for the monitor bench. The whole bench was run at tt, wire = 1 only; with the previous cell the split read every reading of it at ss, wire = 1 and tt, wire = 2 (48 each, 4 ps) and differed by a code on seed 2 at 4 ps (the failure note on the split's agreement). In the run of the table, at a settle of 24 cycles, the monitor bench took 3.38 to 3.65 CPU minutes a run, and the split loop bench 9.51 to 12.8.
 
 The split bench was run outside the sign-off tool at each corner and wire load with the settle of 24 cycles (``python3 bench/monitor.py --mode split --corner C --wire W --jobs 2``, the schematic netlists, the bench and mon_seq of commit 4e6a72a), against the monitor row's 1.5°:
 
